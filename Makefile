@@ -1,0 +1,48 @@
+PYTHON_VENV := build/venv
+PY := $(PYTHON_VENV)/bin/python
+CORNER ?= tt
+SIGNOFF := signoff/couple.toml
+STAGE := benches/stage
+
+.PHONY: all setup netlists check-netlists pytest signoff pending lane plots test clean
+
+all: test
+
+$(PY): requirements.txt
+	python3 -m venv $(PYTHON_VENV)
+	$(PYTHON_VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $(PY)
+
+setup: $(PY)
+
+netlists: $(PY)
+	$(PY) -m model.channel --netlist benches/bus.sp
+
+check-netlists: $(PY)
+	$(PY) -m model.channel --netlist build/bus.sp
+	cmp build/bus.sp benches/bus.sp
+
+pytest: $(PY)
+	$(PY) -m pytest -q tests
+
+signoff: $(PY)
+	signoff run $(SIGNOFF)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+lane: $(PY)
+	$(PY) benches/lane.py --corner $(CORNER) --plot doc/plots/eye_rx_pad.png
+
+plots: $(PY)
+	$(PY) -m model.channel --plot doc/plots/channel_loss.png
+
+test: $(PY)
+	$(STAGE) "build from source" $(MAKE) --no-print-directory check-netlists
+	$(STAGE) "tests" $(MAKE) --no-print-directory pytest
+	$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
+	$(STAGE) "pending" $(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build/sim build/signoff build/test build/lane

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. Each finding below is a failing case worked through the plan, with its fix
+and the test or run that covers it. A second set of cases, found by reading the plan and the
+specification without simulation, follows in its own table. Where a covering test is not built yet,
+the entry says so, and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The receiver's input pair in triode when its gates sit at the pad's common mode (vdd) and the
+       amplifier output sits near 0.6 V; gain falls to about 1 and the DAC step doubles.
+     - blocks detect, dac_step
+     - Inputs AC-coupled through cap_cmim of at least 1 pF, gates biased near 0.85 V through rppd of at
+       least 20 kohm.
+     - ``benches/rx_op.sp`` prints each amplifier device's V_ds - V_dsat at every corner; rows
+       ``dac_step`` and ``detect``.
+   * - R2
+     - A self-reset that re-arms up to 850 ps after firing equalises the shared amplifier across the
+       next, opposite pulse one UI later; every second strobe edge is lost.
+     - blocks prbs, rate, strobe_margin
+     - Split reset: a one-shot of at most 150 ps from the firing edge drives the equaliser, the delay
+       chain re-arms only the latch that fired, the SR state takes one-shots of at most 200 ps.
+     - ``benches/detect.sp`` with alternating pulses one UI apart and isolated pulses, at ss; rows
+       ``prbs_tt``, ``prbs``, ``rate``.
+   * - R3
+     - The strobe receiver is never trimmed: 5 mV of raw offset costs 80 ps of duty error, or fires on a
+       quiet line.
+     - blocks strobe_margin, prbs
+     - Every receiver has its own rx_dac, the strobe's too.
+     - The lane bench sets both receivers' DAC codes with ``benches/rx_trim.sp``. The strobe bench and
+       the logic's case with a strobe-receiver offset are not built yet.
+   * - R4
+     - Training order deadlocks when a raw offset above the threshold makes a receiver fire
+       continuously, so strobe centring finds no window.
+     - blocks prbs
+     - Offset training first, on a quiet line and with no strobe; strobe centring after it.
+     - ``benches/rx_trim.sp`` runs that search on a quiet line. The logic's case is not built yet.
+   * - R5
+     - An edge count of rx_clk200 in clk100 aliases to zero because the clocks are exactly 2:1, and
+       ``strobe_err`` stops every training.
+     - blocks logic_bench
+     - A Gray counter in the rx_clk200 domain, synchronised into clk100.
+     - Not built yet (logic).
+   * - R6
+     - A 6 mV threshold leaves no room for offset, noise and coupler echoes.
+     - blocks detect
+     - Threshold 9 to 11 mV at every corner, ripple at most 3 mV at ff as the model's first figure.
+     - ``benches/channel.sp`` prints the ripple at module 8; row ``detect``; the model's ripple figure
+       is not built yet.
+   * - R7
+     - A missed strobe pulse slips every later word by two bits, while the model counts one error.
+     - degrades margin
+     - Divider state sampled in clk100 sets ``strobe_slip``; the model counts a burst.
+     - Not built yet (logic and model).
+   * - R8
+     - ZQ trims the pull-down at 0.6 V but it works at 0.8 V: Ron 53.7-58 ohm.
+     - blocks ron, rtt
+     - Both trimmed at 2/3 vdd; rppd carries at least 4/5 of each leg.
+     - ``benches/legs.sp`` prints Ron and Rtt at 0.6, 0.8 and 1.0 V beside the codes. The zq bench is
+       not built yet.
+   * - R9
+     - Pulse height and DAC range disagree: pulses of 48-67 mV put the pattern pass outside a +-45 mV
+       DAC.
+     - blocks offset at ff
+     - The channel model gives the pulse height at each corner first; rx_dac has 7 bits and at least
+       +-75 mV.
+     - ``benches/channel.sp`` prints the pulse height at modules 1 and 8; ``benches/dac.sp`` prints the
+       range beside ``dac_step``.
+   * - R10
+     - Full sweeps at every corner break the 30 minute CI aim.
+     - degrades CI time
+     - Binary searches, short rows for faults, full sweeps as make targets.
+     - ``.ci/run`` prints each stage's time.

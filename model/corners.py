@@ -1,0 +1,69 @@
+"""Corners of the locked limits, and the ngspice header that loads the kit at one of them.
+
+Hand runs and the project's own scripts use this header; under signoff the command benches take
+$SIGNOFF_HEADER instead, which loads the same kit sections.
+"""
+
+import os
+import pathlib
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "couple.limits.toml"
+
+
+def corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    found = {}
+    for entry in table.get("corner", []):
+        found[entry["name"]] = {
+            "process": entry["process"], "vdd": float(entry["vdd"]), "temp": float(entry["temp"]),
+            "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ"), "hbt": entry.get("hbt", "typ"),
+            "params": dict(entry.get("params", {})),
+        }
+    if not found:
+        raise ValueError(f"{path}: no [[corner]]")
+    return found
+
+
+def model_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    folder = pathlib.Path(root, "ihp-sg13g2", "libs.tech", "ngspice", "models")
+    if not folder.is_dir():
+        raise RuntimeError(f"no SG13G2 ngspice models under {folder}")
+    return folder
+
+
+def header(name, seed=None):
+    corner = corners()[name]
+    folder = model_folder()
+    mismatch = "_mismatch" if seed is not None else ""
+    process = corner["process"]
+    dio = process if process in ("ss", "ff") else "tt"
+    lines = [
+        f".lib {folder}/cornerMOSlv.lib mos_{process}{mismatch}",
+        f".lib {folder}/cornerMOShv.lib mos_{process}{mismatch}",
+        f".lib {folder}/cornerRES.lib res_{corner['res']}{mismatch}",
+        f".lib {folder}/cornerCAP.lib cap_{corner['cap']}{mismatch}",
+        f".lib {folder}/cornerHBT.lib hbt_{corner['hbt']}{mismatch}",
+        f".lib {folder}/cornerDIO.lib dio_{dio}",
+        f".option seed={seed or 1}",
+        f".temp {corner['temp']:g}",
+        f".param vdd={corner['vdd']:g}",
+    ]
+    lines += [f".param {key}={value:g}" for key, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    """Write the .spiceinit that ngspice needs to load the kit's OSDI models; return the folder."""
+    root = os.environ["PDK_ROOT"]
+    osdi = sorted(pathlib.Path(root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi").glob("*.osdi"))
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder

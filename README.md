@@ -1,0 +1,48 @@
+# oshen-couple
+
+oshen-couple is the data slice of a memory controller and of the buffer chip on each of up to eight
+memory modules, in SG13G2 1.2 V CMOS, at 1.6 Gb/s per differential pair. Each module meets the
+motherboard bus through a separable electromagnetic coupler instead of a stub, so the receiver sees every
+edge as a differentiated pulse of about 400 ps and a few tens of millivolts. The receiver is a
+coupled-pulse integrating receiver: a self-biased differential amplifier with AC-coupled inputs, inverter
+gain stages and one dynamic latch per polarity that resets itself, so that the data state follows the
+polarity of the last pulse. A forwarded half-rate strobe runs through an identical receiver and a
+switched-load delay line.
+
+```
+ controller (transistors)                                   board                        module 8 (transistors)
+ word d0..d7 ─► ser84 ─► mux41 ─► predrv ─► drv ═╦═ pad ══ lead-in ══ C1 .. C7 ══ C8 ══ 25 mm ══ rppd 50R─vdd
+   clk200 ◄─ ÷2 ◄─ clkbuf ◄─ ph0..ph3 (400 MHz)  ║ term                          ║ flex 10 mm, coupled
+                                                                     rppd 50R ───┘   └─ pad ═╦═ term
+ w0..w7 ◄─ deser ◄─ sampler ◄─ match ◄─ rx_fe + rx_dac ◄──────────────────────────────────────╝
+ clk200r ◄─ ÷4 ◄── strobe_dist ◄─ dly_line ◄─ rx_fe + rx_dac ◄─ strobe pair: same TX path and channel, 1010
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the SG13G2 kit under
+`$PDK_ROOT`, Python 3, and the `signoff` command on the path):
+
+| command | what it does |
+|---|---|
+| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others) and writes `doc/plots/eye_rx_pad.png` |
+| `make test` | builds everything from source, runs the project's tests, runs `signoff run signoff/couple.toml` whole and prints `signoff/pending`; `.ci/run` calls it |
+
+The sign-off tool `signoff` is a tool the project needs; it is installed on the machine, not in this
+repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`, which CI prints.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block |
+| `benches/` | plain ngspice decks, the lane script, the channel netlist written by the model |
+| `model/` | the channel model, corners and measurements (Python, NumPy, SciPy, scikit-rf) |
+| `signoff/` | the sign-off configuration, the locked limits' copy and the pending list |
+| `tests/` | pytest tests, their inputs (`cases/`), planted faults (`faults/`) |
+| `doc/` | datasheet, design review, design failures, plots |
