@@ -22,10 +22,11 @@ WORD_S = WORD_BITS * UI_S
 PHASE_START_S = 1.0e-9
 TX_RESET_S = 3.0e-9
 RX_RESET_S = 12.0e-9
-PREAMBLE_WORDS = 4
+PREAMBLE_WORDS = 3
 PREAMBLE_WORD = [1, 1, 0, 0, 1, 1, 0, 0]
 STROBE_WORD = [1, 0, 1, 0, 1, 0, 1, 0]
 PRBS_BITS = 2 * 127
+CLOCK_TO_OUTPUT_S = 150e-12
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector"
                    r"|unable to open|could not find", re.I | re.M)
@@ -148,13 +149,13 @@ def pwl(points, vdd, edge_s=80e-12):
 
 
 def word_sources(words, clk200_edges_s, vdd):
-    """D inputs of the RTL's output flops: word k is held across clk200 edge k+1, changing between edges."""
-    if len(clk200_edges_s) < len(words) + 1:
+    """The RTL's word: word k leaves its output stage a flop's clock-to-output after clk200 edge k."""
+    if len(clk200_edges_s) < len(words):
         raise SimulationFailed("too few clk200 edges for the words sent")
     lines = []
     for bit in range(WORD_BITS):
         points = [(0.0, words[0][bit])]
-        points += [(clk200_edges_s[k] + WORD_S / 2, words[k][bit]) for k in range(1, len(words))]
+        points += [(clk200_edges_s[k] + CLOCK_TO_OUTPUT_S, words[k][bit]) for k in range(1, len(words))]
         lines.append(f"vword{bit} wd{bit} 0 {pwl(points, vdd)}")
     return lines
 
@@ -163,7 +164,7 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
     """The whole lane: both transmitters, both buses, modules 1-7 and module 8's two receivers."""
     vdd = "{vdd}"
     pd = code_nodes("pd", codes["ron_code"], 6, "vcode")
-    pu = code_nodes("pu", codes["rtt_code"], 6, "vcode")
+    pu = code_nodes("pu", codes["rtt_code"], 6, "0", low="vcode")
     dac = code_nodes("c", codes["dac_code"], 7, "vcode")
     dly = code_nodes("s", codes["delay_code"], 6, "vcode")
     pd_nodes = " ".join(pd[f"pd{bit}"] for bit in range(6))
@@ -190,14 +191,14 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
         "xrstb rstn rr vbench 0 sg13g2_buf_2",
         f"vrstr rrr 0 pwl(0 0 {RX_RESET_S:.4e} 0 {RX_RESET_S + 80e-12:.4e} {vdd})",
         "xrstrb rstnr rrr vbench 0 sg13g2_buf_2",
-        "* the RTL's output flops, kit cells on clk200",
+        "* the RTL's output stage: kit buffers, launched just after clk200 rises",
         "xclkb clk200b clk200 vbench 0 sg13g2_buf_2",
     ]
     if tx_words is None:
         lines += [f"xtie{bit} d{bit} vbench 0 sg13g2_{'tiehi' if PREAMBLE_WORD[bit] else 'tielo'}" for bit in range(WORD_BITS)]
     else:
         lines += tx_words
-        lines += [f"xword{bit} d{bit} dq{bit} clk200b wd{bit} rstn vbench 0 sg13g2_dfrbp_1" for bit in range(WORD_BITS)]
+        lines += [f"xword{bit} d{bit} wd{bit} vbench 0 sg13g2_buf_1" for bit in range(WORD_BITS)]
     lines += [f"xstie{bit} sd{bit} vbench 0 sg13g2_{'tiehi' if STROBE_WORD[bit] else 'tielo'}" for bit in range(WORD_BITS)]
     lines += [
         "* transmitters",
@@ -224,14 +225,15 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
         "* the other seven bits' samplers load the strobe",
     ]
     lines += [f"xother{bit} or{bit} of{bit} 0 cks vbench 0 sampler" for bit in range(7)]
-    lines += ["* the RX logic's input flops load the word", "xclkr clk200rb clk200r vbench 0 sg13g2_buf_2"]
-    lines += [f"xrxw{bit} rw{bit} rwn{bit} clk200rb w{bit} rstnr vbench 0 sg13g2_dfrbp_1" for bit in range(WORD_BITS)]
+    lines += ["* the RX logic's input pins load the word", "xclkr clk200rb clk200r vbench 0 sg13g2_buf_2"]
+    lines += [f"xrxw{bit} rwn{bit} w{bit} vbench 0 sg13g2_inv_1" for bit in range(WORD_BITS)]
     lines += [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
+        "option klu",
         f"save {' '.join(saves)}",
-        f"tran 2p {stop_s:.4e} 0 5p",
+        f"tran 10p {stop_s:.4e} 0 10p",
         f"wrdata lane.txt {' '.join(saves)}",
         ".endc",
     ]

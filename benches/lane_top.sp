@@ -6,9 +6,9 @@ xser q0 q1 q2 q3 clk200 d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck2 rstn vdd vss ser84
 xmux dp dn q0 q1 q2 q3 ck0 ck1 ck2 ck3 vdd vss mux41
 xpre gp gn dp dn vdd vss predrv
 xdrv padp padn gp gn pd0 pd1 pd2 pd3 pd4 pd5 vdd vss drv
-* near-end termination, always on in the write direction
-xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vdd vdd vss term
-xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vdd vdd vss term
+* near-end termination, always on in the write direction; codes active low
+xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
+xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
 xpadp padp vdd vss pad
 xpadn padn vdd vss pad
 .ends
@@ -16,8 +16,8 @@ xpadn padn vdd vss pad
 .subckt rxfront q qb padp padn cal c0 c1 c2 c3 c4 c5 c6 pu0 pu1 pu2 pu3 pu4 pu5 vdd vss
 xpadp padp vdd vss pad
 xpadn padn vdd vss pad
-xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vdd vdd vss term
-xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vdd vdd vss term
+xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
+xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
 xfe q qb padp padn cal ofp ofn vdd vss rx_fe
 xdac ofp ofn c0 c1 c2 c3 c4 c5 c6 vdd vss rx_dac
 .ends
@@ -26,8 +26,8 @@ xdac ofp ofn c0 c1 c2 c3 c4 c5 c6 vdd vss rx_dac
 .subckt modload padp padn pu0 pu1 pu2 pu3 pu4 pu5 vdd vss
 xpadp padp vdd vss pad
 xpadn padn vdd vss pad
-xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vdd vdd vss term
-xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vdd vdd vss term
+xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
+xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
 * rx_fe input, est.
 cinp padp vss 40f
 cinn padn vss 40f

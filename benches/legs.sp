@@ -5,19 +5,19 @@ driver and termination legs: ron and rtt against code at 2/3 vdd, operating poin
 .param ron_code=32 rtt_code=32 vpad={2*vdd/3}
 Vdd vdd 0 {vdd}
 
-* code bits, static levels from the logic
+* code bits, static levels from the logic; the termination's are active low
 Vpd0 pd0 0 {vdd*(ron_code-2*floor(ron_code/2))}
 Vpd1 pd1 0 {vdd*(floor(ron_code/2)-2*floor(ron_code/4))}
 Vpd2 pd2 0 {vdd*(floor(ron_code/4)-2*floor(ron_code/8))}
 Vpd3 pd3 0 {vdd*(floor(ron_code/8)-2*floor(ron_code/16))}
 Vpd4 pd4 0 {vdd*(floor(ron_code/16)-2*floor(ron_code/32))}
 Vpd5 pd5 0 {vdd*floor(ron_code/32)}
-Vpu0 pu0 0 {vdd*(rtt_code-2*floor(rtt_code/2))}
-Vpu1 pu1 0 {vdd*(floor(rtt_code/2)-2*floor(rtt_code/4))}
-Vpu2 pu2 0 {vdd*(floor(rtt_code/4)-2*floor(rtt_code/8))}
-Vpu3 pu3 0 {vdd*(floor(rtt_code/8)-2*floor(rtt_code/16))}
-Vpu4 pu4 0 {vdd*(floor(rtt_code/16)-2*floor(rtt_code/32))}
-Vpu5 pu5 0 {vdd*floor(rtt_code/32)}
+Vpu0 pu0 0 {vdd*(1-(rtt_code-2*floor(rtt_code/2)))}
+Vpu1 pu1 0 {vdd*(1-(floor(rtt_code/2)-2*floor(rtt_code/4)))}
+Vpu2 pu2 0 {vdd*(1-(floor(rtt_code/4)-2*floor(rtt_code/8)))}
+Vpu3 pu3 0 {vdd*(1-(floor(rtt_code/8)-2*floor(rtt_code/16)))}
+Vpu4 pu4 0 {vdd*(1-(floor(rtt_code/16)-2*floor(rtt_code/32)))}
+Vpu5 pu5 0 {vdd*(1-floor(rtt_code/32))}
 
 * driver: gp high, padp held low, padn off at vdd
 Xdrv padp padn vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 vdd 0 drv
@@ -25,7 +25,7 @@ Vpadp padp 0 {vpad}
 Vpadn padn 0 {vdd}
 
 * termination on, pad held
-Xterm padt pu0 pu1 pu2 pu3 pu4 pu5 vdd vdd 0 term
+Xterm padt pu0 pu1 pu2 pu3 pu4 pu5 0 vdd 0 term
 Vpadt padt 0 {vpad}
 
 .control
@@ -80,6 +80,7 @@ while code < 64
   while bit < 6
     let level = supply*(floor(code/2^bit)-2*floor(code/2^(bit+1)))
     alter vpd$&bit = $&level
+    let level = supply - level
     alter vpu$&bit = $&level
     let bit = bit + 1
   end
@@ -155,7 +156,7 @@ let bit = 0
 while bit < 6
   let level = supply*(floor(ron_code/2^bit)-2*floor(ron_code/2^(bit+1)))
   alter vpd$&bit = $&level
-  let level = supply*(floor(rtt_code/2^bit)-2*floor(rtt_code/2^(bit+1)))
+  let level = supply*(1-floor(rtt_code/2^bit)+2*floor(rtt_code/2^(bit+1)))
   alter vpu$&bit = $&level
   let bit = bit + 1
 end

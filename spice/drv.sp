@@ -1,34 +1,35 @@
 * pseudo-open-drain pull-down pair, 50 ohm a side from 4 x 240 + 300 ohm legs, 6-bit trim, 1.6 Gb/s
 
-.subckt drv_leg pad sb s0 s1 s2 s3 s4 s5 vss
+* legs: identical legs in parallel, merged device by device
+.subckt drv_leg pad sb s0 s1 s2 s3 s4 s5 vss legs=1
 * base: 10 units of 3.96 k, 0.37 mA/um at the low level
-XR0 pad d vss rppd w=0.5u l=7.53u b=0 m=10
+XR0 pad d vss rppd w=0.5u l=7.53u b=0 m={10*legs}
 * 10 unit fingers of 2 u, 360 ohm a unit: rppd carries 11/12
-XN0 d sb vss vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4e-12 as=4.08e-12 pd=2.34e-05 ps=2.808e-05 m=1
+XN0 d sb vss vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=3.4e-12 as=4.08e-12 pd=2.34e-05 ps=2.808e-05 m={legs}
 * bit 0: four units long, 15.9 k
-XR1 pad d0 vss rppd w=0.5u l=30.95u b=0 m=1
+XR1 pad d0 vss rppd w=0.5u l=30.95u b=0 m={legs}
 * quarter finger
-XN1 d0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 m=1
+XN1 d0 s0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 m={legs}
 * bit 1: two units long
-XR2 pad d1 vss rppd w=0.5u l=15.34u b=0 m=1
+XR2 pad d1 vss rppd w=0.5u l=15.34u b=0 m={legs}
 * half finger
-XN2 d1 s1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 m=1
+XN2 d1 s1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 m={legs}
 * bit 2: one unit
-XR3 pad d2 vss rppd w=0.5u l=7.53u b=0 m=1
+XR3 pad d2 vss rppd w=0.5u l=7.53u b=0 m={legs}
 * 1 unit finger
-XN3 d2 s2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 m=1
+XN3 d2 s2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 m={legs}
 * bit 3: 2 units
-XR4 pad d3 vss rppd w=0.5u l=7.53u b=0 m=2
+XR4 pad d3 vss rppd w=0.5u l=7.53u b=0 m={2*legs}
 * 2 unit fingers
-XN4 d3 s3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68e-06 ps=9.36e-06 m=1
+XN4 d3 s3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=6.8e-13 as=1.36e-12 pd=4.68e-06 ps=9.36e-06 m={legs}
 * bit 4: 4 units
-XR5 pad d4 vss rppd w=0.5u l=7.53u b=0 m=4
+XR5 pad d4 vss rppd w=0.5u l=7.53u b=0 m={4*legs}
 * 4 unit fingers
-XN5 d4 s4 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36e-12 as=2.04e-12 pd=9.36e-06 ps=1.404e-05 m=1
+XN5 d4 s4 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.36e-12 as=2.04e-12 pd=9.36e-06 ps=1.404e-05 m={legs}
 * bit 5: 8 units
-XR6 pad d5 vss rppd w=0.5u l=7.53u b=0 m=8
+XR6 pad d5 vss rppd w=0.5u l=7.53u b=0 m={8*legs}
 * 8 unit fingers
-XN6 d5 s5 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72e-12 as=3.4e-12 pd=1.872e-05 ps=2.34e-05 m=1
+XN6 d5 s5 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.72e-12 as=3.4e-12 pd=1.872e-05 ps=2.34e-05 m={legs}
 .ends
 
 .subckt drv_leg300 pad sb s0 s1 s2 s3 s4 s5 vss
@@ -83,10 +84,8 @@ XGP3 s3p gp pd3 vdd vss drv_gate m=2
 XGP4 s4p gp pd4 vdd vss drv_gate m=3
 XGP5 s5p gp pd5 vdd vss drv_gate m=6
 * padp legs
-XLP0 padp sbp s0p s1p s2p s3p s4p s5p vss drv_leg
-XLP1 padp sbp s0p s1p s2p s3p s4p s5p vss drv_leg
-XLP2 padp sbp s0p s1p s2p s3p s4p s5p vss drv_leg
-XLP3 padp sbp s0p s1p s2p s3p s4p s5p vss drv_leg
+* four identical 240 ohm legs in parallel
+XLP0 padp sbp s0p s1p s2p s3p s4p s5p vss drv_leg legs=4
 XLP4 padp sbp s0p s1p s2p s3p s4p s5p vss drv_leg300
 * padn segment drivers, m by load
 XGNB sbn gn vdd vdd vss drv_gate m=9
@@ -97,10 +96,8 @@ XGN3 s3n gn pd3 vdd vss drv_gate m=2
 XGN4 s4n gn pd4 vdd vss drv_gate m=3
 XGN5 s5n gn pd5 vdd vss drv_gate m=6
 * padn legs
-XLN0 padn sbn s0n s1n s2n s3n s4n s5n vss drv_leg
-XLN1 padn sbn s0n s1n s2n s3n s4n s5n vss drv_leg
-XLN2 padn sbn s0n s1n s2n s3n s4n s5n vss drv_leg
-XLN3 padn sbn s0n s1n s2n s3n s4n s5n vss drv_leg
+* four identical 240 ohm legs in parallel
+XLN0 padn sbn s0n s1n s2n s3n s4n s5n vss drv_leg legs=4
 XLN4 padn sbn s0n s1n s2n s3n s4n s5n vss drv_leg300
 * wire est. 100 um a segment net
 C0 sbp vss 15f

@@ -1,34 +1,35 @@
 * calibrated termination to vdd, 50 ohm from 4 x 240 + 300 ohm legs, 6-bit trim, set at 2/3 vdd
 
-.subckt term_leg pad enb g0 g1 g2 g3 g4 g5 vdd vss
+* legs: identical legs in parallel, merged device by device
+.subckt term_leg pad enb g0 g1 g2 g3 g4 g5 vdd vss legs=1
 * 10 unit fingers of 4.8 u, 442 ohm a unit: rppd carries 9/10
-XP0 y enb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 ad=8.16e-12 as=9.792e-12 pd=5.14e-05 ps=6.168e-05 m=1
+XP0 y enb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=10 ad=8.16e-12 as=9.792e-12 pd=5.14e-05 ps=6.168e-05 m={legs}
 * base: 10 units of 3.88 k, 0.37 mA/um at the low level
-XR0 y pad vss rppd w=0.5u l=7.36u b=0 m=10
+XR0 y pad vss rppd w=0.5u l=7.36u b=0 m={10*legs}
 * quarter finger
-XP1 t0 g0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06 m=1
+XP1 t0 g0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=4.08e-13 as=4.08e-13 pd=3.08e-06 ps=3.08e-06 m={legs}
 * bit 0: four units long, 15.5 k
-XR1 t0 pad vss rppd w=0.5u l=30.27u b=0 m=1
+XR1 t0 pad vss rppd w=0.5u l=30.27u b=0 m={legs}
 * 2 quarter fingers
-XP2 t1 g1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=4.08e-13 as=8.16e-13 pd=3.08e-06 ps=6.16e-06 m=1
+XP2 t1 g1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=4.08e-13 as=8.16e-13 pd=3.08e-06 ps=6.16e-06 m={legs}
 * bit 1: two units long
-XR2 t1 pad vss rppd w=0.5u l=15u b=0 m=1
+XR2 t1 pad vss rppd w=0.5u l=15u b=0 m={legs}
 * 4 quarter fingers
-XP3 t2 g2 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 ad=8.16e-13 as=1.224e-12 pd=6.16e-06 ps=9.24e-06 m=1
+XP3 t2 g2 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=4 ad=8.16e-13 as=1.224e-12 pd=6.16e-06 ps=9.24e-06 m={legs}
 * bit 2: one unit
-XR3 t2 pad vss rppd w=0.5u l=7.36u b=0 m=1
+XR3 t2 pad vss rppd w=0.5u l=7.36u b=0 m={legs}
 * 8 quarter fingers
-XP4 t3 g3 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8 ad=1.632e-12 as=2.04e-12 pd=1.232e-05 ps=1.54e-05 m=1
+XP4 t3 g3 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=8 ad=1.632e-12 as=2.04e-12 pd=1.232e-05 ps=1.54e-05 m={legs}
 * bit 3: 2 units
-XR4 t3 pad vss rppd w=0.5u l=7.36u b=0 m=2
+XR4 t3 pad vss rppd w=0.5u l=7.36u b=0 m={2*legs}
 * 16 quarter fingers
-XP5 t4 g4 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=16 ad=3.264e-12 as=3.672e-12 pd=2.464e-05 ps=2.772e-05 m=1
+XP5 t4 g4 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=16 ad=3.264e-12 as=3.672e-12 pd=2.464e-05 ps=2.772e-05 m={legs}
 * bit 4: 4 units
-XR5 t4 pad vss rppd w=0.5u l=7.36u b=0 m=4
+XR5 t4 pad vss rppd w=0.5u l=7.36u b=0 m={4*legs}
 * 32 quarter fingers
-XP6 t5 g5 vdd vdd sg13_lv_pmos w=38.4u l=0.13u ng=32 ad=6.528e-12 as=6.936e-12 pd=4.928e-05 ps=5.236e-05 m=1
+XP6 t5 g5 vdd vdd sg13_lv_pmos w=38.4u l=0.13u ng=32 ad=6.528e-12 as=6.936e-12 pd=4.928e-05 ps=5.236e-05 m={legs}
 * bit 5: 8 units
-XR6 t5 pad vss rppd w=0.5u l=7.36u b=0 m=8
+XR6 t5 pad vss rppd w=0.5u l=7.36u b=0 m={8*legs}
 .ends
 
 .subckt term_leg300 pad enb g0 g1 g2 g3 g4 g5 vdd vss
@@ -62,34 +63,12 @@ XP6 t5 g5 vdd vdd sg13_lv_pmos w=30.72u l=0.13u ng=32 ad=5.222e-12 as=5.549e-12 
 XR6 t5 pad vss rppd w=0.5u l=9.269u b=0 m=8
 .ends
 
-.subckt term_inv y a vdd vss
-* static: sets only the en toggle time
-XN0 y a vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=5.032e-13 as=7.548e-13 pd=4.32e-06 ps=6.48e-06 m=1
-XP0 y a vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=7.616e-13 as=1.142e-12 pd=5.84e-06 ps=8.76e-06 m=1
-.ends
-
-.subckt term_nand y a b vdd vss
-* static: sets only the en toggle time
-XN0 y a n1 vss sg13_lv_nmos w=2.96u l=0.13u ng=2 ad=5.032e-13 as=1.006e-12 pd=3.64e-06 ps=7.28e-06 m=1
-XN1 n1 b vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2 ad=5.032e-13 as=1.006e-12 pd=3.64e-06 ps=7.28e-06 m=1
-XP0 y a vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=3.808e-13 as=7.616e-13 pd=2.92e-06 ps=5.84e-06 m=1
-XP1 y b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=3.808e-13 as=7.616e-13 pd=2.92e-06 ps=5.84e-06 m=1
-.ends
-
-.subckt term pad pu0 pu1 pu2 pu3 pu4 pu5 en vdd vss
-* leg gates, low = on
-XI0 enb en vdd vss term_inv
-XI1 g0 en pu0 vdd vss term_nand
-XI2 g1 en pu1 vdd vss term_nand
-XI3 g2 en pu2 vdd vss term_nand
-XI4 g3 en pu3 vdd vss term_nand
-XI5 g4 en pu4 vdd vss term_nand
-XI6 g5 en pu5 vdd vss term_nand
-XL0 pad enb g0 g1 g2 g3 g4 g5 vdd vss term_leg
-XL1 pad enb g0 g1 g2 g3 g4 g5 vdd vss term_leg
-XL2 pad enb g0 g1 g2 g3 g4 g5 vdd vss term_leg
-XL3 pad enb g0 g1 g2 g3 g4 g5 vdd vss term_leg
-XL4 pad enb g0 g1 g2 g3 g4 g5 vdd vss term_leg300
+.subckt term pad pub0 pub1 pub2 pub3 pub4 pub5 enb vdd vss
+* the logic drives the leg gates, active low: the code and enable are static, so gating
+* them here would only add 30 devices to every termination on the bus
+* four identical 240 ohm legs in parallel
+XL0 pad enb pub0 pub1 pub2 pub3 pub4 pub5 vdd vss term_leg legs=4
+XL4 pad enb pub0 pub1 pub2 pub3 pub4 pub5 vdd vss term_leg300
 * wire est. 80 um pad bus
 C0 pad vss 12f
 .ends
