@@ -72,7 +72,7 @@ while code < 128
     let rest = floor(rest / 2)
   end
   op
-  let sunk = i(vhn) - i(vhp)
+  let sunk = i(vhp) - i(vhn)
   set keep0 = "$&sunk"
   destroy
   setplot const

@@ -2,7 +2,6 @@
 """The lane bench: one bit and its strobe on transistors, PRBS7 through pads and channel to module 8."""
 
 import argparse
-import math
 import os
 import pathlib
 import re
@@ -114,18 +113,71 @@ def receiver_code(setting):
     return int(code)
 
 
-def delay_step_s(setting):
-    found = figures(run_ngspice(setting, "delay", reused_deck(ROOT / "benches" / "delay.sp")))
-    range_ui, = need(found, ["range_ui"], "delay.sp")
-    return range_ui * UI_S / 63
+def strobe_skew_s(setting, code):
+    """Strobe at the samplers against data at the sampler's input, for one delay code, on the receive timing path alone."""
+    levels = " ".join("vcode" if level else "0" for level in bits_of(code, 6))
+    lines = [
+        f".include {stdcells()}",
+        "vcode vcode 0 {vdd}",
+        "* the receivers' last stage: a kit inverter with real edges at 800 MHz",
+        "vck a 0 pulse(0 {vdd} 200p 40p 40p 585p 1250p)",
+        "xa b a vcode 0 sg13g2_inv_1",
+        "xb in b vcode 0 sg13g2_inv_1",
+        f"xdly sd in {levels} vcode 0 dly_line",
+        "xdist cks sd vcode 0 strobe_dist",
+        "xmatch dm in vcode 0 match",
+        "xsamp qr qf dm cks vcode 0 sampler",
+    ]
+    lines += [f"xother{bit} or{bit} of{bit} 0 cks vcode 0 sampler" for bit in range(7)]
+    lines += [".control", "set num_threads=1", "tran 5p 7n 0 10p",
+              "meas tran rise trig v(dm) val={0} rise=4 targ v(cks) val={0} rise=4".format(setting.vdd / 2),
+              "meas tran fall trig v(dm) val={0} fall=4 targ v(cks) val={0} fall=4".format(setting.vdd / 2),
+              "echo \"skew_s = $&rise\"", "echo \"skew_fall_s = $&fall\"", ".endc"]
+    found = figures(run_ngspice(setting, f"skew{code}", "\n".join(lines)))
+    rise, fall = need(found, ["skew_s", "skew_fall_s"], f"the strobe skew run at code {code}")
+    return (rise + fall) / 2
 
 
-def gain_bit(rtt_code):
-    """The gain bit follows the pull-up code, a process-speed reading: a strong PMOS needs a small code."""
-    return 1 if rtt_code < GAIN_BIT_CODE else 0
+def strobe_delay_code(setting):
+    """Data and strobe run the same transmitters, channel and receivers, and match is dly_line at code 0,
+    so the strobe's edges sit on the data's transitions but for strobe_dist: the code adds the rest of
+    half a UI. A binary search, since the skew rises with the code."""
+    low, high = 0, 63
+    skew = {}
+    while high - low > 1:
+        middle = (low + high) // 2
+        skew[middle] = strobe_skew_s(setting, middle)
+        if skew[middle] < UI_S / 2:
+            low = middle
+        else:
+            high = middle
+    for code in (low, high):
+        if code not in skew:
+            skew[code] = strobe_skew_s(setting, code)
+    return min((low, high), key=lambda code: abs(skew[code] - UI_S / 2))
 
 
-GAIN_BIT_CODE = 24
+def clk200_first_edge_s(setting):
+    """clk200's first rise after reset, from the transmit clock path alone with the same sources and loads."""
+    lines = phase_sources() + reset_sources() + [
+        "vtx vtx 0 {vdd}", "vbench vbench 0 {vdd}",
+        "xclk ck0 ck1 ck2 ck3 ph0 ph1 ph2 ph3 vtx 0 clkbuf",
+        "xclk2 xck0 xck1 xck2 xck3 ph0 ph1 ph2 ph3 vtx 0 clkbuf",
+        "xser q0 q1 q2 q3 clk200 d0 d0 d0 d0 d0 d0 d0 d0 ck0 ck2 rstn vtx 0 ser84",
+        "xmux dp dn q0 q1 q2 q3 ck0 ck1 ck2 ck3 vtx 0 mux41",
+        "xtie d0 vbench 0 sg13g2_tielo",
+        "xclkb clk200b clk200 vbench 0 sg13g2_buf_2",
+        ".control", "set num_threads=1", "set wr_singlescale", "tran 10p 12n 0 10p", "wrdata clock.txt v(clk200)", ".endc",
+    ]
+    run_ngspice(setting, "clock", f".include {stdcells()}\n" + "\n".join(lines))
+    data = measure.read_wrdata(setting.folder / "clock" / "clock.txt", ["clk200"])
+    edges = measure.crossings(data["time"], data["clk200"], setting.vdd / 2, "rise")
+    edges = edges[edges > TX_RESET_S]
+    if not len(edges):
+        raise SimulationFailed("clk200 never rose after reset")
+    return float(edges[0])
+
+
 
 
 # the deck
@@ -160,6 +212,28 @@ def word_sources(words, clk200_edges_s, vdd):
     return lines
 
 
+def stdcells():
+    return STDCELLS.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def phase_sources():
+    lines = ["* four 400 MHz phases through kit buffers"]
+    for phase in range(4):
+        start = PHASE_START_S + phase * UI_S
+        lines += [f"vph{phase} pp{phase} 0 pulse(0 {{vdd}} {start:.4e} 50p 50p {2 * UI_S - 50e-12:.4e} {4 * UI_S:.4e})",
+                  f"xphb{phase} ph{phase} pp{phase} vbench 0 sg13g2_buf_4"]
+    return lines
+
+
+def reset_sources():
+    return [
+        f"vrst rr 0 pwl(0 0 {TX_RESET_S:.4e} 0 {TX_RESET_S + 80e-12:.4e} {{vdd}})",
+        "xrstb rstn rr vbench 0 sg13g2_buf_2",
+        f"vrstr rrr 0 pwl(0 0 {RX_RESET_S:.4e} 0 {RX_RESET_S + 80e-12:.4e} {{vdd}})",
+        "xrstrb rstnr rrr vbench 0 sg13g2_buf_2",
+    ]
+
+
 def lane_body(setting, codes, tx_words, stop_s, saves):
     """The whole lane: both transmitters, both buses, modules 1-7 and module 8's two receivers."""
     vdd = "{vdd}"
@@ -175,30 +249,19 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
     lines = [
         f".include {ROOT}/benches/bus.sp",
         f".include {ROOT}/benches/lane_top.sp",
-        f".include {STDCELLS.replace('$PDK_ROOT', os.environ.get('PDK_ROOT', '/opt/pdk'))}",
+        f".include {stdcells()}",
         "* supplies, one a part for the energy figure",
         f"vtxd vtxd 0 {vdd}", f"vtxs vtxs 0 {vdd}",
         f"vbd vbd 0 {vdd}", f"vbs vbs 0 {vdd}", f"vrxd vrxd 0 {vdd}", f"vrxs vrxs 0 {vdd}",
         f"vmd vmd 0 {vdd}", f"vms vms 0 {vdd}", f"vbench vbench 0 {vdd}", f"vcode vcode 0 {vdd}",
-        "* four 400 MHz phases through kit buffers",
     ]
-    for phase in range(4):
-        start = PHASE_START_S + phase * UI_S
-        lines += [f"vph{phase} pp{phase} 0 pulse(0 {vdd} {start:.4e} 50p 50p {2 * UI_S - 50e-12:.4e} {4 * UI_S:.4e})",
-                  f"xphb{phase} ph{phase} pp{phase} vbench 0 sg13g2_buf_4"]
+    lines += phase_sources() + reset_sources()
     lines += [
-        f"vrst rr 0 pwl(0 0 {TX_RESET_S:.4e} 0 {TX_RESET_S + 80e-12:.4e} {vdd})",
-        "xrstb rstn rr vbench 0 sg13g2_buf_2",
-        f"vrstr rrr 0 pwl(0 0 {RX_RESET_S:.4e} 0 {RX_RESET_S + 80e-12:.4e} {vdd})",
-        "xrstrb rstnr rrr vbench 0 sg13g2_buf_2",
         "* the RTL's output stage: kit buffers, launched just after clk200 rises",
         "xclkb clk200b clk200 vbench 0 sg13g2_buf_2",
     ]
-    if tx_words is None:
-        lines += [f"xtie{bit} d{bit} vbench 0 sg13g2_{'tiehi' if PREAMBLE_WORD[bit] else 'tielo'}" for bit in range(WORD_BITS)]
-    else:
-        lines += tx_words
-        lines += [f"xword{bit} d{bit} wd{bit} vbench 0 sg13g2_buf_1" for bit in range(WORD_BITS)]
+    lines += tx_words
+    lines += [f"xword{bit} d{bit} wd{bit} vbench 0 sg13g2_buf_1" for bit in range(WORD_BITS)]
     lines += [f"xstie{bit} sd{bit} vbench 0 sg13g2_{'tiehi' if STROBE_WORD[bit] else 'tielo'}" for bit in range(WORD_BITS)]
     lines += [
         "* transmitters",
@@ -231,7 +294,6 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
-        "option klu",
         f"save {' '.join(saves)}",
         f"tran 10p {stop_s:.4e} 0 10p",
         f"wrdata lane.txt {' '.join(saves)}",
@@ -259,38 +321,28 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", help="write the eye at module 8's pad to this PNG")
+    parser.add_argument("--bits", type=int, default=PRBS_BITS, help="PRBS7 bits compared (a short look; the rows need 254)")
     args = parser.parse_args()
     setting = Setting(args.corner)
     vdd = setting.vdd
     half = vdd / 2
 
-    # codes, by the bench's own searches until the logic sets them
+    # codes, by the bench's own searches until the logic sets them; the gain bit stays low until
+    # the logic's transistor-speed reading exists, since the pull-up code also reads resistor spread
     ron_code, ron, rtt_code, rtt = leg_codes(setting)
     dac_code = receiver_code(setting)
-    step_s = delay_step_s(setting)
-    codes = {"ron_code": ron_code, "rtt_code": rtt_code, "dac_code": dac_code, "delay_code": 0, "cal": gain_bit(rtt_code)}
-    print("codes: set by the bench's own searches on the transistors (legs.sp, rx_trim.sp, delay.sp), not by the logic")
-
-    # short run at delay code 0: clk200's edges and the strobe's phase at the sampler
-    nodes = ["v(clk200)", "v(dm)", "v(cks)"]
-    data, key = simulate(setting, "lane_phase", codes, None, 40e-9, nodes)
-    time = data["time"]
-    clk_edges = measure.crossings(time, data[key["v(clk200)"]], half, "rise")
-    data_edges = measure.crossings(time, data[key["v(dm)"]], half, "both")
-    strobe_edges = measure.crossings(time, data[key["v(cks)"]], half, "both")
-    late = 20e-9
-    data_phase = circular_phase(data_edges[data_edges > late])
-    strobe_phase = circular_phase(strobe_edges[strobe_edges > late])
-    wanted_s = (data_phase + UI_S / 2 - strobe_phase) % UI_S
-    codes["delay_code"] = min(63, max(0, round(wanted_s / step_s)))
+    codes = {"ron_code": ron_code, "rtt_code": rtt_code, "dac_code": dac_code,
+             "delay_code": strobe_delay_code(setting), "cal": 0}
+    print("codes: set by the bench's own searches on the transistors (legs.sp, rx_trim.sp, the strobe skew runs), not by the logic")
+    first_s = clk200_first_edge_s(setting)
 
     # main run: preamble, then PRBS7
-    prbs = measure.prbs7(PRBS_BITS + 2 * WORD_BITS)
+    bits = args.bits
+    prbs = measure.prbs7(bits + 2 * WORD_BITS)
     sent = PREAMBLE_WORD * PREAMBLE_WORDS + [int(bit) for bit in prbs]
     words = [sent[index:index + WORD_BITS] for index in range(0, len(sent), WORD_BITS)]
     words = [word + [0] * (WORD_BITS - len(word)) for word in words]
-    first = clk_edges[clk_edges > TX_RESET_S + 0.5e-9]
-    edges = [first[0] + WORD_S * k for k in range(-1, len(words) + 8)]
+    edges = [first_s + WORD_S * k for k in range(-1, len(words) + 8)]
     stop_s = edges[len(words)] + 16e-9
     nodes = ["v(clk200)", "v(cks)", "v(dm)", "v(m8p)", "v(m8n)", "v(clk200r)"] + [f"v(w{bit})" for bit in range(WORD_BITS)]
     data, key = simulate(setting, "lane", codes, word_sources(words, edges, vdd), stop_s, nodes)
@@ -306,11 +358,11 @@ def main():
     received = measure.words_to_bits([[received[bit][index] for bit in range(WORD_BITS)] for index in range(len(rx_edges))])
 
     start = len(PREAMBLE_WORD) * PREAMBLE_WORDS
-    found = measure.align_bits(sent, received, min_overlap=PRBS_BITS)
-    errors = measure.count_errors(sent, received, found["shift"], start, PRBS_BITS) if not found["inverted"] else PRBS_BITS
+    found = measure.align_bits(sent, received, min_overlap=bits)
+    errors = measure.count_errors(sent, received, found["shift"], start, bits) if not found["inverted"] else bits
     rate = measure.rate_gbps_from_strobe(time, data[key["v(cks)"]], half, skip=8)
 
-    window = (edges[PREAMBLE_WORDS + 1], edges[PREAMBLE_WORDS + 1] + PRBS_BITS * UI_S)
+    window = (edges[PREAMBLE_WORDS + 1], edges[PREAMBLE_WORDS + 1] + bits * UI_S)
     energy = {}
     for name in SUPPLIES:
         energy[name] = measure.energy_j(time, -data[key[f"i({name})"]], vdd, *window)
@@ -331,34 +383,25 @@ def main():
     print(f"word_shift = {found['shift']}")
     print(f"inverted = {int(found['inverted'])}")
     print(f"errors = {errors}")
-    print(f"bits = {PRBS_BITS}")
+    print(f"bits = {bits}")
     print(f"rate_gbps = {rate:.5g}")
-    print(f"energy_pj_per_bit = {measure.energy_pj_per_bit(e_data, e_strobe, PRBS_BITS):.4g}")
+    print(f"energy_pj_per_bit = {measure.energy_pj_per_bit(e_data, e_strobe, bits):.4g}")
     for name in SUPPLIES:
-        print(f"energy_{name}_pj_per_bit = {energy[name] / PRBS_BITS * 1e12:.4g}")
+        print(f"energy_{name}_pj_per_bit = {energy[name] / bits * 1e12:.4g}")
 
     if args.plot:
         phase, traces = measure.eye(time[time > window[0]], pad[time > window[0]], UI_S, window[0])
-        measure.plot_eye(args.plot, phase, traces, f"module 8 pad, differential, {setting.corner}, schematic lane, {PRBS_BITS} bits")
+        measure.plot_eye(args.plot, phase, traces, f"module 8 pad, differential, {setting.corner}, schematic lane, {bits} bits")
 
 
-WORD_VALID_S = 2.5e-9
-
-
-def circular_phase(times_s):
-    """The mean phase of a set of edge times within one UI."""
-    if len(times_s) < 4:
-        raise SimulationFailed("too few edges to find a phase")
-    angle = 2 * math.pi * (times_s % UI_S) / UI_S
-    mean = math.atan2(sum(map(math.sin, angle)), sum(map(math.cos, angle)))
-    return (mean % (2 * math.pi)) / (2 * math.pi) * UI_S
+WORD_VALID_S = 0.0
 
 
 def check_word_timing(measured_s, planned_s):
-    """The words were timed on clk200's edges from the short run: they must not have moved."""
-    later = measured_s[measured_s > TX_RESET_S + 0.5e-9][:len(planned_s)]
+    """The words were timed on clk200's edges from the clock run: they must not have moved."""
+    later = measured_s[measured_s > TX_RESET_S][:len(planned_s)]
     if len(later) < len(planned_s) or max(abs(later - planned_s)) > 0.3e-9:
-        raise SimulationFailed("clk200 moved between the short run and the lane run")
+        raise SimulationFailed("clk200 in the lane run is not where the clock run put it, so the words were mistimed")
 
 
 if __name__ == "__main__":

@@ -143,7 +143,7 @@ while k < 5
   let vp = v(ofp)
   let vn = v(ofn)
   let g = @n.x1.xn1.nsg13_lv_nmos[gm]
-  let now = i(vhn) - i(vhp)
+  let now = i(vhp) - i(vhn)
   set keep0 = "$&vp"
   set keep1 = "$&vn"
   set keep2 = "$&g"

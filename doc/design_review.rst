@@ -84,3 +84,56 @@ First review
      - degrades CI time
      - Binary searches, short rows for faults, full sweeps as make targets.
      - ``.ci/run`` prints each stage's time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - S1
+     - Receivers near the controller see larger pulses and echoes than module 8, and no row uses
+       them: at module 1 at ff the pulse is larger and the echoes scale with it, so false pulses could
+       invert bits up to the next edge.
+     - still open, listed
+     - A higher threshold setting for near modules, sized from the ripple there, and a lane with the
+       receiver at coupler 1.
+     - ``benches/channel.sp`` prints the pulse at modules 1 and 8 and the ripple at module 8 at every
+       corner; the near-module setting and its lane are ``near_module_threshold`` in
+       ``signoff/pending``.
+   * - S2
+     - A gain bit taken from the ZQ pull-up code reads resistor spread as well as transistor speed, so
+       slow silicon with low resistors reads fast.
+     - not built yet
+     - The gain bit comes from a transistor-speed reading (an inverter ring counted against clk100),
+       checked at crossed corners.
+     - ``gain_bit_speed`` in ``signoff/pending``; until the logic exists the lane bench holds the gain
+       bit low at every corner.
+   * - S3
+     - Phase drift of 150 ps after training reads as a persistent step of the divider's Gray state,
+       and a good word is realigned by two bits.
+     - not built yet
+     - A step only raises a suspicion; a known pattern confirms a two-bit shift before realignment, and
+       the reference state is recorded again after each delay-code change.
+     - ``strobe_slip_confirm`` in ``signoff/pending``.
+   * - S4
+     - A binary search of the strobe window at ss probes codes 0, 32 and 63, all near data transitions,
+       and reports an empty window on a healthy lane.
+     - not built yet
+     - Step through codes at most 0.1 UI apart until a passing region is found, then binary-search its
+       two edges.
+     - ``strobe_window_search`` in ``signoff/pending``.
+   * - S5
+     - The benches load the shared strobe with one bit's sampler instead of eight, so its edges and the
+       energy share are optimistic.
+     - fixed in part
+     - ``strobe_dist`` carries the strobe across eight bits with an estimated wire, and the lane and
+       delay benches load it with eight samplers and the deserialiser.
+     - ``benches/lane.py`` and ``benches/delay.sp``; the margin at the nearest and farthest bits is
+       ``strobe_bits`` in ``signoff/pending``.

@@ -1,13 +1,13 @@
-* threshold dac: 7-bit sign-magnitude current sinks on the rx_fe loads, 1.65 mV a step at tt, +-98 mV
+* threshold dac: 7-bit sign-magnitude current sinks on the rx_fe loads, 1.5 mV a step at tt, +-82 mV
 .subckt rx_dac ofp ofn c0 c1 c2 c3 c4 c5 c6 vdd vss
 
-* a code above 64 sinks (code - 63.5) units from ofp, which moves the input-referred offset
-* positive (the receiver acts as if inp were above inn); 63 and below sinks (63.5 - code) from ofn
+* a code above 64 sinks (code - 63.5) units from ofn, which raises ofp and moves the input-referred
+* offset positive (the receiver acts as if inp were above inn); 63 and below sinks (63.5 - code) from ofp
 
-* bias: replica of the amplifier's self-bias, so a unit tracks the input pair's gm
-* (unit over gm within 4 % at tt, ss, ff); a unit is two 0.4/1.5 devices, l=1.5 for matching
-XP1 bn bn vdd vdd sg13_lv_pmos w=0.45u l=0.5u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u m=1
-XN1 bn bn vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=4
+* bias: replica of the amplifier's self-bias, so a unit tracks the input pair's gm; a unit is two
+* 0.4/1.5 devices, l=1.5 for matching, and equals the bias current through the 0.7/0.5 load
+XP1 bn bn vdd vdd sg13_lv_pmos w=0.7u l=0.5u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u m=1
+XN1 bn bn vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=2
 
 * sign
 XN2 sb c6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=1
@@ -17,14 +17,14 @@ XP3 sg sb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps
 
 * half unit: one device, so codes 63 and 64 sit half a step either side of zero
 XN4 th bn vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XN5 ofp sg th vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
-XN6 ofn sb th vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+XN5 ofn sg th vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+XN6 ofp sb th vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
 
 * switches scale with the bit current so every tail sits at the same voltage
 * bit 0
 XN10 t0 bn vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=2
-XN11 ofp p0 t0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
-XN12 ofn n0 t0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+XN11 ofn p0 t0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+XN12 ofp n0 t0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
 XN13 a0 sg an0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XN14 an0 c0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XP13 a0 sg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
@@ -38,8 +38,8 @@ XN17 n0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 
 * bit 1
 XN20 t1 bn vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=4
-XN21 ofp p1 t1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
-XN22 ofn n1 t1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+XN21 ofn p1 t1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
+XN22 ofp n1 t1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=1
 XN23 a1 sg an1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XN24 an1 c1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XP23 a1 sg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
@@ -53,8 +53,8 @@ XN27 n1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 
 * bit 2
 XN30 t2 bn vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=8
-XN31 ofp p2 t2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u m=1
-XN32 ofn n2 t2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u m=1
+XN31 ofn p2 t2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u m=1
+XN32 ofp n2 t2 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u m=1
 XN33 a2 sg an2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XN34 an2 c2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XP33 a2 sg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
@@ -68,8 +68,8 @@ XN37 n2 c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 
 * bit 3
 XN40 t3 bn vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=16
-XN41 ofp p3 t3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
-XN42 ofn n3 t3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
+XN41 ofn p3 t3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
+XN42 ofp n3 t3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=1
 XN43 a3 sg an3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XN44 an3 c3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XP43 a3 sg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
@@ -83,8 +83,8 @@ XN47 n3 c3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 
 * bit 4
 XN50 t4 bn vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=32
-XN51 ofp p4 t4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
-XN52 ofn n4 t4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XN51 ofn p4 t4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XN52 ofp n4 t4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
 XN53 a4 sg an4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XN54 an4 c4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XP53 a4 sg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
@@ -98,8 +98,8 @@ XN57 n4 c4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 
 * bit 5
 XN60 t5 bn vss vss sg13_lv_nmos w=0.4u l=1.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u m=64
-XN61 ofp p5 t5 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u m=1
-XN62 ofn n5 t5 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u m=1
+XN61 ofn p5 t5 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u m=1
+XN62 ofp n5 t5 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u m=1
 XN63 a5 sg an5 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XN64 an5 c5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u m=1
 XP63 a5 sg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1

@@ -1,4 +1,4 @@
-* coupled-pulse receiver front end: decides the polarity of 300-400 ps pulses at 1.6 Gb/s, 0.53 mA at tt
+* coupled-pulse receiver front end: decides the polarity of 300-400 ps pulses at 1.6 Gb/s, 1.2 mA at tt
 .subckt rx_fe q qb inp inn cal ofp ofn vdd vss
 
 * input coupling, 28x28 um: 1.2 pF, 5.5 MHz corner with 24 kohm
@@ -12,33 +12,50 @@ XC3 vb vss cap_cmim w=12u l=12u m=1
 XR3 vb gp vss rppd w=0.5u l=45u b=0 m=1
 XR4 vb gn vss rppd w=0.5u l=45u b=0 m=1
 
-* self-biased amplifier, tail from the mirror node; gain 7, 0.9 GHz, 2.2 mS per input at tt
-* 16 um inputs: 10 uA/um keeps gm/id near 14 with the tail 60 mV out of triode
-XN1 ofp gp tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
-XN2 ofn gn tail vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
-XP1 ofn ofn vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u m=1
-* 10 um loads: ofp sits at 0.56 V, the threshold inverters' trip
-XP2 ofp ofn vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u m=1
-* l=0.2 tail: output resistance for the common mode
-XN3 tail ofn vss vss sg13_lv_nmos w=16u l=0.2u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u m=1
+* self-biased amplifier, tail from the mirror node; 4.8 mS per input at tt, 3.0 at ss
+* 24 um inputs, inp on the mirror side so ofp rises on a positive pulse
+XN1 ofp gn tail vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.7p pd=27.04u ps=33.8u m=1
+XN2 ofn gp tail vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.7p pd=27.04u ps=33.8u m=1
+XP1 ofn ofn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.32p pd=28.56u ps=33.32u m=1
+* 24 um loads: ofp sits at 0.54-0.58 V, the gain stage's trip
+XP2 ofp ofn vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.32p pd=28.56u ps=33.32u m=1
+* 48 um tail, l=0.2: sets the current through the mirror loop, output resistance for the common mode
+XN3 tail ofn vss vss sg13_lv_nmos w=48u l=0.2u ng=24 ad=9.12p as=9.88p pd=57.12u ps=61.88u m=1
 * equaliser m1, one device per polarity; each turn-off kick pushes toward the polarity just taken
 XN4 ofp sp ofn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XP4 ofp snb ofn vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-* gain bit m2: 62 kohm across the loads lowers the gain by about 10 %
+* equaliser on the gain stage, same one-shots
+XN74 g sp gr vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+XP74 g snb gr vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+* gain bit m2: 62 kohm across the loads
 XN5 ofp cal m2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XR5 m2 ofn vss rppd w=0.5u l=120u b=0 m=1
 * wire est. 30 um
 C1 ofp vss 3f
 C2 ofn vss 3f
 
-* threshold inverters: currents from the amplifier's own bias move the trips about 45 mV
-* either side of its level, 6 mV at the input (tt), so the trips track gm over corners
-XN6 pa ofp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-XP6 pa ofp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1
-XN60 pa ofn vss vss sg13_lv_nmos w=1.4u l=0.26u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u m=1
-XN16 na ofp vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u m=1
-XP16 na ofp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
-XP60 na ofn vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+* gain stage: inverter on ofp against a diode-connected inverter a third its size, gain about 2.5;
+* n:p 1.2:1 trips at the amplifier's level over corners
+XN70 g ofp vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1
+XP70 g ofp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XN72 g g vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XP72 g g vdd vdd sg13_lv_pmos w=0.67u l=0.13u ng=1 ad=0.228p as=0.228p pd=2.02u ps=2.02u m=1
+* replica on the bias node: gr is g's quiet level
+XN71 gr ofn vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1
+XP71 gr ofn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XN73 gr gr vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XP73 gr gr vdd vdd sg13_lv_pmos w=0.67u l=0.13u ng=1 ad=0.228p as=0.228p pd=2.02u ps=2.02u m=1
+
+* threshold inverters on g, skewed by currents from the replica level gr; a positive pulse
+* pulls g down and pa up
+XN6 pa g vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
+XP6 pa g vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u m=1
+* 0.7 um: pa trip about 60 mV under gr
+XN60 pa gr vss vss sg13_lv_nmos w=0.7u l=0.26u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u m=1
+XN16 na g vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u m=1
+XP16 na g vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u m=1
+* 3.2 um: na trip above gr, the pmos latch fires more readily than the nmos one
+XP60 na gr vdd vdd sg13_lv_pmos w=3.2u l=0.26u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u m=1
 
 * positive latch, precharged; 2 um evaluate and foot for speed, 0.3/0.5 keeper
 XP7 xp rpb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1

@@ -1,0 +1,164 @@
+delay: dly_line code sweep at 800 MHz, loaded by strobe_dist, eight samplers and deser
+.include $ROOT/spice/dly_line.sp
+.include $ROOT/spice/match.sp
+.include $ROOT/spice/strobe_dist.sp
+.include $ROOT/spice/sampler.sp
+.include $ROOT/spice/deser.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vdd vdd 0 {vdd}
+vs0 s0 0 0
+vs1 s1 0 0
+vs2 s2 0 0
+vs3 s3 0 0
+vs4 s4 0 0
+vs5 s5 0 0
+
+* 800 MHz, 40 ps edges, through kit inverters
+vck ck0 0 pulse(0 {vdd} 200p 40p 40p 585p 1250p)
+xa ck1 ck0 vdd 0 sg13g2_inv_1
+xb in ck1 vdd 0 sg13g2_inv_2
+xc1 dck1 ck0 vdd 0 sg13g2_inv_1
+xc2 din dck1 vdd 0 sg13g2_inv_2
+
+xdly out in s0 s1 s2 s3 s4 s5 vdd 0 dly_line
+xdist ck out vdd 0 strobe_dist
+xq0 qr0 qf0 0 ck vdd 0 sampler
+xq1 qr1 qf1 0 ck vdd 0 sampler
+xq2 qr2 qf2 0 ck vdd 0 sampler
+xq3 qr3 qf3 0 ck vdd 0 sampler
+xq4 qr4 qf4 0 ck vdd 0 sampler
+xq5 qr5 qf5 0 ck vdd 0 sampler
+xq6 qr6 qf6 0 ck vdd 0 sampler
+xq7 qr7 qf7 0 ck vdd 0 sampler
+xdes w0 w1 w2 w3 w4 w5 w6 w7 clk200r qr0 qf0 ck vdd vdd 0 deser
+
+* match with its own load, the data sampler
+xmat dout din vdd 0 match
+xqd dqr dqf dout ck vdd 0 sampler
+
+.control
+set num_threads=1
+* the codes on each side of every binary carry, where a binary-weighted line has its largest
+* steps; between carries each step is bit 0's, as the bits add within 1 ps
+compose codes values 0 1 2 3 4 7 8 15 16 31 32 62 63
+let count = length(codes)
+let vv = @vdd[dc]
+let vh = vv/2
+let dr = vector(count)*0
+let df = vector(count)*0
+let dprev = 0
+let i = 0
+while i lt count
+  let c = codes[i]
+  let k = c
+  alter vs0 dc = vv*(k%2)
+  let k = floor(k/2)
+  alter vs1 dc = vv*(k%2)
+  let k = floor(k/2)
+  alter vs2 dc = vv*(k%2)
+  let k = floor(k/2)
+  alter vs3 dc = vv*(k%2)
+  let k = floor(k/2)
+  alter vs4 dc = vv*(k%2)
+  let k = floor(k/2)
+  alter vs5 dc = vv*(k%2)
+  let tstop = 4n + dprev
+  if i = 0
+    let tstop = 6n
+  end
+  tran 5p $&tstop
+  let tr = -1
+  let tf = -1
+  meas tran tin when v(in)=vh rise=3
+  meas tran tinf when v(in)=vh fall=3
+  if i = 0
+    meas tran tr trig v(in) val=vh rise=3 targ v(out) val=vh rise=3
+    meas tran tf trig v(in) val=vh fall=3 targ v(out) val=vh fall=3
+  else
+* the edge that leaves within 300 ps before and 950 ps after the last code's delay
+    let t1 = tin + dprev - 300p
+    let t2 = tinf + dprev - 300p
+    let tout = -1
+    let toutf = -1
+    meas tran tout when v(out)=vh rise=1 td=$&t1
+    meas tran toutf when v(out)=vh fall=1 td=$&t2
+    if tout gt 0 and toutf gt 0
+      let tr = tout - tin
+      let tf = toutf - tinf
+    end
+  end
+  if tr lt 0 or tf lt 0
+    echo "error: no output edge at code $&c"
+    quit 1
+  end
+  let dr[i] = tr
+  let df[i] = tf
+  let dprev = (tr + tf)/2
+  if i = 0
+    let tm = -1
+    meas tran tm trig v(din) val=vh rise=3 targ v(dout) val=vh rise=3
+    if tm lt 0
+      echo "error: no match output edge"
+      quit 1
+    end
+    let match_error_ps = (tm - tr)*1e12
+    let v10 = 0.1*vv
+    let v90 = 0.9*vv
+    let ckr = -1
+    let ckf = -1
+    meas tran ckr trig v(ck) val=v10 rise=3 targ v(ck) val=v90 rise=3
+    meas tran ckf trig v(ck) val=v90 fall=3 targ v(ck) val=v10 fall=3
+    if ckr lt 0 or ckf lt 0
+      echo "error: no strobe edge at the samplers"
+      quit 1
+    end
+    let ck_rise_ps = ckr*1e12
+    let ck_fall_ps = ckf*1e12
+  end
+  destroy all
+  let i = i + 1
+end
+
+* steps across 0-1, 1-2, 2-3, 3-4, 7-8, 15-16, 31-32 and 62-63
+compose upper values 1 2 3 4 6 8 10 12
+compose lower values 0 1 2 3 5 7 9 11
+let stepr = vector(8)*0
+let stepf = vector(8)*0
+let j = 0
+while j lt 8
+  let stepr[j] = dr[upper[j]] - dr[lower[j]]
+  let stepf[j] = df[upper[j]] - df[lower[j]]
+  let j = j + 1
+end
+let d = (dr + df)/2
+let last = count - 1
+let range_ui = (d[last] - d[0])/625e-12
+let step_ps = vecmax(stepr)*1e12
+if vecmax(stepf) gt vecmax(stepr)
+  let step_ps = vecmax(stepf)*1e12
+end
+let min_step_ps = vecmin(stepr)*1e12
+if vecmin(stepf) lt vecmin(stepr)
+  let min_step_ps = vecmin(stepf)*1e12
+end
+let monotonic = min_step_ps gt 0
+let delay0_ps = d[0]*1e12
+let delay63_ps = d[last]*1e12
+let duty0_ps = (df[0] - dr[0])*1e12
+let duty63_ps = (df[last] - dr[last])*1e12
+let duty_ps = vecmax(abs(df - dr))*1e12
+echo "range_ui = $&range_ui"
+echo "step_ps = $&step_ps"
+echo "min_step_ps = $&min_step_ps"
+echo "monotonic = $&monotonic"
+echo "delay0_ps = $&delay0_ps"
+echo "delay63_ps = $&delay63_ps"
+echo "duty0_ps = $&duty0_ps"
+echo "duty63_ps = $&duty63_ps"
+echo "duty_max_ps = $&duty_ps"
+echo "match_error_ps = $&match_error_ps"
+echo "ck_rise_ps = $&ck_rise_ps"
+echo "ck_fall_ps = $&ck_fall_ps"
+.endc
+.end

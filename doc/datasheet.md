@@ -1,0 +1,55 @@
+# oshen-couple datasheet
+
+The data slice carries one bit and its forwarded strobe from a controller to the buffer chip on each of
+up to eight modules at 1.6 Gb/s per differential pair (UI 625 ps), in SG13G2 1.2 V CMOS. Supply is
+1.2 V ±5 % and the junction temperature 0 to 100 °C. The corners of every figure are those of
+`signoff/couple.limits.toml`: tt (1.2 V, 25 °C, kc 0.305, kl 0.165), ss (1.14 V, 100 °C, wcs passives,
+kc 0.27, kl 0.14) and ff (1.26 V, 0 °C, bcs passives, kc 0.34, kl 0.19).
+
+All figures below come from schematic simulations (no block is drawn yet). Each names the deck or
+script that printed it; `benches/sim CORNER DECK` reruns a deck, and `make lane CORNER=tt` reruns the
+lane.
+
+## Blocks
+
+| block | ports | function |
+|---|---|---|
+| `clkbuf` | ck0 ck1 ck2 ck3 ph0 ph1 ph2 ph3 vdd vss | four matched inverter chains from the 400 MHz quarter-rate phases |
+| `ser84` | q0..q3 clk200 d0..d7 ck0 ck2 rstn vdd vss | 8:4 retimer; clk200 = ck0 / 2 rises on the first ck0 rise at least 60 ps after rstn goes high |
+| `mux41` | dp dn q0..q3 ck0..ck3 vdd vss | 4:1 mux, dp = q_k while ck_k is high and ck_(k+1) low |
+| `predrv` | gp gn dp dn vdd vss | tapered inverters, gp = not dp |
+| `drv` | padp padn gp gn pd0..pd5 vdd vss | pseudo-open-drain pull-down, 4 × 240 + 300 ohm legs a side, each an NMOS with a series rppd, 6-bit binary trim gated with gp |
+| `term` | pad pub0..pub5 enb vdd vss | calibrated termination to vdd, the same leg group with PMOS switches; code and enable active low, static |
+| `pad` | pad vdd vss | ESD diodes and cap_cmim, at least 200 fF at 800 MHz |
+| `rx_fe` | q qb inp inn cal ofp ofn vdd vss | coupled-pulse integrating receiver: AC-coupled self-biased differential amplifier with gain bit, one dynamic latch a polarity with split self-reset, SR state |
+| `rx_dac` | ofp ofn c0..c6 vdd vss | 7-bit sign-magnitude current DAC into the amplifier's loads; code 64 is the centre, a higher code moves the input-referred offset positive |
+| `dly_line` | out in s0..s5 vdd vss | switched-load inverter line (cap_cmim behind NMOS switches), 6-bit binary |
+| `match` | out in vdd vss | the data path's copy of `dly_line` at code 0 |
+| `strobe_dist` | ck in vdd vss | strobe buffer across eight bits |
+| `sampler` | qr qf d ck vdd vss | flops on the rising and falling strobe edges |
+| `deser` | w0..w7 clk200r qr qf ck rstn vdd vss | 2:4:8 deserialiser on the strobe divided by 2 and 4; w0..w7 are valid around clk200r's rising edge |
+
+## Block figures
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| channel through loss to coupler 8 at 800 MHz (dB) | 4.35 | 4.50 | 4.18 | `benches/channel.sp` |
+| coupled pulse at module 8 for a 150 ps edge (mV) | 33.0 | 29.8 | 35.7 | `benches/channel.sp` |
+| coupled pulse at module 1 for a 150 ps edge (mV) | 38.9 | 34.6 | 42.8 | `benches/channel.sp` |
+| ripple at module 8 after the pulse (mV) | 0.90 | 0.86 | 0.93 | `benches/channel.sp` |
+| pad capacitance at 800 MHz, smallest over 0.8-1.2 V (fF) | 224 | 240 | 209 | `benches/pad.sp` |
+| driver code / Ron at 2/3 vdd (ohm) | 32 / 49.9 | 41 / 50.2 | 25 / 49.7 | `benches/legs.sp` |
+| termination code / Rtt at 2/3 vdd (ohm) | 32 / 49.7 | 41 / 50.1 | 23 / 50.3 | `benches/legs.sp` |
+| Ron at 0.6 / 1.0 V (ohm) | 49.85 / 50.02 | 50.03 / 50.38 | 49.67 / 49.78 | `benches/legs.sp` |
+| pad edge 20-80 % (ps) | 40 | 47 | 37 | `benches/drv_edge.sp` |
+| single-ended pad swing (V) | 0.400 | 0.379 | 0.422 | `benches/drv_edge.sp` |
+| transmit serial path: errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | `benches/tx.sp` |
+| transmit digital energy (pJ/bit) | 0.42 | 0.37 | 0.48 | `benches/tx.sp` |
+| DAC largest step (mV) | 1.65 | 1.71 | 1.73 | `benches/dac.sp` |
+| DAC range at codes 127 / 0 (mV) | +98 / −100 | +96 / −98 | +104 / −106 | `benches/dac.sp` |
+| receiver static threshold, half window (mV) | 6.4 | 8.4 | 5.9 | `benches/rx_trim.sp` |
+| receiver 300 ps pulse threshold (mV) | 23-30 | 49 | 23 | `benches/detect.sp` |
+| 17 mV, 300 ps pulses missed, of 12 | 12 | 12 | 12 | `benches/detect.sp` |
+
+The detect figures stand for the receiver as it is now: it misses the specification's 17 mV, 300 ps
+pulse at every corner, and the row stands in `signoff/pending`.

@@ -1,0 +1,88 @@
+# Design failures
+
+Each entry is a design that failed in simulation, its cause and the fix that replaced it.
+
+## Channel
+
+**Dielectric fit against a constant capacitance.** Fitting G = wC tan(delta) with a constant C cannot be
+done causally: the fit ran 8 % low on G, C fell 2 % by 4 GHz and the netlist's phase drifted 30 degrees from
+the model at 4 GHz. A wideband Debye dielectric in the model fixed it (G within 5 %, C within 0.1 %, phase
+within 5 degrees).
+
+**Bus netlist too slow.** A loss lump every 6 sections (3744 elements) took 113 s for 190 ns. A lump every
+12 sections (84 ps, Bragg frequency 6 GHz, above the fitted band) gives the same accuracy with 3016
+elements. Two-branch fits were rejected at 0.3 dB error at 800 MHz.
+
+**Inverse-FFT step read high.** A plain cumulative sum read 3.5 % high on a single-pole known answer
+(half-sample bias). Trapezoidal integration fixed it.
+
+## Transmitter
+
+**Static code switches bent Ron and loaded the pad.** With 0.6 um code switches in the resistor path, Ron
+moved 2.0 % over the swing at ss. Wider switches put 830-920 fF on the off side's pad and 309-329 fF on gp.
+The trim now gates binary segments with gp, so each branch is one rppd and one NMOS (linearity 0.69 %, gp
+60 fF).
+
+**First mux sizing too weak.** Flat 0.84/1.26 um three-high stacks gave a 214 ps selector edge and 81 ps
+of single-ended jitter at tt. The stacks were widened.
+
+**Shared-clock mux tree.** Sharing the top clock device between two branches made the boundaries switched
+by the middle device 24 ps late. Every branch now has its opening clock at the output.
+
+**PMOS stack too strong in the mux.** At twice the NMOS width, gp and gn were 16 ps apart at ss and ff.
+The PMOS is now 1.6 times the NMOS, and the skew is within 2 ps.
+
+**First pre-driver taper too weak.** A 7.4/11.2 um last stage gave a 112 ps gp edge at tt. The last stage
+is now 17.76/26.88 um with a fanout of about 4.
+
+**clk200 too late.** Taking clk200 through the divider's outputs and a buffer put the RTL's data 700 ps
+after ck0 at tt and cut the setup margin at ss. clk200 now comes straight from the divider's slave node.
+
+## Receiver
+
+**Ratio-skewed threshold inverters too slow.** Near threshold a width ratio moves an inverter's trip only
+logarithmically, so a 90 mV trip needed a weak device that could not drive the latch in 100 ps. The trips
+are now moved by currents from the amplifier's own bias.
+
+**DAC steps out of step with their binary weights.** Equal-width switches dropped more voltage in the high
+bits and the sinks sat in weak inversion (bit 2 at 70 % of its weight). Switch widths now scale with each
+bit's current, and the sinks are 0.4/1.5 um.
+
+**One dynamic latch path slow and asymmetric.** A PMOS-driven edge and a weak evaluate device added about
+100 ps. q is now driven through series pairs in the one-shot window.
+
+**DAC step drifting over corners.** A fixed-current DAC moved its input-referred step 2.5 times over
+corners because gm does. The DAC's bias now replicates the amplifier's self-bias.
+
+**Re-arm too slow at ss.** Three long-channel stages in the re-arm chain gave about 1.5 ns of dead time,
+and every second pulse of a one-UI burst was lost. The stages are now minimum length.
+
+**Pulse sensitivity short of the specification.** The amplifier's pole (about 0.9 GHz at a gain of 7) and
+the threshold inverters' pole integrate a 300 ps pulse to under half its height, so 300 ps pulses need
+23-30 mV at tt and 49 mV at ss against 17 mV. The static threshold is 6-8 mV. Open: `detect` stands in
+`signoff/pending`.
+
+## Lane
+
+**Lane too slow to simulate.** The first whole lane took 0.4 s a time point: 5000 MOS devices, 1300 rppd,
+and 36 terminations whose static code gating alone was 1000 devices. The four identical 240 ohm legs of
+each driver and termination are now one leg with its devices multiplied (the form LVS reduces them to),
+the terminations take their active-low code straight from the logic, and the RTL's stand-ins are kit
+buffers and inverters in place of kit flip-flops.
+
+**Subcircuit multiplier ignored.** `m=4` on a leg instance left the kit devices inside at their own
+`m=1`, so Ron came out four times too high. The leg takes a `legs` parameter that multiplies each device's
+`m` instead.
+
+## Benches
+
+**Code sweep slow.** `alterparam` and `reset` re-parsed the netlist for each code, and old operating-point
+plots slowed every `let`: 40 s for 64 codes. The bench now alters the code sources and destroys old plots
+(7 s).
+
+**A 0 V ammeter stopped a transient.** In series with an inverter output it gave "timestep too small".
+A 1 ohm sense resistor replaced it.
+
+**Control-language traps.** `ge` is an ngspice operator, so a vector of that name printed empty; `compose`
+read "a -b" as a subtraction; vectors made by `let` vanish with their plot; `{vdd}` is not substituted
+inside `.control`. Each bench works round them as its comments say.
