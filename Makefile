@@ -3,6 +3,7 @@ PY := $(PYTHON_VENV)/bin/python
 CORNER ?= tt
 SIGNOFF := signoff/couple.toml
 STAGE := benches/stage
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: all setup netlists check-netlists pytest signoff pending lane plots test clean
 

@@ -48,6 +48,8 @@ let vh = vv/2
 let dr = vector(count)*0
 let df = vector(count)*0
 let dprev = 0
+* match error and strobe edges of the code-0 run; vectors made here outlive that run's plot
+let extra = vector(3)*0
 let i = 0
 while i lt count
   let c = codes[i]
@@ -63,7 +65,8 @@ while i lt count
   alter vs4 dc = vv*(k%2)
   let k = floor(k/2)
   alter vs5 dc = vv*(k%2)
-  let tstop = 4n + dprev
+* room for the jump to the next measured code
+  let tstop = 5n + dprev
   if i = 0
     let tstop = 6n
   end
@@ -102,7 +105,7 @@ while i lt count
       echo "error: no match output edge"
       quit 1
     end
-    let match_error_ps = (tm - tr)*1e12
+    let extra[0] = (tm - tr)*1e12
     let v10 = 0.1*vv
     let v90 = 0.9*vv
     let ckr = -1
@@ -113,8 +116,8 @@ while i lt count
       echo "error: no strobe edge at the samplers"
       quit 1
     end
-    let ck_rise_ps = ckr*1e12
-    let ck_fall_ps = ckf*1e12
+    let extra[1] = ckr*1e12
+    let extra[2] = ckf*1e12
   end
   destroy all
   let i = i + 1
@@ -157,6 +160,9 @@ echo "delay63_ps = $&delay63_ps"
 echo "duty0_ps = $&duty0_ps"
 echo "duty63_ps = $&duty63_ps"
 echo "duty_max_ps = $&duty_ps"
+let match_error_ps = extra[0]
+let ck_rise_ps = extra[1]
+let ck_fall_ps = extra[2]
 echo "match_error_ps = $&match_error_ps"
 echo "ck_rise_ps = $&ck_rise_ps"
 echo "ck_fall_ps = $&ck_fall_ps"

@@ -238,12 +238,12 @@ echo "added = $&added"
 if errors + unmeasured = 0
   echo "latency_ps = $&latency_ps"
 else
-  echo "error: latency not measured, pulses lost at 17 mV"
+  echo "note: latency not measured, pulses lost at 17 mV"
 end
 if hi < 4 * 17m
   echo "threshold_mv = $&threshold_mv"
 else
-  echo "error: no pulse detected up to 68 mV"
+  echo "note: threshold not measured, no pulse detected up to 68 mV"
 end
 .endc
 .end

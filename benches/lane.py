@@ -141,20 +141,25 @@ def strobe_skew_s(setting, code):
 def strobe_delay_code(setting):
     """Data and strobe run the same transmitters, channel and receivers, and match is dly_line at code 0,
     so the strobe's edges sit on the data's transitions but for strobe_dist: the code adds the rest of
-    half a UI. A binary search, since the skew rises with the code."""
-    low, high = 0, 63
+    half a UI."""
+    return code_nearest(lambda code: strobe_skew_s(setting, code), UI_S / 2)
+
+
+def code_nearest(skew_of, target_s, codes=64):
+    """The code whose skew is nearest the target, by binary search, since the skew rises with the code."""
+    low, high = 0, codes - 1
     skew = {}
     while high - low > 1:
         middle = (low + high) // 2
-        skew[middle] = strobe_skew_s(setting, middle)
-        if skew[middle] < UI_S / 2:
+        skew[middle] = skew_of(middle)
+        if skew[middle] < target_s:
             low = middle
         else:
             high = middle
     for code in (low, high):
         if code not in skew:
-            skew[code] = strobe_skew_s(setting, code)
-    return min((low, high), key=lambda code: abs(skew[code] - UI_S / 2))
+            skew[code] = skew_of(code)
+    return min((low, high), key=lambda code: abs(skew[code] - target_s))
 
 
 def clk200_first_edge_s(setting):

@@ -58,9 +58,27 @@ corners because gm does. The DAC's bias now replicates the amplifier's self-bias
 and every second pulse of a one-UI burst was lost. The stages are now minimum length.
 
 **Pulse sensitivity short of the specification.** The amplifier's pole (about 0.9 GHz at a gain of 7) and
-the threshold inverters' pole integrate a 300 ps pulse to under half its height, so 300 ps pulses need
-23-30 mV at tt and 49 mV at ss against 17 mV. The static threshold is 6-8 mV. Open: `detect` stands in
-`signoff/pending`.
+the threshold inverters' pole integrate a 300 ps pulse to under half its height, so 300 ps pulses needed
+23-30 mV at tt and 49 mV at ss against 17 mV, with a static threshold of 6-8 mV. The amplifier now runs at
+2.2 times the current and a gain stage of about 2.5 sits between it and the threshold inverters: 17 mV
+pulses now pass at tt and ff, but at ss the pulse threshold is still 23-30 mV and the positive path's
+latch never fully fires. Open: `detect` stands in `signoff/pending`.
+
+**Gain stage tripped too high.** A plain 1/1.5 um inverter trips at 0.62-0.69 V, above the amplifier's
+0.54-0.57 V output, so its output sat at 1.0 V. The stage now has n:p of 1.2:1 and a diode-connected load,
+and its copy on the bias node gives the quiet level.
+
+**Gain stage recovered slowly.** With a load a fifth of the driver, the stage took about 1 ns to recover
+and blanked alternating pulses. The load is now a third of the driver, and the equaliser also shorts the
+stage's output to its quiet copy.
+
+**DAC shrank when the amplifier's gm grew.** Doubling gm cut the step to 0.74 mV and the range to
+±45 mV, since the unit current followed the old bias copy. The bias copy was rescaled (steps 1.5-1.65 mV,
+range ±77-89 mV).
+
+**Narrower threshold skews made the negative latch free-run.** Smaller skew devices let positives fire at
+ss, but the negative latch then kept firing on a quiet line. Not kept. Stronger keepers or larger
+threshold inverters pushed the threshold back to 30-49 mV; not kept either.
 
 ## Lane
 
