@@ -300,7 +300,7 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
         "set num_threads=1",
         "set wr_singlescale",
         f"save {' '.join(saves)}",
-        f"tran 10p {stop_s:.4e} 0 10p",
+        f"tran 10p {stop_s:.4e} 0 20p",
         f"wrdata lane.txt {' '.join(saves)}",
         ".endc",
     ]

@@ -20,7 +20,24 @@ switched-load delay line.
 
 ## Results
 
-RESULTS_TABLE
+Figures from schematic simulations; no block is drawn yet, and no figure comes from an extracted layout.
+The lane figures come from `make lane CORNER=tt` (the same script that signoff runs as the bench `lane`);
+the others from the decks named, run by `signoff run signoff/couple.toml` or by hand with `benches/sim`.
+The transient runs carry no device noise, so a lane run with no error proves no error rate.
+
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+LANE_ROWS
+| channel_loss: through loss at 800 MHz to coupler 8 | >= 4 dB | 4.35 | 4.50 | 4.18 | `benches/channel.sp` |
+| pad_cap: pad and ESD capacitance at 800 MHz | >= 200 fF | 224 | 240 | 209 | `benches/pad.sp` |
+| dac_step: largest DAC step, input-referred | <= 4 mV | 1.50 | 1.55 | 1.65 | `benches/dac.sp` |
+| detect: 17 mV, 300 ps pulses missed of 12 (row at ss) | 0 | 0 | 11 | 0 | `benches/detect.sp` |
+| delay_range: strobe delay line range | >= 1 UI | DELAY_TT | DELAY_SS | 1.06 | `benches/delay.sp` |
+
+Not built yet, and listed in `signoff/pending`: the ZQ replica and comparator, the logic and its flow,
+the link model (peak-distortion margin, budgets, BER estimate), the offset and strobe benches, the IBIS
+file, the receiver's layout and the four planted faults. The receiver misses 17 mV pulses at the slow
+corner; that row and every unmet row stand in `signoff/pending` with their reasons.
 
 ## Set-up and use
 
