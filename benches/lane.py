@@ -129,9 +129,18 @@ def strobe_skew_s(setting, code):
         "xsamp qr qf dm cks vcode 0 sampler",
     ]
     lines += [f"xother{bit} or{bit} of{bit} 0 cks vcode 0 sampler" for bit in range(7)]
-    lines += [".control", "set num_threads=1", "tran 5p 7n 0 10p",
-              "meas tran rise trig v(dm) val={0} rise=4 targ v(cks) val={0} rise=4".format(setting.vdd / 2),
-              "meas tran fall trig v(dm) val={0} fall=4 targ v(cks) val={0} fall=4".format(setting.vdd / 2),
+    # the line may swallow the first edges after an idle start, so pair each late data edge with the
+    # first strobe edge that follows it
+    half = setting.vdd / 2
+    lines += [".control", "set num_threads=1", "tran 5p 11n 0 10p",
+              f"meas tran datarise when v(dm)={half} rise=5",
+              f"meas tran datafall when v(dm)={half} fall=5",
+              "let from = datarise - 100p",
+              f"meas tran strobe_rise when v(cks)={half} rise=1 td=$&from",
+              "let from = datafall - 100p",
+              f"meas tran strobe_fall when v(cks)={half} fall=1 td=$&from",
+              "let rise = strobe_rise - datarise",
+              "let fall = strobe_fall - datafall",
               "echo \"skew_s = $&rise\"", "echo \"skew_fall_s = $&fall\"", ".endc"]
     found = figures(run_ngspice(setting, f"skew{code}", "\n".join(lines)))
     rise, fall = need(found, ["skew_s", "skew_fall_s"], f"the strobe skew run at code {code}")
