@@ -33,8 +33,8 @@ First review
      - blocks prbs, rate, strobe_margin
      - Split reset: a one-shot of at most 150 ps from the firing edge drives the equaliser, the delay
        chain re-arms only the latch that fired, the SR state takes one-shots of at most 200 ps.
-     - ``benches/detect.sp`` with alternating pulses one UI apart and isolated pulses, at ss; rows
-       ``prbs_tt``, ``prbs``, ``rate``.
+     - ``benches/detect.sp`` with alternating pulses one UI apart and isolated pulses, at ss (11 of 12
+       missed there, listed); rows ``prbs_tt``, ``prbs``, ``rate`` wait for the lane bench.
    * - R3
      - The strobe receiver is never trimmed: 5 mV of raw offset costs 80 ps of duty error, or fires on a
        quiet line.
@@ -83,7 +83,9 @@ First review
      - Full sweeps at every corner break the 30 minute CI aim.
      - degrades CI time
      - Binary searches, short rows for faults, full sweeps as make targets.
-     - ``.ci/run`` prints each stage's time.
+     - ``.ci/run`` prints each stage's time. The case held and went further than the plan expected: the
+       whole-lane transient alone did not finish a 200 ns run at tt in 90 CPU minutes, so it is out of
+       CI's configuration (``lane_cost`` in ``signoff/pending``).
 
 Second review
 -------------

@@ -22,17 +22,21 @@ switched-load delay line.
 
 Figures from schematic simulations; no block is drawn yet, and no figure comes from an extracted layout.
 The lane figures come from `make lane CORNER=tt` (the same script that signoff runs as the bench `lane`);
-the others from the decks named, run by `signoff run signoff/couple.toml` or by hand with `benches/sim`.
+the others from the decks named, as printed by `signoff run signoff/couple.toml` in a clean clone (the CI
+configuration; verdict SIGNOFF OPEN, every failure listed in `signoff/pending`).
 The transient runs carry no device noise, so a lane run with no error proves no error rate.
+The whole-lane bench (`make lane`) is built and runs its own code searches, but a 200 ns run at tt had
+not finished after 90 CPU minutes, so it is not part of CI's configuration and its rows stand in
+`signoff/pending` until its cost is cut.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-LANE_ROWS
+| prbs_tt, prbs, prbs_bits, rate, energy: the whole transistor lane | 0 errors in >= 254 bits, >= 1.6 Gb/s, <= 30 pJ/bit | not run | not run | not run | `benches/lane.py` (see below) |
 | channel_loss: through loss at 800 MHz to coupler 8 | >= 4 dB | 4.35 | 4.50 | 4.18 | `benches/channel.sp` |
 | pad_cap: pad and ESD capacitance at 800 MHz | >= 200 fF | 224 | 240 | 209 | `benches/pad.sp` |
 | dac_step: largest DAC step, input-referred | <= 4 mV | 1.50 | 1.55 | 1.65 | `benches/dac.sp` |
 | detect: 17 mV, 300 ps pulses missed of 12 (row at ss) | 0 | 0 | 11 | 0 | `benches/detect.sp` |
-| delay_range: strobe delay line range | >= 1 UI | DELAY_TT | DELAY_SS | 1.06 | `benches/delay.sp` |
+| delay_range: strobe delay line range | >= 1 UI | 1.45 | 2.08 | 1.06 | `benches/delay.sp` |
 
 Not built yet, and listed in `signoff/pending`: the ZQ replica and comparator, the logic and its flow,
 the link model (peak-distortion margin, budgets, BER estimate), the offset and strobe benches, the IBIS

@@ -45,11 +45,21 @@ lane.
 | single-ended pad swing (V) | 0.400 | 0.379 | 0.422 | `benches/drv_edge.sp` |
 | transmit serial path: errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | `benches/tx.sp` |
 | transmit digital energy (pJ/bit) | 0.42 | 0.37 | 0.48 | `benches/tx.sp` |
-| DAC largest step (mV) | 1.65 | 1.71 | 1.73 | `benches/dac.sp` |
-| DAC range at codes 127 / 0 (mV) | +98 / −100 | +96 / −98 | +104 / −106 | `benches/dac.sp` |
-| receiver static threshold, half window (mV) | 6.4 | 8.4 | 5.9 | `benches/rx_trim.sp` |
-| receiver 300 ps pulse threshold (mV) | 23-30 | 49 | 23 | `benches/detect.sp` |
-| 17 mV, 300 ps pulses missed, of 12 | 12 | 12 | 12 | `benches/detect.sp` |
+| DAC largest step (mV) | 1.50 | 1.55 | 1.65 | `benches/dac.sp` |
+| DAC range at codes 127 / 0 (mV) | +82 / −84 | +77 / −79 | +87 / −89 | `benches/dac.sp` |
+| receiver trained code | 64 | 64 | 63 | `benches/rx_trim.sp` |
+| receiver static threshold, half window (mV) | 2.7 | 3.8 | 2.2 | `benches/rx_trim.sp` |
+| receiver 300 ps pulse threshold (mV) | 15-17 | 23-30 | 11-13 | `benches/detect.sp` |
+| 17 mV, 300 ps pulses missed, of 12 | 0 | 11 | 0 | `benches/detect.sp` |
+| receiver latency, pulse peak to q (ps) | 267 | not measured | 136 | `benches/detect.sp` |
+| receiver and DAC supply current at code 64 (uA) | 1169 | 646 | 2261 | `benches/rx_op.sp` |
+| smallest saturation margin in the amplifier (mV) | 31 | 24 | 13 | `benches/rx_op.sp` |
+| delay line range (UI) | 1.45 | 2.08 | 1.06 | `benches/delay.sp` |
+| delay line largest step, at the binary carries (ps) | 17.3 | 25.9 | 12.5 | `benches/delay.sp` |
+| match against delay line at code 0 (ps) | −6.3 | −7.9 | −5.1 | `benches/delay.sp` |
+| strobe rise at the samplers, 10-90 % (ps) | 79 | 107 | 60 | `benches/delay.sp` |
 
-The detect figures stand for the receiver as it is now: it misses the specification's 17 mV, 300 ps
-pulse at every corner, and the row stands in `signoff/pending`.
+The receiver misses the specification's 17 mV, 300 ps pulse at ss, and its static threshold is under
+the 9-11 mV design point at every corner; both stand in `signoff/pending` with the detect row. The
+delay, DAC, pad and channel figures are those of the CI configuration's run; the rest come from the
+decks run by hand with `benches/sim` at each corner.

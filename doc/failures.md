@@ -86,13 +86,25 @@ threshold inverters pushed the threshold back to 30-49 mV; not kept either.
 and 36 terminations whose static code gating alone was 1000 devices. The four identical 240 ohm legs of
 each driver and termination are now one leg with its devices multiplied (the form LVS reduces them to),
 the terminations take their active-low code straight from the logic, and the RTL's stand-ins are kit
-buffers and inverters in place of kit flip-flops.
+buffers and inverters in place of kit flip-flops. That brought the lane to about 2600 MOS devices and 600
+rppd and 15 CPU s a simulated ns before the PRBS starts, but a 200 ns run at tt had still not finished
+after 90 CPU minutes. Open: the lane bench is out of CI's configuration (`lane_cost` in
+`signoff/pending`).
 
 **Subcircuit multiplier ignored.** `m=4` on a leg instance left the kit devices inside at their own
 `m=1`, so Ron came out four times too high. The leg takes a `legs` parameter that multiplies each device's
 `m` instead.
 
+**Strobe skew run lost its first edges at ss.** At long codes the delay line swallows the first strobe
+edges after an idle start, so pairing the fourth data edge with the fourth strobe edge fell outside the
+run. Each late data edge is now paired with the first strobe edge that follows it.
+
 ## Benches
+
+**Delay sweep too slow.** All 64 codes with the full load of eight samplers and the deserialiser took
+30-70 s a code. The bench now measures the codes on each side of every binary carry (13 codes), where a
+binary-weighted line has its largest steps; the run at the next measured code is lengthened to reach its
+edge.
 
 **Code sweep slow.** `alterparam` and `reset` re-parsed the netlist for each code, and old operating-point
 plots slowed every `let`: 40 s for 64 codes. The bench now alters the code sources and destroys old plots
