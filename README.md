@@ -50,7 +50,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the 
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others) and writes `doc/plots/eye_rx_pad.png` |
+| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others) and writes `doc/plots/eye_rx_pad.png`; it takes hours of CPU at present |
 | `make test` | builds everything from source, runs the project's tests, runs `signoff run signoff/couple.toml` whole and prints `signoff/pending`; `.ci/run` calls it |
 
 The sign-off tool `signoff` is a tool the project needs; it is installed on the machine, not in this
