@@ -404,8 +404,13 @@ def main():
         print(f"energy_{name}_pj_per_bit = {energy[name] / bits * 1e12:.4g}")
 
     if args.plot:
-        phase, traces = measure.eye(time[time > window[0]], pad[time > window[0]], UI_S, window[0])
-        measure.plot_eye(args.plot, phase, traces, f"module 8 pad, differential, {setting.corner}, schematic lane, {bits} bits")
+        plot_pad_eye(args.plot, time, pad, window[0], setting.corner, bits)
+
+
+def plot_pad_eye(path, time, pad, start_s, corner, bits):
+    kept = time >= start_s
+    phase, traces = measure.eye(time[kept], pad[kept], UI_S, time[kept][0])
+    measure.plot_eye(path, phase, traces, f"module 8 pad, differential, {corner}, schematic lane, {bits} bits")
 
 
 WORD_VALID_S = 0.0

@@ -84,7 +84,7 @@ First review
      - degrades CI time
      - Binary searches, short rows for faults, full sweeps as make targets.
      - ``.ci/run`` prints each stage's time. The case held and went further than the plan expected: the
-       whole-lane transient alone did not finish a 200 ns run at tt in 90 CPU minutes, so it is out of
+       whole-lane transient alone took 127 CPU minutes for its 200 ns run at tt, so it is out of
        CI's configuration (``lane_cost`` in ``signoff/pending``).
 
 Second review

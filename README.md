@@ -25,13 +25,20 @@ The lane figures come from `make lane CORNER=tt` (the same script that signoff r
 the others from the decks named, as printed by `signoff run signoff/couple.toml` in a clean clone (the CI
 configuration; verdict SIGNOFF OPEN, every failure listed in `signoff/pending`).
 The transient runs carry no device noise, so a lane run with no error proves no error rate.
-The whole-lane bench (`make lane`) is built and runs its own code searches, but a 200 ns run at tt had
-not finished after 90 CPU minutes, so it is not part of CI's configuration and its rows stand in
-`signoff/pending` until its cost is cut.
+The whole-lane bench is built and sets its own codes by short searches on the transistors (driver and
+termination code 32, DAC code 64, delay code 13 at tt). Its one run at tt, `benches/lane.py --corner tt`
+by hand (the command of `make lane`), compared 254 PRBS7 bits after a 24-UI preamble with no error, at
+1.600 Gb/s from the recovered strobe, with coupled pulses of +42.3/−42.6 mV at module 8's pad and
+15.5 pJ/bit (data TX 6.8, board terminations 5.8, data RX 1.05, and one eighth of the strobe's 14.3).
+That run took 127 minutes of CPU, so the bench is not part of CI's configuration: its rows stand in
+`signoff/pending` until its cost is cut, and no signoff run has judged them yet.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| prbs_tt, prbs, prbs_bits, rate, energy: the whole transistor lane | 0 errors in >= 254 bits, >= 1.6 Gb/s, <= 30 pJ/bit | not run | not run | not run | `benches/lane.py` (see below) |
+| prbs_tt, prbs: PRBS7 errors at module 8, whole transistor lane | 0 | 0 | not run | not run | `benches/lane.py`, hand run (see below) |
+| prbs_bits: bits compared | >= 254 | 254 | not run | not run | `benches/lane.py`, hand run |
+| rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | not run | not run | `benches/lane.py`, hand run |
+| energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.5 | | | `benches/lane.py`, hand run |
 | channel_loss: through loss at 800 MHz to coupler 8 | >= 4 dB | 4.35 | 4.50 | 4.18 | `benches/channel.sp` |
 | pad_cap: pad and ESD capacitance at 800 MHz | >= 200 fF | 224 | 240 | 209 | `benches/pad.sp` |
 | dac_step: largest DAC step, input-referred | <= 4 mV | 1.50 | 1.55 | 1.65 | `benches/dac.sp` |

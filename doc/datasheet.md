@@ -63,3 +63,23 @@ The receiver misses the specification's 17 mV, 300 ps pulse at ss, and its stati
 the 9-11 mV design point at every corner; both stand in `signoff/pending` with the detect row. The
 delay, DAC, pad and channel figures are those of the CI configuration's run; the rest come from the
 decks run by hand with `benches/sim` at each corner.
+
+## Lane
+
+One run of `benches/lane.py --corner tt` (schematic, 200 ns, 127 CPU minutes): both pairs on
+transistors through pads, the bus model's netlist and eight loaded modules, with the codes found by the
+bench's own searches (driver and termination 32, DAC 64, delay 13, gain bit low).
+
+| figure | value |
+|---|---|
+| PRBS7 bits compared after a 24-UI preamble / errors | 254 / 0 |
+| rate from the recovered strobe's period | 1.600 Gb/s |
+| coupled pulse peaks at module 8's pad | +42.3 / −42.6 mV |
+| lane energy, (E_data + E_strobe / 8) / bits | 15.46 pJ/bit |
+| data transmitter with its clock buffers and near-end termination | 6.79 pJ/bit |
+| data pair's board termination | 5.82 pJ/bit |
+| data receiver path at module 8 | 1.05 pJ/bit |
+| strobe transmitter, board termination and receiver path, whole | 14.35 pJ/bit |
+
+A transient carries no device noise, so 254 bits without error prove no error rate. The eye of the
+differential pad voltage from that run is `doc/plots/eye_rx_pad.png`.

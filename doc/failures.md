@@ -87,9 +87,12 @@ and 36 terminations whose static code gating alone was 1000 devices. The four id
 each driver and termination are now one leg with its devices multiplied (the form LVS reduces them to),
 the terminations take their active-low code straight from the logic, and the RTL's stand-ins are kit
 buffers and inverters in place of kit flip-flops. That brought the lane to about 2600 MOS devices and 600
-rppd and 15 CPU s a simulated ns before the PRBS starts, but a 200 ns run at tt had still not finished
-after 90 CPU minutes. Open: the lane bench is out of CI's configuration (`lane_cost` in
-`signoff/pending`).
+rppd and 15 CPU s a simulated ns before the PRBS starts, but the 200 ns run at tt still took 127 CPU
+minutes. Open: the lane bench is out of CI's configuration (`lane_cost` in `signoff/pending`).
+
+**Eye plot started outside its record.** The lane bench folded the pad waveform from the window's start,
+which lies just before the first kept sample, and the eye refused it after the 127-minute run. The eye now
+starts at the first kept sample.
 
 **Subcircuit multiplier ignored.** `m=4` on a leg instance left the kit devices inside at their own
 `m=1`, so Ron came out four times too high. The leg takes a `legs` parameter that multiplies each device's
