@@ -28,7 +28,7 @@ xpadp padp vdd vss pad
 xpadn padn vdd vss pad
 xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
 xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
-* rx_fe input, est.
+* rx_fe input: 21.5 fF at 800 MHz (ac of rx_fe with rx_dac, tt), plus 100 um of wire, est.
 cinp padp vss 40f
 cinn padn vss 40f
 .ends
