@@ -1,16 +1,23 @@
 #!/usr/bin/env python3
-"""The lane bench: one bit and its strobe on transistors, PRBS7 through pads and channel to module 8."""
+"""The lane bench: one bit and its strobe on transistors, PRBS7 through pads and channel to module 8.
+
+The 254 compared bits run as a few whole-lane transients side by side, one thread each. Each run has
+its own reset and sends a slice of the endless PRBS7 stream that starts LEAD_BITS before its counted
+window, so every counted bit has its real history; the windows tile both periods once.
+"""
 
 import argparse
+import concurrent.futures
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import time as clock
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import corners, measure  # noqa: E402
+from model import channel, corners, measure  # noqa: E402
 
 CELLS = ["clkbuf", "ser84", "mux41", "predrv", "drv", "term", "pad", "rx_fe", "rx_dac",
          "dly_line", "match", "strobe_dist", "sampler", "deser"]
@@ -20,15 +27,30 @@ WORD_BITS = 8
 WORD_S = WORD_BITS * UI_S
 PHASE_START_S = 1.0e-9
 TX_RESET_S = 3.0e-9
-RX_RESET_S = 12.0e-9
-PREAMBLE_WORDS = 3
-PREAMBLE_WORD = [1, 1, 0, 0, 1, 1, 0, 0]
+RX_RESET_S = 8.0e-9
 STROBE_WORD = [1, 0, 1, 0, 1, 0, 1, 0]
 PRBS_BITS = 2 * 127
+PIECES = 3
 CLOCK_TO_OUTPUT_S = 150e-12
+
+
+def lead_bits():
+    """Bits sent ahead of a counted window from inside the sequence: PRBS7's 7 bits of memory, then
+    the bus's longest echo, a round trip from the far end back to the driver, in whole words."""
+    length_m = (channel.LEAD_IN_M + (channel.MODULES - 1) * channel.DIMM_PITCH_M + channel.COUPLER_M
+                + channel.TAIL_M)
+    echo_bits = -(-2 * length_m * channel.bus_delay_s_per_m() // UI_S)
+    return int(-(-(7 + echo_bits) // WORD_BITS) * WORD_BITS)
+
+
+LEAD_BITS = lead_bits()
+# from the serialiser's capture of a word to that word at the receive logic: 14.6 ns at tt
+# (serialiser, bus, receiver, deserialiser), with room for the slow corner
+LATENCY_S = 16.5e-9
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector"
                    r"|unable to open|could not find", re.I | re.M)
+SUPPLIES = ["vtxd", "vtxs", "vbd", "vbs", "vrxd", "vrxs", "vmd", "vms"]
 
 
 class SimulationFailed(RuntimeError):
@@ -59,6 +81,7 @@ class Setting:
             self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), PDK="ihp-sg13g2")
         if not self.header.is_file() or not self.netlist.is_file():
             raise SimulationFailed("the header or the cells' netlist is missing")
+        self.cpu_s = {}
 
 
 def figures(text):
@@ -76,12 +99,16 @@ def run_ngspice(setting, name, body):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {setting.corner}\n.include {setting.header}\n.include {setting.netlist}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=setting.env, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    if done.returncode or ERROR.search(text):
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=setting.env,
+                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    setting.cpu_s[name] = usage.ru_utime + usage.ru_stime
+    text = (folder / "run.log").read_text()
+    if process.returncode or ERROR.search(text):
         bad = ERROR.search(text)
-        raise SimulationFailed(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(done.returncode)}); see {folder}/run.log")
+        raise SimulationFailed(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(process.returncode)}); see {folder}/run.log")
     return text
 
 
@@ -99,6 +126,54 @@ def need(found, names, source):
     return [found[name] for name in names]
 
 
+def stdcells():
+    return STDCELLS.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+# loads that the rows do not probe
+
+def multiplied_cell(netlist_text, cell, factor, suffix):
+    """A copy of a cell and the subcircuits it calls with every device m and wire capacitor times
+    factor: exactly factor copies of the cell in parallel whose inputs are tied together."""
+    blocks = {found[1].lower(): found[0] for found in
+              re.finditer(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*", netlist_text)}
+    if cell not in blocks:
+        raise SimulationFailed(f"the cells' netlist has no subcircuit {cell}")
+    wanted, order = [cell], []
+    while wanted:
+        name = wanted.pop()
+        if name in order:
+            continue
+        order.append(name)
+        for callee in re.findall(r"(?im)^x\S*\s.*?\s(\S+)\s*$", blocks[name]):
+            if callee.lower() in blocks:
+                wanted.append(callee.lower())
+    renamed = {name: f"{name}{suffix}" for name in order}
+    text = []
+    for name in order:
+        lines = []
+        for line in blocks[name].split("\n"):
+            words = line.split()
+            if not words or line.lstrip().startswith("*"):
+                lines.append(line)
+            elif words[0].lower() == ".subckt":
+                lines.append(line.replace(words[1], renamed[name], 1))
+            elif words[0].lower() in (".ends",):
+                lines.append(f".ends {renamed[name]}")
+            elif words[0][0] in "xX" and words[-1].lower() in renamed:
+                lines.append(" ".join(words[:-1] + [renamed[words[-1].lower()]]))
+            elif words[0][0] in "xX" and re.search(r"\bm=(\d+)\b", line):
+                lines.append(re.sub(r"\bm=(\d+)\b", lambda found: f"m={int(found[1]) * factor}", line))
+            elif words[0][0] in "xX" and "=" in line and not re.search(r"\bm=", line):
+                lines.append(f"{line} m={factor}")
+            elif words[0][0] in "cC" and len(words) == 4:
+                lines.append(" ".join(words[:3] + [f"{{{factor}*{words[3]}}}"]))
+            else:
+                raise SimulationFailed(f"{cell}: can't multiply the line '{line.strip()}'")
+        text.append("\n".join(lines))
+    return "\n".join(text)
+
+
 # code searches on the transistors
 
 def leg_codes(setting):
@@ -113,11 +188,25 @@ def receiver_code(setting):
     return int(code)
 
 
+RPPD_UNIT = "w=0.5u l=7.36u b=0"
+
+
+def rppd_unit_ohm(setting):
+    """One unit of the modules' stand-in termination at this corner, at the line's low level."""
+    lines = ["vhi hi 0 {vdd}", "vlo lo 0 {2*vdd/3}", f"xr hi lo 0 rppd {RPPD_UNIT} m=1",
+             ".control", "op", "let ohm = (v(hi) - v(lo)) / i(vlo)", "echo \"unit_ohm = $&ohm\"", ".endc"]
+    found = figures(run_ngspice(setting, "rppd_unit", "\n".join(lines)))
+    ohm, = need(found, ["unit_ohm"], "the rppd unit run")
+    return ohm
+
+
 def strobe_skew_s(setting, code):
     """Strobe at the samplers against data at the sampler's input, for one delay code, on the receive timing path alone."""
     levels = " ".join("vcode" if level else "0" for level in bits_of(code, 6))
     lines = [
         f".include {stdcells()}",
+        multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
+        ".options klu",
         "vcode vcode 0 {vdd}",
         "* the receivers' last stage: a kit inverter with real edges at 800 MHz",
         "vck a 0 pulse(0 {vdd} 200p 40p 40p 585p 1250p)",
@@ -127,12 +216,12 @@ def strobe_skew_s(setting, code):
         "xdist cks sd vcode 0 strobe_dist",
         "xmatch dm in vcode 0 match",
         "xsamp qr qf dm cks vcode 0 sampler",
+        "xother or of 0 cks vcode 0 sampler_x7",
     ]
-    lines += [f"xother{bit} or{bit} of{bit} 0 cks vcode 0 sampler" for bit in range(7)]
     # the line may swallow the first edges after an idle start, so pair each late data edge with the
     # first strobe edge that follows it
     half = setting.vdd / 2
-    lines += [".control", "set num_threads=1", "tran 5p 11n 0 10p",
+    lines += [".control", "set num_threads=1", "tran 5p 8.5n 0 10p",
               f"meas tran datarise when v(dm)={half} rise=5",
               f"meas tran datafall when v(dm)={half} fall=5",
               "let from = datarise - 100p",
@@ -181,7 +270,8 @@ def clk200_first_edge_s(setting):
         "xmux dp dn q0 q1 q2 q3 ck0 ck1 ck2 ck3 vtx 0 mux41",
         "xtie d0 vbench 0 sg13g2_tielo",
         "xclkb clk200b clk200 vbench 0 sg13g2_buf_2",
-        ".control", "set num_threads=1", "set wr_singlescale", "tran 10p 12n 0 10p", "wrdata clock.txt v(clk200)", ".endc",
+        ".options klu",
+        ".control", "set num_threads=1", "set wr_singlescale", "tran 10p 9n 0 10p", "wrdata clock.txt v(clk200)", ".endc",
     ]
     run_ngspice(setting, "clock", f".include {stdcells()}\n" + "\n".join(lines))
     data = measure.read_wrdata(setting.folder / "clock" / "clock.txt", ["clk200"])
@@ -192,6 +282,21 @@ def clk200_first_edge_s(setting):
     return float(edges[0])
 
 
+def search_codes(setting):
+    """Every code the lane needs, the searches side by side."""
+    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+        legs = pool.submit(leg_codes, setting)
+        trim = pool.submit(receiver_code, setting)
+        delay = pool.submit(strobe_delay_code, setting)
+        unit = pool.submit(rppd_unit_ohm, setting)
+        first = pool.submit(clk200_first_edge_s, setting)
+    ron_code, ron, rtt_code, rtt = legs.result()
+    # the gain bit stays low until the logic's transistor-speed reading exists, since the
+    # pull-up code also reads resistor spread
+    codes = {"ron_code": ron_code, "ron_ohm": ron, "rtt_code": rtt_code, "rtt_ohm": rtt,
+             "dac_code": trim.result(), "delay_code": delay.result(), "cal": 0,
+             "module_units": max(1, round(unit.result() / rtt)), "unit_ohm": unit.result()}
+    return codes, first.result()
 
 
 # the deck
@@ -215,19 +320,16 @@ def pwl(points, vdd, edge_s=80e-12):
 
 
 def word_sources(words, clk200_edges_s, vdd):
-    """The RTL's word: word k leaves its output stage a flop's clock-to-output after clk200 edge k."""
+    """The RTL's word, inverted for its kit inverters: word k leaves its output stage a flop's
+    clock-to-output after clk200 edge k."""
     if len(clk200_edges_s) < len(words):
         raise SimulationFailed("too few clk200 edges for the words sent")
     lines = []
     for bit in range(WORD_BITS):
-        points = [(0.0, words[0][bit])]
-        points += [(clk200_edges_s[k] + CLOCK_TO_OUTPUT_S, words[k][bit]) for k in range(1, len(words))]
+        points = [(0.0, 1 - words[0][bit])]
+        points += [(clk200_edges_s[k] + CLOCK_TO_OUTPUT_S, 1 - words[k][bit]) for k in range(1, len(words))]
         lines.append(f"vword{bit} wd{bit} 0 {pwl(points, vdd)}")
     return lines
-
-
-def stdcells():
-    return STDCELLS.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def phase_sources():
@@ -264,6 +366,13 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
         f".include {ROOT}/benches/bus.sp",
         f".include {ROOT}/benches/lane_top.sp",
         f".include {stdcells()}",
+        multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
+        f".param module_units={codes['module_units']}",
+        "* klu: the same solution as the default solver in 57 % of its time on this matrix. The looser",
+        "* charge and convergence tolerances cut the time points and Newton steps by a third;",
+        "* against a run at reltol 1e-4 and chgtol 1e-15 they keep module 8's pad peaks within 0.6 mV",
+        "* and the recovered strobe's edges within 10 ps (the defaults: 0.3 mV and 4 ps)",
+        ".options klu chgtol=1e-13 abstol=1e-10 vntol=1e-5",
         "* supplies, one a part for the energy figure",
         f"vtxd vtxd 0 {vdd}", f"vtxs vtxs 0 {vdd}",
         f"vbd vbd 0 {vdd}", f"vbs vbs 0 {vdd}", f"vrxd vrxd 0 {vdd}", f"vrxs vrxs 0 {vdd}",
@@ -271,25 +380,26 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
     ]
     lines += phase_sources() + reset_sources()
     lines += [
-        "* the RTL's output stage: kit buffers, launched just after clk200 rises",
+        "* the RTL's output stage: kit cells, launched just after clk200 rises",
         "xclkb clk200b clk200 vbench 0 sg13g2_buf_2",
     ]
     lines += tx_words
-    lines += [f"xword{bit} d{bit} wd{bit} vbench 0 sg13g2_buf_1" for bit in range(WORD_BITS)]
-    lines += [f"xstie{bit} sd{bit} vbench 0 sg13g2_{'tiehi' if STROBE_WORD[bit] else 'tielo'}" for bit in range(WORD_BITS)]
+    lines += [f"xword{bit} d{bit} wd{bit} vbench 0 sg13g2_inv_1" for bit in range(WORD_BITS)]
+    lines += ["xstrobehi strobehi vbench 0 sg13g2_tiehi", "xstrobelo strobelo vbench 0 sg13g2_tielo"]
+    strobe_bits = " ".join("strobehi" if level else "strobelo" for level in STROBE_WORD)
     lines += [
         "* transmitters",
         "xtxd padp padn clk200 d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 rstn "
         f"{pd_nodes} {pu_nodes} vtxd 0 txbit",
-        "xtxs spadp spadn sclk200 sd0 sd1 sd2 sd3 sd4 sd5 sd6 sd7 ph0 ph1 ph2 ph3 rstn "
+        f"xtxs spadp spadn sclk200 {strobe_bits} ph0 ph1 ph2 ph3 rstn "
         f"{pd_nodes} {pu_nodes} vtxs 0 txbit",
         "* the bus, data and strobe pairs",
         "xbusd padp padn " + " ".join(f"m{k}p m{k}n" for k in range(1, 9)) + " vbd 0 bus",
         "xbuss spadp spadn " + " ".join(f"sm{k}p sm{k}n" for k in range(1, 9)) + " vbs 0 bus",
     ]
     for module in range(1, 8):
-        lines += [f"xmodd{module} m{module}p m{module}n {pu_nodes} vmd 0 modload",
-                  f"xmods{module} sm{module}p sm{module}n {pu_nodes} vms 0 modload"]
+        lines += [f"xmodd{module} m{module}p m{module}n vmd 0 modload",
+                  f"xmods{module} sm{module}p sm{module}n vms 0 modload"]
     lines += [
         "* module 8: data and strobe receivers",
         f"xrxd qd qdb m8p m8n {cal} {dac_nodes} {pu_nodes} vrxd 0 rxfront",
@@ -299,10 +409,11 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
         "xdist cks sd vrxs 0 strobe_dist",
         "xsamp qr qf dm cks vrxd 0 sampler",
         "xdes w0 w1 w2 w3 w4 w5 w6 w7 clk200r qr qf cks rstnr vrxd 0 deser",
-        "* the other seven bits' samplers load the strobe",
+        "* the other seven bits' samplers load the strobe, inputs quiet",
+        "xother or of 0 cks vbench 0 sampler_x7",
+        "* the RX logic's input pins load the word",
+        "xclkr clk200rb clk200r vbench 0 sg13g2_buf_2",
     ]
-    lines += [f"xother{bit} or{bit} of{bit} 0 cks vbench 0 sampler" for bit in range(7)]
-    lines += ["* the RX logic's input pins load the word", "xclkr clk200rb clk200r vbench 0 sg13g2_buf_2"]
     lines += [f"xrxw{bit} rwn{bit} w{bit} vbench 0 sg13g2_inv_1" for bit in range(WORD_BITS)]
     lines += [
         ".control",
@@ -316,104 +427,128 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
     return "\n".join(lines)
 
 
-SUPPLIES = ["vtxd", "vtxs", "vbd", "vbs", "vrxd", "vrxs", "vmd", "vms"]
-
-
 def supply_vectors():
     return [f"i({name})" for name in SUPPLIES]
 
 
-def simulate(setting, name, codes, tx_words, stop_s, nodes):
-    saves = nodes + supply_vectors()
-    run_ngspice(setting, name, lane_body(setting, codes, tx_words, stop_s, saves))
+NODES = ["v(clk200)", "v(cks)", "v(m8p)", "v(m8n)", "v(clk200r)"] + [f"v(w{bit})" for bit in range(WORD_BITS)]
+
+
+def run_piece(setting, codes, first_s, window):
+    """One whole-lane run: the stream from LEAD_BITS before the window to the end of its last word."""
+    start, stop = window
+    length = LEAD_BITS + (stop - start)
+    sent = measure.prbs7_slice(start - LEAD_BITS, length + (-length % WORD_BITS))
+    words = [list(sent[index:index + WORD_BITS]) for index in range(0, len(sent), WORD_BITS)]
+    # word k is captured on clk200 edge k + 1, the first edge after reset being edges[1]
+    edges = [first_s + WORD_S * k for k in range(-1, len(words) + 8)]
+    stop_s = edges[len(words)] + LATENCY_S
+    name = f"lane{start:03d}"
+    saves = NODES + supply_vectors()
+    run_ngspice(setting, name, lane_body(setting, codes, word_sources(words, edges, setting.vdd), stop_s, saves))
     names = [re.sub(r"\W", "_", vector) for vector in saves]
     data = measure.read_wrdata(setting.folder / name / "lane.txt", names)
-    return data, dict(zip(saves, names))
+    key = dict(zip(saves, names))
+    time, half = data["time"], setting.vdd / 2
+
+    check_word_timing(measure.crossings(time, data[key["v(clk200)"]], half, "rise"), edges[1:len(words) + 1])
+
+    # received words, sampled as clk200r rises, halfway through each word
+    rx_edges = measure.crossings(time, data[key["v(clk200r)"]], half, "rise")
+    rx_edges = rx_edges[(rx_edges > RX_RESET_S + 2e-9) & (rx_edges < time[-1])]
+    if not len(rx_edges):
+        raise SimulationFailed(f"{name}: clk200r never rose after its reset")
+    received = [measure.sample_at(time, data[key[f"v(w{bit})"]], rx_edges, half) for bit in range(WORD_BITS)]
+    received = measure.words_to_bits([[received[bit][index] for bit in range(WORD_BITS)] for index in range(len(rx_edges))])
+    errors, found = measure.window_errors(sent, received, LEAD_BITS, stop - start)
+    rate = measure.rate_gbps_from_strobe(time, data[key["v(cks)"]], half, skip=8)
+
+    launch = edges[LEAD_BITS // WORD_BITS + 1]
+    span = (launch, launch + (stop - start) * UI_S)
+    energy = {name: measure.energy_j(time, -data[key[f"i({name})"]], setting.vdd, *span) for name in SUPPLIES}
+    pad = data[key["v(m8p)"]] - data[key["v(m8n)"]]
+    return {"window": window, "piece": measure.Piece(errors, stop - start, rate,
+                                                     sum(energy[part] for part in ("vtxd", "vbd", "vrxd", "vmd")),
+                                                     sum(energy[part] for part in ("vtxs", "vbs", "vrxs", "vms"))),
+            "energy": energy, "shift": found.shift, "inverted": found.inverted,
+            "time": time, "pad": pad, "counted_from_s": span[0], "simulated_ns": stop_s * 1e9, "name": name}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", help="write the eye at module 8's pad to this PNG")
+    parser.add_argument("--pieces", type=int, default=PIECES, help="whole-lane runs side by side")
     parser.add_argument("--bits", type=int, default=PRBS_BITS, help="PRBS7 bits compared (a short look; the rows need 254)")
     args = parser.parse_args()
     setting = Setting(args.corner)
-    vdd = setting.vdd
-    half = vdd / 2
+    started = clock.time()
 
-    # codes, by the bench's own searches until the logic sets them; the gain bit stays low until
-    # the logic's transistor-speed reading exists, since the pull-up code also reads resistor spread
-    ron_code, ron, rtt_code, rtt = leg_codes(setting)
-    dac_code = receiver_code(setting)
-    codes = {"ron_code": ron_code, "rtt_code": rtt_code, "dac_code": dac_code,
-             "delay_code": strobe_delay_code(setting), "cal": 0}
+    codes, first_s = search_codes(setting)
     print("codes: set by the bench's own searches on the transistors (legs.sp, rx_trim.sp, the strobe skew runs), not by the logic")
-    first_s = clk200_first_edge_s(setting)
+    print(f"modules 1-7: terminations of {codes['module_units']} kit rppd units of {codes['unit_ohm']:.4g} ohm, "
+          f"the calibrated {codes['rtt_ohm']:.4g} ohm; module 8 and the transmitters keep their transistor legs")
+    searched = clock.time()
 
-    # main run: preamble, then PRBS7
-    bits = args.bits
-    prbs = measure.prbs7(bits + 2 * WORD_BITS)
-    sent = PREAMBLE_WORD * PREAMBLE_WORDS + [int(bit) for bit in prbs]
-    words = [sent[index:index + WORD_BITS] for index in range(0, len(sent), WORD_BITS)]
-    words = [word + [0] * (WORD_BITS - len(word)) for word in words]
-    edges = [first_s + WORD_S * k for k in range(-1, len(words) + 8)]
-    stop_s = edges[len(words)] + 16e-9
-    nodes = ["v(clk200)", "v(cks)", "v(dm)", "v(m8p)", "v(m8n)", "v(clk200r)"] + [f"v(w{bit})" for bit in range(WORD_BITS)]
-    data, key = simulate(setting, "lane", codes, word_sources(words, edges, vdd), stop_s, nodes)
-    time = data["time"]
+    windows = measure.counted_windows(args.bits, args.pieces)
+    print(f"codes found in {searched - started:.0f} s; {len(windows)} lane runs side by side", file=sys.stderr, flush=True)
+    with concurrent.futures.ThreadPoolExecutor(len(windows)) as pool:
+        running = [pool.submit(run_piece, setting, codes, first_s, window) for window in windows]
+        for done in concurrent.futures.as_completed(running):
+            finished = done.result()
+            print(f"{finished['name']} done after {clock.time() - started:.0f} s", file=sys.stderr, flush=True)
+        pieces = [run.result() for run in running]
+    totals = measure.lane_totals([piece["piece"] for piece in pieces])
 
-    measured_clk = measure.crossings(time, data[key["v(clk200)"]], half, "rise")
-    check_word_timing(measured_clk, edges[1:len(words) + 1])
+    for piece in pieces:
+        start, stop = piece["window"]
+        print(f"{piece['name']}: counted bits {start}-{stop - 1} of the PRBS7 stream, sent from bit {start - LEAD_BITS}, "
+              f"{piece['simulated_ns']:.1f} ns, {setting.cpu_s[piece['name']]:.0f} CPU s, "
+              f"errors {piece['piece'].errors}, word shift {piece['shift']}, inverted {int(piece['inverted'])}")
+    lane_cpu = sum(setting.cpu_s[piece["name"]] for piece in pieces)
+    search_cpu = sum(seconds for name, seconds in setting.cpu_s.items() if not name.startswith("lane"))
+    positive = max(float(piece["pad"][piece["time"] > piece["counted_from_s"]].max()) for piece in pieces)
+    negative = min(float(piece["pad"][piece["time"] > piece["counted_from_s"]].min()) for piece in pieces)
+    simulated_ns = sum(piece["simulated_ns"] for piece in pieces)
 
-    # received words, sampled inside their valid window after clk200r rises
-    rx_edges = measure.crossings(time, data[key["v(clk200r)"]], half, "rise")
-    rx_edges = rx_edges[(rx_edges > RX_RESET_S + 2e-9) & (rx_edges + WORD_VALID_S < time[-1])]
-    received = [measure.sample_at(time, data[key[f"v(w{bit})"]], rx_edges + WORD_VALID_S, half) for bit in range(WORD_BITS)]
-    received = measure.words_to_bits([[received[bit][index] for bit in range(WORD_BITS)] for index in range(len(rx_edges))])
-
-    start = len(PREAMBLE_WORD) * PREAMBLE_WORDS
-    found = measure.align_bits(sent, received, min_overlap=bits)
-    errors = measure.count_errors(sent, received, found["shift"], start, bits) if not found["inverted"] else bits
-    rate = measure.rate_gbps_from_strobe(time, data[key["v(cks)"]], half, skip=8)
-
-    window = (edges[PREAMBLE_WORDS + 1], edges[PREAMBLE_WORDS + 1] + bits * UI_S)
-    energy = {}
-    for name in SUPPLIES:
-        energy[name] = measure.energy_j(time, -data[key[f"i({name})"]], vdd, *window)
-    e_data = sum(energy[name] for name in ("vtxd", "vbd", "vrxd", "vmd"))
-    e_strobe = sum(energy[name] for name in ("vtxs", "vbs", "vrxs", "vms"))
-    pad = data[key["v(m8p)"]] - data[key["v(m8n)"]]
-    positive, _, negative, _ = measure.pulse_peaks(time[time > window[0]], pad[time > window[0]])
-
-    print(f"ron_code = {ron_code}")
-    print(f"ron_search_ohm = {ron:.4g}")
-    print(f"rtt_code = {rtt_code}")
-    print(f"rtt_search_ohm = {rtt:.4g}")
-    print(f"dac_code = {dac_code}")
+    print(f"ron_code = {codes['ron_code']}")
+    print(f"ron_search_ohm = {codes['ron_ohm']:.4g}")
+    print(f"rtt_code = {codes['rtt_code']}")
+    print(f"rtt_search_ohm = {codes['rtt_ohm']:.4g}")
+    print(f"dac_code = {codes['dac_code']}")
     print(f"cal = {codes['cal']}")
     print(f"delay_code = {codes['delay_code']}")
     print(f"pad_pulse_pos_mv = {positive * 1e3:.4g}")
     print(f"pad_pulse_neg_mv = {negative * 1e3:.4g}")
-    print(f"word_shift = {found['shift']}")
-    print(f"inverted = {int(found['inverted'])}")
-    print(f"errors = {errors}")
-    print(f"bits = {bits}")
-    print(f"rate_gbps = {rate:.5g}")
-    print(f"energy_pj_per_bit = {measure.energy_pj_per_bit(e_data, e_strobe, bits):.4g}")
+    print(f"errors = {totals['errors']}")
+    print(f"bits = {totals['bits']}")
+    print(f"rate_gbps = {totals['rate_gbps']:.5g}")
+    print(f"energy_pj_per_bit = {totals['energy_pj_per_bit']:.4g}")
     for name in SUPPLIES:
-        print(f"energy_{name}_pj_per_bit = {energy[name] / bits * 1e12:.4g}")
+        share = sum(piece["energy"][name] for piece in pieces) / totals["bits"] * 1e12
+        print(f"energy_{name}_pj_per_bit = {share:.4g}")
+    print(f"pieces = {len(pieces)}")
+    print(f"simulated_ns = {simulated_ns:.4g}")
+    print(f"lane_cpu_s = {lane_cpu:.4g}")
+    print(f"lane_cpu_s_per_ns = {lane_cpu / simulated_ns:.4g}")
+    print(f"search_cpu_s = {search_cpu:.4g}")
+    print(f"cpu_s_per_bit = {(lane_cpu + search_cpu) / totals['bits']:.4g}")
+    print(f"search_wall_s = {searched - started:.4g}")
+    print(f"wall_s = {clock.time() - started:.4g}")
 
     if args.plot:
-        plot_pad_eye(args.plot, time, pad, window[0], setting.corner, bits)
+        plot_pad_eye(args.plot, pieces, setting.corner, totals["bits"])
 
 
-def plot_pad_eye(path, time, pad, start_s, corner, bits):
-    kept = time >= start_s
-    phase, traces = measure.eye(time[kept], pad[kept], UI_S, time[kept][0])
-    measure.plot_eye(path, phase, traces, f"module 8 pad, differential, {corner}, schematic lane, {bits} bits")
-
-
-WORD_VALID_S = 0.0
+def plot_pad_eye(path, pieces, corner, bits):
+    phases, traces = [], []
+    for piece in pieces:
+        kept = piece["time"] >= piece["counted_from_s"]
+        phase, folded = measure.eye(piece["time"][kept], piece["pad"][kept], UI_S, piece["time"][kept][0])
+        phases.append(phase)
+        traces.append(folded)
+    import numpy
+    measure.plot_eye(path, phases[0], numpy.concatenate(traces), f"module 8 pad, differential, {corner}, schematic lane, {bits} bits")
 
 
 def check_word_timing(measured_s, planned_s):

@@ -22,12 +22,15 @@ xfe q qb padp padn cal ofp ofn vdd vss rx_fe
 xdac ofp ofn c0 c1 c2 c3 c4 c5 c6 vdd vss rx_dac
 .ends
 
-* modules 1 to 7: pad, termination and the receiver's input capacitance
-.subckt modload padp padn pu0 pu1 pu2 pu3 pu4 pu5 vdd vss
+* modules 1 to 7: pad, termination and the receiver's input capacitance. The termination is kit
+* rppd, module_units units in parallel trimmed to the calibrated leg's resistance at the corner:
+* these modules are quiet and their legs' gates static; the 28 transistor terminations held a quarter
+* of the lane's devices, and the resistors move module 8's pad by 0.22 mV at most (tt, first 12 ns)
+.subckt modload padp padn vdd vss
 xpadp padp vdd vss pad
 xpadn padn vdd vss pad
-xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
-xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
+xtermp padp vdd vss rppd w=0.5u l=7.36u b=0 m={module_units}
+xtermn padn vdd vss rppd w=0.5u l=7.36u b=0 m={module_units}
 * rx_fe input: 21.5 fF at 800 MHz (ac of rx_fe with rx_dac, tt), plus 100 um of wire, est.
 cinp padp vss 40f
 cinn padn vss 40f

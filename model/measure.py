@@ -347,3 +347,61 @@ def plot_eye(path, phase_s, traces, title):
     if size >= 100_000:
         raise ValueError(f"{path}: plot is {size} bytes, over 100 kB")
     return path
+
+
+def counted_windows(total_bits, pieces, word_bits=8):
+    """[start, stop) windows that tile bits 0 .. total_bits - 1 once, each start on a word boundary."""
+    total_bits = _integer(total_bits, "total bits", 1)
+    pieces = _integer(pieces, "pieces", 1)
+    word_bits = _integer(word_bits, "word bits", 1)
+    size = -(-total_bits // (pieces * word_bits)) * word_bits
+    return [(start, min(start + size, total_bits)) for start in range(0, total_bits, size)]
+
+
+def prbs7_slice(first, count, seed=0x7F):
+    """count bits of the endless PRBS7 stream from index first, which may be negative."""
+    first = _integer(first, "first", -(1 << 40))
+    count = _integer(count, "count", 1)
+    return np.take(prbs7(127, seed), np.arange(first, first + count), mode="wrap")
+
+
+def window_errors(sent, received, start, count):
+    """(errors, alignment) over sent[start:start + count], received aligned on the whole record.
+
+    A received record that is the inverse of the sent one counts every bit of the window as an
+    error; one that does not reach over the whole window can't be judged and raises.
+    """
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    start = _integer(start, "start", 0)
+    count = _integer(count, "count", 1)
+    if start + count > sent.size:
+        raise ValueError("window: sent stream is shorter than the window")
+    found = align_bits(sent, received, min_overlap=min(count, received.size))
+    if start - found.shift < 0 or start + count - found.shift > received.size:
+        raise ValueError("window: the received record does not reach over the counted window")
+    if found.inverted:
+        return count, found
+    return count_errors(sent, received, found.shift, start, count), found
+
+
+@dataclasses.dataclass
+class Piece:
+    errors: int
+    bits: int
+    rate_gbps: float
+    energy_data_j: float
+    energy_strobe_j: float
+
+
+def lane_totals(pieces):
+    """Errors, bits and energy added over the pieces; the slowest piece's rate."""
+    if not pieces:
+        raise ValueError("lane: no pieces")
+    errors = sum(_integer(piece.errors, "errors", 0) for piece in pieces)
+    bits = sum(_integer(piece.bits, "bits", 1) for piece in pieces)
+    rate = min(_scalar(piece.rate_gbps, "rate") for piece in pieces)
+    e_data = sum(_scalar(piece.energy_data_j, "data energy") for piece in pieces)
+    e_strobe = sum(_scalar(piece.energy_strobe_j, "strobe energy") for piece in pieces)
+    return {"errors": errors, "bits": bits, "rate_gbps": rate,
+            "energy_pj_per_bit": energy_pj_per_bit(e_data, e_strobe, bits)}

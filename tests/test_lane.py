@@ -60,3 +60,55 @@ def test_word_timing_check_catches_a_moved_clock():
     lane.check_word_timing(numpy.array(planned), planned)
     with pytest.raises(lane.SimulationFailed):
         lane.check_word_timing(numpy.array([p + 1e-9 for p in planned]), planned)
+
+
+def test_word_sources_drive_the_kit_inverters_with_the_complement():
+    words = [[1, 0, 0, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 0, 0, 1]]
+    lines = lane.word_sources(words, [1e-9, 6e-9, 11e-9], 1.2)
+    assert lines[0] == "vword0 wd0 0 pwl(0 0 6.1500e-09 0 6.2300e-09 1.2)"
+    assert lines[7] == "vword7 wd7 0 pwl(0 1.2 6.1500e-09 1.2 6.2300e-09 0)"
+
+
+CELL = """* two-level cell
+.subckt leaf q a vdd vss
+XN0 q a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=2
+XP0 q a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+C0 q vss 4f
+.ends leaf
+.subckt top y a vdd vss
+* wire
+X1 y a vdd vss leaf
+.ends top
+.subckt other y vdd vss
+.ends other
+"""
+
+
+def test_multiplied_cell_scales_every_device_and_wire_load():
+    text = lane.multiplied_cell(CELL, "top", 7, "_x7")
+    assert ".subckt top_x7 y a vdd vss" in text and ".subckt leaf_x7 q a vdd vss" in text
+    assert "X1 y a vdd vss leaf_x7" in text
+    assert "XN0 q a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=14" in text
+    assert "XP0 q a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=7" in text
+    assert "C0 q vss {7*4f}" in text
+    assert "other" not in text
+
+
+def test_multiplied_cell_refuses_a_missing_cell_or_a_line_it_cannot_scale():
+    with pytest.raises(lane.SimulationFailed):
+        lane.multiplied_cell(CELL, "nothere", 7, "_x7")
+    with pytest.raises(lane.SimulationFailed):
+        lane.multiplied_cell(CELL.replace("C0 q vss 4f", "R0 q vss 1k"), "top", 7, "_x7")
+
+
+def test_lead_covers_the_pattern_memory_and_the_bus_echo_in_whole_words():
+    echo_ui = 2 * 0.3759 * lane.channel.bus_delay_s_per_m() / lane.UI_S
+    assert lane.LEAD_BITS % 8 == 0
+    assert lane.LEAD_BITS >= 7 + echo_ui
+    assert lane.LEAD_BITS - 8 < 7 + echo_ui
+    assert lane.LEAD_BITS == 16
+
+
+def test_module_terminations_use_the_unit_that_the_bench_measures():
+    top = (ROOT / "benches" / "lane_top.sp").read_text()
+    assert top.count(f"rppd {lane.RPPD_UNIT} m={{module_units}}") == 2

@@ -398,3 +398,84 @@ def test_plot_eye_is_a_small_png(tmp_path):
     assert 1000 < len(data) < 100_000
     with pytest.raises(ValueError):
         measure.plot_eye(tmp_path / "bad.png", np.arange(3), np.ones((2, 4)), "bad")
+
+
+# pieces of the lane
+
+@pytest.mark.parametrize("total, pieces", [(254, 4), (254, 3), (254, 1), (64, 8), (9, 2)])
+def test_counted_windows_tile_once_from_word_boundaries(total, pieces):
+    windows = measure.counted_windows(total, pieces)
+    covered = [bit for start, stop in windows for bit in range(start, stop)]
+    assert covered == list(range(total))
+    assert all(start % 8 == 0 for start, _ in windows)
+    assert len(windows) <= pieces
+
+
+def test_counted_windows_split_254_in_four():
+    assert measure.counted_windows(254, 4) == [(0, 64), (64, 128), (128, 192), (192, 254)]
+
+
+@pytest.mark.parametrize("total, pieces", [(0, 4), (254, 0), (254.0, 4), ("254", 4)])
+def test_counted_windows_reject_bad_counts(total, pieces):
+    with pytest.raises(ValueError):
+        measure.counted_windows(total, pieces)
+
+
+def test_prbs7_slice_is_the_endless_stream():
+    period = measure.prbs7(127)
+    assert np.array_equal(measure.prbs7_slice(0, 254), measure.prbs7(254))
+    assert np.array_equal(measure.prbs7_slice(120, 20), np.concatenate((period[120:], period[:13])))
+    assert np.array_equal(measure.prbs7_slice(-16, 16), period[-16:])
+    assert not np.array_equal(measure.prbs7_slice(-16, 16), period[:16])
+
+
+def test_window_errors_counts_only_the_window():
+    sent = measure.prbs7_slice(-16, 96)
+    received = np.concatenate(([1, 0, 1], sent))
+    received[3 + 5] ^= 1           # in the lead, not counted
+    received[3 + 16 + 10] ^= 1     # in the window
+    received[3 + 16 + 11] ^= 1
+    errors, found = measure.window_errors(sent, received, 16, 64)
+    assert (errors, found.shift, found.inverted) == (2, -3, False)
+
+
+def test_window_errors_counts_an_inverted_record_as_all_wrong():
+    sent = measure.prbs7_slice(0, 96)
+    errors, found = measure.window_errors(sent, 1 - sent, 16, 64)
+    assert errors == 64 and found.inverted
+
+
+def test_window_errors_refuses_a_record_that_ends_inside_the_window():
+    sent = measure.prbs7_slice(0, 96)
+    with pytest.raises(ValueError):
+        measure.window_errors(sent, sent[:60], 16, 64)
+    with pytest.raises(ValueError):
+        measure.window_errors(sent, sent[30:], 16, 64)
+
+
+@pytest.mark.parametrize("received", [[], [0, 2, 1], np.ones((4, 8))])
+def test_window_errors_rejects_a_garbled_record(received):
+    with pytest.raises(ValueError):
+        measure.window_errors(measure.prbs7_slice(0, 96), received, 16, 64)
+
+
+def piece(errors=0, bits=64, rate=1.6, data=1e-9, strobe=8e-10):
+    return measure.Piece(errors, bits, rate, data, strobe)
+
+
+def test_lane_totals_add_pieces_and_keep_the_slowest_rate_in_both_orders():
+    slow, fast = piece(errors=1, rate=1.59), piece(bits=62, rate=1.61, data=2e-9)
+    for order in ([slow, fast], [fast, slow]):
+        totals = measure.lane_totals(order)
+        assert totals["errors"] == 1 and totals["bits"] == 126
+        assert totals["rate_gbps"] == 1.59
+        assert totals["energy_pj_per_bit"] == pytest.approx((3e-9 + 1.6e-9 / 8) / 126 * 1e12)
+
+
+def test_lane_totals_reject_no_or_broken_pieces():
+    with pytest.raises(ValueError):
+        measure.lane_totals([])
+    with pytest.raises(ValueError):
+        measure.lane_totals([piece(rate=float("nan"))])
+    with pytest.raises(ValueError):
+        measure.lane_totals([piece(bits=0)])

@@ -87,8 +87,21 @@ and 36 terminations whose static code gating alone was 1000 devices. The four id
 each driver and termination are now one leg with its devices multiplied (the form LVS reduces them to),
 the terminations take their active-low code straight from the logic, and the RTL's stand-ins are kit
 buffers and inverters in place of kit flip-flops. That brought the lane to about 2600 MOS devices and 600
-rppd and 15 CPU s a simulated ns before the PRBS starts, but the 200 ns run at tt still took 127 CPU
-minutes. Open: the lane bench is out of CI's configuration (`lane_cost` in `signoff/pending`).
+rppd, but the 200 ns run at tt still took 127 CPU minutes, 34 CPU s a simulated ns.
+
+**Lane still too slow for CI.** A profile of the lane (perf, tt) put two thirds of the CPU time in the kit's
+PSP model, so the cost follows the MOS devices times the Newton steps. The bench now solves with KLU
+(x1.75 on this matrix), loads modules 1-7 with kit rppd terminations trimmed to the calibrated
+resistance (module 8's pad moves 0.22 mV), loads the strobe with one sampler and a copy with every
+device's m times seven for the other seven bits (exactly seven in parallel), and runs with looser
+charge and convergence tolerances that take a third fewer Newton steps (module 8's pad peaks within
+0.6 mV and the strobe's edges within 10 ps of a run at reltol 1e-4 and chgtol 1e-15). The 254 bits run as
+three whole-lane runs side by side, each from 16 bits inside the sequence before its window. With the
+first deserialiser that gave 13.7 CPU s a simulated ns and 13.5 CPU s a bit at tt, 21 minutes of wall time.
+
+**Slower pad edges bought no time points.** A pre-driver with a third of its last stage slowed the pad
+edge, but the lane's accepted time points in its first 12 ns stayed at 1630 against 1629: the clocks and
+the receivers' latches set the time step, not the pad edge. Not kept.
 
 **Eye plot started outside its record.** The lane bench folded the pad waveform from the window's start,
 which lies just before the first kept sample, and the eye refused it after the 127-minute run. The eye now
