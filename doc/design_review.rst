@@ -34,7 +34,8 @@ First review
      - Split reset: a one-shot of at most 150 ps from the firing edge drives the equaliser, the delay
        chain re-arms only the latch that fired, the SR state takes one-shots of at most 200 ps.
      - ``benches/detect.sp`` with alternating pulses one UI apart and isolated pulses, at ss (11 of 12
-       missed there, listed); rows ``prbs_tt``, ``prbs``, ``rate`` wait for the lane bench.
+       missed there, listed); rows ``prbs_tt``, ``prbs`` and ``rate`` of ``benches/lane.py``, met at
+       tt, ss and ff on the schematic.
    * - R3
      - The strobe receiver is never trimmed: 5 mV of raw offset costs 80 ps of duty error, or fires on a
        quiet line.
@@ -83,9 +84,10 @@ First review
      - Full sweeps at every corner break the 30 minute CI aim.
      - degrades CI time
      - Binary searches, short rows for faults, full sweeps as make targets.
-     - ``.ci/run`` prints each stage's time. The case held and went further than the plan expected: the
-       whole-lane transient alone took 127 CPU minutes for its 200 ns run at tt, so it is out of
-       CI's configuration (``lane_cost`` in ``signoff/pending``).
+     - ``.ci/run`` prints each stage's time, and the lane bench its CPU seconds a bit. The case held and
+       went further than the plan expected: the first whole-lane transient took 127 CPU minutes at tt.
+       The lane now runs in CI at every corner as three runs side by side, at 10.9-12.6 CPU s a bit,
+       still above the plan's one second (``lane_cost`` in ``signoff/pending``).
 
 Second review
 -------------
@@ -136,6 +138,7 @@ Second review
        energy share are optimistic.
      - fixed in part
      - ``strobe_dist`` carries the strobe across eight bits with an estimated wire, and the lane and
-       delay benches load it with eight samplers and the deserialiser.
+       delay benches load it with eight samplers and the deserialiser (in the lane, the other seven
+       samplers are one copy with every device's m times seven).
      - ``benches/lane.py`` and ``benches/delay.sp``; the margin at the nearest and farthest bits is
        ``strobe_bits`` in ``signoff/pending``.

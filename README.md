@@ -20,30 +20,32 @@ switched-load delay line.
 
 ## Results
 
-Figures from schematic simulations; no block is drawn yet, and no figure comes from an extracted layout.
-The lane figures come from `make lane CORNER=tt` (the same script that signoff runs as the bench `lane`);
-the others from the decks named, as printed by `signoff run signoff/couple.toml` in a clean clone (the CI
-configuration; verdict SIGNOFF OPEN, every failure listed in `signoff/pending`).
-The transient runs carry no device noise, so a lane run with no error proves no error rate.
-The whole-lane bench is built and sets its own codes by short searches on the transistors (driver and
-termination code 32, DAC code 64, delay code 13 at tt). Its one run at tt, `benches/lane.py --corner tt`
-by hand (the command of `make lane`), compared 254 PRBS7 bits after a 24-UI preamble with no error, at
-1.600 Gb/s from the recovered strobe, with coupled pulses of +42.3/−42.6 mV at module 8's pad and
-15.5 pJ/bit (data TX 6.8, board terminations 5.8, data RX 1.05, and one eighth of the strobe's 14.3).
-That run took 127 minutes of CPU, so the bench is not part of CI's configuration: its rows stand in
-`signoff/pending` until its cost is cut, and no signoff run has judged them yet.
+Every figure below comes from a schematic simulation; no block is drawn yet, and no figure comes from an
+extracted layout. All are printed by `signoff run signoff/couple.toml` in a clean clone (the CI
+configuration, verdict SIGNOFF OPEN with every failure listed in `signoff/pending`), from the bench named.
+The lane bench `benches/lane.py` runs every block of the data path and of the strobe path on transistors
+through pads, the bus model's netlist and eight loaded modules, and sets its codes by its own short
+searches on the transistors (driver and termination, receiver DAC, strobe delay). It compares the 254
+bits of two PRBS7 periods as three whole-lane runs side by side, each sent from 16 bits inside the
+sequence before its counted window, and the windows tile both periods once. The transients carry no
+device noise, so 254 bits without error prove no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| prbs_tt, prbs: PRBS7 errors at module 8, whole transistor lane | 0 | 0 | not run | not run | `benches/lane.py`, hand run (see below) |
-| prbs_bits: bits compared | >= 254 | 254 | not run | not run | `benches/lane.py`, hand run |
-| rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | not run | not run | `benches/lane.py`, hand run |
-| energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.5 | | | `benches/lane.py`, hand run |
+| prbs_tt, prbs: PRBS7 errors at module 8, whole transistor lane | 0 | 0 | 0 | 0 | `benches/lane.py` |
+| prbs_bits: bits compared | >= 254 | 254 | 254 | 254 | `benches/lane.py` |
+| rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | 1.600 | 1.600 | `benches/lane.py` |
+| energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.4 | 13.4 | 18.3 | `benches/lane.py` |
 | channel_loss: through loss at 800 MHz to coupler 8 | >= 4 dB | 4.35 | 4.50 | 4.18 | `benches/channel.sp` |
 | pad_cap: pad and ESD capacitance at 800 MHz | >= 200 fF | 224 | 240 | 209 | `benches/pad.sp` |
 | dac_step: largest DAC step, input-referred | <= 4 mV | 1.50 | 1.55 | 1.65 | `benches/dac.sp` |
 | detect: 17 mV, 300 ps pulses missed of 12 (row at ss) | 0 | 0 | 11 | 0 | `benches/detect.sp` |
 | delay_range: strobe delay line range | >= 1 UI | 1.45 | 2.08 | 1.06 | `benches/delay.sp` |
+
+Energy is judged at tt only; the ss and ff figures are printed for reference. The prbs row names the
+extracted receiver, which is not drawn yet, so its figures here are the schematic's. The lane costs
+12.3 CPU s a bit at tt (12.4 s a simulated ns, about 1200 MOS devices, 61 CPU minutes for the three
+runs and the code searches) and finishes in 34 minutes of wall time when CI runs every corner at once.
 
 Not built yet, and listed in `signoff/pending`: the ZQ replica and comparator, the logic and its flow,
 the link model (peak-distortion margin, budgets, BER estimate), the offset and strobe benches, the IBIS
@@ -57,7 +59,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the 
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others) and writes `doc/plots/eye_rx_pad.png`; it takes hours of CPU at present |
+| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others), three runs side by side on three cores, and writes `doc/plots/eye_rx_pad.png`; about 20 minutes and an hour of CPU |
 | `make test` | builds everything from source, runs the project's tests, runs `signoff run signoff/couple.toml` whole and prints `signoff/pending`; `.ci/run` calls it |
 
 The sign-off tool `signoff` is a tool the project needs; it is installed on the machine, not in this

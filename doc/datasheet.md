@@ -27,7 +27,7 @@ lane.
 | `match` | out in vdd vss | the data path's copy of `dly_line` at code 0 |
 | `strobe_dist` | ck in vdd vss | strobe buffer across eight bits |
 | `sampler` | qr qf d ck vdd vss | flops on the rising and falling strobe edges |
-| `deser` | w0..w7 clk200r qr qf ck rstn vdd vss | 2:4:8 deserialiser on the strobe divided by 2 and 4; w0..w7 are valid around clk200r's rising edge |
+| `deser` | w0..w7 clk200r qr qf ck rstn vdd vss | 2:8 deserialiser on four 200 MHz phases of a Johnson counter clocked by the strobe, keeper-free latches refreshed every word; w0..w7 are valid around clk200r's rising edge |
 
 ## Block figures
 
@@ -66,20 +66,32 @@ decks run by hand with `benches/sim` at each corner.
 
 ## Lane
 
-One run of `benches/lane.py --corner tt` (schematic, 200 ns, 127 CPU minutes): both pairs on
-transistors through pads, the bus model's netlist and eight loaded modules, with the codes found by the
-bench's own searches (driver and termination 32, DAC 64, delay 13, gain bit low).
+The lane bench `benches/lane.py`, run by `signoff run signoff/couple.toml` at each corner (schematic):
+both pairs on transistors through pads, the bus model's netlist and eight loaded modules, with the codes
+found by the bench's own searches. Modules 1-7 are terminated by kit rppd trimmed to the calibrated
+resistance; module 8 and the transmitters keep their transistor legs. The 254 bits of two PRBS7 periods
+run as three whole-lane transients side by side. Each is sent from 16 bits inside the sequence before
+its counted window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo), and the counted windows are bits
+0-87, 88-175 and 176-253.
 
-| figure | value |
-|---|---|
-| PRBS7 bits compared after a 24-UI preamble / errors | 254 / 0 |
-| rate from the recovered strobe's period | 1.600 Gb/s |
-| coupled pulse peaks at module 8's pad | +42.3 / −42.6 mV |
-| lane energy, (E_data + E_strobe / 8) / bits | 15.46 pJ/bit |
-| data transmitter with its clock buffers and near-end termination | 6.79 pJ/bit |
-| data pair's board termination | 5.82 pJ/bit |
-| data receiver path at module 8 | 1.05 pJ/bit |
-| strobe transmitter, board termination and receiver path, whole | 14.35 pJ/bit |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| driver and termination code | 32 / 32 | 41 / 41 | 25 / 23 |
+| DAC code (both receivers), gain bit | 64, low | 64, low | 63, low |
+| strobe delay code | 13 | 7 | 21 |
+| PRBS7 bits compared / errors | 254 / 0 | 254 / 0 | 254 / 0 |
+| rate from the recovered strobe's period (Gb/s) | 1.600 | 1.600 | 1.600 |
+| coupled pulse peaks at module 8's pad (mV) | +43.2 / −43.4 | +35.9 / −36.1 | +50.8 / −51.2 |
+| lane energy, (E_data + E_strobe / 8) / bits (pJ/bit) | 15.44 | 13.42 | 18.33 |
+| CPU s a bit, code searches included | 12.3 | 10.9 | 12.6 |
 
-A transient carries no device noise, so 254 bits without error prove no error rate. The eye of the
-differential pad voltage from that run is `doc/plots/eye_rx_pad.png`.
+The energy at tt divides into the data transmitter with its clock buffers and near-end termination
+(6.8 pJ/bit), the data pair's board termination (5.8), the data receive path at module 8 (1.01), and one
+eighth of the strobe's transmitter, board termination and receive path (14.3). A transient carries no
+device noise, so 254 bits without error prove no error rate. The eye of the differential pad voltage
+at tt is `doc/plots/eye_rx_pad.png`, written by `make lane`.
+
+The lane runs with KLU and with charge and convergence tolerances looser than ngspice's defaults
+(`chgtol=1e-13 abstol=1e-10 vntol=1e-5`). Over the first 12 ns at tt, module 8's pad peaks lie within
+0.6 mV and the recovered strobe's edges within 10 ps of a run at `reltol=1e-4 chgtol=1e-15`; with the
+defaults the same comparison gives 0.3 mV and 4 ps.

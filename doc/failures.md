@@ -80,6 +80,15 @@ range ±77-89 mV).
 ss, but the negative latch then kept firing on a quiet line. Not kept. Stronger keepers or larger
 threshold inverters pushed the threshold back to 30-49 mV; not kept either.
 
+**Deserialiser catch latches closed late.** The first cut of the 168-device deserialiser (a Johnson
+counter's four 200 MHz phases and keeper-free C2MOS latch chains, in place of 19 static flops) closed
+its catch latches 400 ps after the strobe at tt and 580 ps at ss: 0.49 UI of hold against over 1.4 UI
+of setup at ss. The strobe reached the phases through two inverters and small phase buffers under about
+25 fF of clock pins. The counter and the qr retime now take ck and ckb straight, the counter's slave is
+doubled and the b phases have 2-finger buffers, so every phase edge falls 190-240 ps after the strobe at
+tt (setup at least 614 ps and hold at least 516 ps at every locked and crossed corner, from a unit
+deck).
+
 ## Lane
 
 **Lane too slow to simulate.** The first whole lane took 0.4 s a time point: 5000 MOS devices, 1300 rppd,
