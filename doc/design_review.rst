@@ -86,7 +86,7 @@ First review
      - Binary searches, short rows for faults, full sweeps as make targets.
      - ``.ci/run`` prints each stage's time, and the lane bench its CPU seconds a bit. The case held and
        went further than the plan expected: the first whole-lane transient took 127 CPU minutes at tt.
-       The lane now runs in CI at every corner as three runs side by side, at 10.9-12.6 CPU s a bit,
+       The lane now runs in CI at every corner as three runs side by side, at 10.4-12.9 CPU s a bit,
        still above the plan's one second (``lane_cost`` in ``signoff/pending``).
 
 Second review
@@ -142,3 +142,86 @@ Second review
        samplers are one copy with every device's m times seven).
      - ``benches/lane.py`` and ``benches/delay.sp``; the margin at the nearest and farthest bits is
        ``strobe_bits`` in ``signoff/pending``.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - T1
+     - The receiver's slowest point is ss MOS at 0 C and 1.14 V, inside the specified range, where a
+       300 ps pulse needs about 42 mV; only vdd - V_SG sets its bias.
+     - open
+     - A bias that holds gm over process, supply and temperature; node g unloaded.
+     - ``detect`` in ``signoff/pending``; the crossed corners are not run.
+   * - T2
+     - The trained code leaves its quiet-line window as the die warms from 25 to 100 C.
+     - open
+     - The 9-11 mV static threshold, or bounded retraining in use.
+     - Not built yet (the trim bench at 25 and 100 C on the same silicon).
+   * - T3
+     - The detect bench steps the code at the pulse phase and kicks the AC-coupled gates.
+     - open
+     - Start at the trained code or settle 5 tau; count firings in quiet intervals.
+     - Not built yet.
+   * - T4
+     - Near the controller at ff each latch fires twice per edge.
+     - open
+     - Re-arm after the threshold inverter's input returns.
+     - ``near_module_threshold`` in ``signoff/pending``.
+   * - T5
+     - The trim search hangs in its first operating point on some mismatch seeds.
+     - open
+     - Set the latch rings' state before the operating point.
+     - ``offset`` in ``signoff/pending``.
+   * - T6
+     - The first lane took 34 CPU s a simulated ns, 127 CPU minutes at tt, too long for CI.
+     - fixed in part
+     - KLU, passive loads at modules 1-7, the other seven samplers as one seven-fold copy, a
+       168-device deserialiser, looser tolerances checked against a tight run, three runs side by
+       side.
+     - ``benches/lane.py`` prints its CPU seconds a bit at every corner (10.4-12.9);
+       ``lane_cost`` in ``signoff/pending`` until it nears one.
+   * - T7
+     - The delay bench took 16 minutes a corner and timed out beside the lane.
+     - fixed
+     - Gmin stepping, which failed at every code, is skipped.
+     - CI's stage time.
+   * - T8
+     - The channel model's coupler interfaces reflect about half of the reference's -0.15 to -0.18.
+     - open
+     - Model the coupled section's impedance from its modes.
+     - Not built yet.
+   * - T9
+     - Unpinned Python packages.
+     - fixed
+     - ``requirements.txt`` pins the tested versions.
+     - CI on a clean clone.
+   * - T10-T12
+     - Held gm stops at the input pair: the DAC unit, the gain stage and the gate bias still follow
+       vdd, and the gain bit is worth about 3 %.
+     - open
+     - The DAC unit, gain stage and threshold inverters from the held reference, gates from a replica
+       of the held pair, a 20-30 % gain bit.
+     - Not built yet.
+   * - T13
+     - Retraining and slip confirmation need conditions that live traffic does not give.
+     - open
+     - A shadow receiver, or idle windows and a periodic known burst stated as an interface
+       requirement.
+     - ``strobe_slip_confirm`` in ``signoff/pending``.
+   * - T14
+     - Equal lane pieces repeat each other exactly, and the preamble sends a run PRBS7 never sends.
+     - fixed
+     - Counted windows 0-87, 88-175 and 176-253 tile both periods once; each run is sent from 16 bits
+       inside the sequence (7 bits of pattern memory and the bus's 7.2-UI echo), and those 16 bits are
+       its preamble.
+     - ``benches/lane.py`` prints each run's window; ``tests/test_measure.py`` and
+       ``tests/test_lane.py`` check the tiling and the lead.

@@ -42,10 +42,12 @@ device noise, so 254 bits without error prove no error rate.
 | detect: 17 mV, 300 ps pulses missed of 12 (row at ss) | 0 | 0 | 11 | 0 | `benches/detect.sp` |
 | delay_range: strobe delay line range | >= 1 UI | 1.45 | 2.08 | 1.06 | `benches/delay.sp` |
 
-Energy is judged at tt only; the ss and ff figures are printed for reference. The prbs row names the
+Energy is judged at tt only; the ss and ff figures are printed for reference. The detect bench runs at
+ss alone in CI, and its tt and ff figures come from `benches/sim tt benches/detect.sp` (and ff) by hand. The prbs row names the
 extracted receiver, which is not drawn yet, so its figures here are the schematic's. The lane costs
-12.3 CPU s a bit at tt (12.4 s a simulated ns, about 1200 MOS devices, 61 CPU minutes for the three
-runs and the code searches) and finishes in 34 minutes of wall time when CI runs every corner at once.
+11.7 CPU s a bit at tt (11.9 s a simulated ns, about 1200 MOS devices, 50 CPU minutes for the three
+runs and the code searches), 10.4 at ss and 12.9 at ff. The whole of `.ci/run` took 26 minutes on 8 cores
+(185 CPU minutes), the lane's three corners running side by side.
 
 Not built yet, and listed in `signoff/pending`: the ZQ replica and comparator, the logic and its flow,
 the link model (peak-distortion margin, budgets, BER estimate), the offset and strobe benches, the IBIS

@@ -57,7 +57,7 @@ lane.
 | delay line range (UI) | 1.45 | 2.08 | 1.06 | `benches/delay.sp` |
 | delay line largest step, at the binary carries (ps) | 17.3 | 25.9 | 12.5 | `benches/delay.sp` |
 | match against delay line at code 0 (ps) | −6.3 | −7.9 | −5.1 | `benches/delay.sp` |
-| strobe rise at the samplers, 10-90 % (ps) | 79 | 107 | 60 | `benches/delay.sp` |
+| strobe rise at the samplers, 10-90 % (ps) | 80 | 108 | 61 | `benches/delay.sp` |
 
 The receiver misses the specification's 17 mV, 300 ps pulse at ss, and its static threshold is under
 the 9-11 mV design point at every corner; both stand in `signoff/pending` with the detect row. The
@@ -83,7 +83,7 @@ its counted window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo), and the
 | rate from the recovered strobe's period (Gb/s) | 1.600 | 1.600 | 1.600 |
 | coupled pulse peaks at module 8's pad (mV) | +43.2 / −43.4 | +35.9 / −36.1 | +50.8 / −51.2 |
 | lane energy, (E_data + E_strobe / 8) / bits (pJ/bit) | 15.44 | 13.42 | 18.33 |
-| CPU s a bit, code searches included | 12.3 | 10.9 | 12.6 |
+| CPU s a bit, code searches included | 11.7 | 10.4 | 12.9 |
 
 The energy at tt divides into the data transmitter with its clock buffers and near-end termination
 (6.8 pJ/bit), the data pair's board termination (5.8), the data receive path at module 8 (1.01), and one

@@ -141,3 +141,10 @@ A 1 ohm sense resistor replaced it.
 **Control-language traps.** `ge` is an ngspice operator, so a vector of that name printed empty; `compose`
 read "a -b" as a subtraction; vectors made by `let` vanish with their plot; `{vdd}` is not substituted
 inside `.control`. Each bench works round them as its comments say.
+
+**Delay bench timed out in CI.** Run beside the lane at every corner, the 13-code sweep passed its 30
+minute limit. Each code's operating point spent about 44 s in gmin stepping, which failed every time
+before source stepping converged. With gmin stepping skipped the figures are the same to the last digit
+printed and an operating point takes under 3 s. A maximum step of 20 ps in place of 5 ps would have
+saved a fifth more but moved the code-63 delay by 12 ps, so it was not kept.
+
