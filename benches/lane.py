@@ -549,7 +549,7 @@ def plot_pad_eye(path, pieces, corner, bits):
         phases.append(phase)
         traces.append(folded)
     import numpy
-    measure.plot_eye(path, phases[0], numpy.concatenate(traces), f"module 8 pad, differential, {corner}, schematic lane, {bits} bits")
+    measure.plot_eye(path, phases[0], numpy.concatenate(traces), f"module 8 pad, {corner}, schematic lane, {bits} bits")
 
 
 def check_word_timing(measured_s, planned_s):

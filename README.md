@@ -61,7 +61,7 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the 
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others), three runs side by side on three cores, and writes `doc/plots/eye_rx_pad.png`; about 20 minutes and an hour of CPU |
+| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others), three runs side by side on three cores, and writes `doc/plots/eye_rx_pad.png`; 17 minutes and 47 CPU minutes at tt on this machine |
 | `make test` | builds everything from source, runs the project's tests, runs `signoff run signoff/couple.toml` whole and prints `signoff/pending`; `.ci/run` calls it |
 
 The sign-off tool `signoff` is a tool the project needs; it is installed on the machine, not in this
