@@ -25,7 +25,7 @@ xdac ofp ofn c0 c1 c2 c3 c4 c5 c6 vdd vss rx_dac
 * modules 1 to 7: pad, termination and the receiver's input capacitance. The termination is kit
 * rppd, module_units units in parallel trimmed to the calibrated leg's resistance at the corner:
 * these modules are quiet and their legs' gates static; the 28 transistor terminations held a quarter
-* of the lane's devices, and the resistors move module 8's pad by 0.22 mV at most (tt, first 12 ns)
+* of the lane's devices, and the resistors moved module 8's pad by 0.22 mV at most (hand run, tt, first 12 ns)
 .subckt modload padp padn vdd vss
 xpadp padp vdd vss pad
 xpadn padn vdd vss pad

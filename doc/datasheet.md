@@ -94,4 +94,6 @@ at tt is `doc/plots/eye_rx_pad.png`, written by `make lane`.
 The lane runs with KLU and with charge and convergence tolerances looser than ngspice's defaults
 (`chgtol=1e-13 abstol=1e-10 vntol=1e-5`). Over the first 12 ns at tt, module 8's pad peaks lie within
 0.6 mV and the recovered strobe's edges within 10 ps of a run at `reltol=1e-4 chgtol=1e-15`; with the
-defaults the same comparison gives 0.3 mV and 4 ps.
+defaults the same comparison gives 0.3 mV and 4 ps. These comparisons, and the 0.22 mV that the
+resistor terminations of modules 1-7 move module 8's pad, come from hand runs of the first 12 ns of the
+tt lane deck with the first deserialiser (schematic); those one-off decks are not kept in the repository.
