@@ -5,7 +5,7 @@ SIGNOFF := signoff/couple.toml
 STAGE := benches/stage
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup netlists check-netlists pytest signoff pending lane plots test clean
+.PHONY: all setup netlists check-netlists pytest signoff pending lane zq logic strobe figures dly_sweep plots test clean
 
 all: test
 
@@ -36,8 +36,24 @@ pending:
 lane: $(PY)
 	$(PY) benches/lane.py --corner $(CORNER) --plot doc/plots/eye_rx_pad.png
 
+zq: $(PY)
+	$(PY) benches/zq.py --corner $(CORNER) --plot doc/plots/zq_search.png
+
+logic: $(PY)
+	$(PY) benches/logic.py --trace build/logic/training_trace.csv --plot doc/plots/training_trace.png
+
+strobe: $(PY)
+	$(PY) benches/strobe.py --corner $(CORNER) --plot doc/plots/strobe_scan_$(CORNER).png
+
+dly_sweep:
+	benches/sim $(CORNER) benches/dly_sweep.sp
+
+figures: $(PY)
+	for corner in tt ss ff; do $(PY) -m model.link --figures --corner $$corner || exit 1; done
+
 plots: $(PY)
 	$(PY) -m model.channel --plot doc/plots/channel_loss.png
+	$(PY) -m model.link --from-json tests/cases/lane_figures_tt.json --plot doc/plots/margin_scan.png
 
 test: $(PY)
 	$(STAGE) "build from source" $(MAKE) --no-print-directory check-netlists

@@ -49,39 +49,84 @@ ac lin 1 800meg 800meg
 let loss = -db((v(xbus.c8p) - v(xbus.c8n)) / (v(txp) - v(txn)))
 echo "loss_db = $&loss"
 
-* 0.8 V differential step, 150 ps 20-80 %
+* 0.8 V differential steps, 20-80 % edges of 150 ps, the driver's own 40 ps at the pad, and 240 ps;
+* the pulse peaks at modules 1 and 8 and the largest excursion 1-8 ns after each peak
 tran 2p 12n
 let d8 = v(m8p) - v(m8n)
 let d1 = v(m1p) - v(m1n)
 meas tran pk8 max d8 from=1n to=5n
-meas tran tpk8 when d8=pk8*0.99 rise=1
 meas tran pk1 max d1 from=1n to=5n
+meas tran tpk8 when d8=pk8*0.99 rise=1
+meas tran tpk1 when d1=pk1*0.99 rise=1
 let wfrom = tpk8 + 1n
 let wto = tpk8 + 8n
 meas tran hi8 max d8 from=$&wfrom to=$&wto
 meas tran lo8 min d8 from=$&wfrom to=$&wto
+let wfrom = tpk1 + 1n
+let wto = tpk1 + 8n
+meas tran hi1 max d1 from=$&wfrom to=$&wto
+meas tran lo1 min d1 from=$&wfrom to=$&wto
 let pulse_m8 = pk8 * 1000
 let pulse_m1 = pk1 * 1000
-let ripple_m8 = 1000 * abs(hi8)
-if abs(lo8) > abs(hi8)
-  let ripple_m8 = 1000 * abs(lo8)
-end
+let ripple_m8 = 1000 * max(abs(hi8), abs(lo8))
+let ripple_m1 = 1000 * max(abs(hi1), abs(lo1))
 echo "pulse_m8_mv = $&pulse_m8"
 echo "pulse_m1_mv = $&pulse_m1"
 echo "ripple_m8_mv = $&ripple_m8"
+echo "ripple_m1_mv = $&ripple_m1"
+destroy all
 
-* same step with 240 ps 20-80 %
+alterparam rise = 67p
+reset
+tran 1p 12n
+let d8 = v(m8p) - v(m8n)
+let d1 = v(m1p) - v(m1n)
+meas tran pk8 max d8 from=1n to=5n
+meas tran pk1 max d1 from=1n to=5n
+meas tran tpk8 when d8=pk8*0.99 rise=1
+meas tran tpk1 when d1=pk1*0.99 rise=1
+let wfrom = tpk8 + 1n
+let wto = tpk8 + 8n
+meas tran hi8 max d8 from=$&wfrom to=$&wto
+meas tran lo8 min d8 from=$&wfrom to=$&wto
+let wfrom = tpk1 + 1n
+let wto = tpk1 + 8n
+meas tran hi1 max d1 from=$&wfrom to=$&wto
+meas tran lo1 min d1 from=$&wfrom to=$&wto
+let pulse_m8 = pk8 * 1000
+let pulse_m1 = pk1 * 1000
+let ripple_m8 = 1000 * max(abs(hi8), abs(lo8))
+let ripple_m1 = 1000 * max(abs(hi1), abs(lo1))
+echo "pulse_m8_40ps_mv = $&pulse_m8"
+echo "pulse_m1_40ps_mv = $&pulse_m1"
+echo "ripple_m8_40ps_mv = $&ripple_m8"
+echo "ripple_m1_40ps_mv = $&ripple_m1"
+destroy all
+
 alterparam rise = 400p
 reset
-destroy all
 tran 2p 12n
 let d8 = v(m8p) - v(m8n)
 let d1 = v(m1p) - v(m1n)
-meas tran slow8 max d8 from=1n to=5n
-meas tran slow1 max d1 from=1n to=5n
-let pulse_m8_slow = slow8 * 1000
-let pulse_m1_slow = slow1 * 1000
-echo "pulse_m8_240ps_mv = $&pulse_m8_slow"
-echo "pulse_m1_240ps_mv = $&pulse_m1_slow"
+meas tran pk8 max d8 from=1n to=5n
+meas tran pk1 max d1 from=1n to=5n
+meas tran tpk8 when d8=pk8*0.99 rise=1
+meas tran tpk1 when d1=pk1*0.99 rise=1
+let wfrom = tpk8 + 1n
+let wto = tpk8 + 8n
+meas tran hi8 max d8 from=$&wfrom to=$&wto
+meas tran lo8 min d8 from=$&wfrom to=$&wto
+let wfrom = tpk1 + 1n
+let wto = tpk1 + 8n
+meas tran hi1 max d1 from=$&wfrom to=$&wto
+meas tran lo1 min d1 from=$&wfrom to=$&wto
+let pulse_m8 = pk8 * 1000
+let pulse_m1 = pk1 * 1000
+let ripple_m8 = 1000 * max(abs(hi8), abs(lo8))
+let ripple_m1 = 1000 * max(abs(hi1), abs(lo1))
+echo "pulse_m8_240ps_mv = $&pulse_m8"
+echo "pulse_m1_240ps_mv = $&pulse_m1"
+echo "ripple_m8_240ps_mv = $&ripple_m8"
+echo "ripple_m1_240ps_mv = $&ripple_m1"
 .endc
 .end

@@ -1,15 +1,9 @@
-delay: dly_line code sweep at 800 MHz, loaded by strobe_dist, eight samplers and deser
+delay: dly_line code sweep at 800 MHz, loaded by strobe_dist
 .include $ROOT/spice/dly_line.sp
-.include $ROOT/spice/match.sp
 .include $ROOT/spice/strobe_dist.sp
-.include $ROOT/spice/sampler.sp
-.include $ROOT/spice/deser.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
-* gmin stepping fails at every code's operating point and source stepping then converges: go
-* straight to source stepping, which reaches the same figures 17 times sooner
-.options gminsteps=0
 vs0 s0 0 0
 vs1 s1 0 0
 vs2 s2 0 0
@@ -21,38 +15,25 @@ vs5 s5 0 0
 vck ck0 0 pulse(0 {vdd} 200p 40p 40p 585p 1250p)
 xa ck1 ck0 vdd 0 sg13g2_inv_1
 xb in ck1 vdd 0 sg13g2_inv_2
-xc1 dck1 ck0 vdd 0 sg13g2_inv_1
-xc2 din dck1 vdd 0 sg13g2_inv_2
 
+* strobe_dist is the line's whole load: the eight samplers and the deserialiser behind it move the
+* line's output edge by under 0.01 ps (tt, codes 0 and 63) and cost five times the line's own run;
+* benches/dly_load.sp measures the strobe edges under them
 xdly out in s0 s1 s2 s3 s4 s5 vdd 0 dly_line
 xdist ck out vdd 0 strobe_dist
-xq0 qr0 qf0 0 ck vdd 0 sampler
-xq1 qr1 qf1 0 ck vdd 0 sampler
-xq2 qr2 qf2 0 ck vdd 0 sampler
-xq3 qr3 qf3 0 ck vdd 0 sampler
-xq4 qr4 qf4 0 ck vdd 0 sampler
-xq5 qr5 qf5 0 ck vdd 0 sampler
-xq6 qr6 qf6 0 ck vdd 0 sampler
-xq7 qr7 qf7 0 ck vdd 0 sampler
-xdes w0 w1 w2 w3 w4 w5 w6 w7 clk200r qr0 qf0 ck vdd vdd 0 deser
-
-* match with its own load, the data sampler
-xmat dout din vdd 0 match
-xqd dqr dqf dout ck vdd 0 sampler
 
 .control
 set num_threads=1
 * the codes on each side of every binary carry, where a binary-weighted line has its largest
-* steps; between carries each step is bit 0's, as the bits add within 1 ps
-compose codes values 0 1 2 3 4 7 8 15 16 31 32 62 63
+* steps, and the carry into bit 4 again with bit 5 set, the largest step of a 64-code sweep at ss;
+* between carries each step is bit 0's, as the bits add within 1 ps
+compose codes values 0 1 2 3 4 7 8 15 16 31 32 47 48 62 63
 let count = length(codes)
 let vv = @vdd[dc]
 let vh = vv/2
 let dr = vector(count)*0
 let df = vector(count)*0
 let dprev = 0
-* match error and strobe edges of the code-0 run; vectors made here outlive that run's plot
-let extra = vector(3)*0
 let i = 0
 while i lt count
   let c = codes[i]
@@ -94,45 +75,24 @@ while i lt count
       let tf = toutf - tinf
     end
   end
-  if tr lt 0 or tf lt 0
+  if tr le 0 or tf le 0
     echo "error: no output edge at code $&c"
     quit 1
   end
   let dr[i] = tr
   let df[i] = tf
   let dprev = (tr + tf)/2
-  if i = 0
-    let tm = -1
-    meas tran tm trig v(din) val=vh rise=3 targ v(dout) val=vh rise=3
-    if tm lt 0
-      echo "error: no match output edge"
-      quit 1
-    end
-    let extra[0] = (tm - tr)*1e12
-    let v10 = 0.1*vv
-    let v90 = 0.9*vv
-    let ckr = -1
-    let ckf = -1
-    meas tran ckr trig v(ck) val=v10 rise=3 targ v(ck) val=v90 rise=3
-    meas tran ckf trig v(ck) val=v90 fall=3 targ v(ck) val=v10 fall=3
-    if ckr lt 0 or ckf lt 0
-      echo "error: no strobe edge at the samplers"
-      quit 1
-    end
-    let extra[1] = ckr*1e12
-    let extra[2] = ckf*1e12
-  end
   destroy all
   let i = i + 1
 end
 
-* steps across 0-1, 1-2, 2-3, 3-4, 7-8, 15-16, 31-32 and 62-63
-compose upper values 1 2 3 4 6 8 10 12
-compose lower values 0 1 2 3 5 7 9 11
-let stepr = vector(8)*0
-let stepf = vector(8)*0
+* steps across 0-1, 1-2, 2-3, 3-4, 7-8, 15-16, 31-32, 47-48 and 62-63
+compose upper values 1 2 3 4 6 8 10 12 14
+compose lower values 0 1 2 3 5 7 9 11 13
+let stepr = vector(9)*0
+let stepf = vector(9)*0
 let j = 0
-while j lt 8
+while j lt 9
   let stepr[j] = dr[upper[j]] - dr[lower[j]]
   let stepf[j] = df[upper[j]] - df[lower[j]]
   let j = j + 1
@@ -163,11 +123,5 @@ echo "delay63_ps = $&delay63_ps"
 echo "duty0_ps = $&duty0_ps"
 echo "duty63_ps = $&duty63_ps"
 echo "duty_max_ps = $&duty_ps"
-let match_error_ps = extra[0]
-let ck_rise_ps = extra[1]
-let ck_fall_ps = extra[2]
-echo "match_error_ps = $&match_error_ps"
-echo "ck_rise_ps = $&ck_rise_ps"
-echo "ck_fall_ps = $&ck_fall_ps"
 .endc
 .end

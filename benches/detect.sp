@@ -39,7 +39,8 @@ x2 ofp ofn c0 c1 c2 c3 c4 c5 c6 vdd 0 rx_dac
 cq q 0 5f
 cqb qb 0 5f
 
-* both latches armed at the start
+* both latches armed and the state low at the start
+.ic v(q)=0 v(qb)={vdd}
 .ic v(x1.xp)={vdd} v(x1.fp)=0 v(x1.p2)={vdd} v(x1.pd)=0 v(x1.p4)={vdd} v(x1.p5)=0 v(x1.rpb)={vdd}
 .ic v(x1.xn)=0 v(x1.fn)={vdd} v(x1.n2)=0 v(x1.nd)={vdd} v(x1.n4)=0 v(x1.n5)={vdd} v(x1.rn)=0
 
@@ -111,8 +112,10 @@ let code = floor((code_lo + code_hi) / 2 + 0.5)
 
 
 * pulses: half-sine, 300 ps at the base, peak a at the pads (threshold: bisection of a on the
-* same pattern, upward from 17 mV if that failed); code 0 for 0.8 ns first so the
-* state starts low, then the trained code; the first pulse is positive
+* same pattern, upward from 17 mV if that failed); the trained code from the operating point
+* on, so no code step kicks the coupled gates, and the state starts low from its initial
+* condition; the first pulse is positive. Every latch firing beyond one a pulse is an error,
+* wherever it falls
 let ui = 625p
 let width = 300p
 let start = 3n
@@ -132,7 +135,7 @@ let tend = peaks[count - 1] + 1n
 let bit = 0
 foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
   let lev = vs * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
-  alter @{$src}[pwl] = [ 0 0 0.8n 0 0.82n $&lev ]
+  alter @{$src}[pwl] = [ 0 $&lev 1n $&lev ]
   let bit = bit + 1
 end
 
@@ -165,7 +168,16 @@ while trial < 4
   alter @vsp[pwl] = [ $wave_p ]
   alter @vsn[pwl] = [ $wave_n ]
   tran 5p $&tend
-  let wrong = 0
+  let fired = v(x1.xp) lt (vs / 2)
+  let last = length(fired) - 1
+  let rises = fired[1,last] gt fired[0,last - 1]
+  let firings_pos = mean(rises) * length(rises)
+  let fired = v(x1.xn) gt (vs / 2)
+  let rises = fired[1,last] gt fired[0,last - 1]
+  let firings_neg = mean(rises) * length(rises)
+  let surplus = (firings_pos gt count / 2) * (firings_pos - count / 2) + (firings_neg gt count / 2) * (firings_neg - count / 2)
+  let surplus = abs(surplus)
+  let wrong = surplus
   let late = 0
   let lost = 0
   let half = vs / 2
@@ -205,11 +217,13 @@ while trial < 4
   set keep0 = "$&wrong"
   set keep1 = "$&late"
   set keep2 = "$&lost"
+  set keep3 = "$&surplus"
   destroy
   setplot const
   let wrong = $keep0
   if trial = 0
     let errors = wrong
+    let extra_firings = $keep3
     let latency = $keep1
     let unmeasured = $keep2
     if wrong > 0
@@ -235,6 +249,7 @@ echo "pulses = $&count"
 echo "errors = $&errors"
 echo "missed = $&missed"
 echo "added = $&added"
+echo "extra_firings = $&extra_firings"
 if errors + unmeasured = 0
   echo "latency_ps = $&latency_ps"
 else

@@ -14,18 +14,19 @@ Vpd2 pd2 0 0
 Vpd3 pd3 0 0
 Vpd4 pd4 0 0
 Vpd5 pd5 0 0
-Vpu0 pu0 0 0
-Vpu1 pu1 0 0
-Vpu2 pu2 0 0
-Vpu3 pu3 0 0
-Vpu4 pu4 0 0
-Vpu5 pu5 0 0
+* the termination's leg gates are active low: every leg off until the search sets the code
+Vpu0 pu0 0 {vdd}
+Vpu1 pu1 0 {vdd}
+Vpu2 pu2 0 {vdd}
+Vpu3 pu3 0 {vdd}
+Vpu4 pu4 0 {vdd}
+Vpu5 pu5 0 {vdd}
 
 * calibration copies, pads held at 2/3 vdd
 Xdrvc padc padcn vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 vdd 0 drv
 Vpadc padc 0 {vpad}
 Vpadcn padcn 0 {vdd}
-Xtermc padtc pu0 pu1 pu2 pu3 pu4 pu5 vdd vdd 0 term
+Xtermc padtc pu0 pu1 pu2 pu3 pu4 pu5 0 vdd 0 term
 Vpadtc padtc 0 {vpad}
 
 * pattern 1111 0000 1010 0111 on padp, 625 ps a bit, 50 ps edges
@@ -49,8 +50,8 @@ Xdrv padp padn gp gn pd0 pd1 pd2 pd3 pd4 pd5 vdd vdrv drv
 * near end: pad, termination, line to a 50 ohm far end
 Cpadp padp 0 200f
 Cpadn padn 0 200f
-Xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vdd vdd 0 term
-Xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vdd vdd 0 term
+Xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 0 vdd 0 term
+Xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 0 vdd 0 term
 Tp padp 0 farp 0 z0=50 td=1n
 Tn padn 0 farn 0 z0=50 td=1n
 Rfarp farp vdd 50
@@ -101,7 +102,7 @@ while weight >= 1
   while bit < 6
     let level = supply*(floor(ron_try/2^bit)-2*floor(ron_try/2^(bit+1)))
     alter vpd$&bit = $&level
-    let level = supply*(floor(rtt_try/2^bit)-2*floor(rtt_try/2^(bit+1)))
+    let level = supply*(1-floor(rtt_try/2^bit)+2*floor(rtt_try/2^(bit+1)))
     alter vpu$&bit = $&level
     let bit = bit + 1
   end
@@ -128,7 +129,7 @@ while code < 2
   while bit < 6
     let level = supply*(floor(ron_try/2^bit)-2*floor(ron_try/2^(bit+1)))
     alter vpd$&bit = $&level
-    let level = supply*(floor(rtt_try/2^bit)-2*floor(rtt_try/2^(bit+1)))
+    let level = supply*(1-floor(rtt_try/2^bit)+2*floor(rtt_try/2^(bit+1)))
     alter vpu$&bit = $&level
     let bit = bit + 1
   end
@@ -160,7 +161,7 @@ let bit = 0
 while bit < 6
   let level = supply*(floor(ron_code/2^bit)-2*floor(ron_code/2^(bit+1)))
   alter vpd$&bit = $&level
-  let level = supply*(floor(rtt_code/2^bit)-2*floor(rtt_code/2^(bit+1)))
+  let level = supply*(1-floor(rtt_code/2^bit)+2*floor(rtt_code/2^(bit+1)))
   alter vpu$&bit = $&level
   let bit = bit + 1
 end

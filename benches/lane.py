@@ -11,6 +11,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time as clock
@@ -20,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 from model import channel, corners, measure  # noqa: E402
 
 CELLS = ["clkbuf", "ser84", "mux41", "predrv", "drv", "term", "pad", "rx_fe", "rx_dac",
-         "dly_line", "match", "strobe_dist", "sampler", "deser"]
+         "dly_line", "match", "strobe_dist", "sampler", "deser", "zq_cmp", "speed_ring"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 UI_S = 625e-12
 WORD_BITS = 8
@@ -30,7 +31,9 @@ TX_RESET_S = 3.0e-9
 RX_RESET_S = 8.0e-9
 STROBE_WORD = [1, 0, 1, 0, 1, 0, 1, 0]
 PRBS_BITS = 2 * 127
-PIECES = 3
+# two runs, not three: every run repeats about 30 ns of start, lead and latency tail, so two
+# cost 12 % less CPU than three, and the three corners' six runs still fit CI's eight cores
+PIECES = 2
 CLOCK_TO_OUTPUT_S = 150e-12
 
 
@@ -48,7 +51,9 @@ LEAD_BITS = lead_bits()
 # (serialiser, bus, receiver, deserialiser), with room for the slow corner
 LATENCY_S = 16.5e-9
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector"
+# any line with the word error fails a run, wherever ngspice puts it (figure names such as
+# match_error_ps or errors do not match)
+ERROR = re.compile(r"\berror\b|^\s*fatal\b|timestep too small|simulation\(s\) aborted|no such vector"
                    r"|unable to open|could not find", re.I | re.M)
 SUPPLIES = ["vtxd", "vtxs", "vbd", "vbs", "vrxd", "vrxs", "vmd", "vms"]
 
@@ -110,6 +115,48 @@ def run_ngspice(setting, name, body):
         bad = ERROR.search(text)
         raise SimulationFailed(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(process.returncode)}); see {folder}/run.log")
     return text
+
+
+SOLVER = {"points": "Accepted timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def solver_counts(text, name):
+    """Accepted and rejected time points and Newton iterations of a transient, from ngspice's rusage."""
+    counts = {}
+    for key, label in SOLVER.items():
+        found = re.findall(rf"(?m)^{label}\s*=\s*(\d+)\s*$", text)
+        if len(found) != 1:
+            raise SimulationFailed(f"{name}: the log gives {len(found)} values of '{label}', not one")
+        counts[key] = int(found[0])
+    if counts["points"] < 1:
+        raise SimulationFailed(f"{name}: no accepted time point")
+    return counts
+
+
+def stage_costs(cpu_s):
+    """CPU seconds of each stage in run order: each search (the strobe skew runs, the ZQ bench's runs
+    and the model's block runs each as one) and each lane run."""
+    stages = {}
+    for name, seconds in cpu_s.items():
+        if seconds < 0:
+            raise SimulationFailed(f"{name}: negative CPU time")
+        stage = re.sub(r"^(skew)\d+$|^(zq|model)_.*$", lambda found: found[1] or found[2], name)
+        stages[stage] = stages.get(stage, 0.0) + seconds
+    return stages
+
+
+def bench_cpu_s():
+    """CPU seconds of this process and every child it has waited for: ngspice, the logic, Python."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def cpu_per_bit(seconds, bits):
+    if bits < 1:
+        raise SimulationFailed("no bits compared")
+    if seconds <= 0:
+        raise SimulationFailed("no CPU time measured")
+    return seconds / bits
 
 
 def reused_deck(path):
@@ -175,12 +222,6 @@ def multiplied_cell(netlist_text, cell, factor, suffix):
 
 
 # code searches on the transistors
-
-def leg_codes(setting):
-    found = figures(run_ngspice(setting, "legs", reused_deck(ROOT / "benches" / "legs.sp")))
-    ron_code, ron, rtt_code, rtt = need(found, ["ron_code", "ron_ohm", "rtt_code", "rtt_ohm"], "legs.sp")
-    return int(ron_code), ron, int(rtt_code), rtt
-
 
 def receiver_code(setting):
     found = figures(run_ngspice(setting, "rx_trim", reused_deck(ROOT / "benches" / "rx_trim.sp")))
@@ -282,10 +323,25 @@ def clk200_first_edge_s(setting):
     return float(edges[0])
 
 
+def zq_codes(setting):
+    """Driver and termination codes from the logic's ZQ search on the transistor replica (benches/zq.py)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import zq
+    found = zq.calibrate(setting)
+    return found["drv_pd"], found["ron_ohm"], found["term_pu"], found["rtt_ohm"]
+
+
+def model_figures(setting):
+    """The link model's figures from its own block runs at this corner (model/link.py)."""
+    from model import link
+    figures, _ = link.run(setting, cal=0)
+    return figures
+
+
 def search_codes(setting):
     """Every code the lane needs, the searches side by side."""
     with concurrent.futures.ThreadPoolExecutor(4) as pool:
-        legs = pool.submit(leg_codes, setting)
+        legs = pool.submit(zq_codes, setting)
         trim = pool.submit(receiver_code, setting)
         delay = pool.submit(strobe_delay_code, setting)
         unit = pool.submit(rppd_unit_ohm, setting)
@@ -350,6 +406,29 @@ def reset_sources():
     ]
 
 
+# the receivers' rest state: both latches armed, re-arm chains settled, equaliser one-shots off, q low
+REST_HIGH = ["xp", "p2", "p4", "rpb", "fn", "nd", "n5", "snb"]
+REST_LOW = ["fp", "pd", "p5", "xn", "n2", "n4", "rn", "sp"]
+
+
+def rest_state(netlist_text, receivers):
+    """.ic lines that hold each receiver's latches in their armed rest state while the operating point
+    is found, released at t = 0. A firing latch's re-arm chain is a ring with no DC solution, so the
+    plain operating point fails and ngspice's source stepping and transient start take about 2000
+    Newton iterations; with the latches held it takes about 350. Nodes the receiver no longer has are
+    left out."""
+    found = re.search(r"(?ims)^\.subckt\s+rx_fe\b(.*?)^\.ends", netlist_text)
+    if not found:
+        raise SimulationFailed("the cells' netlist has no subcircuit rx_fe")
+    nodes = set(re.findall(r"[A-Za-z_]\w*", found[1]))
+    lines = []
+    for instance, q, qb in receivers:
+        held = [f"v({instance}.{node})={{vdd}}" for node in REST_HIGH if node in nodes]
+        held += [f"v({instance}.{node})=0" for node in REST_LOW if node in nodes]
+        lines.append(f".ic {' '.join(held)} v({q})=0 v({qb})={{vdd}}")
+    return lines
+
+
 def lane_body(setting, codes, tx_words, stop_s, saves):
     """The whole lane: both transmitters, both buses, modules 1-7 and module 8's two receivers."""
     vdd = "{vdd}"
@@ -368,11 +447,11 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
         f".include {stdcells()}",
         multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
         f".param module_units={codes['module_units']}",
+        *rest_state(setting.netlist.read_text(), [("xrxd.xfe", "qd", "qdb"), ("xrxs.xfe", "qs", "qsb")]),
         "* klu: the same solution as the default solver in 57 % of its time on this matrix. The looser",
         "* charge and convergence tolerances cut the time points and Newton steps by a third;",
-        "* against a run at reltol 1e-4 and chgtol 1e-15 they kept module 8's pad peaks within 0.6 mV",
-        "* and the recovered strobe's edges within 10 ps (the defaults: 0.3 mV and 4 ps; hand runs of",
-        "* this deck's first 12 ns at tt)",
+        "* against a run at reltol 1e-4 and chgtol 1e-15 over 8-40 ns at tt they kept module 8's pad",
+        "* peaks within 0.83 mV and the recovered strobe's edges within 9.1 ps",
         "* where the first Newton run fails, gmin stepping fails too and source stepping converges",
         ".options klu chgtol=1e-13 abstol=1e-10 vntol=1e-5 gminsteps=0",
         "* supplies, one a part for the energy figure",
@@ -423,6 +502,7 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
         "set wr_singlescale",
         f"save {' '.join(saves)}",
         f"tran 10p {stop_s:.4e} 0 20p",
+        "rusage all",
         f"wrdata lane.txt {' '.join(saves)}",
         ".endc",
     ]
@@ -447,7 +527,8 @@ def run_piece(setting, codes, first_s, window):
     stop_s = edges[len(words)] + LATENCY_S
     name = f"lane{start:03d}"
     saves = NODES + supply_vectors()
-    run_ngspice(setting, name, lane_body(setting, codes, word_sources(words, edges, setting.vdd), stop_s, saves))
+    log = run_ngspice(setting, name, lane_body(setting, codes, word_sources(words, edges, setting.vdd), stop_s, saves))
+    counts = solver_counts(log, name)
     names = [re.sub(r"\W", "_", vector) for vector in saves]
     data = measure.read_wrdata(setting.folder / name / "lane.txt", names)
     key = dict(zip(saves, names))
@@ -473,7 +554,8 @@ def run_piece(setting, codes, first_s, window):
                                                      sum(energy[part] for part in ("vtxd", "vbd", "vrxd", "vmd")),
                                                      sum(energy[part] for part in ("vtxs", "vbs", "vrxs", "vms"))),
             "energy": energy, "shift": found.shift, "inverted": found.inverted,
-            "time": time, "pad": pad, "counted_from_s": span[0], "simulated_ns": stop_s * 1e9, "name": name}
+            "time": time, "pad": pad, "counted_from_s": span[0], "simulated_ns": stop_s * 1e9, "name": name,
+            "counted_ns": (stop - start) * UI_S * 1e9, "sent": sent, **counts}
 
 
 def main():
@@ -486,32 +568,44 @@ def main():
     setting = Setting(args.corner)
     started = clock.time()
 
+    print(f"lane at {setting.corner}: code searches", file=sys.stderr, flush=True)
     codes, first_s = search_codes(setting)
-    print("codes: set by the bench's own searches on the transistors (legs.sp, rx_trim.sp, the strobe skew runs), not by the logic")
+    print("codes: driver and termination from the logic's ZQ search on the transistor replica (benches/zq.py); "
+          "DAC and strobe delay from the bench's own searches on the transistors (rx_trim.sp, the strobe skew runs)")
     print(f"modules 1-7: terminations of {codes['module_units']} kit rppd units of {codes['unit_ohm']:.4g} ohm, "
           f"the calibrated {codes['rtt_ohm']:.4g} ohm; module 8 and the transmitters keep their transistor legs")
     searched = clock.time()
+    search_cpu = sum(stage_costs(setting.cpu_s).values())
 
     windows = measure.counted_windows(args.bits, args.pieces)
-    print(f"codes found in {searched - started:.0f} s; {len(windows)} lane runs side by side", file=sys.stderr, flush=True)
-    with concurrent.futures.ThreadPoolExecutor(len(windows)) as pool:
+    print(f"codes found in {searched - started:.0f} s ({search_cpu:.0f} CPU s); {len(windows)} lane runs side by side",
+          file=sys.stderr, flush=True)
+    with concurrent.futures.ThreadPoolExecutor(len(windows) + 1) as pool:
         running = [pool.submit(run_piece, setting, codes, first_s, window) for window in windows]
+        # the model's block runs, two ngspice at most, beside the lane runs
+        model = pool.submit(model_figures, setting)
         for done in concurrent.futures.as_completed(running):
             finished = done.result()
-            print(f"{finished['name']} done after {clock.time() - started:.0f} s", file=sys.stderr, flush=True)
+            print(f"{finished['name']} done after {clock.time() - started:.0f} s, {setting.cpu_s[finished['name']]:.0f} CPU s",
+                  file=sys.stderr, flush=True)
         pieces = [run.result() for run in running]
+        figures_model = model.result()
     totals = measure.lane_totals([piece["piece"] for piece in pieces])
 
     for piece in pieces:
         start, stop = piece["window"]
+        seconds = setting.cpu_s[piece["name"]]
         print(f"{piece['name']}: counted bits {start}-{stop - 1} of the PRBS7 stream, sent from bit {start - LEAD_BITS}, "
-              f"{piece['simulated_ns']:.1f} ns, {setting.cpu_s[piece['name']]:.0f} CPU s, "
+              f"{piece['simulated_ns']:.1f} ns of which {piece['counted_ns']:.1f} counted, {seconds:.0f} CPU s "
+              f"({seconds / piece['simulated_ns']:.3g} a ns), {piece['points']} time points "
+              f"({piece['points'] / piece['simulated_ns']:.0f} a ns, {piece['rejected']} rejected), "
+              f"{piece['iterations'] / piece['points']:.2f} Newton iterations a point, "
               f"errors {piece['piece'].errors}, word shift {piece['shift']}, inverted {int(piece['inverted'])}")
     lane_cpu = sum(setting.cpu_s[piece["name"]] for piece in pieces)
-    search_cpu = sum(seconds for name, seconds in setting.cpu_s.items() if not name.startswith("lane"))
     positive = max(float(piece["pad"][piece["time"] > piece["counted_from_s"]].max()) for piece in pieces)
     negative = min(float(piece["pad"][piece["time"] > piece["counted_from_s"]].min()) for piece in pieces)
     simulated_ns = sum(piece["simulated_ns"] for piece in pieces)
+    counted_ns = sum(piece["counted_ns"] for piece in pieces)
 
     print(f"ron_code = {codes['ron_code']}")
     print(f"ron_search_ohm = {codes['ron_ohm']:.4g}")
@@ -529,12 +623,26 @@ def main():
     for name in SUPPLIES:
         share = sum(piece["energy"][name] for piece in pieces) / totals["bits"] * 1e12
         print(f"energy_{name}_pj_per_bit = {share:.4g}")
+    from model import link
+    lane_margin = min(link.lane_pda_margin_mv(piece["time"], piece["pad"], figures_model["threshold_pulse_mv"],
+                                              piece["sent"], from_s=piece["counted_from_s"]) for piece in pieces)
+    print(f"pda_margin_lane_mv = {lane_margin:.4g}")
+    print(f"pda_margin_model_mv = {figures_model['pda_margin_mv']:.4g}")
+    print(f"pda_error_pct = {link.pda_error_pct(figures_model['pda_margin_mv'], lane_margin):.4g}")
     print(f"pieces = {len(pieces)}")
     print(f"simulated_ns = {simulated_ns:.4g}")
+    print(f"counted_share = {counted_ns / simulated_ns:.3g}")
+    print(f"points_per_ns = {sum(piece['points'] for piece in pieces) / simulated_ns:.4g}")
+    print(f"iterations_per_point = {sum(piece['iterations'] for piece in pieces) / sum(piece['points'] for piece in pieces):.3g}")
+    for stage, seconds in stage_costs(setting.cpu_s).items():
+        print(f"cpu_{stage}_s = {seconds:.4g}")
     print(f"lane_cpu_s = {lane_cpu:.4g}")
     print(f"lane_cpu_s_per_ns = {lane_cpu / simulated_ns:.4g}")
     print(f"search_cpu_s = {search_cpu:.4g}")
-    print(f"cpu_s_per_bit = {(lane_cpu + search_cpu) / totals['bits']:.4g}")
+    total_cpu = bench_cpu_s()
+    print(f"other_cpu_s = {total_cpu - sum(stage_costs(setting.cpu_s).values()):.4g}")
+    print(f"bench_cpu_s = {total_cpu:.4g}")
+    print(f"cpu_s_per_bit = {cpu_per_bit(total_cpu, totals['bits']):.4g}")
     print(f"search_wall_s = {searched - started:.4g}")
     print(f"wall_s = {clock.time() - started:.4g}")
 
@@ -561,8 +669,10 @@ def check_word_timing(measured_s, planned_s):
 
 
 if __name__ == "__main__":
+    # the zq bench and the link model import this file as "lane": one module, one SimulationFailed
+    sys.modules["lane"] = sys.modules[__name__]
     try:
         main()
-    except (SimulationFailed, ValueError) as error:
+    except (SimulationFailed, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

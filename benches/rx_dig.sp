@@ -52,6 +52,12 @@ xdist ck strd vdd 0 strobe_dist
 xmat d dat vdd 0 match
 xsam qr qf d ck vdd 0 sampler
 xdes w0 w1 w2 w3 w4 w5 w6 w7 clk200r qr qf ck rstn vdd 0 deser
+* the deserialiser's reset state as the operating point's first guess: its reset devices
+* hold every latch low, and at ss_cold Newton finds that only from this guess
+.nodeset v(xdes.r0)=0 v(xdes.r1)=0 v(xdes.p00)=0 v(xdes.p01)=0 v(xdes.p02)=0 v(xdes.p03)=0 v(xdes.p10)=0 v(xdes.p11)=0 v(xdes.p12)=0 v(xdes.p13)=0
+.nodeset v(xdes.p20)=0 v(xdes.p21)=0 v(xdes.p22)=0 v(xdes.p23)=0 v(xdes.p30)=0 v(xdes.p31)=0 v(xdes.p32)=0 v(xdes.p33)=0 v(xdes.p40)=0 v(xdes.p41)=0
+.nodeset v(xdes.p42)=0 v(xdes.p50)=0 v(xdes.p51)=0 v(xdes.p52)=0 v(xdes.p60)=0 v(xdes.p61)=0 v(xdes.p62)=0 v(xdes.p70)=0 v(xdes.p71)=0 v(xdes.p72)=0
+.nodeset v(xdes.rst)={vdd}
 
 * seven more bits on the strobe
 xq1 qr1 qf1 0 ck vdd 0 sampler

@@ -144,8 +144,8 @@ let ck_delay_ps = mean(ckd)*1e12
 let ck_skew_ps = (vecmax(ckd) - vecmin(ckd))*1e12
 compose gedge values $&grr $&gff $&nrr $&nff
 let edge_gp_ps = vecmax(gedge)*1e12
-compose gskew values $&sgr $&sgf
-let skew_gpgn_ps = vecmax(abs(gskew))*1e12
+* the larger of |sgr| and |sgf|: compose would read a negative sgf as a subtraction
+let skew_gpgn_ps = (abs(sgr) + abs(sgf) + abs(abs(sgr) - abs(sgf)))/2*1e12
 
 * supply of the four blocks over the eight PRBS words
 let ta = tdp + 64*ui

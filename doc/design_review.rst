@@ -41,37 +41,42 @@ First review
        quiet line.
      - blocks strobe_margin, prbs
      - Every receiver has its own rx_dac, the strobe's too.
-     - The lane bench sets both receivers' DAC codes with ``benches/rx_trim.sp``. The strobe bench and
-       the logic's case with a strobe-receiver offset are not built yet.
+     - The lane bench sets both receivers' DAC codes with ``benches/rx_trim.sp``; the logic bench's case
+       ``offsets_beyond_threshold`` gives the strobe receiver an offset and trains; the strobe bench
+       ``benches/strobe.py`` trains the strobe's DAC.
    * - R4
      - Training order deadlocks when a raw offset above the threshold makes a receiver fire
        continuously, so strobe centring finds no window.
      - blocks prbs
      - Offset training first, on a quiet line and with no strobe; strobe centring after it.
-     - ``benches/rx_trim.sp`` runs that search on a quiet line. The logic's case is not built yet.
+     - ``benches/rx_trim.sp`` runs that search on a quiet line; the logic bench's case
+       ``offsets_beyond_threshold`` (data and strobe offsets beyond the threshold) trains.
    * - R5
      - An edge count of rx_clk200 in clk100 aliases to zero because the clocks are exactly 2:1, and
        ``strobe_err`` stops every training.
      - blocks logic_bench
      - A Gray counter in the rx_clk200 domain, synchronised into clk100.
-     - Not built yet (logic).
+     - The logic bench's cases ``exact_2x_clocks`` and ``no_strobe``; the planted fault
+       ``tests/faults/logic_present_alias.patch`` (the aliasing count) fails the bench.
    * - R6
      - A 6 mV threshold leaves no room for offset, noise and coupler echoes.
      - blocks detect
      - Threshold 9 to 11 mV at every corner, ripple at most 3 mV at ff as the model's first figure.
-     - ``benches/channel.sp`` prints the ripple at module 8; row ``detect``; the model's ripple figure
-       is not built yet.
+     - ``benches/channel.sp`` prints the ripple at module 8 (at most 2.39 mV with a 40 ps edge at ff),
+       and the model bench prints it from its own block runs; row ``detect``. The 9-11 mV threshold is
+       not met (``rx_drift`` in ``signoff/pending``).
    * - R7
      - A missed strobe pulse slips every later word by two bits, while the model counts one error.
      - degrades margin
      - Divider state sampled in clk100 sets ``strobe_slip``; the model counts a burst.
-     - Not built yet (logic and model).
+     - The logic bench's case ``strobe_slip``; the model's BER estimate counts a missed strobe pulse
+       as a burst of 16000 bits.
    * - R8
      - ZQ trims the pull-down at 0.6 V but it works at 0.8 V: Ron 53.7-58 ohm.
      - blocks ron, rtt
      - Both trimmed at 2/3 vdd; rppd carries at least 4/5 of each leg.
-     - ``benches/legs.sp`` prints Ron and Rtt at 0.6, 0.8 and 1.0 V beside the codes. The zq bench is
-       not built yet.
+     - ``benches/zq.py`` trims both at 2/3 vdd on the replica and prints Ron and Rtt at 0.6, 0.8 and
+       1.0 V at the codes found (they move 0.2-0.9 %); rows ``ron`` and ``rtt``.
    * - R9
      - Pulse height and DAC range disagree: pulses of 48-67 mV put the pattern pass outside a +-45 mV
        DAC.
@@ -114,25 +119,26 @@ Second review
    * - S2
      - A gain bit taken from the ZQ pull-up code reads resistor spread as well as transistor speed, so
        slow silicon with low resistors reads fast.
-     - not built yet
+     - fixed in part
      - The gain bit comes from a transistor-speed reading (an inverter ring counted against clk100),
        checked at crossed corners.
-     - ``gain_bit_speed`` in ``signoff/pending``; until the logic exists the lane bench holds the gain
-       bit low at every corner.
+     - ``benches/speed_ring.sp`` at the seven corners sets the count's threshold; the bit itself is
+       worth 0 % as drawn, so ``gain_bit_speed`` stays in ``signoff/pending``.
    * - S3
      - Phase drift of 150 ps after training reads as a persistent step of the divider's Gray state,
        and a good word is realigned by two bits.
-     - not built yet
+     - fixed
      - A step only raises a suspicion; a known pattern confirms a two-bit shift before realignment, and
        the reference state is recorded again after each delay-code change.
-     - ``strobe_slip_confirm`` in ``signoff/pending``.
+     - The logic bench's cases ``drift_retrain`` (150 ps after training) and ``strobe_slip``.
    * - S4
      - A binary search of the strobe window at ss probes codes 0, 32 and 63, all near data transitions,
        and reports an empty window on a healthy lane.
-     - not built yet
-     - Step through codes at most 0.1 UI apart until a passing region is found, then binary-search its
-       two edges.
-     - ``strobe_window_search`` in ``signoff/pending``.
+     - fixed
+     - The logic steps through codes 2 apart (0.08 UI at 26 ps a code), keeps the widest passing
+       region, then binary-searches its two edges.
+     - The logic bench's case ``slow_delay_steps``; ``benches/strobe.py`` runs the same search on
+       transistor probes.
    * - S5
      - The benches load the shared strobe with one bit's sampler instead of eight, so its edges and the
        energy share are optimistic.
@@ -159,46 +165,61 @@ Review of the first lane
      - The receiver's slowest point is ss MOS at 0 C and 1.14 V, inside the specified range, where a
        300 ps pulse needs about 42 mV; only vdd - V_SG sets its bias.
      - open
-     - A bias that holds gm over process, supply and temperature; node g unloaded.
-     - ``detect`` in ``signoff/pending``; the crossed corners are not run.
+     - Four held-bias receivers were built and run (``doc/failures.md``, "Held bias, attempt 1" to
+       "attempt 4"); a beta-multiplier reference held gm at 3.8-5.8 mS and started at every corner,
+       but no candidate detected 17 mV at tt, ss and ss_cold together, and none landed.
+     - ``benches/detect.sp`` and ``benches/rx_op.sp`` at the locked and crossed corners; ``detect``
+       and ``rx_bias`` in ``signoff/pending``.
    * - T2
      - The trained code leaves its quiet-line window as the die warms from 25 to 100 C.
      - open
-     - The 9-11 mV static threshold, or bounded retraining in use.
-     - Not built yet (the trim bench at 25 and 100 C on the same silicon).
+     - Measured: the window moves 2-2.5 codes at tt and ff and leaves the trained code; it holds at
+       ss and ss_cold. The logic retrains the DACs on a known burst every 100 ms.
+     - ``benches/rx_drift.sp`` (trim at 25 and 100 C on the same silicon); ``rx_drift`` in
+       ``signoff/pending``.
    * - T3
      - The detect bench steps the code at the pulse phase and kicks the AC-coupled gates.
-     - open
-     - Start at the trained code or settle 5 tau; count firings in quiet intervals.
-     - Not built yet.
+     - fixed
+     - The bench holds the trained code from the operating point, starts with q low by ``.ic``, and
+       counts every firing beyond one a pulse (``detect.extra_firings``).
+     - ``benches/detect.sp``.
    * - T4
      - Near the controller at ff each latch fires twice per edge.
-     - open
-     - Re-arm after the threshold inverter's input returns.
-     - ``near_module_threshold`` in ``signoff/pending``.
+     - not reproduced
+     - With the review's pulse (64 mV, 166 ps, 60 ps edges) the receiver fires once per edge at ff,
+       ff_hot and tt (9 and 8 firings for 17 edges, none wrong); the channel's own module-1 pulse was
+       not run through it.
+     - ``benches/rx_module1.sp``; ``near_module_threshold`` in ``signoff/pending``.
    * - T5
      - The trim search hangs in its first operating point on some mismatch seeds.
-     - open
-     - Set the latch rings' state before the operating point.
-     - ``offset`` in ``signoff/pending``.
+     - fixed in the offset bench
+     - A sample whose offset passes the threshold at the start code has a forced latch whose re-arm
+       chain is a ring with no DC solution; the offset bench runs no bare operating point and holds
+       both latches armed by ``.ic`` during each transient's operating point.
+     - ``benches/offset.sp``, seeds 1-20 with 11 and 17 among them.
    * - T6
      - The first lane took 34 CPU s a simulated ns, 127 CPU minutes at tt, too long for CI.
      - fixed in part
      - KLU, passive loads at modules 1-7, the other seven samplers as one seven-fold copy, a
        168-device deserialiser, looser tolerances checked against a tight run, three runs side by
        side.
-     - ``benches/lane.py`` prints its CPU seconds a bit at every corner (10.4-12.9);
-       ``lane_cost`` in ``signoff/pending`` until it nears one.
+     - ``benches/lane.py`` prints its CPU seconds a bit at every corner; ``lane_cost`` in
+       ``signoff/pending``.
    * - T7
      - The delay bench took 16 minutes a corner and timed out beside the lane.
      - fixed
-     - Gmin stepping, which failed at every code, is skipped.
-     - CI's stage time.
+     - Gmin stepping, which failed at every code, is skipped; the range and step bench loads the line
+       with ``strobe_dist`` alone (under 0.01 ps from the full load) and the full load moved to a code-0
+       bench: 55-79 CPU s a corner, from 337.
+     - ``benches/delay.sp`` and ``benches/dly_load.sp``; CI's stage time.
    * - T8
      - The channel model's coupler interfaces reflect about half of the reference's -0.15 to -0.18.
-     - open
-     - Model the coupled section's impedance from its modes.
-     - Not built yet.
+     - fixed
+     - The coupled section's impedance comes from its even and odd modes: -0.149 (ss), -0.165 (tt),
+       -0.181 (ff). The lead-in fell to 154 mm to keep 4 dB; the ripple at module 8 is taken with a 40,
+       150 and 240 ps edge.
+     - ``tests/test_channel.py`` (reflection against the reference's figures, directivity);
+       ``benches/channel.sp``.
    * - T9
      - Unpinned Python packages.
      - fixed
@@ -208,15 +229,17 @@ Review of the first lane
      - Held gm stops at the input pair: the DAC unit, the gain stage and the gate bias still follow
        vdd, and the gain bit is worth about 3 %.
      - open
-     - The DAC unit, gain stage and threshold inverters from the held reference, gates from a replica
-       of the held pair, a 20-30 % gain bit.
-     - Not built yet.
+     - Measured on the receiver as landed: DAC steps 1.46-1.65 mV and range at least +-75 mV at all
+       seven corners (just +75.0 / -76.5 at ff_hot); the gain bit moves the static threshold by 0 %.
+       The speed ring and its count are built; the bit's size waits for the held bias.
+     - ``benches/dac.sp`` and ``benches/speed_ring.sp`` at the locked and crossed corners;
+       ``rx_bias`` and ``gain_bit_speed`` in ``signoff/pending``.
    * - T13
      - Retraining and slip confirmation need conditions that live traffic does not give.
-     - open
-     - A shadow receiver, or idle windows and a periodic known burst stated as an interface
-       requirement.
-     - ``strobe_slip_confirm`` in ``signoff/pending``.
+     - fixed
+     - Idle windows with a known burst every 100 ms, and on request after a suspected slip, are an
+       interface requirement (datasheet); the logic retrains and confirms slips on them.
+     - ``benches/logic.py`` cases ``drift_retrain`` and ``strobe_slip``.
    * - T14
      - Equal lane pieces repeat each other exactly, and the preamble sends a run PRBS7 never sends.
      - fixed

@@ -31,17 +31,20 @@ FR4_PERMITTIVITY = 4.2
 FR4_LOSS_TANGENT = 0.02
 DEBYE_LOW_HZ, DEBYE_HIGH_HZ = 1e3, 1e12
 
-# bus topology, controller pad outward; the lead-in sets 4.1 dB at the corner with least loss
-LEAD_IN_M = 0.252
+# bus topology, controller pad outward; the lead-in sets 4.1 dB at the locked corner with least loss
+LEAD_IN_M = 0.154
 COUPLER_M = 10e-3
 DIMM_PITCH_M = 12.7e-3
 TAIL_M = 25e-3
 MODULES = 8
 
-# coupler: installed time of flight of the bus trace at typical coupling
+# coupler: 70 ps of flight, the time both modes take when kc = kl. The zig-zag trace alone is taken at
+# 48 ohm, which puts the weakest specified coupling's interface reflection at the reference paper's
+# -0.15 and the strongest at -0.18; at 50 ohm the modes give -0.13 to -0.16.
 COUPLER_FLIGHT_S = 70e-12
-KC_TYPICAL = 0.305
-KC_MAX, KL_MAX = 0.34, 0.19
+ZIGZAG_OHM = 48.0
+KC_MAX, KL_MIN = 0.34, 0.14
+FLEX_TERM_OHM = 50.0
 
 LOSS_FREQ_HZ = 800e6
 
@@ -83,8 +86,44 @@ def bus_delay_s_per_m():
 
 
 def coupler_delay_s_per_m():
-    """Uncoupled delay of the zig-zag traces; the flex's mutual capacitance adds 1/(1 - kc)."""
-    return COUPLER_FLIGHT_S * math.sqrt(1 - KC_TYPICAL) / COUPLER_M
+    """Delay of the zig-zag trace alone, which both coupled modes keep when kc = kl."""
+    return COUPLER_FLIGHT_S / COUPLER_M
+
+
+def coupler_lc_per_m(kc, kl):
+    """Self and mutual L and C of the coupled section, per metre: (L11, L12, C11, C12), C in Maxwell form.
+
+    Each trace keeps the zig-zag's own capacitance C0 to its plane, and the flex adds Cm = C0 kc / (1 - kc)
+    between them, so C11 = C0 / (1 - kc) and C12 = -kc C11. Both traces have planes, so the inductance
+    follows the inverse of the capacitance as in one dielectric: L11 = L0 / (1 + kc). The mixed dielectric
+    shows only in L12 = kl L11.
+    """
+    delay = coupler_delay_s_per_m()
+    c0, l0 = delay / ZIGZAG_OHM, delay * ZIGZAG_OHM
+    self_l = l0 / (1 + kc)
+    self_c = c0 / (1 - kc)
+    return self_l, kl * self_l, self_c, -kc * self_c
+
+
+def coupler_modes(kc, kl):
+    """Even and odd mode impedances (ohm) and delays (s per metre) of the coupled section."""
+    l11, l12, c11, c12 = coupler_lc_per_m(kc, kl)
+    even_l, odd_l, even_c, odd_c = l11 + l12, l11 - l12, c11 + c12, c11 - c12
+    return (math.sqrt(even_l / even_c), math.sqrt(odd_l / odd_c),
+            math.sqrt(even_l * even_c), math.sqrt(odd_l * odd_c))
+
+
+def interface_reflection(kc, kl, flex_ohm=FLEX_TERM_OHM, bus_ohm=Z0_OHM):
+    """Reflection of a step on the bus where it enters the coupled section, the flex's near end
+    terminated in flex_ohm.
+
+    The step launches even and odd modes in the ratio that holds the flex's near end at
+    -flex_ohm times its current; the bus then sees (Ve + Vo) / (Ve / Ze + Vo / Zo).
+    """
+    even, odd, _, _ = coupler_modes(kc, kl)
+    ratio = even * (odd + flex_ohm) / (odd * (even + flex_ohm))
+    impedance = (ratio + 1) / (ratio / even + 1 / odd)
+    return (impedance - bus_ohm) / (impedance + bus_ohm)
 
 
 def dc_resistance_ohm_per_m():
@@ -161,25 +200,24 @@ def line_admittance(freq_hz, length_m):
     return np.moveaxis(np.array([[coth, -csch], [-csch, coth]]) / impedance, -1, 0)
 
 
-def coupler_admittance(freq_hz, kc, kl):
-    """4-port Y of the coupler: bus near, flex near, bus far, flex far.
+def coupler_zy(freq_hz, kc, kl):
+    """Series Z and shunt Y matrices of the coupled section per metre, bus trace first.
 
-    Bus trace (1) over flex trace (2): L = L0 [[1, kl], [kl, 1]]; the flex adds a mutual capacitance
-    Cm = C0 kc / (1 - kc) to each trace's own C0, so C12 / sqrt(C11 C22) = kc. The bus keeps the FR4's
-    R and G; the 1 cm polyimide flex and the mutual capacitance are taken as lossless.
+    L and C are those of coupler_lc_per_m. The bus keeps the FR4's R and G on its own capacitance to the
+    plane; the 1 cm polyimide flex and the mutual capacitance are taken as lossless.
     """
     omega = 2 * np.pi * freq_hz
-    delay = coupler_delay_s_per_m()
-    inductance = Z0_OHM * delay
-    capacitance = delay / Z0_OHM
-    mutual = capacitance * kc / (1 - kc)
-    bus_loss = series_impedance_ohm_per_m(freq_hz, delay) - 1j * omega * inductance
-    z = 1j * omega[:, None, None] * inductance * np.array([[1, kl], [kl, 1]])
-    z[:, 0, 0] += bus_loss
-    maxwell = np.array([[capacitance + mutual, -mutual], [-mutual, capacitance + mutual]])
-    y = 1j * omega[:, None, None] * maxwell
-    y[:, 0, 0] += 1j * omega * capacitance * (dielectric_factor(freq_hz) - 1)
-    return chain_to_admittance(*chain_matrix(z, y, COUPLER_M))
+    l11, l12, c11, c12 = coupler_lc_per_m(kc, kl)
+    z = 1j * omega[:, None, None] * np.array([[l11, l12], [l12, l11]])
+    z[:, 0, 0] += series_impedance_ohm_per_m(freq_hz, 0.0)
+    y = 1j * omega[:, None, None] * np.array([[c11, c12], [c12, c11]])
+    y[:, 0, 0] += 1j * omega * (c11 + c12) * (dielectric_factor(freq_hz) - 1)
+    return z, y
+
+
+def coupler_admittance(freq_hz, kc, kl, length_m=COUPLER_M):
+    """4-port Y of the coupler: bus near, flex near, bus far, flex far."""
+    return chain_to_admittance(*chain_matrix(*coupler_zy(freq_hz, kc, kl), length_m))
 
 
 class Nodes:
@@ -292,7 +330,7 @@ def corner_loss_db(name, lead_in_m=LEAD_IN_M):
 def lead_in_for_loss_m(target_db):
     """Lead-in that puts the corner with the least loss at target_db."""
     def excess(length_m):
-        return min(corner_loss_db(name, length_m) for name in corners.corners()) - target_db
+        return min(corner_loss_db(name, length_m) for name in corners.corners(crossed=False)) - target_db
     return scipy.optimize.brentq(excess, 0.05, 0.5, xtol=1e-4)
 
 
@@ -344,18 +382,30 @@ def ramp_step_response(freq_hz, transfer, time_s, rise_s):
     return step_response(freq_hz, transfer * ramp, time_s)
 
 
-def coupled_pulse(name, rise_s, module=MODULES, source_ohm=Z0_OHM / 2, step_v=1.2):
-    """Differential pulse at a module's pads for a ramp of the Thevenin source behind the controller pads.
+# 20-80 % edges of the pulse figures as 0-100 % ramps: the driver's own pad edge, 150 and 240 ps
+EDGES_S = {"40ps": 40e-12 / 0.6, "150ps": 150e-12 / 0.6, "240ps": 240e-12 / 0.6}
+
+
+def coupled_pulses(name, rises_s, modules=tuple(range(1, MODULES + 1)), source_ohm=Z0_OHM / 2, step_v=1.2):
+    """Differential pulses at modules' pads for ramps of the Thevenin source behind the controller pads.
 
     Defaults are the channel bench's: 0 to vdd on each leg behind 50 ohm, near end terminated, so
-    25 ohm and 1.2 V differential, which launches 0.8 V. rise_s is 0-100 %. Returns time and volts.
+    25 ohm and 1.2 V differential, which launches 0.8 V. rises_s are 0-100 %. Returns time and a dict
+    of volts by (module, rise).
     """
     kc, kl, term = corner_terms(name)
     freq = np.arange(1, 2001) * 10e6
     voltages, admittance = solve_leg(freq, kc, kl, term, term)
     launch = launch_transfer(freq, admittance, source_ohm)
     time = np.arange(0, 20e-9, 2e-12)
-    return time, step_v * ramp_step_response(freq, launch * voltages[f"m{module}"], time, rise_s)
+    return time, {(module, rise): step_v * ramp_step_response(freq, launch * voltages[f"m{module}"], time, rise)
+                  for module in modules for rise in rises_s}
+
+
+def coupled_pulse(name, rise_s, module=MODULES, source_ohm=Z0_OHM / 2, step_v=1.2):
+    """One module's pulse from coupled_pulses: time and volts."""
+    time, pulses = coupled_pulses(name, [rise_s], [module], source_ohm, step_v)
+    return time, pulses[(module, rise_s)]
 
 
 def pulse_peak_and_ripple_v(time_s, volts):
@@ -492,27 +542,27 @@ def write_lossy_line(net, start, end, length_m, prefix):
 
 
 def write_coupler(net, bus_in, bus_out, flex_near, flex_far, prefix):
-    """Coupled ladder, sections sized on the slowest (odd) mode at the strongest coupling."""
+    """Coupled ladder, sections sized on the slowest (odd) mode over the specified coupling."""
     delay = coupler_delay_s_per_m() * COUPLER_M
-    odd = delay * math.sqrt((1 - KL_MAX) * (1 + KC_MAX) / (1 - KC_MAX))
+    odd = delay * math.sqrt((1 - KL_MIN) / (1 - KC_MAX))
     count = sections(odd)
     lumps, lump_at = lump_positions(count)
     _, extra_l = skin_branches_per_m()
     kept, _ = dielectric_branches_per_farad()
-    inductance = Z0_OHM * delay / count
-    capacitance = delay / Z0_OHM / count
+    inductance = ZIGZAG_OHM * delay / count
+    capacitance = delay / ZIGZAG_OHM / count
     bus, flex = bus_in, flex_near
     for index in range(count):
         bus_next = bus_out if index == count - 1 else f"{prefix}b{index}"
         flex_next = flex_far if index == count - 1 else f"{prefix}f{index}"
         if index in lump_at:
             bus = write_loss_lump(net, bus, COUPLER_M / lumps, f"{prefix}b{index}")
-        bus_l = net.add("L", f"{bus} {bus_next} {inductance + extra_l * COUPLER_M / count:.6g}")
-        flex_l = net.add("L", f"{flex} {flex_next} {inductance:.6g}")
+        bus_l = net.add("L", f"{bus} {bus_next} {{{inductance:.6g}/(1+kc){extra_l * COUPLER_M / count:+.6g}}}")
+        flex_l = net.add("L", f"{flex} {flex_next} {{{inductance:.6g}/(1+kc)}}")
         net.add("K", f"{bus_l} {flex_l} {{kl}}")
         net.add("C", f"{bus_next} vss {capacitance * kept:.6g}")
         if index in lump_at:
-            write_dielectric_lump(net, bus_next, delay / Z0_OHM / lumps, f"{prefix}b{index}")
+            write_dielectric_lump(net, bus_next, delay / ZIGZAG_OHM / lumps, f"{prefix}b{index}")
         net.add("C", f"{flex_next} vss {capacitance:.6g}")
         net.add("C", f"{bus_next} {flex_next} {{kc/(1-kc)*{capacitance:.6g}}}")
         bus, flex = bus_next, flex_next
@@ -578,13 +628,14 @@ def main():
     parser.add_argument("--plot", help="write the loss plot here")
     args = parser.parse_args()
     for name in corners.corners():
-        print(f"{name}_loss_db = {corner_loss_db(name):.3f}")
-        for label, rise in (("", 250e-12), ("_240ps", 400e-12)):
-            peak8, ripple8 = pulse_peak_and_ripple_v(*coupled_pulse(name, rise))
-            peak1, _ = pulse_peak_and_ripple_v(*coupled_pulse(name, rise, module=1))
-            print(f"{name}_pulse_m8{label}_mv = {peak8 * 1e3:.2f}")
-            print(f"{name}_pulse_m1{label}_mv = {peak1 * 1e3:.2f}")
-            print(f"{name}_ripple_m8{label}_mv = {ripple8 * 1e3:.2f}")
+        kc, kl, _ = corner_terms(name)
+        print(f"{name}: loss {corner_loss_db(name):.3f} dB, interface reflection {interface_reflection(kc, kl):.3f}")
+        time, pulses = coupled_pulses(name, EDGES_S.values())
+        for label, rise in EDGES_S.items():
+            found = [pulse_peak_and_ripple_v(time, pulses[(module, rise)]) for module in range(1, MODULES + 1)]
+            peaks = " ".join(f"{peak * 1e3:.1f}" for peak, _ in found)
+            ripples = " ".join(f"{ripple * 1e3:.2f}" for _, ripple in found)
+            print(f"  {label} edge: pulse at modules 1-8 {peaks} mV; ripple {ripples} mV")
     if args.netlist:
         text, count = netlist_text()
         pathlib.Path(args.netlist).write_text(text)

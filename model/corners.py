@@ -12,7 +12,22 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "couple.limits.toml"
 
 
-def corners(path=LIMITS):
+# crossings inside the specification's range that no locked corner holds: slow devices cold
+# with the low-value passives, fast devices hot at the low supply with the high-value ones
+CROSSED = {
+    "ss_cold": {"process": "ss", "vdd": 1.14, "temp": 0.0, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+                "params": {"kc": 0.27, "kl": 0.14}},
+    "ss_cold_wcs": {"process": "ss", "vdd": 1.14, "temp": 0.0, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+                    "params": {"kc": 0.27, "kl": 0.14}},
+    "ff_hot": {"process": "ff", "vdd": 1.14, "temp": 100.0, "res": "wcs", "cap": "wcs", "hbt": "wcs",
+               "params": {"kc": 0.34, "kl": 0.19}},
+    "ff_hot_bcs": {"process": "ff", "vdd": 1.14, "temp": 100.0, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+                   "params": {"kc": 0.34, "kl": 0.19}},
+}
+
+
+def corners(path=LIMITS, crossed=True):
+    """Locked corners by name, then the crossed ones unless crossed is False."""
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
     found = {}
@@ -24,6 +39,8 @@ def corners(path=LIMITS):
         }
     if not found:
         raise ValueError(f"{path}: no [[corner]]")
+    if crossed:
+        found.update({name: dict(value, params=dict(value["params"])) for name, value in CROSSED.items()})
     return found
 
 

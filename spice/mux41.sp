@@ -7,7 +7,7 @@
 XN0 y c0 a0 vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u m=1
 XN1 a0 c3 b0 vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u m=1
 XN2 b0 d0 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u m=1
-* 1.6x the nmos: gp and gn cross within 2 ps
+* 1.6x the nmos; gp and gn still cross 18-19 ps apart at tt, 25 at ss, 38-41 at ss_cold (tx.sp)
 XP0 y c2 e0 vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u m=1
 XP1 e0 c1 f0 vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u m=1
 XP2 f0 d0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u m=1

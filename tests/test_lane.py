@@ -102,13 +102,131 @@ def test_multiplied_cell_refuses_a_missing_cell_or_a_line_it_cannot_scale():
 
 
 def test_lead_covers_the_pattern_memory_and_the_bus_echo_in_whole_words():
-    echo_ui = 2 * 0.3759 * lane.channel.bus_delay_s_per_m() / lane.UI_S
+    channel = lane.channel
+    length_m = (channel.LEAD_IN_M + (channel.MODULES - 1) * channel.DIMM_PITCH_M + channel.COUPLER_M
+                + channel.TAIL_M)
+    echo_ui = 2 * length_m * channel.bus_delay_s_per_m() / lane.UI_S
+    assert 2 < echo_ui < 20
     assert lane.LEAD_BITS % 8 == 0
     assert lane.LEAD_BITS >= 7 + echo_ui
     assert lane.LEAD_BITS - 8 < 7 + echo_ui
-    assert lane.LEAD_BITS == 16
 
 
 def test_module_terminations_use_the_unit_that_the_bench_measures():
     top = (ROOT / "benches" / "lane_top.sp").read_text()
     assert top.count(f"rppd {lane.RPPD_UNIT} m={{module_units}}") == 2
+
+
+RUSAGE = (ROOT / "tests" / "cases" / "lane_rusage.log").read_text()
+
+
+def test_solver_counts_reads_points_and_iterations_not_the_op_or_last_point():
+    assert lane.solver_counts(RUSAGE, "lane000") == {"points": 1577, "rejected": 114, "iterations": 5935}
+
+
+@pytest.mark.parametrize("cut", ["Accepted timepoints = 1577\n", "Transient iterations = 5935\n"])
+def test_solver_counts_fail_on_a_missing_count(cut):
+    with pytest.raises(lane.SimulationFailed):
+        lane.solver_counts(RUSAGE.replace(cut, ""), "lane000")
+
+
+def test_solver_counts_fail_on_two_runs_in_one_log_or_no_point():
+    with pytest.raises(lane.SimulationFailed):
+        lane.solver_counts(RUSAGE + RUSAGE, "lane000")
+    with pytest.raises(lane.SimulationFailed):
+        lane.solver_counts(RUSAGE.replace("Accepted timepoints = 1577", "Accepted timepoints = 0"), "lane000")
+
+
+def test_stage_costs_join_the_skew_zq_and_model_runs_and_keep_every_other_run():
+    cpu = {"zq_dc_pu": 2.5, "skew31": 7.0, "rx_trim": 15.0, "zq_legs": 3.0, "skew15": 6.0, "model_tx": 9.0,
+           "skew7": 8.0, "lane000": 500.0, "model_ring": 4.0, "lane128": 520.0, "rppd_unit": 0.5}
+    stages = lane.stage_costs(cpu)
+    assert stages == {"zq": 5.5, "skew": 21.0, "rx_trim": 15.0, "model": 13.0, "lane000": 500.0, "lane128": 520.0,
+                      "rppd_unit": 0.5}
+    assert list(stages) == ["zq", "skew", "rx_trim", "model", "lane000", "lane128", "rppd_unit"]
+    assert lane.stage_costs({"skewed": 1.0, "zqx": 2.0}) == {"skewed": 1.0, "zqx": 2.0}
+
+
+def test_stage_costs_refuse_a_negative_time():
+    with pytest.raises(lane.SimulationFailed):
+        lane.stage_costs({"legs": 2.5, "lane000": -1.0})
+
+
+def test_cpu_per_bit_known_answer_and_refusals():
+    assert lane.cpu_per_bit(1270.0, 254) == pytest.approx(5.0)
+    assert lane.cpu_per_bit(1270.0, 127) == pytest.approx(10.0)
+    with pytest.raises(lane.SimulationFailed):
+        lane.cpu_per_bit(1270.0, 0)
+    with pytest.raises(lane.SimulationFailed):
+        lane.cpu_per_bit(0.0, 254)
+
+
+def test_bench_cpu_counts_a_waited_child():
+    import os
+    import subprocess
+    import sys
+    before = lane.bench_cpu_s()
+    child = subprocess.Popen([sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"])
+    os.wait4(child.pid, 0)
+    assert 0.25 < lane.bench_cpu_s() - before < 1.0
+
+
+def test_two_pieces_tile_both_periods_with_one_lead_each():
+    windows = lane.measure.counted_windows(lane.PRBS_BITS, lane.PIECES)
+    assert lane.PIECES == 2
+    assert windows == [(0, 128), (128, 254)]
+
+
+def test_lane_deck_asks_ngspice_for_its_solver_counts_after_the_transient(tmp_path):
+    import types
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "spice" / "sampler.sp").read_text() + (ROOT / "spice" / "rx_fe.sp").read_text())
+    setting = types.SimpleNamespace(netlist=netlist)
+    codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 64, "delay_code": 13, "cal": 0, "module_units": 78}
+    lines = lane.lane_body(setting, codes, [], 20e-9, ["v(cks)"]).split("\n")
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[tran + 1] == "rusage all"
+    assert lines[tran + 2].startswith("wrdata ")
+
+
+RX_STUB = """.subckt rx_fe q qb inp inn cal ofp ofn vdd vss
+XP7 xp rpb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XN20 fp xp vss vss sg13_lv_nmos w=0.5u l=0.13u
+XN10 xn rn vss vss sg13_lv_nmos w=0.5u l=0.13u
+XN36 snb xn sn1 vss sg13_lv_nmos w=0.8u l=0.13u
+.ends rx_fe
+.subckt other a p2 pd
+.ends other
+"""
+
+
+def test_rest_state_holds_the_armed_latches_and_low_q():
+    lines = lane.rest_state(RX_STUB, [("xrxd.xfe", "qd", "qdb")])
+    assert lines == [".ic v(xrxd.xfe.xp)={vdd} v(xrxd.xfe.rpb)={vdd} v(xrxd.xfe.snb)={vdd} "
+                     "v(xrxd.xfe.fp)=0 v(xrxd.xfe.xn)=0 v(xrxd.xfe.rn)=0 v(qd)=0 v(qdb)={vdd}"]
+
+
+def test_rest_state_covers_the_real_receiver_and_each_instance():
+    text = (ROOT / "spice" / "rx_fe.sp").read_text()
+    lines = lane.rest_state(text, [("xrxd.xfe", "qd", "qdb"), ("xrxs.xfe", "qs", "qsb")])
+    assert len(lines) == 2
+    assert lines[1].count("xrxs.xfe.") == len(lane.REST_HIGH) + len(lane.REST_LOW)
+    assert "v(xrxs.xfe.sp)=0" in lines[1] and "v(xrxs.xfe.snb)={vdd}" in lines[1] and "v(qsb)={vdd}" in lines[1]
+
+
+def test_rest_state_needs_the_receiver():
+    with pytest.raises(lane.SimulationFailed):
+        lane.rest_state(RX_STUB.replace("rx_fe", "rx_old"), [("xrxd.xfe", "qd", "qdb")])
+
+
+@pytest.mark.parametrize("line", ["Syntax error parsing breakpoint specification", "Error: no such vector v(x)",
+                                  "OSDI(debug) n.x1: WARNING: ... Error: Transient op failed, timestep too small",
+                                  "fatal: out of memory", "doAnalyses: TRAN:  Timestep too small"])
+def test_error_pattern_catches_every_ngspice_error_line(line):
+    assert lane.ERROR.search(f"Note: starting\n{line}\nerrors = 0\n")
+
+
+@pytest.mark.parametrize("line", ["errors = 0", "match_error_ps = 3.1", "pda_error_pct = 1.9",
+                                  "OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax"])
+def test_error_pattern_passes_figures_and_warnings(line):
+    assert not lane.ERROR.search(f"Note: starting\n{line}\n")

@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""The model bench: the corner's block runs, then the link model's figures.
+
+Every figure printed here comes from the link model, built from block runs at this corner (driver,
+legs, receiver, delay line) and the channel model. Under signoff it reads $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and works in $SIGNOFF_DIR; outside sign-off it writes its own header for --corner.
+"""
+
+import argparse
+import json
+import os
+import pathlib
+import sys
+import time as clock
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import lane  # noqa: E402
+from model import link  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--figures", help="also write the bit-level lane's figures to this JSON")
+    args = parser.parse_args()
+    started = clock.time()
+    setting = lane.Setting(args.corner) if os.environ.get("SIGNOFF_HEADER") else link.hand_setting(args.corner)
+    figures, _ = link.run(setting)
+    print(f"model at {setting.corner}: every figure below is the link model's, from this corner's block runs")
+    for key, meaning in link.PRINTED:
+        print(f"# {key}: {meaning}")
+    for line in link.figure_lines(figures):
+        print(line)
+    cpu = sum(setting.cpu_s.values())
+    print(f"block_cpu_s = {cpu:.4g}")
+    print(f"wall_s = {clock.time() - started:.4g}")
+    if args.figures:
+        command = f"benches/model.py --corner {setting.corner} --figures {args.figures}"
+        pathlib.Path(args.figures).write_text(json.dumps(link.bitlane_figures(figures, setting.corner, command), indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (lane.SimulationFailed, link.ModelError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,507 @@
+#!/usr/bin/env python3
+"""The strobe bench: strobe-to-data timing margin at module 8, from the delay-code search on transistors.
+
+The driver's pulses come from one run through the bus netlist (benches/strobe_channel.sp); the data
+and strobe pins then see them again by superposition, behind the flex's far-end resistance. Each
+probe of a delay code is one transient of both receivers, the match, the delay line, strobe_dist and
+the samplers (benches/strobe_rx.sp). The trained code comes from the logic's own search
+(rtl/strobe_centre.sv), and the margin is the distance from its strobe delay to that of the nearer
+last passing code whose neighbour fails; a side cut off by an end of the code range counts only
+when neither side has a failing neighbour.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time as clock
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import corners, measure  # noqa: E402
+
+CELLS = ["predrv", "drv", "term", "pad", "rx_fe", "rx_dac", "match", "dly_line", "strobe_dist", "sampler"]
+UI_S = 625e-12
+CODES = 64
+STRIDE = 2                  # rtl/strobe_centre.sv: 0.1 UI over the slowest delay step
+RISE_AT_S = 2e-9            # the channel run's transitions
+FALL_AT_S = 12e-9
+PULSE_WINDOW_S = 10e-9
+GRID_S = 5e-12
+ARRIVAL_LEAD_S = 200e-12    # kept before a pulse's first rise out of the quiet line
+STROBE_START_S = 0.3e-9
+# the counted bits hold PRBS7's densest toggling, its seven ones and its six zeros (both polarities
+# after the longest quiet), and the pulses one and two UI apart
+COUNTED_FROM = 112
+COUNTED_BITS = 22
+LEAD_BITS = 8
+EXTRA_BITS = 2
+TAIL_S = 3.5e-9
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector"
+                   r"|unable to open|could not find|cannot open", re.I | re.M)
+PROBE_VECTORS = ["qd", "qs", "dm", "ck", "qr", "qf"]
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+class Setting:
+    """Where the corner's header and the cells' netlist come from: signoff, or a hand run."""
+
+    def __init__(self, corner):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            self.env = dict(os.environ)
+        else:
+            self.corner = corner
+            self.vdd = corners.corners()[corner]["vdd"]
+            self.folder = ROOT / "build" / "strobe" / corner
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(corners.header(corner))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
+            corners.spiceinit(self.folder)
+            self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), PDK="ihp-sg13g2")
+        if not self.header.is_file() or not self.netlist.is_file():
+            raise SimulationFailed("the header or the cells' netlist is missing")
+        self.cpu_s = {}
+
+
+def figures(text):
+    found = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def need(found, names, source):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationFailed(f"{source} printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def deck_body(path, params=None):
+    """A deck's body for this corner: its title and cell includes go, $ROOT and $PDK_ROOT are filled
+    in, and each .param named in params takes the value given."""
+    lines = path.read_text().split("\n")[1:]
+    kept = [line for line in lines if not re.match(r"(?i)\s*\.include\s+\S*\$ROOT/spice/", line)]
+    text = "\n".join(kept).replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    for name, value in (params or {}).items():
+        text, count = re.subn(rf"(?im)^(\.param\b.*?\b{name}=)\S+", rf"\g<1>{value}", text)
+        if count != 1:
+            raise SimulationFailed(f"{path.name}: no single .param {name}")
+    return text
+
+
+def multiplied_cell(netlist_text, cell, factor, suffix):
+    """A copy of a cell and the subcircuits it calls, every device's m and every capacitor times
+    factor: factor copies of the cell in parallel with their inputs tied."""
+    blocks = {found[1].lower(): found[0] for found in
+              re.finditer(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*", netlist_text)}
+    if cell not in blocks:
+        raise SimulationFailed(f"the cells' netlist has no subcircuit {cell}")
+    wanted, order = [cell], []
+    while wanted:
+        name = wanted.pop()
+        if name not in order:
+            order.append(name)
+            wanted += [callee.lower() for callee in re.findall(r"(?im)^x\S*\s.*?\s(\S+)\s*$", blocks[name])
+                       if callee.lower() in blocks]
+    renamed = {name: f"{name}{suffix}" for name in order}
+    text = []
+    for name in order:
+        for line in blocks[name].split("\n"):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                text.append(line)
+            elif words[0].lower() == ".subckt":
+                text.append(" ".join([words[0], renamed[name]] + words[2:]))
+            elif words[0].lower() == ".ends":
+                text.append(f".ends {renamed[name]}")
+            elif words[0][0] in "xX" and words[-1].lower() in renamed:
+                text.append(" ".join(words[:-1] + [renamed[words[-1].lower()]]))
+            elif words[0][0] in "xX" and re.search(r"\bm=\d+\b", line):
+                text.append(re.sub(r"\bm=(\d+)\b", lambda found: f"m={int(found[1]) * factor}", line))
+            elif words[0][0] in "cC" and len(words) == 4:
+                text.append(" ".join(words[:3] + [f"{{{factor}*{words[3]}}}"]))
+            else:
+                raise SimulationFailed(f"{cell}: can't multiply the line '{line.strip()}'")
+    return "\n".join(text)
+
+
+def run_ngspice(setting, name, body, files=None):
+    """Run one deck in its own folder; return its output. Any ngspice error fails the bench."""
+    folder = setting.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    for file_name, text in (files or {}).items():
+        (folder / file_name).write_text(text)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name} at {setting.corner}\n.include {setting.header}\n.include {setting.netlist}\n{body}\n.end\n")
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=setting.env,
+                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    setting.cpu_s[name] = usage.ru_utime + usage.ru_stime
+    text = (folder / "run.log").read_text()
+    bad = ERROR.search(text)
+    if returncode or bad:
+        raise SimulationFailed(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(returncode)}); see {folder}/run.log")
+    return text
+
+
+# codes from the lane's own searches
+
+def leg_codes(setting):
+    found = figures(run_ngspice(setting, "legs", deck_body(ROOT / "benches" / "legs.sp")))
+    ron_code, rtt_code = need(found, ["ron_code", "rtt_code"], "legs.sp")
+    return int(ron_code), int(rtt_code)
+
+
+def receiver_code(setting):
+    found = figures(run_ngspice(setting, "rx_trim", deck_body(ROOT / "benches" / "rx_trim.sp")))
+    code, = need(found, ["code"], "rx_trim.sp")
+    return int(code)
+
+
+# the channel's pulses
+
+def transition_pulses(time_s, pins, vdd, rise_at_s=RISE_AT_S, fall_at_s=FALL_AT_S, window_s=PULSE_WINDOW_S,
+                      grid_s=GRID_S):
+    """Each pin's response to one rising and one falling transition of the driver, less vdd, on a
+    uniform grid from the transition: {(leg, edge): volts}, legs "p" and "n", edges "rise" and "fall"."""
+    time_s = measure._vector(time_s, "time", 2)
+    if fall_at_s - rise_at_s < window_s:
+        raise ValueError("channel run: the transitions are closer than the pulse window")
+    if time_s[0] > rise_at_s or time_s[-1] < fall_at_s + window_s - grid_s:
+        raise ValueError("channel run: the record does not cover both transitions' windows")
+    grid = np.arange(int(round(window_s / grid_s))) * grid_s
+    pulses = {}
+    for leg in ("p", "n"):
+        time_s, volts = measure._trace(time_s, pins[leg])
+        for edge, start in (("rise", rise_at_s), ("fall", fall_at_s)):
+            pulses[(leg, edge)] = np.interp(start + grid, time_s, volts) - vdd
+    return pulses
+
+
+def arrival_trimmed(pulses, fraction=0.05, lead_s=ARRIVAL_LEAD_S, grid_s=GRID_S):
+    """The pulses with the channel's common flight time cut off: each starts lead_s before the
+    earliest sample of any of them that leaves the quiet line by fraction of the largest peak.
+    Data and strobe ride the same path, so the cut moves both alike."""
+    peak = max(float(np.max(np.abs(pulse))) for pulse in pulses.values())
+    if peak <= 0:
+        raise ValueError("channel run: no pulse at the pins")
+    first = min(int(np.argmax(np.abs(pulse) > fraction * peak)) for pulse in pulses.values())
+    cut = max(0, first - int(round(lead_s / grid_s)))
+    return {key: pulse[cut:] for key, pulse in pulses.items()}, cut * grid_s
+
+
+def pin_waves(bits, first_edge_s, pulses, stop_s, grid_s=GRID_S):
+    """Each pin's voltage less vdd for a bit stream whose bit k starts at first_edge_s + k UI: the
+    pulse of every transition, added. The line holds bits[0] before it."""
+    bits = measure._bits(bits, "bits")
+    length = len(next(iter(pulses.values())))
+    grid = np.arange(int(round(stop_s / grid_s)) + 1) * grid_s
+    waves = {leg: np.zeros(grid.size) for leg in ("p", "n")}
+    shape_s = np.arange(length) * grid_s
+    for k in np.flatnonzero(np.diff(bits.astype(int))) + 1:
+        at = first_edge_s + k * UI_S
+        start = int(np.ceil(at / grid_s - 1e-6))
+        stop = min(grid.size, start + length)
+        edge = "rise" if bits[k] else "fall"
+        for leg in ("p", "n"):
+            waves[leg][start:stop] += np.interp(grid[start:stop] - at, shape_s, pulses[(leg, edge)], right=0.0)
+    return grid, waves
+
+
+def strobe_pattern(count):
+    """1010...: a transition at every bit boundary, the first at bit 1."""
+    return np.arange(1, count + 1, dtype=np.uint8) % 2
+
+
+def data_pattern():
+    """The sent data bits of every probe: lead bits from inside PRBS7, the counted ones, a few more."""
+    return measure.prbs7_slice(COUNTED_FROM - LEAD_BITS, LEAD_BITS + COUNTED_BITS + EXTRA_BITS)
+
+
+def run_span_s():
+    """(first counted bit's start, run length) on the pins' time axis."""
+    counted_s = STROBE_START_S + LEAD_BITS * UI_S
+    return counted_s, counted_s + COUNTED_BITS * UI_S + TAIL_S
+
+
+def source_table(pulses, ratio, vdd):
+    """Columns time, data p, data n, strobe p, strobe n of the far-end sources: the pins' waves over
+    the share of the source that reaches the pins."""
+    _, stop_s = run_span_s()
+    grid, data = pin_waves(data_pattern(), STROBE_START_S, pulses, stop_s)
+    count = int(np.ceil((stop_s - STROBE_START_S) / UI_S)) + 2
+    _, strobe = pin_waves(strobe_pattern(count), STROBE_START_S - UI_S, pulses, stop_s)
+    return np.column_stack([grid] + [vdd + wave / ratio for wave in (data["p"], data["n"], strobe["p"], strobe["n"])])
+
+
+def channel_run(setting, ron_code, rtt_code):
+    body = deck_body(ROOT / "benches" / "strobe_channel.sp", {"ron_code": ron_code, "rtt_code": rtt_code})
+    found = figures(run_ngspice(setting, "channel", body))
+    ratio, rise_mv, fall_mv = need(found, ["pin_ratio", "pulse_rise_mv", "pulse_fall_mv"], "strobe_channel.sp")
+    if not 0.3 < ratio < 0.7:
+        raise SimulationFailed(f"the pins take {ratio:.3g} of the source, not about half")
+    data = measure.read_wrdata(setting.folder / "channel" / "pins.txt", ["p", "n"])
+    pulses, flight_s = arrival_trimmed(transition_pulses(data["time"], data, setting.vdd))
+    return {"pulses": pulses, "ratio": ratio, "rise_mv": rise_mv, "fall_mv": fall_mv, "flight_s": flight_s}
+
+
+# one probe
+
+def sampled_bits(time_s, clock_v, rising_q, falling_q, vdd, from_s, to_s):
+    """Bits taken by a sampler: at each strobe edge from from_s to to_s, the flop of that edge's
+    polarity, read one UI later. Returns (edge times, bits)."""
+    half = vdd / 2
+    edges = sorted([(t, rising_q) for t in measure.crossings(time_s, clock_v, half, "rise")] +
+                   [(t, falling_q) for t in measure.crossings(time_s, clock_v, half, "fall")], key=lambda e: e[0])
+    edges = [(t, q) for t, q in edges if from_s <= t <= to_s and t + UI_S <= time_s[-1]]
+    if len(edges) < 2:
+        raise ValueError("sampler: fewer than two strobe edges in the counted span")
+    times = np.array([t for t, _ in edges])
+    bits = np.array([measure.sample_at(time_s, q, t + UI_S, half)[0] for t, q in edges], dtype=np.uint8)
+    return times, bits
+
+
+def edge_phase_s(times_s):
+    """Circular mean of the edges' instants within the UI, on the pins' bit grid, in [0, UI)."""
+    times_s = measure._vector(times_s, "edge times")
+    angle = 2 * np.pi * (times_s - STROBE_START_S) / UI_S
+    return float((np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * UI_S / (2 * np.pi))
+
+
+def phase_difference_s(a_s, b_s):
+    """a - b on the UI circle, in [-UI/2, UI/2)."""
+    return float((a_s - b_s + UI_S / 2) % UI_S - UI_S / 2)
+
+
+def judge_probe(data, vdd):
+    """Errors over the counted bits and the strobe's sampling instant."""
+    counted_s, stop_s = run_span_s()
+    times, got = sampled_bits(data["time"], data["ck"], data["qr"], data["qf"], vdd, counted_s, stop_s)
+    errors, _ = measure.window_errors(data_pattern(), got, LEAD_BITS, COUNTED_BITS)
+    return {"errors": int(errors), "phase_s": edge_phase_s(times)}
+
+
+class Prober:
+    """Probes delay codes on transistors, each code once."""
+
+    def __init__(self, setting, codes, channel, jobs=2):
+        self.setting, self.codes, self.channel, self.jobs = setting, codes, channel, jobs
+        self.results = {}
+        table = source_table(channel["pulses"], channel["ratio"], setting.vdd)
+        self.table = setting.folder / "pins_sources.txt"
+        np.savetxt(self.table, table, fmt="%.6e")
+        _, stop_s = run_span_s()
+        self.sources = "\n".join([
+            f".csparam stop_s={stop_s:.6e}",
+            "a1 [%vd(srcdp 0) %vd(srcdn 0) %vd(srcsp 0) %vd(srcsn 0)] pins",
+            f'.model pins filesource (file="{self.table}" amploffset=[0 0 0 0] amplscale=[1 1 1 1]',
+            "+ timeoffset=0 timescale=1 timerelative=false amplstep=false)", ""])
+        self.quiet = multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7")
+
+    def __call__(self, code):
+        if code not in self.results:
+            params = {"delay_code": code, "data_dac": self.codes["dac"], "strobe_dac": self.codes["dac"],
+                      "rtt_code": self.codes["rtt"]}
+            body = self.quiet + "\n" + deck_body(ROOT / "benches" / "strobe_rx.sp", params)
+            name = f"probe{code:02d}"
+            run_ngspice(self.setting, name, body, {"strobe_sources.sp": self.sources})
+            data = measure.read_wrdata(self.setting.folder / name / "probe.txt", PROBE_VECTORS)
+            self.results[code] = judge_probe(data, self.setting.vdd)
+        return self.results[code]
+
+    def ahead(self, codes):
+        """Run the codes not probed yet, jobs at a time."""
+        missing = [code for code in codes if code not in self.results]
+        with concurrent.futures.ThreadPoolExecutor(max(1, self.jobs)) as pool:
+            list(pool.map(self, missing))
+
+    def passes(self, code):
+        return self(code)["errors"] == 0
+
+
+# the logic's search, and the margin
+
+def centre_search(passes, stride=STRIDE, codes=CODES, ahead=None):
+    """rtl/strobe_centre.sv on a pass/fail function of the code: every code stride apart is probed,
+    the widest passing region is kept (the first of equals; a region cut off by an end of the range
+    counts its part inside), its edges are binary-searched within their last stride and the centre
+    is kept. Returns the code, the region's last passing codes and whether each edge holds a
+    failing code, or None when no code passes. ahead, if given, is told every scan code first."""
+    scan = list(range(0, codes, stride))
+    if ahead:
+        ahead(scan)
+    found, in_region, start, last = None, False, 0, 0
+    for code in scan:
+        ok = passes(code)
+        region_start = start if in_region else code
+        keep = None
+        if not ok and in_region:
+            if found is None or last - start > found["width"]:
+                keep = {"lo_pass": start, "hi_pass": last, "hi_fail": code, "right": True}
+        elif ok and code + stride > codes - 1:
+            if found is None or code - region_start > found["width"]:
+                keep = {"lo_pass": region_start, "hi_pass": code, "hi_fail": code, "right": False}
+        if keep:
+            keep.update(width=keep["hi_pass"] - keep["lo_pass"], lo_fail=keep["lo_pass"] - stride,
+                        left=keep["lo_pass"] != 0)
+            found = keep
+        if ok:
+            in_region, start, last = True, region_start, code
+        else:
+            in_region = False
+    if found is None:
+        return None
+    if found["left"]:
+        low, high = found["lo_fail"], found["lo_pass"]
+        while high - low > 1:
+            middle = (low + high) // 2
+            if passes(middle):
+                high = middle
+            else:
+                low = middle
+        found["lo_pass"] = high
+    if found["right"]:
+        low, high = found["hi_pass"], found["hi_fail"]
+        while high - low > 1:
+            middle = (low + high) // 2
+            if passes(middle):
+                low = middle
+            else:
+                high = middle
+        found["hi_pass"] = low
+    found["code"] = (found["lo_pass"] + found["hi_pass"]) // 2
+    return found
+
+
+def margins_s(delay_of, code, low, high):
+    """Distances from a code's strobe delay to those of the window's last passing codes."""
+    early, late = delay_of[code] - delay_of[low], delay_of[high] - delay_of[code]
+    if early < 0 or late < 0:
+        raise ValueError("the strobe delay does not rise with the code across the window")
+    return early, late
+
+
+def window_margin_s(early_s, late_s, left_edge, right_edge):
+    """The margin of a trained code: the nearer of the window's edges that hold a failing code. A
+    side cut off by an end of the code range has its true edge beyond the range, so it counts only
+    when neither side has a failing edge, and then as a lower bound."""
+    known = [margin for margin, edge in ((early_s, left_edge), (late_s, right_edge)) if edge]
+    return min(known) if known else min(early_s, late_s)
+
+
+def unwrapped_delays_s(codes, phase_of):
+    """Strobe delay of each code relative to the first, from the phases of codes in rising order:
+    neighbours are closer than half a UI, so each step is taken on the UI circle."""
+    delays = [0.0]
+    for before, after in zip(codes, codes[1:]):
+        delays.append(delays[-1] + phase_difference_s(phase_of(after), phase_of(before)))
+    return delays
+
+
+def plot_scan(path, prober, found, corner):
+    """Errors at each probed code against its strobe delay from the trained code's."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    codes = sorted(prober.results)
+    delays = dict(zip(codes, unwrapped_delays_s(codes, lambda code: prober(code)["phase_s"])))
+    zero = delays[found["code"]]
+    figure, axes = pyplot.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot([(delays[code] - zero) / UI_S for code in codes], [prober(code)["errors"] for code in codes],
+              "o", markersize=4)
+    for code in (found["lo_pass"], found["hi_pass"]):
+        axes.axvline((delays[code] - zero) / UI_S, color="grey", lw=0.8)
+    axes.set_xlabel("strobe delay from the trained code's (UI)")
+    axes.set_ylabel(f"errors of {COUNTED_BITS} bits")
+    axes.set_title(f"delay codes probed, {corner}, schematic; trained code {found['code']}, "
+                   f"window {found['lo_pass']}-{found['hi_pass']}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="corner of a hand run; under signoff its own")
+    parser.add_argument("--code", type=int, help="run one probe at this code and stop")
+    parser.add_argument("--plot", help="write the probed codes' errors to this PNG")
+    parser.add_argument("--jobs", type=int, default=2, help="simulations side by side")
+    args = parser.parse_args()
+    setting = Setting(args.corner)
+    started = clock.time()
+
+    with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
+        legs = pool.submit(leg_codes, setting)
+        trim = pool.submit(receiver_code, setting)
+        ron_code, rtt_code = legs.result()
+        dac_code = trim.result()
+    codes = {"ron": ron_code, "rtt": rtt_code, "dac": dac_code}
+    channel = channel_run(setting, ron_code, rtt_code)
+    prober = Prober(setting, codes, channel, args.jobs)
+    print(f"codes: driver {ron_code} and termination {rtt_code} from legs.sp, both receivers' DAC {dac_code} from rx_trim.sp")
+    print(f"pulse_rise_mv = {channel['rise_mv']:.4g}")
+    print(f"pulse_fall_mv = {channel['fall_mv']:.4g}")
+    if args.code is not None:
+        print(prober(args.code))
+        print(f"cpu_s = {sum(setting.cpu_s.values()):.4g}")
+        return
+
+    found = centre_search(prober.passes, ahead=prober.ahead)
+    if found is None:
+        raise SimulationFailed("no delay code passes")
+    code = found["code"]
+    if not prober.passes(code):
+        raise SimulationFailed(f"the trained code {code} fails")
+    probed = sorted(prober.results)
+    delay = dict(zip(probed, unwrapped_delays_s(probed, lambda c: prober(c)["phase_s"])))
+    early, late = margins_s(delay, code, found["lo_pass"], found["hi_pass"])
+    margin = window_margin_s(early, late, found["left"], found["right"])
+
+    print(f"probed codes: {' '.join(f'{c}{chr(43) if prober.passes(c) else chr(45)}' for c in sorted(prober.results))}")
+    if not found["left"]:
+        print("note: code 0 cuts the window, so the early margin is a lower bound, counted only without a late edge")
+    if not found["right"]:
+        print("note: the last code cuts the window, so the late margin is a lower bound, counted only without an early edge")
+    print(f"trained_code = {code}")
+    print(f"window_low_code = {found['lo_pass']}")
+    print(f"window_high_code = {found['hi_pass']}")
+    print(f"margin_early_ui = {early / UI_S:.4g}")
+    print(f"margin_late_ui = {late / UI_S:.4g}")
+    print(f"margin_ui = {margin / UI_S:.4g}")
+    span_s = delay[found["hi_pass"]] - delay[found["lo_pass"]]
+    print(f"delay_step_ps = {span_s / max(1, found['hi_pass'] - found['lo_pass']) * 1e12:.4g}")
+    print(f"dac_code = {dac_code}")
+    print(f"probes = {len(prober.results)}")
+    print(f"cpu_s = {sum(setting.cpu_s.values()):.4g}")
+    print(f"wall_s = {clock.time() - started:.4g}")
+    if args.plot:
+        plot_scan(args.plot, prober, found, setting.corner)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationFailed, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,42 @@
+"""Plots a training trace: the receivers' DAC codes and the strobe delay code against clk100 cycles."""
+
+import csv
+import pathlib
+
+
+def read_trace(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    needed = ["cycle", "dly"] + [f"dac{r}" for r in range(9)]
+    missing = [key for key in needed if key not in rows[0]]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    return {key: [int(row[key]) for row in rows] for key in rows[0]}
+
+
+def plot_trace(csv_path, png_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    trace = read_trace(csv_path)
+    figure, (dac_axis, delay_axis) = plt.subplots(2, 1, figsize=(6.0, 3.6), sharex=True, dpi=100)
+    for receiver in range(9):
+        dac_axis.step(trace["cycle"], trace[f"dac{receiver}"], where="post", linewidth=0.8,
+                      color="black" if receiver == 8 else None, label="strobe" if receiver == 8 else None)
+    dac_axis.set_ylabel("DAC code")
+    dac_axis.set_ylim(-4, 131)
+    dac_axis.legend(loc="upper right", fontsize=7, frameon=False)
+    delay_axis.step(trace["cycle"], trace["dly"], where="post", linewidth=0.8, color="tab:red")
+    delay_axis.set_ylabel("delay code")
+    delay_axis.set_xlabel("clk100 cycle")
+    delay_axis.set_ylim(-2, 65)
+    for axis in (dac_axis, delay_axis):
+        axis.tick_params(labelsize=7)
+        axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    pathlib.Path(png_path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png_path)
+    plt.close(figure)

@@ -1,0 +1,296 @@
+"""Self-checking cases of the logic top, loops closed around the model's bit-level lane."""
+
+import os
+import sys
+import pathlib
+
+import cocotb
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model.bitlane import BitLane  # noqa: E402
+from tb import figures as lane_figures  # noqa: E402
+from tb.lane_glue import Apb, LaneLoop, join, split  # noqa: E402
+from tb.prbs import SEEDS, best_latency, prbs7_words  # noqa: E402
+
+ADDR_CTRL, ADDR_STATUS, ADDR_STEP_ERR = 0x00, 0x04, 0x08
+ADDR_DELAY, ADDR_SPEED, ADDR_FRAMES = 0x10, 0x14, 0x8C
+ADDR_DAC, ADDR_ERRORS, ADDR_FORCE_DAC = 0x20, 0x60, 0xA0
+TRAIN_LIMIT_CYCLES = 12_000
+MAINT_LIMIT_CYCLES = 10_240
+TRAFFIC_WORDS = 160
+MAX_LATENCY = 40
+
+
+def corner_figures(corner):
+    figures, source = lane_figures.load(corner)
+    cocotb.log.info("figures for %s: %s", corner, source)
+    return figures
+
+
+async def bring_up(dut, figures, seed=1, base_ps=6800):
+    lane = BitLane(figures, seed)
+    dut.rst_n.value = 0
+    dut.tx_word.value = 0
+    dut.maint_req.value = 0
+    loop = LaneLoop(dut, lane, base_ps)
+    apb = Apb(dut)
+    await ClockCycles(dut.clk100, 8)
+    dut.rst_n.value = 1
+    loop.start()
+    await ClockCycles(dut.clk100, 2)
+    return lane, loop, apb
+
+
+async def wait_idle(dut, limit_cycles):
+    """Cycles until busy falls, or None past the limit."""
+    await ClockCycles(dut.clk100, 4)
+    for step in range(0, limit_cycles, 10):
+        if int(dut.busy.value) == 0:
+            return step + 4
+        await ClockCycles(dut.clk100, 10)
+    return None
+
+
+async def train(dut, apb, limit_cycles=TRAIN_LIMIT_CYCLES):
+    await apb.write(ADDR_CTRL, 1)
+    return await wait_idle(dut, limit_cycles)
+
+
+async def maintain(dut, limit_cycles=MAINT_LIMIT_CYCLES):
+    """The controller's known burst: one maintenance request."""
+    await RisingEdge(dut.clk100)
+    dut.maint_req.value = 1
+    await RisingEdge(dut.clk100)
+    dut.maint_req.value = 0
+    return await wait_idle(dut, limit_cycles)
+
+
+async def traffic(dut, words=TRAFFIC_WORDS):
+    """PRBS7 core words on every bit; each bit's received words against the sent ones."""
+    sent = [prbs7_words(SEEDS[(b + 3) % 8], words) for b in range(8)]
+    received = [[] for _ in range(8)]
+    invalid = 0
+    for index in range(words + MAX_LATENCY):
+        await RisingEdge(dut.clk100)
+        dut.tx_word.value = join([sent[b][index % words] for b in range(8)], 16)
+        await ReadOnly()
+        got = split(int(dut.rx_word.value), 8, 16)
+        invalid += int(dut.rx_valid.value) == 0
+        for b in range(8):
+            received[b].append(got[b])
+    results = [best_latency(sent[b], received[b], MAX_LATENCY) for b in range(8)]
+    return sum(errors for _, errors, _ in results), sum(count for _, _, count in results) * 16, invalid, results
+
+
+async def flags(dut):
+    await RisingEdge(dut.clk100)
+    await ReadOnly()
+    return {name: int(getattr(dut, name).value) for name in
+            ("trained", "zq_err", "strobe_err", "train_err", "strobe_slip", "burst_req")}
+
+
+async def codes(apb):
+    dac = [await apb.read(ADDR_DAC + 4 * r) for r in range(9)]
+    return dac, await apb.read(ADDR_DELAY)
+
+
+async def trains_and_passes(dut, figures, seed=1, base_ps=6800, offsets=None, trace=None):
+    lane, loop, apb = await bring_up(dut, figures, seed, base_ps)
+    for receiver, mv in (offsets or {}).items():
+        lane.set_offset_mv(receiver, mv)
+    loop.cycle_origin = 0
+    cycles = await train(dut, apb)
+    assert cycles is not None, f"training still busy after {TRAIN_LIMIT_CYCLES} cycles"
+    state = await flags(dut)
+    dac, delay = await codes(apb)
+    step_err = await apb.read(ADDR_STEP_ERR)
+    dut._log.info("trained in %d cycles, flags %s, step errors %04x, dac %s, delay %d, raw offsets %s mV",
+                  cycles, state, step_err, dac, delay, [round(x, 1) for x in lane.offset_mv])
+    assert state["trained"] == 1 and state["train_err"] == 0 and state["strobe_err"] == 0, state
+    errors, bits, invalid, results = await traffic(dut)
+    dut._log.info("traffic: %d errors in %d bits, %d invalid words, latencies %s", errors, bits, invalid,
+                  [r[0] for r in results])
+    assert errors == 0 and invalid == 0, f"{errors} bit errors, {invalid} invalid words"
+    if trace:
+        loop.write_trace(trace)
+    return lane, loop, apb, dac, delay
+
+
+@cocotb.test()
+async def corner_tt(dut):
+    """tt figures: trains, PRBS7 core traffic and the PRBS7 test mode without error; the test mode
+    then counts errors on a bit whose DAC is forced to its end, and on that bit alone."""
+    trace = os.environ.get("LOGIC_TRACE")
+    lane, loop, apb, dac, delay = await trains_and_passes(dut, corner_figures("tt"), trace=trace)
+    await apb.write(ADDR_FRAMES, 0)
+    await apb.write(ADDR_CTRL, 4)
+    await ClockCycles(dut.clk100, 40 * 16)
+    frames = await apb.read(ADDR_FRAMES)
+    errors = [await apb.read(ADDR_ERRORS + 4 * b) for b in range(8)]
+    await apb.write(ADDR_CTRL, 0)
+    dut._log.info("test mode: %d frames, errors %s", frames, errors)
+    assert frames >= 20 and sum(errors) == 0
+
+    await apb.write(ADDR_FORCE_DAC + 4 * 2, (1 << 31) | 127)
+    await ClockCycles(dut.clk100, 20)
+    await apb.write(ADDR_FRAMES, 0)
+    await apb.write(ADDR_CTRL, 4)
+    await ClockCycles(dut.clk100, 20 * 16)
+    errors = [await apb.read(ADDR_ERRORS + 4 * b) for b in range(8)]
+    await apb.write(ADDR_CTRL, 0)
+    await apb.write(ADDR_FORCE_DAC + 4 * 2, 0)
+    dut._log.info("test mode with bit 2 forced: errors %s", errors)
+    assert errors[2] > 0 and sum(errors) == errors[2]
+
+
+@cocotb.test()
+async def corner_ss(dut):
+    """ss figures: trains and passes PRBS7."""
+    await trains_and_passes(dut, corner_figures("ss"), seed=2)
+
+
+@cocotb.test()
+async def corner_ff(dut):
+    """ff figures: trains and passes PRBS7."""
+    await trains_and_passes(dut, corner_figures("ff"), seed=3)
+
+
+@cocotb.test()
+async def zq_unmeetable(dut):
+    """A calibration resistor that no code meets: zq_err, a code short of the end kept."""
+    lane, loop, apb = await bring_up(dut, corner_figures("tt"))
+    lane.set_rzq(20.0)
+    cycles = await train(dut, apb)
+    state = await flags(dut)
+    pu, pd = int(dut.term_pu.value), int(dut.drv_pd.value)
+    dut._log.info("after %s cycles: flags %s, term_pu %d, drv_pd %d", cycles, state, pu, pd)
+    assert cycles is not None and state["zq_err"] == 1
+    assert 0 < pu < 63 and 0 < pd < 63
+
+
+@cocotb.test()
+async def no_strobe(dut):
+    """The strobe never arrives: strobe_err by the present check's time-out, training stops."""
+    lane, loop, apb = await bring_up(dut, corner_figures("tt"))
+    loop.strobe_cut = True
+    cycles = await train(dut, apb)
+    state = await flags(dut)
+    step_err = await apb.read(ADDR_STEP_ERR)
+    dut._log.info("after %s cycles: flags %s, step errors %04x", cycles, state, step_err)
+    assert cycles is not None and cycles < 2000
+    assert state["strobe_err"] == 1 and state["trained"] == 0 and step_err == 1 << 4
+
+
+@cocotb.test()
+async def strobe_slip(dut):
+    """One dropped strobe pulse: traffic slips two bits, the divider's Gray step raises a suspicion
+    and a burst request, and the next known burst confirms the shift and realigns."""
+    lane, loop, apb, dac, delay = await trains_and_passes(dut, corner_figures("tt"))
+
+    # rx_clk200 just before a clk100 edge, so the two UI of the slip carry it across
+    loop.move_phase(4600)
+    await ClockCycles(dut.clk100, 20)
+    assert int(dut.u_top.suspect.value) == 0
+    lane.drop_strobe_pulse()
+    await ClockCycles(dut.clk100, 20)
+    errors, bits, invalid, results = await traffic(dut)
+    state = await flags(dut)
+    dut._log.info("after the drop: %d errors in %d bits, flags %s, suspicion %d", errors, bits, state,
+                  int(dut.u_top.suspect.value))
+    assert errors > 0, "the dropped pulse left the words aligned"
+    assert state["strobe_slip"] == 0 and state["burst_req"] == 1, "no suspicion raised"
+    cycles = await maintain(dut)
+    state = await flags(dut)
+    assert cycles is not None, "retrain not finished within the burst"
+    errors, bits, invalid, results = await traffic(dut)
+    dut._log.info("after the burst (%d cycles): flags %s, %d errors in %d bits", cycles, state, errors, bits)
+    assert state["strobe_slip"] == 1 and state["trained"] == 1 and errors == 0 and invalid == 0
+
+
+@cocotb.test()
+async def drift_retrain(dut):
+    """150 ps of strobe drift after training, recovered by the maintenance retrain: the new delay
+    code sits 150 ps earlier than the old one, give or take an eighth of a UI, modulo one UI."""
+    figures = corner_figures("tt")
+    lane, loop, apb, dac, delay = await trains_and_passes(dut, figures, seed=4)
+    lane.drift(150.0)
+    errors_before, bits, _, _ = await traffic(dut)
+    cycles = await maintain(dut)
+    state = await flags(dut)
+    dac_after, delay_after = await codes(apb)
+    errors, bits, invalid, results = await traffic(dut)
+    dut._log.info("drift: %d errors before the burst; retrain %s cycles, delay %d -> %d, flags %s, "
+                  "%d errors after", errors_before, cycles, delay, delay_after, state, errors)
+    assert cycles is not None and cycles <= MAINT_LIMIT_CYCLES
+    assert state["trained"] == 1 and state["train_err"] == 0 and errors == 0 and invalid == 0
+    step_s = figures["delay_s"][63] / 63
+    ui_codes = figures["ui_s"] / step_s
+    moved = (delay_after - (delay - 150e-12 / step_s)) % ui_codes
+    assert min(moved, ui_codes - moved) <= max(4.0, ui_codes / 8), "the delay code did not follow the drift"
+
+
+@cocotb.test()
+async def slow_delay_steps(dut):
+    """The specification's largest delay step, 26 ps at ss: the coarse scan still finds the window."""
+    figures = lane_figures.with_delay_step(corner_figures("ss"), 26e-12)
+    await trains_and_passes(dut, figures, seed=5)
+
+
+@cocotb.test()
+async def offset_near_end(dut):
+    """A data receiver whose raw offset puts its trained code near the DAC's end."""
+    figures = corner_figures("tt")
+    step = figures["dac_step_mv"][0] if isinstance(figures["dac_step_mv"], list) else figures["dac_step_mv"]
+    lane, loop, apb, dac, delay = await trains_and_passes(dut, figures, seed=6, offsets={3: -56 * step})
+    assert dac[3] >= 110, f"bit 3 trained at {dac[3]}"
+
+
+@cocotb.test()
+async def exact_2x_clocks(dut):
+    """rx_clk200 edges land exactly on clk100's: the present check must not alias to zero."""
+    await trains_and_passes(dut, corner_figures("tt"), seed=7, base_ps=10000)
+
+
+@cocotb.test()
+async def offsets_beyond_threshold(dut):
+    """Raw offsets past the static threshold on two data receivers and the strobe's."""
+    figures = corner_figures("tt")
+    threshold = figures["threshold_static_mv"]
+    threshold = max(threshold) if isinstance(threshold, list) else threshold
+    offsets = {1: threshold + 4, 6: -(threshold + 3), 8: threshold + 2}
+    await trains_and_passes(dut, figures, seed=8, offsets=offsets)
+
+
+@cocotb.test()
+async def register_force(dut):
+    """Reset values of the register block, then every code forced through it and released."""
+    lane, loop, apb = await bring_up(dut, corner_figures("tt"))
+    reset = {0x00: 0, 0x04: 0, 0x08: 0, 0x0C: 0x2020, 0x10: 0, 0x14: 0, 0x18: 1088, 0x1C: 0, 0x8C: 0,
+             0x80: 0, 0x84: 0, 0x88: 0}
+    reset.update({ADDR_DAC + 4 * r: 64 for r in range(9)})
+    reset.update({ADDR_ERRORS + 4 * b: 0 for b in range(8)})
+    reset.update({ADDR_FORCE_DAC + 4 * r: 0 for r in range(9)})
+    read = {address: await apb.read(address) for address in reset}
+    wrong = {hex(a): hex(v) for a, v in read.items() if v != reset[a]}
+    assert not wrong, f"registers off their reset values: {wrong}"
+
+    enable = 1 << 31
+    await apb.write(0x80, enable | (45 << 8) | 17)
+    await apb.write(0x84, enable | 23)
+    await apb.write(0x88, enable | 1)
+    for r in range(9):
+        await apb.write(ADDR_FORCE_DAC + 4 * r, enable | (10 * r + 5))
+    await ClockCycles(dut.clk100, 2)
+    forced = (int(dut.term_pu.value), int(dut.drv_pd.value), int(dut.dly.value), int(dut.cal.value),
+              split(int(dut.dac.value), 9, 7))
+    assert forced == (17, 45, 23, 1, [10 * r + 5 for r in range(9)]), forced
+    assert await apb.read(0x0C) == (45 << 8) | 17 and await apb.read(ADDR_DELAY) == 23
+    assert await apb.read(ADDR_DAC + 4 * 7) == 75 and (await apb.read(ADDR_STATUS)) >> 7 & 1 == 1
+
+    for address in [0x80, 0x84, 0x88] + [ADDR_FORCE_DAC + 4 * r for r in range(9)]:
+        await apb.write(address, 0)
+    await ClockCycles(dut.clk100, 2)
+    released = (int(dut.term_pu.value), int(dut.drv_pd.value), int(dut.dly.value), int(dut.cal.value),
+                split(int(dut.dac.value), 9, 7))
+    assert released == (32, 32, 0, 0, [64] * 9), released

@@ -1,0 +1,226 @@
+import json
+import pathlib
+import random
+
+import pytest
+
+from model.bitlane import BitLane
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+FIGURES = CASES / "link_bitlane_figures.json"
+
+
+def figures(**changes):
+    found = json.loads(FIGURES.read_text())
+    found.update(changes)
+    return found
+
+
+def words_of(seed, count):
+    pick = random.Random(seed)
+    return [[pick.randrange(256) for _ in range(8)] for _ in range(count)]
+
+
+def run(lane, sent):
+    return [lane.rx_words(words) for words in sent]
+
+
+def stream(words, lane_index):
+    return [(word[lane_index] >> bit) & 1 for word in words for bit in range(8)]
+
+
+def lane_on(**changes):
+    lane = BitLane(figures(**changes))
+    lane.strobe_on = True
+    return lane
+
+
+# words
+
+def test_words_arrive_one_call_later():
+    lane = lane_on()
+    sent = words_of(1, 12)
+    got = run(lane, sent)
+    assert all(edges == 8 for _, edges in got)
+    assert [words for words, _ in got[1:]] == sent[:-1]
+
+
+def test_a_late_strobe_samples_the_next_bit():
+    lane = lane_on()
+    lane.delay = 55
+    sent = words_of(2, 12)
+    got = run(lane, sent)
+    for bit in range(8):
+        sent_bits = stream(sent, bit)
+        got_bits = stream([words for words, _ in got], bit)
+        assert got_bits[16:80] == sent_bits[9:73]
+
+
+def test_drift_moves_the_sampling_edge():
+    lane = lane_on()
+    lane.drift(400)
+    sent = words_of(3, 10)
+    assert [w for w, _ in run(lane, sent)[1:]] == sent[:-1]
+    lane = lane_on()
+    lane.drift(600)
+    got = run(lane, sent)
+    assert [w for w, _ in got[2:]] != sent[1:-1]
+
+
+def test_a_missed_strobe_pulse_loses_two_edges_and_slips_two_bits():
+    lane = lane_on()
+    sent = words_of(4, 12)
+    got = [lane.rx_words(words) for words in sent[:4]]
+    lane.drop_strobe_pulse()
+    got += [lane.rx_words(words) for words in sent[4:]]
+    assert [edges for _, edges in got] == [8] * 4 + [6] + [8] * 7
+    for bit in range(8):
+        sent_bits = stream(sent, bit)
+        got_bits = stream([words for words, _ in got], bit)
+        assert got_bits[8:40] == sent_bits[:32]
+        assert got_bits[48:88] == sent_bits[42:82]
+
+
+def test_no_strobe_no_edges():
+    lane = BitLane(figures())
+    sent = words_of(5, 4)
+    assert all(edges == 0 for _, edges in run(lane, sent))
+
+
+def test_pulses_below_threshold_are_lost():
+    lane = lane_on(cursors_mv=[15.0, 0.0, 0.0, 0.0], cursors_neg_mv=[15.0, 0.0, 0.0, 0.0], threshold_pulse_mv=20.0)
+    got = run(lane, words_of(6, 6))
+    assert all(edges == 0 for _, edges in got)
+
+
+def test_the_gain_bit_picks_its_threshold():
+    lane = lane_on(threshold_pulse_mv=[10.0, 40.0])
+    sent = words_of(7, 6)
+    assert all(edges == 8 for _, edges in run(lane, sent))
+    lane.cal = 1
+    assert all(edges == 0 for _, edges in run(lane, sent))
+
+
+def test_an_offset_past_a_pulse_loses_one_polarity():
+    lane = lane_on()
+    lane.set_offset_mv(0, 22.0)
+    sent = words_of(8, 6)
+    got = run(lane, sent)
+    assert [w[0] for w, _ in got[1:]] != [w[0] for w in sent[:-1]]
+    assert [w[1:] for w, _ in got[1:]] == [w[1:] for w in sent[:-1]]
+
+
+# held state
+
+def test_held_state_is_forced_past_the_quiet_threshold():
+    lane = BitLane(figures())
+    lane.dac[3] = 127
+    assert lane.held_state(3) == 1
+    lane.dac[3] = 0
+    assert lane.held_state(3) == 0
+
+
+@pytest.mark.parametrize("first, held", [(127, 1), (0, 0)])
+def test_held_state_keeps_the_last_forced_state_inside_the_window(first, held):
+    lane = BitLane(figures())
+    lane.dac[2] = first
+    lane.dac[2] = 66
+    assert lane.held_state(2) == held
+
+
+def test_held_state_follows_the_offset_and_the_dac():
+    lane = BitLane(figures())
+    lane.set_offset_mv(0, 7.0)
+    assert lane.held_state(0) == 1
+    lane.dac[0] = 60
+    assert lane.held_state(0) == 1
+    lane.dac[0] = 51
+    assert lane.held_state(0) == 0
+    lane.dac[0] = 60
+    assert lane.held_state(0) == 0
+
+
+def test_held_state_takes_a_whole_code_list():
+    lane = BitLane(figures())
+    lane.dac = [0] * 8 + [127]
+    assert [lane.held_state(r) for r in range(9)] == [0] * 8 + [1]
+    with pytest.raises(ValueError):
+        lane.dac = [64] * 8
+
+
+def test_held_state_refuses_a_bad_code_or_receiver():
+    lane = BitLane(figures())
+    with pytest.raises(ValueError):
+        lane.held_state(9)
+    with pytest.raises(ValueError):
+        lane.dac[0] = 200
+
+
+# zq, ring
+
+def nearest(ohms, target):
+    return min(range(64), key=lambda code: abs(ohms[code] - target))
+
+
+def test_zq_pull_up_sense():
+    lane = BitLane(figures())
+    target = nearest(figures()["term_ohm"], 50.0)
+    assert lane.replica_v(0, target, 0) == pytest.approx(0.8, abs=0.01)
+    assert lane.zq_cmp(0, target + 8, 0, 0) == 1
+    assert lane.zq_cmp(0, target - 8, 0, 0) == 0
+
+
+def test_zq_pull_down_sense():
+    lane = BitLane(figures())
+    pull_up = nearest(figures()["term_ohm"], 50.0)
+    assert lane.zq_cmp(1, pull_up, pull_up + 8, 0) == 0
+    assert lane.zq_cmp(1, pull_up, pull_up - 8, 0) == 1
+
+
+def test_zq_swap_flips_only_the_offset():
+    lane = BitLane(figures(zq_offset_mv=20.0))
+    target = nearest(figures()["term_ohm"], 50.0)
+    results = {swap: [lane.zq_cmp(0, code, 0, swap) for code in range(64)] for swap in (0, 1)}
+    first_high = {swap: results[swap].index(1) for swap in (0, 1)}
+    assert first_high[0] < target < first_high[1]
+
+
+def test_an_unmeetable_rzq_holds_the_comparator():
+    lane = BitLane(figures())
+    lane.set_rzq(2000)
+    assert all(lane.zq_cmp(0, code, 0, 0) == 1 for code in range(1, 64))
+
+
+def test_speed_count():
+    assert BitLane(figures()).speed_count() == 333
+
+
+# figures
+
+@pytest.mark.parametrize("change", ["missing", "nan", "short", "backwards"])
+def test_garbled_figures_fail(change):
+    found = figures()
+    if change == "missing":
+        del found["threshold_pulse_mv"]
+    elif change == "nan":
+        found["noise_mv"] = float("nan")
+    elif change == "short":
+        found["delay_s"] = found["delay_s"][:10]
+    else:
+        found["latency_table"] = found["latency_table"][::-1]
+    with pytest.raises(ValueError):
+        BitLane(found)
+
+
+def test_garbled_words_fail():
+    lane = lane_on()
+    with pytest.raises(ValueError):
+        lane.rx_words([0] * 7)
+    with pytest.raises(ValueError):
+        lane.rx_words([256] + [0] * 7)
+
+
+def test_from_json_reads_the_committed_corners():
+    for path in sorted(CASES.glob("lane_figures_*.json")):
+        lane = BitLane.from_json(path)
+        assert "generator" in lane.figures and lane.speed_count() > 0

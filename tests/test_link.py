@@ -1,0 +1,571 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import link, measure
+
+UI = link.UI_S
+
+
+def gaussian(time_s, centre_s, height_v, sigma_s=90e-12):
+    return height_v * np.exp(-0.5 * ((time_s - centre_s) / sigma_s) ** 2)
+
+
+def pulse_train(bits, heights_v, step_s=2.5e-12, first_peak_s=1.3e-9):
+    """Gaussian pulses of each edge's polarity, bit k's peak at first_peak + k UI; heights per edge."""
+    edges = link.edges_of(bits)
+    time = np.arange(0, first_peak_s + (len(bits) + 2) * UI, step_s)
+    volts = np.zeros_like(time)
+    for k in np.flatnonzero(edges):
+        volts += edges[k] * gaussian(time, first_peak_s + k * UI, heights_v.get(int(k), 0.03))
+    return time, volts
+
+
+# driver and channel
+
+def test_source_ohm_known_answer():
+    # 25 ohm low leg gives -1/3, 50 ohm high leg 0: the mean -1/6 is 250/7 ohm
+    assert link.source_ohm(50, 50) == pytest.approx(250 / 7, rel=1e-9)
+
+
+def test_source_ohm_halving_the_driver_lowers_it():
+    assert link.source_ohm(25, 50) < link.source_ohm(50, 50) - 5
+
+
+@pytest.mark.parametrize("ron, rtt", [(0, 50), (50, -1), ("x", 50)])
+def test_source_ohm_refuses_bad_legs(ron, rtt):
+    with pytest.raises(ValueError):
+        link.source_ohm(ron, rtt)
+
+
+@pytest.mark.parametrize("step_v", [0.8, -0.4])
+def test_edge_spectrum_of_a_ramp_is_a_sinc(step_v):
+    time = np.arange(0, 2e-9, 1e-12)
+    rise = 100e-12
+    volts = step_v * np.clip((time - 0.5e-9) / rise + 0.5, 0, 1)
+    freq = np.array([1e6, 2e9, 10e9])
+    spectrum = link.edge_spectrum(time, volts, freq, 0.0)
+    assert spectrum[0] == pytest.approx(step_v, rel=1e-3)
+    assert abs(spectrum[1]) == pytest.approx(abs(step_v * np.sinc(2e9 * rise)), rel=2e-3)
+    assert abs(spectrum[2]) < 1e-3
+
+
+def test_edge_spectrum_moves_the_edge_to_its_place():
+    time = np.arange(0, 2e-9, 1e-12)
+    volts = np.clip((time - 0.7e-9) / 50e-12, 0, 1)
+    freq = np.array([1e9])
+    assert np.angle(link.edge_spectrum(time, volts, freq, 0.0)[0]) == pytest.approx(0.0, abs=0.01)
+    assert np.angle(link.edge_spectrum(time, volts, freq, 0.25e-9)[0]) == pytest.approx(-np.pi / 2, abs=0.01)
+
+
+def test_edge_spectrum_refuses_a_flat_record():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError):
+        link.edge_spectrum(time, np.zeros_like(time), np.array([1e9]), 0.0)
+
+
+def test_module_transfer_is_one_into_a_matched_bus():
+    freq = np.array([1e8, 1e9])
+    matched = 1 / link.channel.Z0_OHM * np.ones(2)
+    assert np.allclose(link.module_transfer(freq, np.ones(2), matched, 35.0), 1.0)
+
+
+# peak distortion
+
+def test_alternating_extreme_obeys_the_rule():
+    # two falling edges in a row would give -4; the rule allows -2 then nothing
+    assert link.alternating_extreme([2, 2], [2, 2], -1, min) == pytest.approx(-2)
+    assert link.alternating_extreme([2, 2], [2, 2], -1, max) == pytest.approx(0)
+    assert link.alternating_extreme([2, 2], [2, 2], 1, max) == pytest.approx(2)
+    assert link.alternating_extreme([1, 3], [1, 3], -1, min) == pytest.approx(-3)
+    assert link.alternating_extreme([3, 1], [3, 1], -1, min) == pytest.approx(-3)
+
+
+def test_alternating_extreme_uses_each_polarity_s_own_cursors():
+    assert link.alternating_extreme([5, 0], [1, 0], -1, min) == pytest.approx(-1)
+    assert link.alternating_extreme([5, 0], [1, 0], 1, max) == pytest.approx(5)
+
+
+def test_alternating_extreme_refuses_garbage():
+    with pytest.raises(ValueError):
+        link.alternating_extreme([1, 2], [1], -1, min)
+    with pytest.raises(ValueError):
+        link.alternating_extreme([1, 2], [1, 2], 0, min)
+
+
+@pytest.mark.parametrize("post, worst, best", [([10, 1, 3], 7, 12), ([10, 3, 1], 7, 10), ([10, 2, 2], 8, 10)])
+def test_peak_distortion_worst_and_best_pulse(post, worst, best):
+    # before a rising edge the last edge fell: its echo counts negative, one before it positive
+    found = link.peak_distortion(post, post, [0], [0])
+    assert found["worst"] == pytest.approx(worst)
+    assert found["best"] == pytest.approx(best)
+
+
+def test_peak_distortion_picks_the_worse_polarity_in_both_orders():
+    weak_fall = link.peak_distortion([10, 1], [8, 1], [0], [0])
+    weak_rise = link.peak_distortion([8, 1], [10, 1], [0], [0])
+    assert weak_fall["worst"] == pytest.approx(7)
+    assert weak_rise["worst"] == pytest.approx(7)
+
+
+def test_peak_distortion_ripple_opposes_the_held_state():
+    # after a rising edge the state is high; an echo that stays positive cannot flip it
+    assert link.peak_distortion([10, 2], [10, 2], [0], [0])["ripple"] == pytest.approx(0)
+    # a negative echo from the last rising edge pulls the wrong way
+    assert link.peak_distortion([10, -2], [10, -2], [0], [0])["ripple"] == pytest.approx(2)
+
+
+def test_edges_of_and_its_garbage():
+    assert list(link.edges_of([0, 1, 1, 0, 0, 1])) == [0, 1, 0, -1, 0, 1]
+    with pytest.raises(ValueError):
+        link.edges_of([0, 2, 1])
+    with pytest.raises(ValueError):
+        link.edges_of([1])
+
+
+def test_pattern_waveform_places_each_edge():
+    step = UI / 4
+    time, wave = link.pattern_waveform([0, 1, 1, 0], np.array([1.0, 0.5]), np.array([-2.0, -1.0]), step)
+    assert wave[4] == pytest.approx(1.0) and wave[5] == pytest.approx(0.5)
+    assert wave[12] == pytest.approx(-2.0) and wave[13] == pytest.approx(-1.0)
+    with pytest.raises(ValueError):
+        link.pattern_waveform([0, 1], np.ones(2), np.ones(2), 3e-12)
+
+
+# pulse margin on a pad waveform
+
+BITS = np.array(measure.prbs7(40))
+
+
+def test_lane_pda_margin_known_answer():
+    time, volts = pulse_train(BITS, {})
+    assert link.lane_pda_margin_mv(time, volts, 10.0, BITS) == pytest.approx(20.0, abs=0.05)
+
+
+def test_lane_pda_margin_is_in_millivolts_against_volts():
+    time, volts = pulse_train(BITS, {})
+    assert link.lane_pda_margin_mv(time, 2 * volts, 10.0, BITS) == pytest.approx(50.0, abs=0.1)
+
+
+@pytest.mark.parametrize("weak", [0, 1])
+def test_lane_pda_margin_takes_the_smallest_pulse_of_either_polarity(weak):
+    edges = link.edges_of(BITS)
+    picked = [k for k in np.flatnonzero(edges) if (edges[k] > 0) == bool(weak)][3]
+    other = [k for k in np.flatnonzero(edges) if (edges[k] > 0) != bool(weak)][2]
+    time, volts = pulse_train(BITS, {int(picked): 0.018, int(other): 0.024})
+    assert link.lane_pda_margin_mv(time, volts, 10.0, BITS) == pytest.approx(8.0, abs=0.05)
+
+
+def test_lane_pda_margin_sees_a_pulse_of_the_wrong_sign():
+    edges = link.edges_of(BITS)
+    picked = int(np.flatnonzero(edges)[5])
+    time, volts = pulse_train(BITS, {picked: -0.01})
+    assert link.lane_pda_margin_mv(time, volts, 10.0, BITS, first_peak_s=1.3e-9) < -10
+
+
+def test_lane_pda_margin_finds_the_timing_itself():
+    time, volts = pulse_train(BITS, {}, first_peak_s=1.77e-9)
+    peaks = link.pulse_peaks(time, volts, BITS)
+    assert len(peaks) == np.count_nonzero(link.edges_of(BITS))
+    assert link.align_edges(time, volts, link.edges_of(BITS), UI) == pytest.approx(1.77e-9, abs=1e-12)
+
+
+def test_lane_pda_margin_counts_from_the_given_time():
+    edges = link.edges_of(BITS)
+    first = int(np.flatnonzero(edges)[0])
+    time, volts = pulse_train(BITS, {first: 0.012})
+    assert link.lane_pda_margin_mv(time, volts, 10.0, BITS, first_peak_s=1.3e-9) == pytest.approx(2.0, abs=0.05)
+    later = 1.3e-9 + (first + 1) * UI
+    assert link.lane_pda_margin_mv(time, volts, 10.0, BITS, first_peak_s=1.3e-9, from_s=later) == pytest.approx(20.0, abs=0.05)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "threshold", "bits", "noedge"])
+def test_lane_pda_margin_refuses_garbled_input(change):
+    time, volts = pulse_train(BITS, {})
+    threshold, bits = 10.0, BITS
+    if change == "nan":
+        volts = volts.copy()
+        volts[100] = np.nan
+    elif change == "short":
+        volts = volts[:-1]
+    elif change == "threshold":
+        threshold = -1.0
+    elif change == "bits":
+        bits = np.array([0, 1, 2])
+    else:
+        bits = np.zeros(40, dtype=int)
+    with pytest.raises(ValueError):
+        link.lane_pda_margin_mv(time, volts, threshold, bits)
+
+
+def test_pda_error_pct_known_answers_and_sign():
+    assert link.pda_error_pct(9.0, 10.0) == pytest.approx(-10.0)
+    assert link.pda_error_pct(11.0, 10.0) == pytest.approx(10.0)
+    assert link.pda_error_pct(20.0, 10.0) == pytest.approx(100.0)
+    assert link.pda_error_pct(-12.0, -10.0) == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("model, lane", [(1.0, 0.0), (None, 1.0), (1.0, float("nan"))])
+def test_pda_error_pct_refuses_bad_input(model, lane):
+    with pytest.raises(ValueError):
+        link.pda_error_pct(model, lane)
+
+
+# receiver figures
+
+def test_threshold_from_tests_in_any_order():
+    amplitudes = [0.012, 0.004, 0.008, 0.016]
+    detected = [True, False, False, True]
+    assert link.threshold_from_tests(amplitudes, detected) == pytest.approx((0.010, 0.004))
+    assert link.threshold_from_tests(amplitudes[::-1], detected[::-1]) == pytest.approx((0.010, 0.004))
+
+
+@pytest.mark.parametrize("detected", [[False] * 4, [True] * 4, [False, True, False, True]])
+def test_threshold_from_tests_refuses_what_it_cannot_bracket(detected):
+    with pytest.raises(ValueError):
+        link.threshold_from_tests([0.004, 0.008, 0.012, 0.016], detected)
+
+
+def test_latency_table_sorts_and_never_rises_with_overdrive():
+    table = link.latency_table([10.0, 1.0, 5.0, 5.02], [100e-12, 300e-12, 90e-12, 120e-12])
+    assert [row[0] for row in table] == [1.0, 5.0, 10.0]
+    assert [row[1] for row in table] == pytest.approx([300e-12, 120e-12, 100e-12])
+    assert link.latency_table([1.0, 2.0], [1e-10, -2e-11])[1][1] == pytest.approx(-2e-11)
+    with pytest.raises(ValueError):
+        link.latency_table([1.0, -2.0], [1e-10, 1e-10])
+
+
+def test_latency_at_interpolates_and_refuses_below_the_table():
+    table = [[1.0, 300e-12], [3.0, 100e-12]]
+    assert link.latency_at(table, 2.0) == pytest.approx(200e-12)
+    assert link.latency_at(table, 10.0) == pytest.approx(100e-12)
+    with pytest.raises(ValueError):
+        link.latency_at(table, 0.5)
+
+
+def q_run(q_values, step_s=5e-12, stop_s=12e-9):
+    """A q waveform from [(time, level)] with 20 ps edges."""
+    time = np.arange(0, stop_s, step_s)
+    level = np.zeros_like(time)
+    for at, value in q_values:
+        level = np.where(time >= at, value, level)
+    return time, np.convolve(level, np.ones(4) / 4, mode="same") * 1.2
+
+
+def test_pulse_results_latency_and_misses():
+    sequence = [(1, 0.05, 0, "set"), (-1, 0.05, 2, "set"), (1, 0.005, 2, "test"), (-1, 0.05, 2, "set")]
+    peaks = 1.5e-9 + np.array([0, 2, 4, 6]) * UI
+    time, q = q_run([(peaks[0] + 100e-12, 1), (peaks[1] + 150e-12, 0)])
+    results = link.pulse_results(time, q, 1.2, sequence, peaks)
+    assert [r["detected"] for r in results] == [True, True, False, False]
+    assert results[0]["latency_s"] == pytest.approx(100e-12, abs=6e-12)
+    assert results[1]["latency_s"] == pytest.approx(150e-12, abs=6e-12)
+    assert results[2]["latency_s"] is None
+
+
+def test_pulse_results_refuses_a_pulse_without_a_peak_time():
+    time, q = q_run([])
+    with pytest.raises(ValueError):
+        link.pulse_results(time, q, 1.2, [(1, 0.05, 0, "set")], np.array([1e-9, 2e-9]))
+
+
+def test_dead_times_from_triples():
+    results = []
+    for gap in link.DEAD_GAPS_UI:
+        amp_ok, latch_ok = gap >= 0.5, gap >= 0.75
+        results += [{"role": f"dead{gap}", "detected": True}, {"role": f"dead{gap}", "detected": amp_ok},
+                    {"role": f"dead{gap}", "detected": latch_ok}]
+    amplifier, latch = link.dead_times(results)
+    assert amplifier == pytest.approx(0.5 * UI)
+    assert latch == pytest.approx(1.5 * UI)
+
+
+def test_dead_times_fail_when_one_ui_is_lost():
+    results = []
+    for gap in link.DEAD_GAPS_UI:
+        results += [{"role": f"dead{gap}", "detected": True}, {"role": f"dead{gap}", "detected": False},
+                    {"role": f"dead{gap}", "detected": False}]
+    with pytest.raises(link.ModelError):
+        link.dead_times(results)
+
+
+def sweep_data(first, forcing, direction, q_start):
+    time = np.arange(0, 30e-9, 10e-12)
+    steps = np.clip(np.floor((time - link.SWEEP_START_S) / link.SWEEP_STEP_S), 0, None)
+    code = first + direction * steps
+    node = 0.01 * (code - 64)
+    at = link.SWEEP_START_S + abs(forcing - first) * link.SWEEP_STEP_S + 100e-12
+    forced = 1.2 if direction > 0 else 0.0
+    q = np.where(time >= at, forced, q_start)
+    return {"time": time, "v(q)": q, "v(ofp)": 0.6 + node, "v(ofn)": np.full_like(time, 0.6), "v(vdd)": np.full_like(time, 1.2)}
+
+
+@pytest.mark.parametrize("direction, forcing", [(1, 68), (-1, 61)])
+def test_sweep_result_finds_the_forcing_code_and_levels(direction, forcing):
+    codes = link.sweep_codes(direction, 64)
+    found = link.sweep_result(sweep_data(64, forcing, direction, 0.0 if direction > 0 else 1.2), direction, codes)
+    assert found["forcing_code"] == forcing and not found["forced"]
+    kept = [c for c in range(64, forcing, direction) if c != 63]
+    assert [c for c, _ in found["levels"]] == kept
+    assert [v for _, v in found["levels"]] == pytest.approx([0.01 * (c - 64) for c in kept], abs=1e-9)
+
+
+def test_sweep_result_sees_a_first_code_that_forces_already():
+    codes = link.sweep_codes(1, 64)
+    found = link.sweep_result(sweep_data(64, 64, 1, 1.2), 1, codes)
+    assert found["forced"] and found["forcing_code"] == 64
+
+
+def test_sweep_result_fails_when_nothing_forces():
+    codes = link.sweep_codes(1, 64)
+    data = sweep_data(64, 200, 1, 0.0)
+    with pytest.raises(link.ModelError):
+        link.sweep_result(data, 1, codes)
+
+
+def test_sweep_codes_stop_at_the_range():
+    assert link.sweep_codes(1, 120) == list(range(120, 128))
+    assert link.sweep_codes(-1, 64)[:3] == [64, 63, 62] and len(link.sweep_codes(-1, 64)) == link.SWEEP_SPAN + 1
+
+
+def test_strobe_skews_and_delay_table():
+    time = np.arange(0, 2 * link.STROBE_SEGMENT_S, 1e-12)
+    data_wave = 1.2 * (np.floor(time / UI) % 2)
+    codes = [0, 8]
+    skew = np.where(time < link.STROBE_SEGMENT_S, 120e-12, 240e-12)
+    strobe_wave = 1.2 * (np.floor((time - skew) / UI) % 2)
+    data = {"time": time, "v(dm)": data_wave, "v(cks)": strobe_wave, "v(vdd)": np.full_like(time, 1.2)}
+    found = link.strobe_skews(data, codes)
+    assert found[0] == pytest.approx(120e-12, abs=2e-12)
+    assert found[8] == pytest.approx(240e-12, abs=2e-12)
+    bits = {0: 100e-12, 1: 110e-12, 2: 120e-12, 4: 140e-12, 8: 180e-12, 16: 260e-12, 32: 420e-12, 63: 730e-12}
+    table = link.delay_table(bits)
+    assert table[0] == 0 and table[1] == pytest.approx(10e-12) and table[63] == pytest.approx(630e-12)
+    assert table[5] == pytest.approx(50e-12)
+    with pytest.raises(link.ModelError):
+        link.delay_table({**bits, 4: 90e-12})
+
+
+# budgets
+
+def test_log10_q_known_values():
+    assert link.log10_q(0.0) == pytest.approx(math.log10(0.5))
+    assert link.log10_q(link.Q_BUDGET) == pytest.approx(-12, abs=0.01)
+    assert link.log10_q(40.0) < -300
+
+
+def budget_figures(**changes):
+    figures = {"threshold_pulse_mv": 10.0, "threshold_static_mv": 6.0, "dac_step_mv": 2.0, "noise_mv": 0.5,
+               "latency_table": [[1.0, 300e-12], [40.0, 100e-12]], "delay_s": [k * 10e-12 for k in range(64)],
+               "jitter_rms_s": 2e-12, "aperture_s": 50e-12, "pulse_offset_mv": 0.0, "static_offset_mv": 0.0}
+    figures.update(changes)
+    return figures
+
+
+def test_timing_budget_known_answer():
+    # worst 31 mV less threshold and half a step: 20 mV overdrive; best 41 plus half a step: 32 mV
+    half, net, terms = link.timing_budget(budget_figures(), 31.0, 41.0, 41.0)
+    slow = 300e-12 - 200e-12 * (20.0 - 1.0) / 39.0
+    fast = 300e-12 - 200e-12 * (32.0 - 1.0) / 39.0
+    assert terms["latency_spread_s"] == pytest.approx(slow - fast)
+    assert terms["duty_s"] == pytest.approx(0.0, abs=1e-15)
+    assert half == pytest.approx((UI - (slow - fast) - 50e-12 - 10e-12) / 2)
+    assert net == pytest.approx(half - link.Q_BUDGET * 2e-12)
+
+
+def test_timing_budget_takes_the_slower_polarity_in_both_orders():
+    slow_neg = budget_figures(latency_table_neg=[[1.0, 400e-12], [40.0, 200e-12]])
+    slow_pos = budget_figures(latency_table=[[1.0, 400e-12], [40.0, 200e-12]], latency_table_neg=[[1.0, 300e-12], [40.0, 100e-12]])
+    first = link.timing_budget(slow_neg, 31.0, 41.0, 41.0)[2]
+    second = link.timing_budget(slow_pos, 31.0, 41.0, 41.0)[2]
+    assert first["latency_spread_s"] == pytest.approx(second["latency_spread_s"])
+    # the slow polarity at the worst pulse against the fast one at the best
+    assert first["latency_spread_s"] == pytest.approx(400e-12 - 200e-12 * 19 / 39 - (300e-12 - 200e-12 * 31 / 39))
+
+
+def test_prbs_decisions_levels_and_runs():
+    bits = np.array([0, 1, 1, 1, 0, 0])
+    levels, needs, runs = link.prbs_decisions(bits, [10.0, 1.0], [10.0, 1.0], [0.0], [0.0])
+    assert levels == pytest.approx([0.0, 10.0, 1.0, 0.0, -10.0, -1.0])
+    assert [n["edge"] for n in needs] == [False, True, False, False, True, False]
+    assert runs == [1, 3, 2, 1, 3, 2]
+
+
+def test_ber_rises_with_noise_and_falls_with_height():
+    bits = measure.prbs7(127)
+    figures = budget_figures()
+    quiet = link.prbs_decisions(bits, [30.0, 1.0], [30.0, 1.0], [0.0], [0.0])
+    loud = link.ber_log10(dict(figures, noise_mv=2.0), *quiet, 200e-12, 30.0)
+    calm = link.ber_log10(figures, *quiet, 200e-12, 30.0)
+    assert calm < loud < 0
+    tall = link.prbs_decisions(bits, [60.0, 1.0], [60.0, 1.0], [0.0], [0.0])
+    assert link.ber_log10(figures, *tall, 200e-12, 60.0) <= calm
+
+
+def test_ber_known_answer_for_one_term():
+    # one edge bit, margin 10 - 10 - 1 = -1 mV at 1 mV sigma: Q(-1) over two bits, timing and strobe negligible
+    figures = budget_figures(noise_mv=1.0, threshold_static_mv=1000.0)
+    levels, needs, runs = [10.0, 0.0], [{"edge": True, "sign": 1}, {"edge": False, "sign": 1}], [1, 1]
+    found = link.ber_log10(figures, levels, needs, runs, 1e-9, 1000.0)
+    quiet = 10 ** link.log10_q(10.0 - 1.0)
+    assert found == pytest.approx(math.log10((0.5 * math.erfc(-1 / math.sqrt(2)) + quiet) / 2), abs=1e-3)
+
+
+def test_strobe_height_alternates():
+    assert link.strobe_height_mv([10.0, 2.0, 1.0], [10.0, 3.0, 1.0]) == pytest.approx(10.0 - 3.0 + 1.0)
+
+
+# decks
+
+def test_subckt_ports_with_continuation_lines():
+    text = ".subckt other a b\n.ends\n.subckt rx_fe q qb inp inn\n+ cal ofp ofn bias vdd vss w=1\nx1 a b c\n.ends\n"
+    assert link.subckt_ports(text, "rx_fe") == ["q", "qb", "inp", "inn", "cal", "ofp", "ofn", "bias", "vdd", "vss"]
+    assert link.instance("x1", "rx_fe", {"vss": "0"}, text) == "x1 q qb inp inn cal ofp ofn bias vdd 0 rx_fe"
+    with pytest.raises(link.ModelError):
+        link.subckt_ports(text, "rx_dac")
+
+
+def test_code_pwl_orders_a_carry():
+    plan = [(0.0, 64), (1e-9, 63)]
+    # turn-offs first: bit 6 falls at 1 ns, bits 0-5 rise 40 ps later, so the glitch passes code 0
+    assert link.code_pwl(plan, 6, lead="off").startswith("pwl(0 {vdd} 1.00000e-09 {vdd}")
+    assert "1.04000e-09 0 1.06000e-09 {vdd}" in link.code_pwl(plan, 0, lead="off")
+    assert "1.04000e-09 {vdd} 1.06000e-09 0" in link.code_pwl(plan, 6, lead="on")
+
+
+def test_dac_node_step_keeps_each_sweep_to_itself():
+    up = {"forcing_code": 67, "levels": [(64, 0.010), (65, 0.020), (66, 0.030)]}
+    down = {"forcing_code": 61, "levels": [(64, -0.002), (63, -0.012), (62, -0.022)]}
+    assert link.dac_node_step(up, down) == pytest.approx(0.010)
+    with pytest.raises(link.ModelError):
+        link.dac_node_step({"forcing_code": 65, "levels": [(64, 0.0)]}, {"forcing_code": 63, "levels": [(64, 0.0)]})
+
+
+def test_code_pwl_edges_per_bit():
+    plan = [(0.0, 64), (1e-9, 65), (2e-9, 66)]
+    assert link.code_pwl(plan, 6) == "pwl(0 {vdd})"
+    assert link.code_pwl(plan, 0) == "pwl(0 0 1.00000e-09 0 1.02000e-09 {vdd} 2.00000e-09 {vdd} 2.02000e-09 0)"
+
+
+def test_ring_count_from_its_period():
+    time = np.arange(0, 12e-9, 1e-12)
+    volts = 0.6 + 0.6 * np.sin(2 * np.pi * 500e6 * time)
+    assert link.ring_count(time, volts, 1.2) == 320
+    assert link.ring_count(time, 0.6 + 0.6 * np.sin(2 * np.pi * 1e9 * time), 1.2) == 640
+    with pytest.raises(link.ModelError):
+        link.ring_count(time, np.full_like(time, 1.2), 1.2)
+
+
+def test_carry_code_and_the_levels_it_drops():
+    assert link.carry_code(63, 64, 1) == 0 and link.carry_code(64, 63, -1) == 127
+    assert link.carry_code(65, 66, 1) == 64
+    codes = link.sweep_codes(-1, 64)
+    found = link.sweep_result(sweep_data(64, 60, -1, 1.2), -1, codes)
+    assert [c for c, _ in found["levels"]] == [64, 62, 61]
+
+
+def test_figure_lines_need_every_printed_figure():
+    figures = {key: 1.5 for key, _ in link.PRINTED}
+    lines = link.figure_lines(figures)
+    assert lines[0] == "margin_mv = 1.5" and len(lines) == len(link.PRINTED)
+    with pytest.raises(link.ModelError):
+        link.figure_lines({key: value for key, value in figures.items() if key != "ber_log10"})
+    with pytest.raises(link.ModelError):
+        link.figure_lines(dict(figures, pda_margin_mv=float("nan")))
+
+
+def test_bitlane_figures_name_their_generator():
+    found = link.bitlane_figures({"margin_mv": 1.0}, "ss", "python -m model.link --figures --corner ss")
+    assert found["generator"] == "python -m model.link --figures --corner ss" and found["corner"] == "ss"
+    assert found["source"].startswith("model")
+
+
+def test_pulse_events_place_and_scale_each_pulse():
+    shape_time = np.arange(0, 1e-9, 10e-12)
+    shape = np.exp(-0.5 * ((shape_time - 0.4e-9) / 80e-12) ** 2)
+    sequence = [(1, 0.03, 0, "set"), (-1, 0.01, 2, "test")]
+    time, volts, peaks, stop = link.pulse_events(sequence, shape_time, shape)
+    assert peaks == pytest.approx([1.5e-9, 1.5e-9 + 2 * UI])
+    assert np.interp(peaks[0], time, volts) == pytest.approx(0.03, rel=0.01)
+    assert np.interp(peaks[1], time, volts) == pytest.approx(-0.01, rel=0.02)
+    assert stop == pytest.approx(peaks[-1] + 2e-9)
+
+
+def test_ber_never_passes_one_half():
+    figures = budget_figures(threshold_static_mv=0.5)
+    decisions = link.prbs_decisions(measure.prbs7(127), [30.0, 1.0], [30.0, 1.0], [0.0], [0.0])
+    assert link.ber_log10(figures, *decisions, 200e-12, 30.0) == pytest.approx(math.log10(0.5))
+
+
+def test_sweep_result_a_first_code_that_forces_within_its_step():
+    codes = link.sweep_codes(1, 64)
+    found = link.sweep_result(sweep_data(64, 64, 1, 0.0), 1, codes)
+    assert found["forced"] and found["forcing_code"] == 64 and found["levels"] == []
+
+
+def test_delay_table_puts_back_a_wrapped_full_range():
+    bits = {0: 100e-12, 1: 120e-12, 2: 140e-12, 4: 180e-12, 8: 260e-12, 16: 420e-12, 32: 740e-12, 63: 1360e-12 - 1.25e-9}
+    table = link.delay_table(bits, 1.25e-9)
+    assert table[63] == pytest.approx(1260e-12)
+    assert table[1] == pytest.approx(20e-12 * 1260 / 1260)
+
+
+def test_training_centre_moves_the_gap_between_sides():
+    figures = budget_figures(pulse_offset_mv=3.0, static_offset_mv=1.0)
+    pda = {"worst": 30.0, "ripple": 1.0}
+    on_pulses = link.voltage_sides(figures, pda, "pulses")
+    on_quiet = link.voltage_sides(figures, pda, "quiet")
+    assert on_pulses == pytest.approx({"pulse": 20.0, "echo": 9.0, "quiet": 4.0})
+    assert on_quiet == pytest.approx({"pulse": 18.0, "echo": 7.0, "quiet": 6.0})
+    with pytest.raises(ValueError):
+        link.training_gaps(figures, "middle")
+
+
+def test_ber_with_the_quiet_centre_is_better_when_the_quiet_line_limits():
+    figures = budget_figures(pulse_offset_mv=4.0, static_offset_mv=0.0, threshold_static_mv=5.0)
+    decisions = link.prbs_decisions(measure.prbs7(127), [30.0, 1.0], [30.0, 1.0], [0.0], [0.0])
+    pulses = link.ber_log10(figures, *decisions, 200e-12, 30.0)
+    quiet = link.ber_log10(figures, *decisions, 200e-12, 30.0, centre="quiet")
+    assert quiet < pulses
+
+
+def aperture_data(offsets, frozen, slow, clean_s=180e-12, first=2):
+    """Clock every period, a data edge at each offset from clock first + k, qr moving clean_s after
+    the clock but for the offsets listed as frozen (no move) or slow (given delay)."""
+    period = link.STROBE_PERIOD_S
+    time = np.arange(0, (first + len(offsets) + 2) * period, 1e-12)
+    clock = np.where((time % period) < period / 2, 1.2, 0.0)
+    data = np.zeros_like(time)
+    q = np.zeros_like(time)
+    level, state = 0.0, 0.0
+    for k, offset in enumerate(offsets):
+        at = (first + k) * period + offset
+        level = 1.2 - level
+        data = np.where(time >= at, level, data)
+        if offset in frozen:
+            continue
+        state = 1.2 - state
+        q = np.where(time >= (first + k) * period + slow.get(offset, clean_s), state, q)
+    return {"time": time + 0.3e-9, "v(ck)": np.roll(clock, 300), "v(d)": np.roll(data, 300), "v(qr)": np.roll(q, 300),
+            "v(vdd)": np.full_like(time, 1.2)}
+
+
+def test_aperture_width_from_frozen_and_slow_edges():
+    offsets = [round(x, 15) for x in np.arange(-60e-12, 61e-12, 10e-12)]
+    data = aperture_data(offsets, frozen={round(10e-12, 15), round(20e-12, 15)}, slow={0.0: 260e-12})
+    assert link.aperture_width(data, 2, len(offsets), step_s=10e-12) == pytest.approx(30e-12, abs=2e-12)
+
+
+def test_aperture_width_of_a_clean_boundary_is_one_step():
+    offsets = [round(x, 15) for x in np.arange(-60e-12, 61e-12, 10e-12)]
+    data = aperture_data(offsets, frozen={round(10e-12, 15)}, slow={})
+    assert link.aperture_width(data, 2, len(offsets), step_s=10e-12) == pytest.approx(10e-12, abs=2e-12)
+
+
+def test_aperture_width_fails_when_the_sweep_misses_or_clips():
+    offsets = [round(x, 15) for x in np.arange(-60e-12, 61e-12, 10e-12)]
+    with pytest.raises(link.ModelError):
+        link.aperture_width(aperture_data(offsets, frozen=set(), slow={}), 2, len(offsets))
+    with pytest.raises(link.ModelError):
+        link.aperture_width(aperture_data(offsets, frozen={round(60e-12, 15)}, slow={}), 2, len(offsets))

@@ -1,0 +1,213 @@
+"""The logic bench's own measurements: PRBS7 words, latency search, results and reset-log parsing,
+the training trace and the figures stand-ins."""
+
+import json
+import pathlib
+import sys
+import xml.etree.ElementTree as ElementTree
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic as bench  # noqa: E402
+from tb import figures, prbs  # noqa: E402
+from tb.plot_trace import read_trace  # noqa: E402
+
+RESULTS = """<testsuites name="results">
+  <testsuite name="all" package="all">
+    <testcase name="corner_tt" classname="tb.test_couple" time="9.5" />
+    <testcase name="zq_unmeetable" classname="tb.test_couple" time="8.8">
+      <failure message="AssertionError: assert (63 &lt; 63)" />
+    </testcase>
+    <testcase name="no_strobe" classname="tb.test_couple" time="0.8"><skipped /></testcase>
+  </testsuite>
+</testsuites>
+"""
+
+MODULE = """import cocotb
+
+
+def shared_setup():
+    pass
+
+
+@cocotb.test()
+async def first_case(dut):
+    pass
+
+
+async def not_a_case(dut):
+    pass
+
+
+@cocotb.test(timeout_time=10)
+async def second_case(dut):
+    pass
+"""
+
+TRACE = """cycle,dac0,dac1,dac2,dac3,dac4,dac5,dac6,dac7,dac8,dly,term_pu,drv_pd,cal
+10,64,64,64,64,64,64,64,64,64,0,32,32,0
+220,0,0,0,0,0,0,0,0,0,0,31,33,1
+900,60,59,63,66,66,63,66,67,63,38,31,33,1
+"""
+
+
+# PRBS7
+
+def test_prbs7_opens_with_seven_ones_then_six_zeros():
+    assert prbs.prbs7_bits(0x7F, 16) == [1] * 7 + [0] * 6 + [1, 0, 0]
+
+
+def test_prbs7_period_and_balance():
+    bits = prbs.prbs7_bits(0x55, 254)
+    assert bits[:127] == bits[127:]
+    assert all(bits[:period] != bits[period:2 * period] for period in range(1, 127) if 127 % period == 0)
+    assert sum(bits[:127]) == 64
+
+
+def test_prbs7_rejects_the_zero_state():
+    with pytest.raises(ValueError):
+        prbs.prbs7_bits(0, 8)
+
+
+def test_words_put_bit_zero_first():
+    assert prbs.pack_words([1] + [0] * 15) == [1]
+    assert prbs.pack_words([0] * 15 + [1]) == [0x8000]
+    assert prbs.prbs7_words(0x7F, 1) == [0b0010_0000_0111_1111]
+    with pytest.raises(ValueError):
+        prbs.pack_words([1, 0, 1])
+
+
+def test_latency_found_with_its_errors():
+    sent = prbs.prbs7_words(0x7F, 40)
+    received = [0, 0, 0] + sent + [0] * 5
+    received[10] ^= 0b101
+    latency, errors, compared = prbs.best_latency(sent, received, 8)
+    assert (latency, errors, compared) == (3, 2, 40)
+
+
+def test_latency_picks_fewest_errors_in_either_order():
+    sent = [0xFFFF] * 4 + [0x0000] * 4
+    early = [0xFFFF] * 4 + [0x0001] * 4 + [0] * 4       # one bit a word wrong at latency 0
+    late = [0, 0] + [0xFFFF] * 4 + [0x0000] * 6        # exact at latency 2
+    assert prbs.best_latency(sent, early, 2)[:2] == (0, 4)
+    assert prbs.best_latency(sent, late, 2)[:2] == (2, 0)
+
+
+def test_latency_needs_words():
+    with pytest.raises(ValueError):
+        prbs.best_latency([1, 2, 3], [1, 2], 4)
+    with pytest.raises(ValueError):
+        prbs.bit_errors([1], [1], 3)
+
+
+# results and the reset log
+
+def test_case_results_pass_fail_and_skip(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    assert bench.case_results(path) == {"corner_tt": True, "zq_unmeetable": False, "no_strobe": False}
+
+
+def test_case_results_garbled_or_missing(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS[:200])
+    with pytest.raises(bench.BenchFailed):
+        bench.case_results(path)
+    with pytest.raises(bench.BenchFailed):
+        bench.case_results(tmp_path / "none.xml")
+
+
+def test_tally_counts_a_missing_case_as_a_failure():
+    rows, failures = bench.tally(["a", "b", "c"], [{"a": True}, {"b": True}])
+    assert rows == [("a", True), ("b", True), ("c", None)] and failures == 1
+    rows, failures = bench.tally(["a", "b"], [{"b": False}, {"a": True}])
+    assert failures == 1
+    with pytest.raises(bench.BenchFailed):
+        bench.tally(["a"], [{"a": True}, {"a": True}])
+    with pytest.raises(bench.BenchFailed):
+        bench.tally(["a"], [{"a": True, "z": True}])
+
+
+def test_case_names_are_the_decorated_coroutines(tmp_path):
+    path = tmp_path / "cases.py"
+    path.write_text(MODULE)
+    assert bench.case_names(path) == ["first_case", "second_case"]
+    path.write_text("def plain():\n    pass\n")
+    with pytest.raises(bench.BenchFailed):
+        bench.case_names(path)
+
+
+def test_bench_module_holds_the_required_cases():
+    names = bench.case_names()
+    assert len(names) >= 6
+    for needed in ("corner_tt", "corner_ss", "corner_ff", "zq_unmeetable", "no_strobe", "strobe_slip",
+                   "drift_retrain", "slow_delay_steps", "offset_near_end", "exact_2x_clocks",
+                   "offsets_beyond_threshold"):
+        assert needed in names
+
+
+def test_unknown_outputs_read_and_checked():
+    assert bench.unknown_outputs("outputs_checked = 21\nunknown_outputs = 0\n") == 0
+    assert bench.unknown_outputs("unknown after reset: dac_o\noutputs_checked = 21\nunknown_outputs = 2\n") == 2
+    for text in ("outputs_checked = 21\n", "unknown_outputs = 0\n", "outputs_checked = 0\nunknown_outputs = 0\n",
+                 "outputs_checked = 21\nunknown_outputs = 0\nunknown_outputs = 0\n"):
+        with pytest.raises(bench.BenchFailed):
+            bench.unknown_outputs(text)
+
+
+# training trace
+
+def test_trace_read(tmp_path):
+    path = tmp_path / "trace.csv"
+    path.write_text(TRACE)
+    trace = read_trace(path)
+    assert trace["cycle"] == [10, 220, 900]
+    assert trace["dac1"][-1] == 59 and trace["dly"][-1] == 38
+
+
+def test_trace_missing_columns_or_rows(tmp_path):
+    path = tmp_path / "trace.csv"
+    path.write_text("cycle,dac0,dly\n10,64,0\n")
+    with pytest.raises(ValueError):
+        read_trace(path)
+    path.write_text(TRACE.splitlines()[0] + "\n")
+    with pytest.raises(ValueError):
+        read_trace(path)
+
+
+# figures
+
+def test_stand_in_delay_step_and_speed():
+    typical = json.loads(figures.path("tt").read_text())
+    slow = figures.stand_in(typical, "ss")
+    assert slow["delay_s"][0] == 0 and slow["delay_s"][63] == pytest.approx(63 * 26e-12)
+    assert slow["speed_count"] < typical["speed_count"] < figures.stand_in(typical, "ff")["speed_count"]
+    assert figures.with_delay_step(typical, 13e-12)["delay_s"][2] == pytest.approx(26e-12)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(FileNotFoundError):
+        figures.load("nokit_corner")
+
+
+# training driver
+
+def test_training_run_must_hold_one_passing_case(tmp_path):
+    from tb import train
+
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite><testcase name="train_once" /></testsuite></testsuites>')
+    assert train.passed(path) is True
+    path.write_text('<testsuites><testsuite><testcase name="train_once"><failure /></testcase>'
+                    '</testsuite></testsuites>')
+    assert train.passed(path) is False
+    path.write_text('<testsuites><testsuite><testcase name="a" /><testcase name="b" /></testsuite></testsuites>')
+    with pytest.raises(RuntimeError):
+        train.passed(path)
+    path.write_text("<testsuites><testsuite>")
+    with pytest.raises(ElementTree.ParseError):
+        train.passed(path)

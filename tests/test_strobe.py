@@ -1,0 +1,313 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+spec = importlib.util.spec_from_file_location("strobe", ROOT / "benches" / "strobe.py")
+strobe = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(strobe)
+UI = strobe.UI_S
+
+
+def banded(low, high):
+    return lambda code: low <= code <= high
+
+
+class Counting:
+    def __init__(self, passes):
+        self.passes, self.probed = passes, []
+
+    def __call__(self, code):
+        self.probed.append(code)
+        return self.passes(code)
+
+
+# the logic's search
+
+def test_search_centres_a_window_and_finds_its_edges_to_one_code():
+    found = strobe.centre_search(banded(7, 30))
+    assert (found["lo_pass"], found["hi_pass"], found["code"]) == (7, 30, 18)
+    assert found["left"] and found["right"]
+
+
+def test_search_scans_the_whole_range_then_binary_searches_inside_the_stride():
+    probe = Counting(banded(7, 30))
+    strobe.centre_search(probe, stride=2)
+    assert probe.probed == list(range(0, 63, 2)) + [7, 31]
+
+
+def test_search_tells_ahead_every_scan_code_first():
+    told = []
+    strobe.centre_search(banded(7, 30), ahead=told.append)
+    assert told == [list(range(0, 63, 2))]
+
+
+@pytest.mark.parametrize("passes, kept", [(lambda c: c <= 42 or c >= 51, (0, 42, 21)),
+                                           (lambda c: c <= 9 or c >= 21, (21, 62, 41)),
+                                           (lambda c: 4 <= c <= 20 or 36 <= c <= 52, (4, 20, 12))])
+def test_search_keeps_the_widest_region_and_the_first_of_equals(passes, kept):
+    found = strobe.centre_search(passes)
+    assert (found["lo_pass"], found["hi_pass"], found["code"]) == kept
+
+
+def test_search_counts_only_the_part_of_a_cut_region_inside_the_range():
+    found = strobe.centre_search(lambda c: c <= 11 or 30 <= c <= 40)
+    assert (found["lo_pass"], found["hi_pass"]) == (0, 11)
+    assert not found["left"] and found["right"]
+    found = strobe.centre_search(lambda c: c <= 9 or 30 <= c <= 40)
+    assert (found["lo_pass"], found["hi_pass"]) == (30, 40)
+
+
+def test_search_ends_a_region_open_at_the_top_at_the_last_scan_code():
+    found = strobe.centre_search(banded(41, 63))
+    assert (found["lo_pass"], found["hi_pass"]) == (41, 62)
+    assert found["left"] and not found["right"]
+
+
+def test_search_without_a_passing_code_finds_nothing():
+    assert strobe.centre_search(lambda code: False) is None
+
+
+# phases and margins
+
+def test_phase_is_the_edges_place_in_the_ui():
+    times = strobe.STROBE_START_S + 200e-12 + UI * np.arange(10)
+    assert strobe.edge_phase_s(times) == pytest.approx(200e-12, abs=1e-15)
+
+
+def test_phase_averages_across_the_wrap():
+    times = strobe.STROBE_START_S + UI * np.arange(6) + np.array([-10e-12, 10e-12] * 3)
+    assert strobe.phase_difference_s(strobe.edge_phase_s(times), 0.0) == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("a, b, expected", [(100e-12, 40e-12, 60e-12), (40e-12, 100e-12, -60e-12),
+                                            (20e-12, 600e-12, 45e-12), (600e-12, 20e-12, -45e-12)])
+def test_phase_difference_keeps_its_sign_across_the_wrap(a, b, expected):
+    assert strobe.phase_difference_s(a, b) == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("low, high, early, late", [(-150e-12, 150e-12, 150e-12, 150e-12),
+                                                     (-100e-12, 130e-12, 100e-12, 130e-12),
+                                                     (-130e-12, 80e-12, 130e-12, 80e-12)])
+def test_margins_are_both_distances_from_the_trained_delay(low, high, early, late):
+    assert strobe.margins_s({10: low, 20: 0.0, 30: high}, 20, 10, 30) == pytest.approx((early, late), abs=1e-15)
+
+
+def test_margins_refuse_delays_that_fall_with_the_code():
+    with pytest.raises(ValueError):
+        strobe.margins_s({10: 50e-12, 20: 0.0, 30: 150e-12}, 20, 10, 30)
+
+
+@pytest.mark.parametrize("early, late, left, right, margin", [(100e-12, 130e-12, True, True, 100e-12),
+                                                              (130e-12, 100e-12, True, True, 100e-12),
+                                                              (90e-12, 200e-12, False, True, 200e-12),
+                                                              (200e-12, 90e-12, True, False, 200e-12),
+                                                              (90e-12, 200e-12, False, False, 90e-12)])
+def test_margin_takes_the_nearer_failing_edge_and_a_cut_side_only_alone(early, late, left, right, margin):
+    assert strobe.window_margin_s(early, late, left, right) == pytest.approx(margin)
+
+
+def test_unwrapped_delays_carry_on_past_the_ui():
+    codes = [0, 2, 4, 6]
+    phases = {0: 500e-12, 2: 600e-12, 4: 75e-12, 6: 175e-12}
+    assert strobe.unwrapped_delays_s(codes, phases.get) == pytest.approx([0, 100e-12, 200e-12, 300e-12], abs=1e-15)
+
+
+# the sampler's bits
+
+def square(time, edges_s, start_level, vdd, edge_s=30e-12):
+    """A clock that toggles at each instant, with linear edges."""
+    level = np.full(time.size, float(start_level))
+    for k, at in enumerate(edges_s):
+        new = (start_level + k + 1) % 2
+        ramp = np.clip((time - at) / edge_s + 0.5, 0, 1)
+        level = np.where(time >= at - edge_s / 2, (1 - new) + (2 * new - 1) * ramp, level)
+    return level * vdd
+
+
+def test_sampled_bits_read_each_edge_with_its_own_flop():
+    vdd = 1.2
+    time = np.arange(0, 12e-9, 2e-12)
+    clock = square(time, 1e-9 + UI * np.arange(12), 0, vdd)
+    rising = np.where(time > 1.1e-9, vdd, 0.0)          # every rising-edge bit is 1
+    falling = np.zeros(time.size)                       # every falling-edge bit is 0
+    times, bits = strobe.sampled_bits(time, clock, rising, falling, vdd, 0.5e-9, 9e-9)
+    assert times[0] == pytest.approx(1e-9, abs=1e-12)
+    assert list(bits) == [1, 0] * (len(bits) // 2) + [1] * (len(bits) % 2)
+
+
+def test_sampled_bits_need_two_edges():
+    time = np.arange(0, 4e-9, 2e-12)
+    with pytest.raises(ValueError):
+        strobe.sampled_bits(time, np.zeros(time.size), np.zeros(time.size), np.zeros(time.size), 1.2, 0, 3e-9)
+
+
+def probe_record(sent, shift_bits, vdd=1.2, flip=None):
+    """Strobe edges on the bit grid plus a third of a UI, each flop showing the bit its edge took."""
+    counted_s, stop_s = strobe.run_span_s()
+    time = np.arange(0, stop_s + 2 * UI, 2e-12)
+    count = int((time[-1] - strobe.STROBE_START_S) / UI) - 1
+    edges = strobe.STROBE_START_S + UI / 3 + UI * np.arange(count)
+    rising, falling = np.zeros(time.size), np.zeros(time.size)
+    for k, at in enumerate(edges):
+        bit = sent[k - shift_bits] if 0 <= k - shift_bits < len(sent) else 0
+        if flip is not None and k - shift_bits == flip:
+            bit = 1 - bit
+        target = rising if k % 2 == 0 else falling
+        target[(time >= at + 50e-12) & (time < at + 2 * UI)] = bit * vdd
+    return {"time": time, "ck": square(time, edges, 0, vdd), "qr": rising, "qf": falling}
+
+
+def test_judge_counts_no_error_on_a_clean_record_and_reads_its_phase():
+    result = strobe.judge_probe(probe_record(list(strobe.data_pattern()), 1), 1.2)
+    assert result["errors"] == 0
+    assert result["phase_s"] == pytest.approx(UI / 3, abs=1e-12)
+
+
+def test_judge_counts_a_wrong_counted_bit():
+    record = probe_record(list(strobe.data_pattern()), 1, flip=strobe.LEAD_BITS + 5)
+    assert strobe.judge_probe(record, 1.2)["errors"] == 1
+
+
+def test_judge_counts_the_flops_swapped_as_errors():
+    record = probe_record(list(strobe.data_pattern()), 1)
+    record["qr"], record["qf"] = record["qf"], record["qr"]
+    assert strobe.judge_probe(record, 1.2)["errors"] > 0
+
+
+def test_counted_bits_hold_the_densest_toggling_and_both_longest_runs():
+    counted = "".join(map(str, strobe.data_pattern()[strobe.LEAD_BITS:strobe.LEAD_BITS + strobe.COUNTED_BITS]))
+    assert "10101" in counted and "1111111" in counted and "0000001" in counted
+
+
+# the channel's pulses and the pins' waves
+
+def pulse_shape(grid, height, at_s, width_s=300e-12):
+    return height * np.clip(np.sin(np.pi * (grid - at_s) / width_s), 0, None) * ((grid >= at_s) & (grid <= at_s + width_s))
+
+
+def channel_record(vdd=1.2):
+    time = np.arange(0, 22.5e-9, 5e-12)
+    p = vdd + pulse_shape(time, 0.025, strobe.RISE_AT_S + 1.5e-9) - pulse_shape(time, 0.025, strobe.FALL_AT_S + 1.5e-9)
+    n = vdd - pulse_shape(time, 0.025, strobe.RISE_AT_S + 1.5e-9) + pulse_shape(time, 0.025, strobe.FALL_AT_S + 1.5e-9)
+    return time, {"p": p, "n": n}
+
+
+def test_transition_pulses_take_each_edge_from_its_own_window():
+    time, pins = channel_record()
+    pulses = strobe.transition_pulses(time, pins, 1.2)
+    assert pulses[("p", "rise")].max() == pytest.approx(0.025, rel=1e-3)
+    assert pulses[("p", "fall")].min() == pytest.approx(-0.025, rel=1e-3)
+    assert pulses[("n", "rise")].min() == pytest.approx(-0.025, rel=1e-3)
+    peak_s = np.argmax(pulses[("p", "rise")]) * strobe.GRID_S
+    assert peak_s == pytest.approx(1.65e-9, abs=10e-12)
+
+
+def test_transition_pulses_refuse_a_short_record():
+    time, pins = channel_record()
+    keep = time < 15e-9
+    with pytest.raises(ValueError):
+        strobe.transition_pulses(time[keep], {leg: volts[keep] for leg, volts in pins.items()}, 1.2)
+
+
+def test_arrival_trim_cuts_the_common_flight_time_only():
+    time, pins = channel_record()
+    pulses, flight = strobe.arrival_trimmed(strobe.transition_pulses(time, pins, 1.2))
+    assert 1.25e-9 <= flight <= 1.35e-9
+    assert np.argmax(pulses[("p", "rise")]) * strobe.GRID_S == pytest.approx(1.65e-9 - flight, abs=10e-12)
+
+
+def test_pin_waves_add_one_pulse_per_transition_with_its_sign():
+    time, pins = channel_record()
+    pulses = strobe.transition_pulses(time, pins, 1.2)
+    grid, waves = strobe.pin_waves([0, 1, 1, 0, 1], 1e-9, pulses, 12e-9)
+    rise_at = 1e-9 + UI + 1.65e-9
+    assert np.interp(rise_at, grid, waves["p"]) == pytest.approx(0.025, rel=2e-3)
+    assert np.interp(1e-9 + 3 * UI + 1.65e-9, grid, waves["p"]) == pytest.approx(-0.025, rel=2e-3)
+    assert waves["p"][grid < 1e-9 + UI].max() == 0.0
+
+
+def test_pin_waves_refuse_non_bits():
+    time, pins = channel_record()
+    pulses = strobe.transition_pulses(time, pins, 1.2)
+    with pytest.raises(ValueError):
+        strobe.pin_waves([0, 2, 1], 1e-9, pulses, 5e-9)
+
+
+def test_source_table_scales_the_pins_by_their_share_of_the_source():
+    time, pins = channel_record()
+    pulses = strobe.transition_pulses(time, pins, 1.2)
+    half = strobe.source_table(pulses, 0.5, 1.2)
+    whole = strobe.source_table(pulses, 1.0, 1.2)
+    assert np.allclose(half[:, 1:] - 1.2, 2 * (whole[:, 1:] - 1.2))
+    assert (half[:, 3] - 1.2).max() > 0.04
+
+
+# netlist handling
+
+SAMPLER = """* a sampler
+.subckt flop q d ck vdd vss
+XN0 q d vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+XP0 q d vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 m=2
+.ends flop
+.subckt sampler q d ck vdd vss
+Xa q d ck vdd vss flop
+C0 q vss 4f
+.ends sampler
+"""
+
+
+def test_multiplied_cell_multiplies_devices_and_wires_and_renames_the_calls():
+    text = strobe.multiplied_cell(SAMPLER, "sampler", 7, "_x7")
+    assert ".subckt sampler_x7 q d ck vdd vss" in text and ".subckt flop_x7" in text
+    assert "Xa q d ck vdd vss flop_x7" in text
+    assert "m=7" in text and "m=14" in text and "{7*4f}" in text
+
+
+def test_multiplied_cell_refuses_a_line_it_cannot_scale():
+    with pytest.raises(strobe.SimulationFailed):
+        strobe.multiplied_cell(SAMPLER.replace("C0 q vss 4f", "R0 q vss 1k"), "sampler", 6, "_x6")
+    with pytest.raises(strobe.SimulationFailed):
+        strobe.multiplied_cell(SAMPLER, "nokit_sampler", 6, "_x6")
+
+
+def test_deck_body_sets_parameters_and_refuses_a_missing_one():
+    text = strobe.deck_body(ROOT / "benches" / "strobe_rx.sp", {"delay_code": 37})
+    assert "delay_code=37 " in text and "$ROOT" not in text and ".include $ROOT/spice" not in text
+    with pytest.raises(strobe.SimulationFailed):
+        strobe.deck_body(ROOT / "benches" / "strobe_rx.sp", {"no_such_code": 1})
+
+
+def test_a_garbled_probe_record_fails():
+    with pytest.raises(ValueError):
+        strobe.measure.read_wrdata(CASES / "strobe_probe_garbled.txt", strobe.PROBE_VECTORS)
+
+
+def test_figures_need_every_name():
+    found = strobe.figures("pin_ratio = 0.498\npulse_rise_mv = 51.2\nnote = text\n")
+    assert found == {"pin_ratio": 0.498, "pulse_rise_mv": 51.2}
+    with pytest.raises(strobe.SimulationFailed):
+        strobe.need(found, ["pin_ratio", "pulse_fall_mv"], "strobe_channel.sp")
+
+
+class FakeProber(strobe.Prober):
+    def __init__(self, jobs):
+        self.results, self.jobs, self.runs = {}, jobs, []
+
+    def __call__(self, code):
+        if code not in self.results:
+            self.runs.append(code)
+            self.results[code] = {"errors": 0 if 7 <= code <= 30 else 3, "phase_s": 0.0}
+        return self.results[code]
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_prober_runs_each_code_once_side_by_side_or_not(jobs):
+    prober = FakeProber(jobs)
+    found = strobe.centre_search(prober.passes, ahead=prober.ahead)
+    assert found["code"] == 18
+    assert len(prober.runs) == len(set(prober.runs))
+    assert sorted(prober.runs) == sorted(list(range(0, 63, 2)) + [7, 31])

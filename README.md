@@ -43,7 +43,7 @@ device noise, so 254 bits without error prove no error rate.
 | delay_range: strobe delay line range | >= 1 UI | 1.45 | 2.08 | 1.06 | `benches/delay.sp` |
 
 Energy is judged at tt only; the ss and ff figures are printed for reference. The detect bench runs at
-ss alone in CI, and its tt and ff figures come from `benches/sim tt benches/detect.sp` (and ff) by hand. The prbs row names the
+ss alone in CI, and its tt and ff figures come from `benches/sim tt benches/detect.sp` (and ff) outside sign-off. The prbs row names the
 extracted receiver, which is not drawn yet, so its figures here are the schematic's. The lane costs
 11.7 CPU s a bit at tt (11.9 s a simulated ns, about 1200 MOS devices, 50 CPU minutes for the three
 runs and the code searches), 10.4 at ss and 12.9 at ff. The whole of `.ci/run` took 26 minutes on 8 cores

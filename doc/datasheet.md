@@ -23,7 +23,7 @@ lane.
 | `pad` | pad vdd vss | ESD diodes and cap_cmim, at least 200 fF at 800 MHz |
 | `rx_fe` | q qb inp inn cal ofp ofn vdd vss | coupled-pulse integrating receiver: AC-coupled self-biased differential amplifier with gain bit, one dynamic latch a polarity with split self-reset, SR state |
 | `rx_dac` | ofp ofn c0..c6 vdd vss | 7-bit sign-magnitude current DAC into the amplifier's loads; code 64 is the centre, a higher code moves the input-referred offset positive |
-| `dly_line` | out in s0..s5 vdd vss | switched-load inverter line (cap_cmim behind NMOS switches), 6-bit binary |
+| `dly_line` | out in s0..s5 vdd vss | switched-load inverter line (cap_cmim behind transmission gates with keepers), 6-bit binary, monotonic over all 64 codes at ss, ff and ff_hot_bcs (`benches/dly_sweep.sp`) |
 | `match` | out in vdd vss | the data path's copy of `dly_line` at code 0 |
 | `strobe_dist` | ck in vdd vss | strobe buffer across eight bits |
 | `sampler` | qr qf d ck vdd vss | flops on the rising and falling strobe edges |
@@ -33,10 +33,13 @@ lane.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| channel through loss to coupler 8 at 800 MHz (dB) | 4.35 | 4.50 | 4.18 | `benches/channel.sp` |
-| coupled pulse at module 8 for a 150 ps edge (mV) | 33.0 | 29.8 | 35.7 | `benches/channel.sp` |
-| coupled pulse at module 1 for a 150 ps edge (mV) | 38.9 | 34.6 | 42.8 | `benches/channel.sp` |
-| ripple at module 8 after the pulse (mV) | 0.90 | 0.86 | 0.93 | `benches/channel.sp` |
+| channel through loss to coupler 8 at 800 MHz (dB) | 4.26 | 4.37 | 4.17 | `benches/channel.sp` |
+| coupled pulse at module 8 for a 150 ps edge (mV) | 40.1 | 36.7 | 42.8 | `benches/channel.sp` |
+| coupled pulse at module 8 for a 40 ps / 240 ps edge (mV) | 53.4 / 30.5 | 49.5 / 27.7 | 56.2 / 32.8 | `benches/channel.sp` |
+| coupled pulse at module 1 for a 150 ps edge (mV) | 47.6 | 42.9 | 51.7 | `benches/channel.sp` |
+| ripple at module 8 after the pulse, 150 ps / 40 ps edge (mV) | 1.75 / 2.12 | 1.52 / 1.83 | 1.98 / 2.39 | `benches/channel.sp` |
+| ripple at module 1, 40 ps edge (mV) | 3.53 | 3.11 | 3.93 | `benches/channel.sp` |
+| reflection at a coupler's interface | −0.165 | −0.149 | −0.181 | `model/channel.py` |
 | pad capacitance at 800 MHz, smallest over 0.8-1.2 V (fF) | 224 | 240 | 209 | `benches/pad.sp` |
 | driver code / Ron at 2/3 vdd (ohm) | 32 / 49.9 | 41 / 50.2 | 25 / 49.7 | `benches/legs.sp` |
 | termination code / Rtt at 2/3 vdd (ohm) | 32 / 49.7 | 41 / 50.1 | 23 / 50.3 | `benches/legs.sp` |
@@ -54,15 +57,216 @@ lane.
 | receiver latency, pulse peak to q (ps) | 267 | not measured | 136 | `benches/detect.sp` |
 | receiver and DAC supply current at code 64 (uA) | 1169 | 646 | 2261 | `benches/rx_op.sp` |
 | smallest saturation margin in the amplifier (mV) | 31 | 24 | 13 | `benches/rx_op.sp` |
-| delay line range (UI) | 1.45 | 2.08 | 1.06 | `benches/delay.sp` |
-| delay line largest step, at the binary carries (ps) | 17.3 | 25.9 | 12.5 | `benches/delay.sp` |
-| match against delay line at code 0 (ps) | −6.3 | −7.9 | −5.1 | `benches/delay.sp` |
-| strobe rise at the samplers, 10-90 % (ps) | 80 | 108 | 61 | `benches/delay.sp` |
+| delay line range (UI) | 1.540 | 2.318 | 1.048 | `benches/delay.sp` |
+| delay line largest step (ps) | 15.9 | 25.3 | 11.4 | `benches/delay.sp` |
+| match against delay line at code 0 (ps) | −6.1 | −7.8 | −4.9 | `benches/dly_load.sp` |
+| strobe rise at the samplers, 10-90 % (ps) | 79.7 | 108.4 | 61.0 | `benches/dly_load.sp` |
 
 The receiver misses the specification's 17 mV, 300 ps pulse at ss, and its static threshold is under
 the 9-11 mV design point at every corner; both stand in `signoff/pending` with the detect row. The
 delay, DAC, pad and channel figures are those of the CI configuration's run; the rest come from the
-decks run by hand with `benches/sim` at each corner.
+decks run with `benches/sim` at each corner outside sign-off.
+
+## Calibration
+
+`zq_rep` copies the legs of `drv` and `term` (the same leg subcircuits, not resized copies) and is
+trimmed at the pad's low level, 2/3 vdd. Two termination units are first set against the external
+240 ohm resistor to vss, then one driver unit against two copies of the calibrated termination. `zq_cmp`
+is a clocked comparator (decision on clk100's falling edge) against 2/3 vdd from three equal rppd units.
+Its inputs can be swapped, and the logic searches each code twice, once in each swap setting, and keeps
+the mean, which cancels the comparator's offset. The replica draws 6.7 mA while `en` is high and is off
+otherwise; the reference divider draws 40 uA.
+
+| block | ports | function |
+|---|---|---|
+| `zq_rep` | rep zq mid pu0..pu5 pd0..pd5 phase en vdd vss | replica legs; `rep` is `zq` in the pull-up phase and `mid` in the pull-down phase |
+| `zq_cmp` | out ref inp swap clk vdd vss | StrongARM comparator with an SR output; out = 1 when inp is above ref in either swap setting |
+
+| figure | tt | ss | ff | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| termination / driver code | 31 / 31 | 41 / 41 | 23 / 24 | 26 / 25 | 38 / 40 | `benches/zq.py` |
+| Rtt at 2/3 vdd (ohm) | 50.44 | 50.08 | 50.29 | 50.66 | 49.98 | `benches/zq.py` |
+| Ron at 2/3 vdd (ohm) | 50.65 | 50.15 | 50.51 | 51.01 | 50.21 | `benches/zq.py` |
+| Ron at 0.6 / 1.0 V (ohm) | 50.57 / 50.74 | 50.03 / 50.38 | 50.45 / 50.55 | 50.84 / 51.32 | 50.15 / 50.30 | `benches/zq.py` |
+| comparator offset (mV) | −0.07 | 1.5 | −0.08 | | | `benches/zq.py` |
+| CPU s of the bench | 29 | 30 | 32 | 29 | 24 | `benches/zq.py` |
+
+The codes come from `rtl/zq_ctrl.sv` run in Icarus on a table of the comparator's decisions, which the
+bench takes from the replica and comparator on transistors at the same corner; the legs are then
+measured on transistors at those codes. The search keeps the last code on the weak side, so the trimmed
+resistance sits up to one step (1-2.4 %) above 50 ohm. A resistor that no code can meet ends in `zq_err`
+with the last good code kept. Figures of the tt, ss and ff columns come from `signoff sim` of the `zq`
+bench; the crossed-corner columns from `benches/zq.py --corner NAME` outside sign-off (schematic).
+
+## Logic
+
+`rtl/couple_top.sv` runs on a 100 MHz core clock (clk100) with 16-bit words for each of the eight data
+bits. `clk200` (exactly twice clk100, edge-aligned) clocks the 16:8 transmit gear into `ser84`;
+`rx_clk200` comes from the strobe's divider and is only mesochronous, so received words cross into
+clk100 through a 4-deep Gray-pointer FIFO whose write side resets asynchronously. Every other flop
+resets synchronously on `rst_ni`.
+
+| port | direction | clock | function |
+|---|---|---|---|
+| `clk100_i`, `rst_ni` | in | | core clock, synchronous reset |
+| `clk200_i` | in | | serialiser clock, 2 × clk100 |
+| `rx_clk200_i` | in | | received strobe ÷ 4 |
+| `tx_word_i[7:0][15:0]`, `rx_word_o[7:0][15:0]`, `rx_valid_o` | in / out | clk100 | core words |
+| `maint_req_i`, `burst_req_o` | in / out | clk100 | start of a known burst, request for one |
+| `busy_o`, `trained_o`, `zq_err_o`, `strobe_err_o`, `train_err_o`, `strobe_slip_o` | out | clk100 | status |
+| `psel_i` … `pslverr_o` | | clk100 | APB3 register block, 8-bit address |
+| `tx_d8_o[8:0][7:0]` | out | clk200 | serialiser words; word 8 is the strobe, 0x55 while it runs |
+| `rx_w8_i[7:0][7:0]` | in | rx_clk200 | deserialiser words |
+| `rx_q_i[8:0]` | in | none | receivers' held states, synchronised inside |
+| `drv_pd_o[5:0]`, `term_pu_o[5:0]` | out | clk100 | driver and termination codes, also the replica's |
+| `dac_o[8:0][6:0]`, `dly_o[5:0]`, `cal_o` | out | clk100 | receiver DACs (8 is the strobe's), strobe delay, gain bit |
+| `zq_cmp_i`, `zq_swap_o`, `zq_phase_pd_o` | in / out | clk100 | ZQ comparator and replica control |
+| `spd_en_o`, `spd_osc_i` | out / in | | speed ring enable and output |
+
+Training runs in this order, each step bounded by a watchdog and ending in a flag (cycle counts from the
+logic bench at tt and ss):
+
+| step | bound (cycles) | taken | on failure |
+|---|---|---|---|
+| ZQ, pull-up then pull-down, two searches each | 512 | 193 | `zq_err`, last good code kept |
+| gain bit from the speed ring count over 64 cycles | 128 | about 90 | |
+| offset of all nine receivers, quiet line, no strobe | 621 | | `train_err` |
+| strobe present: FIFO write pointer advances 64 in 256 cycles | 304 | | `strobe_err` |
+| strobe centring: coarse steps of 2 codes, then both edges by binary search | 3080 | | `train_err` |
+| pattern pass on each DAC, then centring again | 2568 | | `train_err` |
+| whole training | 10 381 | 5564-5874 | |
+
+A step of the strobe divider's Gray state seen in clk100 only raises a suspicion (`burst_req`); the
+words are realigned when the next known burst confirms a two-bit shift (`strobe_slip`), and the
+reference state is recorded again after every delay-code change.
+
+### Interface requirements
+
+The receivers can't be retrained on live traffic, which carries no known pattern, so the controller
+must give the slice known bursts:
+
+- Training: a parked line with no strobe for the ZQ, gain-bit and offset steps (up to 1261 cycles), the
+  strobe alone (up to 304 cycles), then frames until `trained` rises (up to 8816 cycles).
+- Maintenance: every 100 ms, and whenever `burst_req` rises, an idle window of 10 240 cycles of frames
+  with the strobe on, with `maint_req` pulsed at its start. A retrain takes at most 8904 cycles.
+- A frame is 16 words a bit: two words of zeros, then 14 words of PRBS7 (x^7 + x^6 + 1) from the bit's
+  seed (bits 0-7: 7F 71 63 55 47 79 6B 5D), bit 0 first on the line.
+
+### Registers
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | CTRL | W, bit 2 RW | 0 | [0] train, [1] retrain (write 1, read 0), [2] PRBS7 test mode |
+| 0x04 | STATUS | RO, bit 5 W1C | 0 | [0] busy [1] trained [2] zq_err [3] strobe_err [4] train_err [5] strobe_slip [6] slip_suspect [7] cal [8] burst_req [15:12] step |
+| 0x08 | STEP_ERR | RO | 0 | bit n: step n ended in error; bit 15: burst overrun |
+| 0x0C | ZQ | RO | 0x2020 | [5:0] term_pu, [13:8] drv_pd |
+| 0x10 | DELAY | RO | 0 | [5:0] strobe delay code |
+| 0x14 | SPEED | RO | 0 | [11:0] ring count |
+| 0x18 | SPEED_THR | RW | 1088 | [11:0] count from which cal is set (17 in 10 ns) |
+| 0x1C | ALIGN | RO | 0 | 4 bits of word alignment per data bit |
+| 0x20 + 4r | DAC0-DAC8 | RO | 64 | [6:0] DAC code; r = 8 is the strobe |
+| 0x60 + 4b | ERR0-ERR7 | RO | 0 | [15:0] PRBS7 test-mode errors, saturating |
+| 0x80 | FORCE_ZQ | RW | 0 | [31] enable, [13:8] pd, [5:0] pu |
+| 0x84 | FORCE_DLY | RW | 0 | [31] enable, [5:0] |
+| 0x88 | FORCE_CAL | RW | 0 | [31] enable, [0] |
+| 0x8C | FRAMES | RO, a write clears ERR and FRAMES | 0 | [15:0] frames checked |
+| 0xA0 + 4r | FORCE_DAC0-8 | RW | 0 | [31] enable, [6:0] |
+
+`pready` is always 1 and `pslverr` always 0.
+
+### Logic bench
+
+`benches/logic.py` (signoff bench `logic`, no corners) runs the cocotb bench `tb/test_couple.py` in
+Icarus 13 with the loops closed around the model's bit-level lane (`model/bitlane.py`) at each corner's
+figures (`tests/cases/lane_figures_*.json`), and the reset test `tb/reset_test.sv`, which drives X on
+every input but the clocks and the reset until reset ends and counts unknown outputs after it.
+
+| case | result |
+|---|---|
+| corner_tt, corner_ss, corner_ff | trains in 5564-5874 cycles, 0 errors in 20 480 PRBS7 bits each |
+| zq_unmeetable (20 ohm resistor) | `zq_err`, reset codes 32 / 32 kept |
+| no_strobe | `strobe_err` after 1154 cycles, no other error |
+| strobe_slip (one strobe pulse dropped) | suspicion, burst, two-bit shift confirmed, realigned, 0 errors after |
+| drift_retrain (150 ps after training) | the maintenance retrain moves the delay code from 13 to 46, 0 errors after |
+| slow_delay_steps (26 ps a code) | trains, 0 errors |
+| offset_near_end (−109 mV) | that bit trains at code 119, 0 errors |
+| exact_2x_clocks | trains, 0 errors |
+| offsets_beyond_threshold (data and strobe) | trains, 0 errors |
+| register_force | every reset value, every code forced and released |
+
+The 100 ms maintenance timer itself is not simulated (10^7 cycles); the suspicion path that raises
+`burst_req` is.
+
+## Offset and strobe timing
+
+`benches/offset.sp` holds one receiver with its DAC, pad and termination. In one ngspice run a sample
+is trimmed by the logic's own search on a quiet line (`rtl/offset_train.sv`: the codes from each end of
+the DAC's range where the held state stops being forced, and their middle, rounded down), and its
+residual offset is then measured at the input pins as the centre of the dead band: the smallest positive
+and negative steps that flip the held state, found by binary search to 0.125 mV. Each step is set up by a
+±40 mV pulse pair of zero net area. The raw offset is taken from the trained code and the sample's own
+DAC step, so it is approximate for large offsets.
+
+| figure | tt, 20 mismatch samples | ss | ff |
+|---|---|---|---|
+| residual offset after training (mV) | −1.87 to +0.56 (mean −0.57, sd 0.72) | −0.76 | +0.12 |
+| raw offset before training (mV) | −11.6 to +25.1 (sd 7.6) | +0.16 | +1.04 |
+| trained code | 50-72 | 64 | 63 |
+| CPU s a sample | 29-52 | | |
+
+The tt samples are seeds 1 to 20 of the kit's mismatch libraries, run outside sign-off with the header of
+`model/corners.py` (the same seeds that sign-off uses, whose first three samples gave the same figures);
+ss and ff are the schematic without mismatch.
+
+`benches/strobe.py` runs the driver once through the bus netlist, then drives the data and strobe
+receivers at module 8 with those pulses by superposition, through `match`, `dly_line`, `strobe_dist` and
+the samplers (the other seven bits' samplers as one seven-fold copy). Each probe of a delay code is one
+transient counting 22 PRBS7 bits that hold the pattern's densest toggling and its longest runs. The
+trained code comes from the logic's own search (`rtl/strobe_centre.sv`, mirrored), and the margin is the
+distance from its strobe delay to the nearer edge of the passing window; a window cut off by an end of the
+code range counts that side only when the other side has no failing edge.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| trained delay code | 48 | 30 | 21 |
+| passing window (codes) | 35-62 | 21-39 | 0-42 |
+| early / late margin (UI) | 0.318 / ≥ 0.341 | 0.330 / 0.316 | ≥ 0.344 / 0.341 |
+| strobe-to-data margin (UI) | 0.318 | 0.316 | 0.341 |
+| probes / CPU s | 33-35 / 1233-1712 | | |
+
+Code 0 already samples about 0.3 UI inside the eye, because `match` carries neither `strobe_dist`'s
+delay nor the strobe receiver's share of latency, so the window is cut by an end of the code range at tt
+and ff. `strobe_dist` lumps its wire at one node, so every bit sees the same strobe and the margin at the
+nearest and farthest bits is not measured (`strobe_bits` in `signoff/pending`). The scan at tt is
+`doc/plots/strobe_scan_tt.png` (`make strobe CORNER=tt`).
+
+## Crossed corners
+
+The locked corners pair slow devices with heat and fast devices with cold. Each block's shortest bench was
+also run once outside sign-off, with `benches/sim CORNER DECK`, at the crossings that the specified range allows:
+ss_cold (ss MOS, 0 °C, 1.14 V, bcs passives), ss_cold_wcs (the same with wcs passives), ff_hot (ff MOS,
+100 °C, 1.14 V, wcs passives) and ff_hot_bcs (the same with bcs passives). These corners are defined in
+`model/corners.py` and are not part of the sign-off configuration. All figures are schematic.
+
+| block | deck | figure | design point | ss_cold | ss_cold_wcs | ff_hot | ff_hot_bcs |
+|---|---|---|---|---|---|---|---|
+| ser84, mux41, predrv | `benches/tx.sp` | errors / bits | 0 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| clkbuf | `benches/tx.sp` | clock edge 20-80 % (ps) | <= 60 | 49.2 | 49.2 | 35.9 | 35.9 |
+| predrv | `benches/tx.sp` | gate edge (ps) | < 100 | 71.7 | 71.7 | 55.8 | 55.8 |
+| drv | `benches/drv_edge.sp` | pad edge 20-80 % (ps) | <= 150 | 46.4 | 46.3 | 40.5 | 42.5 |
+| drv | `benches/drv_edge.sp` | pad swing (V) | vdd / 3 | 0.379 | 0.381 | 0.379 | 0.379 |
+| drv, term | `benches/legs.sp` | Ron at code 63 / code 0 (ohm) | 45-55 inside the range | 32.2 / 82.9 | 38.3 / 98.5 | 39.0 / 100.4 | 32.8 / 84.3 |
+| drv, term | `benches/legs.sp` | Ron linearity 0.6-1.0 V (%) | <= 1.5 | 0.94 | 0.57 | 0.30 | 0.48 |
+| zq_rep, zq_cmp | `benches/zq.py` | Rtt / Ron after calibration (ohm) | 45-55 | 50.66 / 51.01 | 50.13 / 50.55 | 49.98 / 50.21 | 50.28 / 51.13 |
+| pad | `benches/pad.sp` | capacitance, smallest (fF) | >= 200 | 210.0 | 237.1 | 240.2 | 213.2 |
+| sampler, deser | `benches/rx_dig.sp` | errors / bits | 0 | 0 / 96 | 0 / 96 | 0 / 96 | 0 / 96 |
+| channel | `benches/channel.sp` | loss to coupler 8 (dB) | 4 (locked corners) | 3.53 | 4.33 | 5.02 | 4.22 |
+| channel | `benches/channel.sp` | pulse at module 8, 150 ps edge (mV) | | 30.3 | 36.3 | 46.7 | 39.1 |
+
+At ss_cold the weak coupler meets the low-value board terminations (kit rppd, 45.3 ohm there) and the
+channel's loss falls to 3.53 dB. It is the lightest channel of the seven corners in loss, but its
+pulse at module 8 is the smallest, and ss_cold is also the receiver's slowest point, so the receiver
+and lane runs there meet the smallest pulse and the slowest receiver together.
 
 ## Lane
 
@@ -92,8 +296,8 @@ device noise, so 254 bits without error prove no error rate. The eye of the diff
 at tt is `doc/plots/eye_rx_pad.png`, written by `make lane`.
 
 The lane runs with KLU and with charge and convergence tolerances looser than ngspice's defaults
-(`chgtol=1e-13 abstol=1e-10 vntol=1e-5`). Over the first 12 ns at tt, module 8's pad peaks lie within
-0.6 mV and the recovered strobe's edges within 10 ps of a run at `reltol=1e-4 chgtol=1e-15`; with the
-defaults the same comparison gives 0.3 mV and 4 ps. These comparisons, and the 0.22 mV that the
-resistor terminations of modules 1-7 move module 8's pad, come from hand runs of the first 12 ns of the
-tt lane deck with the first deserialiser (schematic); those one-off decks are not kept in the repository.
+(`chgtol=1e-13 abstol=1e-10 vntol=1e-5`), and holds the receivers' latches in their rest state for the
+first operating point. Over 8-40 ns at tt, module 8's pad peaks lie within 0.83 mV (the lane's about 1 %
+low) and the recovered strobe's edges within 9.1 ps of a run at `reltol=1e-4 chgtol=1e-15`. These
+comparisons, and the 0.22 mV that the resistor terminations of modules 1-7 move module 8's pad, come from
+runs of the tt lane deck outside sign-off (schematic) that are not kept in the repository.

@@ -16,6 +16,19 @@ elements. Two-branch fits were rejected at 0.3 dB error at 800 MHz.
 **Inverse-FFT step read high.** A plain cumulative sum read 3.5 % high on a single-pole known answer
 (half-sample bias). Trapezoidal integration fixed it.
 
+**Coupler interfaces reflected half the reference's figure.** The coupled section kept the bus trace's
+inductance and added only the mutual capacitance, so the interface reflection came out at -0.07 (ss) to
+-0.09 (ff), against -0.15 to -0.18 in the reference paper (sections I and II). Each trace now keeps its own
+capacitance to its plane, the flex adds kc between them, the self-inductance follows the capacitance
+(L11 = L0 / (1 + kc)) and kl sets only the mutual term. The zig-zag trace alone is set to 48 ohm, a fitted
+value, so that the weakest specified coupling gives -0.15; the model now gives -0.149 (ss), -0.165 (tt)
+and -0.181 (ff). The lead-in fell from 252 to 154 mm to keep 4 dB at the least-loss locked corner, and the
+ripple at module 8 about doubled.
+
+**Reflection checked in the time domain.** A step into 0.3 m of coupled section rose with time through its
+skin loss, so no plateau could be read. The check now compares the line matrices with the bus's own
+impedance at the same frequency.
+
 ## Transmitter
 
 **Static code switches bent Ron and loaded the pad.** With 0.6 um code switches in the resistor path, Ron
@@ -30,7 +43,10 @@ of single-ended jitter at tt. The stacks were widened.
 by the middle device 24 ps late. Every branch now has its opening clock at the output.
 
 **PMOS stack too strong in the mux.** At twice the NMOS width, gp and gn were 16 ps apart at ss and ff.
-The PMOS is now 1.6 times the NMOS, and the skew is within 2 ps.
+The PMOS is now 1.6 times the NMOS. The transmit bench then read the skew as 1.5 ps, but it had formed
+one value from the rising and falling skews with `compose`, which subtracts a negative value, so it
+printed their difference. Read one by one, gp and gn turn the pull-downs off together for 18-19 ps at tt,
+25 ps at ss and 38-41 ps at ss_cold; the differential crossing stays centred.
 
 **First pre-driver taper too weak.** A 7.4/11.2 um last stage gave a 112 ps gp edge at tt. The last stage
 is now 17.76/26.88 um with a fanout of about 4.
@@ -89,6 +105,111 @@ doubled and the b phases have 2-finger buffers, so every phase edge falls 190-24
 tt (setup at least 614 ps and hold at least 516 ps at every locked and crossed corner, from a unit
 deck).
 
+**Delay line lost its operating point cold.** Each cell's cap_cmim hung behind one NMOS switch; with its
+node high the cap sat near vdd - Vt behind a switch in subthreshold, and at ss MOS and 0 °C that node was
+left nearly undefined: the operating point at code 63 went to NaN. Every cell is now a transmission gate
+with its keeper, and the bits are re-weighted with each bit's MIM length trimmed to binary weight at ss.
+Attempts that failed on the way: an always-on long keeper drained the caps and broke monotonicity; a
+minimum hold PMOS filled the caps slowly; full 0.3 um PMOS gates added 236 ps at code 0 and lost the
+strobe at code 32; 0.15 um gates hid small caps behind the switch.
+
+**Held bias, attempt 1: reference on the old signal path.** A beta-multiplier reference (K = 4, with
+a start-up path) fed a tail 40 times its device, and the input gates took their bias from a replica of
+one input device. The reference held gm at 3.8-5.8 mS over the seven corners (2.3-7.6 today), started from
+a 50 ns supply ramp at every corner, and kept the tail 62-146 mV and the pair 34-106 mV in saturation. But
+detect failed: 300 ps thresholds of 42.5 mV at ss, 23.4 at ff and 48.9 at ss_cold. The amplifier's quiet
+level follows the supply one to one while the gain stage's trip follows it by about half, so the gain
+stage left its high-gain point (trained codes 70, 57 and 78).
+
+**Held bias, attempt 2: servo on the amplifier's loads.** An amplifier loop driving current injectors on
+both loads held the quiet level to about 2 mV, but the operating point went to NaN on the first Newton
+step in most decks and converged only with a nodeset. An open-loop replica of the injectors converged
+but its 17 mV level error, times the gain stage's 2.8, moved node g by 75 mV. Neither was kept.
+
+**Held bias, attempt 3: a gain stage that trips at the quiet level by construction.** A PMOS copy of the
+amplifier's load against a held sink, with a servo on the sinks, put the replica node within 1-5 mV of the
+reference, but node g's pole fell to 0.75 GHz: detect at tt lay between 17 mV (missed) and 30 mV, with
+about 350 ps of latency.
+
+**Held bias, attempt 4: threshold inverters on the amplifier's output.** With held skews and the load
+servo, the static threshold met the 9-11 mV design point at tt (10.1-11.1 mV at code 64), but the 300 ps
+pulse threshold rose to 24-29 mV. Current-mode comparison with held keepers at the latches left the
+keepers in triode and the latch nodes at 0.1 and 0.95 V with 300 ps time constants, and nothing up to
+68 mV was detected. A degenerated pair cut the gain by 32 % with no gain in pulse threshold, and doubling
+every current raised gm by only 25 % and made the pulses worse.
+
+**What the attempts share.** In every variant the 300 ps pulse threshold lies 10-18 mV above the static
+threshold at tt (the receiver as landed: 2.7 mV static, 15-17 mV pulse). A 9-11 mV static threshold with
+17 mV pulses detected and 3 mV of overdrive leaves room for at most 5 mV between the two, so the chain of
+amplifier, gain stage and dynamic latch must be about three times faster at every corner, ss_cold
+included. Re-sizing the present chain does not reach that; the receiver as landed stays, and `detect`
+stays in `signoff/pending`. None of the candidate netlists is kept in the repository.
+
+**The detect bench made its own offset.** The pulse phase stepped the DAC from code 0 to the trained code
+and kicked the AC-coupled gates (1.2 pF and 24 kohm, 29 ns): 2.6 mV of offset 1.5 ns later. The bench now
+holds the trained code from the operating point, starts with q low, and counts every firing beyond one a
+pulse as an error. Read this way the receiver's 300 ps threshold at ss is 36 mV (23-30 before), and its
+latency at tt 328 ps (267).
+
+**First speed ring too coarse.** Twelve inverters ran at 1.18 GHz, a count of 11 in 10 ns, too few to
+split the corners. Six inverters and a NAND give 20 at tt, 14 at ss and ss_cold, 22 at ff_hot and 28 at ff.
+
+## Calibration
+
+**Comparator trip 12 mV off in both swap settings.** The latch's kickback met unequal source impedances
+ahead of the swap switches (the replica's pass gate on one input, the reference's capacitor on the
+other), so swapping could not cancel it. 96 fF of cap_cmim on each latch input brought it to 5 mV.
+
+**Reference still 2.3 mV off.** 0.94 pF on the 6.7 kohm divider is a 6 ns time constant, and the
+precharge kick had not died away by the next decision. 9.6 pF on the reference brings both trips within
+about 1 mV.
+
+**ZQ bench too slow.** A 64-code sweep at two cycles a code, kit buffers on 15 code lines and AND gates on
+the pull-down lines cost 64 CPU s a phase. Code lines driven through 1 kohm, the pull-down gates taken
+from the code lines, and probes at 8 codes around the trip (24 when an end is unsettled) cut it to about
+25 CPU s for the whole bench.
+
+**Replica operating point slow.** Each took 163 Newton iterations; `.options noopiter` brings it to 66.
+
+**Replica refused as a cell.** `zq_rep` uses the driver's and termination's leg subcircuits, and sign-off
+hides a listed child under a listed parent, so `zq_rep` is a level above the legs and is included from
+its file rather than listed.
+
+## Logic
+
+**A search step ran only once.** Each search block's `done` stays high after it finishes, and the
+sequencer took it as done when the step was started a second time: the first training skipped its
+re-centring and the drift retrain ended after 274 cycles at its old delay code. The sequencer now accepts
+a step's `done` only from the step's third cycle.
+
+**Strobe centred at a window edge.** The first rule kept the first passing region that had a failing code
+before it. With the model's figures that region ran past code 63 and the strobe was set 0.21 UI from the
+window's edge. Centring now scans the whole range and keeps the widest passing region inside it.
+
+**Icarus 13 part-select.** A part-select after a variable index inside a procedural loop is rejected, so
+the transmit gear and the PRBS checker use generate loops.
+
+**Bench glue saw a stale comparator.** The bench evaluated the ZQ comparator only when a code changed, so
+a resistor changed after the start was never seen. It is evaluated every cycle now.
+
+## Model
+
+**Noise 25 times too high.** The square root of `onoise_total` was taken, which ngspice already gives in
+volts rms: 7.4 mV in place of 0.29 mV.
+
+**DAC step read as 7 mV at ss.** The carry from code 64 to 63 glitches the amplifier by 400-600 mV and the
+quiet level differs with the latch's state. The code sweep now orders the bit edges, drops the code entered
+through the carry and fits each sweep on its own.
+
+**Sweep never stopped early.** `stop when A and B` does not parse in ngspice and the run ended without an
+error; `stop when A when B` does what was meant.
+
+**No threshold bracket at tt.** The coarse test pulses started at 20 % of the pulse height and all were
+detected, because the positive threshold lies at 8 %. They start at 4 %.
+
+**Pulse runs at twice the cost.** A PWL sample every 10 ps made every sample a breakpoint; samples every
+25 ps halved the run.
+
 ## Lane
 
 **Lane too slow to simulate.** The first whole lane took 0.4 s a time point: 5000 MOS devices, 1300 rppd,
@@ -124,7 +245,53 @@ starts at the first kept sample.
 edges after an idle start, so pairing the fourth data edge with the fourth strobe edge fell outside the
 run. Each late data edge is now paired with the first strobe edge that follows it.
 
+**Lane start-up solve cost five simulated nanoseconds.** The first operating point of each lane run failed,
+then went through source stepping and a transient start: about 2000 Newton iterations. Holding the
+receivers' latches in their rest state for that solve (`.ic`, released at time zero) brings it to 344.
+
+**Three runs cost more than two.** With 16 lead bits and a tail per run, three runs simulated 241 ns for
+254 bits; two simulate 211 ns, and three corners of two runs each still fit eight cores.
+
+**Levers that bought nothing.** Clock sources shaped as sines into the same kit buffers cut time points
+by 4 % and added Newton iterations; stand-in samplers reduced to their clock inverters saved under 2 %
+and would have changed the strobe's load; abstol 1e-7 changed nothing; abstol 1e-6 with vntol 1e-4 moved
+the strobe's edges 26 ps from the tight reference; a tighter chgtol or reltol 5e-4 cost 20-43 % more
+iterations and moved the pad peaks further, not closer. The buses set the time step: the transmitters
+with buses and passive loads take 105 points a ns, the same transmitters on resistors 61.
+
+**Tolerance check on too short a window.** The lane's tolerances were checked against a tight run
+(reltol 1e-4, chgtol 1e-15) over the first 12 ns only. Over 8-40 ns at tt the strobe's edges stay within
+9.1 ps, but the pad peaks differ by up to 0.83 mV (the lane's pulses about 1 % low and 5-12 ps early), and
+tighter settings do not close the gap. The cause is not found; the figure is stated in the datasheet.
+
+**Deserialiser latches floated in the operating point.** At ss MOS and 0 °C the keeper-free C2MOS
+latches left q behind two off devices and the operating point failed. Each latch now has a minimum NMOS
+that pulls q low while reset is held (30 devices), and the rx_dig bench gives the latches' reset values
+as the first guess of its operating point.
+
+**Driver edge bench lost its termination.** After the termination's code and enable became active low,
+`benches/drv_edge.sp` still tied the enable to vdd, so every termination was off and its search ran off
+the end of the range at every corner. It now drives them as `benches/legs.sp` does.
+
 ## Benches
+
+**Trim search hung on some mismatch samples.** A sample whose offset passes the threshold at the
+middle code holds one latch firing, and its re-arm chain becomes a ring with no steady state, so a bare
+operating point never converges (seeds 11 and 17 at tt). The offset bench runs no bare operating point
+and holds both latches armed and q low by `.ic` while each transient finds its start.
+
+**Raw offset unreadable at the middle code.** When the offset passes the threshold at code 64 the held
+state is forced there. The raw offset is extrapolated from the trained code with the sample's own DAC
+step, which is approximate for large offsets (18.0 or 25.1 mV for one sample from adjacent codes).
+
+**Strobe probes slowed by breakpoints.** Four PWL sources with about 4000 breakpoints forced 220 time
+points a ns, 85 CPU s a probe. A file source with a 20 ps step cap replaced them; the match and the
+delay line each come out about 17 ps slower than with a 10 ps cap, and their difference moves by 3 ps at
+most.
+
+**Strobe centring skipped a window cut by code 0.** The first search skipped a region that starts at code
+0 and gave 0.081 UI of margin at ff. The logic and the bench now keep the widest passing region, a cut one
+counting its part inside the range: 0.341 UI.
 
 **Delay sweep too slow.** All 64 codes with the full load of eight samplers and the deserialiser took
 30-70 s a code. The bench now measures the codes on each side of every binary carry (13 codes), where a
@@ -147,4 +314,12 @@ minute limit. Each code's operating point spent about 44 s in gmin stepping, whi
 before source stepping converged. With gmin stepping skipped the figures are the same to the last digit
 printed and an operating point takes under 3 s. A maximum step of 20 ps in place of 5 ps would have
 saved a fifth more but moved the code-63 delay by 12 ps, so it was not kept.
+
+**Delay bench still too costly.** Thirteen codes with eight samplers and the deserialiser behind the
+strobe took 337 CPU s at tt. The samplers and deserialiser move the line's output edge by under 0.01 ps, so
+the range and step bench loads the line with `strobe_dist` alone (55-79 CPU s a corner), and the match
+error and the strobe edges at the samplers moved to `benches/dly_load.sp` with the full load at code 0.
+
+**A delay bench passed on zeros.** After a failed transient `dly_load.sp` printed zero delays that met its
+checks; both decks now fail on a delay of zero or less.
 
