@@ -152,16 +152,17 @@ def run_ngspice(setting, name, body, files=None):
         (folder / file_name).write_text(text)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {setting.corner}\n.include {setting.header}\n.include {setting.netlist}\n{body}\n.end\n")
-    with open(folder / "run.log", "w") as log:
+    # stderr apart: its gmin-stepping notes would land inside echoed figure lines
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=setting.env,
-                                   stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                   stdout=log, stderr=err, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
     returncode = os.waitstatus_to_exitcode(status)
     setting.cpu_s[name] = usage.ru_utime + usage.ru_stime
     text = (folder / "run.log").read_text()
-    bad = ERROR.search(text)
+    bad = ERROR.search(text) or ERROR.search((folder / "run.err").read_text())
     if returncode or bad:
-        raise SimulationFailed(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(returncode)}); see {folder}/run.log")
+        raise SimulationFailed(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(returncode)}); see {folder}/run.log and run.err")
     return text
 
 

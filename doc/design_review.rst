@@ -165,9 +165,10 @@ Review of the first lane
      - The receiver's slowest point is ss MOS at 0 C and 1.14 V, inside the specified range, where a
        300 ps pulse needs about 42 mV; only vdd - V_SG sets its bias.
      - open
-     - Four held-bias receivers were built and run (``doc/failures.md``, "Held bias, attempt 1" to
-       "attempt 4"); a beta-multiplier reference held gm at 3.8-5.8 mS and started at every corner,
-       but no candidate detected 17 mV at tt, ss and ss_cold together, and none landed.
+     - Five held-bias receivers were built and run (``doc/failures.md``, "Held bias, attempt 1" to
+       "attempt 5"); the references held gm and started at every corner, and the last held the static
+       threshold at 8.5-10.6 mV, but no candidate detected 17 mV at tt, ss and ss_cold together, and
+       none landed.
      - ``benches/detect.sp`` and ``benches/rx_op.sp`` at the locked and crossed corners; ``detect``
        and ``rx_bias`` in ``signoff/pending``.
    * - T2

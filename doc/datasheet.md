@@ -27,7 +27,8 @@ lane.
 | `match` | out in vdd vss | the data path's copy of `dly_line` at code 0 |
 | `strobe_dist` | ck in vdd vss | strobe buffer across eight bits |
 | `sampler` | qr qf d ck vdd vss | flops on the rising and falling strobe edges |
-| `deser` | w0..w7 clk200r qr qf ck rstn vdd vss | 2:8 deserialiser on four 200 MHz phases of a Johnson counter clocked by the strobe, keeper-free latches refreshed every word; w0..w7 are valid around clk200r's rising edge |
+| `deser` | w0..w7 clk200r qr qf ck rstn vdd vss | 2:8 deserialiser on four 200 MHz phases of a Johnson counter clocked by the strobe, keeper-free latches refreshed every word, each with a reset device that gives q a DC path; w0..w7 are valid around clk200r's rising edge |
+| `speed_ring` | osc en vdd vss | NAND and six inverters; its rising edges, counted by the logic over 64 clk100 cycles, set the gain bit |
 
 ## Block figures
 
@@ -51,12 +52,13 @@ lane.
 | DAC largest step (mV) | 1.50 | 1.55 | 1.65 | `benches/dac.sp` |
 | DAC range at codes 127 / 0 (mV) | +82 / −84 | +77 / −79 | +87 / −89 | `benches/dac.sp` |
 | receiver trained code | 64 | 64 | 63 | `benches/rx_trim.sp` |
-| receiver static threshold, half window (mV) | 2.7 | 3.8 | 2.2 | `benches/rx_trim.sp` |
-| receiver 300 ps pulse threshold (mV) | 15-17 | 23-30 | 11-13 | `benches/detect.sp` |
+| receiver static threshold, half window (mV) | 2.74 | 3.84 | 2.24 | `benches/rx_trim.sp` |
+| receiver 300 ps pulse threshold (mV) | 17 | 36.1 | 8.5 | `benches/detect.sp` |
 | 17 mV, 300 ps pulses missed, of 12 | 0 | 11 | 0 | `benches/detect.sp` |
-| receiver latency, pulse peak to q (ps) | 267 | not measured | 136 | `benches/detect.sp` |
+| receiver latency, pulse peak to q (ps) | 328 | not measured | 132 | `benches/detect.sp` |
 | receiver and DAC supply current at code 64 (uA) | 1169 | 646 | 2261 | `benches/rx_op.sp` |
 | smallest saturation margin in the amplifier (mV) | 31 | 24 | 13 | `benches/rx_op.sp` |
+| speed ring, rising edges in 10 ns (MHz) | 20 (2054) | 14 (1456) | 28 (2818) | `benches/speed_ring.sp` |
 | delay line range (UI) | 1.540 | 2.318 | 1.048 | `benches/delay.sp` |
 | delay line largest step (ps) | 15.9 | 25.3 | 11.4 | `benches/delay.sp` |
 | match against delay line at code 0 (ps) | −6.1 | −7.8 | −4.9 | `benches/dly_load.sp` |
@@ -260,10 +262,23 @@ ss_cold (ss MOS, 0 °C, 1.14 V, bcs passives), ss_cold_wcs (the same with wcs pa
 | zq_rep, zq_cmp | `benches/zq.py` | Rtt / Ron after calibration (ohm) | 45-55 | 50.66 / 51.01 | 50.13 / 50.55 | 49.98 / 50.21 | 50.28 / 51.13 |
 | pad | `benches/pad.sp` | capacitance, smallest (fF) | >= 200 | 210.0 | 237.1 | 240.2 | 213.2 |
 | sampler, deser | `benches/rx_dig.sp` | errors / bits | 0 | 0 / 96 | 0 / 96 | 0 / 96 | 0 / 96 |
+| rx_fe | `benches/rx_trim.sp` | static threshold, half window (mV) | 9-11 | 5.72 | 5.72 | 2.42 | 2.42 |
+| rx_fe | `benches/detect.sp` | 300 ps pulse threshold (mV) | <= 14 | > 55 | > 55 | 10.6 | 10.6 |
+| rx_fe | `benches/detect.sp` | 17 mV, 300 ps pulses missed of 12 | 0 | 12 | 12 | 0 | 0 |
+| rx_fe | `benches/rx_op.sp` | supply current at code 64 (uA) | | 356 | 354 | 1915 | 1917 |
+| rx_fe | `benches/rx_op.sp` | amplifier gm (mS) | | 2.26 | 2.26 | 5.88 | 5.88 |
+| rx_dac | `benches/dac.sp` | largest step (mV) | <= 4 | 1.62 | 1.62 | 1.46 | 1.46 |
+| rx_dac | `benches/dac.sp` | range at codes 127 / 0 (mV) | >= ±75 | +89 / −90 | +89 / −90 | +75.0 / −76.5 | +75.0 / −76.5 |
+| speed_ring | `benches/speed_ring.sp` | rising edges in 10 ns | | 14 | 14 | 22 | 22 |
+| dly_line | `benches/delay.sp` | range (UI) / largest step (ps) | >= 1 / <= 26 | 2.033 / 22.5 | 2.275 / 24.3 | 1.470 / 16.8 | 1.310 / 14.3 |
 | channel | `benches/channel.sp` | loss to coupler 8 (dB) | 4 (locked corners) | 3.53 | 4.33 | 5.02 | 4.22 |
 | channel | `benches/channel.sp` | pulse at module 8, 150 ps edge (mV) | | 30.3 | 36.3 | 46.7 | 39.1 |
 
-At ss_cold the weak coupler meets the low-value board terminations (kit rppd, 45.3 ohm there) and the
+The receiver is the block that fails at a crossing: at ss_cold its amplifier current falls to a third
+of tt's and 17 mV pulses are lost, and at ff_hot its tail is in triode (−36 mV of saturation margin).
+Both are listed in `signoff/pending` (`detect`, `rx_bias`). The deserialiser's operating point at ss_cold
+needed its latches' reset devices (the run at ss_cold gave 0 errors in 96 bits at delay code 7; the
+other crossed corners were run before that change). At ss_cold the weak coupler meets the low-value board terminations (kit rppd, 45.3 ohm there) and the
 channel's loss falls to 3.53 dB. It is the lightest channel of the seven corners in loss, but its
 pulse at module 8 is the smallest, and ss_cold is also the receiver's slowest point, so the receiver
 and lane runs there meet the smallest pulse and the slowest receiver together.

@@ -138,6 +138,20 @@ keepers in triode and the latch nodes at 0.1 and 0.95 V with 300 ps time constan
 68 mV was detected. A degenerated pair cut the gain by 32 % with no gain in pulse threshold, and doubling
 every current raised gm by only 25 % and made the pulses worse.
 
+**Held bias, attempt 5: a resistor-loaded chain.** A constant-gm reference (beta multiplier, K = 4,
+3.6 kohm rppd, about 25 uA, with a start-up path that brings it up from a 50 ns supply ramp at tt, ss_cold
+and ff_hot), an undegenerated first stage with 2.4 kohm rppd loads (gm 1.8-2.3 mS held over five corners),
+one detector a polarity of two CML stages with peaking in the first (a split tail with 3.1 kohm and
+180 fF), a static threshold set as a held offset, and rx_dac with its own reference. The static threshold
+held at 8.5-10.6 mV and the DAC step at 1.6-2.0 mV over tt, ss, ff and ss_cold, and the 300 ps threshold
+at ss_cold fell from above 55 mV to 29 mV; but 17 mV pulses were still missed at every corner (thresholds
+19-29 mV), and at ff_hot the CML level drop grew by a third, the tails went into triode, and the positive
+latch fired on its own. The stages ahead of the CMOS converter keep 0.8-0.9 of their static swing for a
+300 ps pulse; the loss is in the converter and the dynamic latch, whose input rises only 0.35 V in 100 ps
+at 17 mV. Degenerating the first stage misled the trim and DAC benches, which take the input pair's own
+gm (9.1 mV read for a true 13.7). A regenerative decision element whose static trip equals its pulse trip
+is the next step. Not landed.
+
 **What the attempts share.** In every variant the 300 ps pulse threshold lies 10-18 mV above the static
 threshold at tt (the receiver as landed: 2.7 mV static, 15-17 mV pulse). A 9-11 mV static threshold with
 17 mV pulses detected and 3 mV of overdrive leaves room for at most 5 mV between the two, so the chain of
