@@ -34,7 +34,7 @@ pending:
 	@cat signoff/pending
 
 lane: $(PY)
-	$(PY) benches/lane.py --corner $(CORNER) --plot doc/plots/eye_rx_pad.png
+	$(PY) benches/lane.py --corner $(CORNER) --plot doc/plots/eye_rx_pad_$(CORNER).png
 
 zq: $(PY)
 	$(PY) benches/zq.py --corner $(CORNER) --plot doc/plots/zq_search.png

@@ -16,57 +16,101 @@ switched-load delay line.
                                                                      rppd 50R ───┘   └─ pad ═╦═ term
  w0..w7 ◄─ deser ◄─ sampler ◄─ match ◄─ rx_fe + rx_dac ◄──────────────────────────────────────╝
  clk200r ◄─ ÷4 ◄── strobe_dist ◄─ dly_line ◄─ rx_fe + rx_dac ◄─ strobe pair: same TX path and channel, 1010
+
+ logic (SystemVerilog, clk100): 16:8 and 8:16 word paths, RX FIFO, ZQ state machine ◄─ zq_cmp ◄─ zq_rep,
+ offset training, strobe present and centring, pattern pass, slip detector, gain bit ◄─ speed_ring,
+ PRBS7, APB registers
 ```
+
+The logic (`rtl/`) trains every code: ZQ on a replica of the driver and termination legs, the nine
+receivers' DACs on a quiet line, then the strobe's delay and the DACs on known bursts. Its bench closes
+the loops around the link model's bit-level lane (`model/bitlane.py`), whose figures come from block
+simulations at each corner (`model/link.py`). The datasheet (`doc/datasheet.md`) has the ports,
+registers, interface requirements and every block's figures; `doc/design_review.rst` the review findings
+and what covers them; `doc/failures.md` the designs that failed and why.
 
 ## Results
 
-Every figure below comes from a schematic simulation; no block is drawn yet, and no figure comes from an
-extracted layout. All are printed by `signoff run signoff/couple.toml` in a clean clone (the CI
-configuration, verdict SIGNOFF OPEN with every failure listed in `signoff/pending`), from the bench named.
-The lane bench `benches/lane.py` runs every block of the data path and of the strobe path on transistors
-through pads, the bus model's netlist and eight loaded modules, and sets its codes by its own short
-searches on the transistors (driver and termination, receiver DAC, strobe delay). It compares the 254
-bits of two PRBS7 periods as three whole-lane runs side by side, each sent from 16 bits inside the
-sequence before its counted window, and the windows tile both periods once. The transients carry no
-device noise, so 254 bits without error prove no error rate.
+Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
+signoff/couple.toml`, verdict SIGNOFF OPEN: 18 of 23 items passed, every failure listed in
+`signoff/pending`), from the bench named. All are from schematic simulations or, where the row says so,
+from the model or the logic's RTL; no block is drawn yet, so nothing comes from an extracted layout. The
+lane bench runs every block of the data and strobe paths on transistors through pads, the bus model's
+netlist and eight loaded modules: the driver and termination codes come from the logic's ZQ state
+machine on the transistor replica, the DAC and strobe delay codes from the bench's own searches on the
+transistors. It compares the 254 bits of two PRBS7 periods as two whole-lane runs side by side, each sent
+from 16 bits inside the sequence before its counted window, and the windows tile both periods once. The
+transients carry no device noise, so 254 bits without error prove no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| prbs_tt, prbs: PRBS7 errors at module 8, whole transistor lane | 0 | 0 | 0 | 0 | `benches/lane.py` |
-| prbs_bits: bits compared | >= 254 | 254 | 254 | 254 | `benches/lane.py` |
-| rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | 1.600 | 1.600 | `benches/lane.py` |
-| energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.4 | 13.4 | 18.3 | `benches/lane.py` |
-| channel_loss: through loss at 800 MHz to coupler 8 | >= 4 dB | 4.35 | 4.50 | 4.18 | `benches/channel.sp` |
-| pad_cap: pad and ESD capacitance at 800 MHz | >= 200 fF | 224 | 240 | 209 | `benches/pad.sp` |
-| dac_step: largest DAC step, input-referred | <= 4 mV | 1.50 | 1.55 | 1.65 | `benches/dac.sp` |
-| detect: 17 mV, 300 ps pulses missed of 12 (row at ss) | 0 | 0 | 11 | 0 | `benches/detect.sp` |
-| delay_range: strobe delay line range | >= 1 UI | 1.45 | 2.08 | 1.06 | `benches/delay.sp` |
+| prbs_tt, prbs: PRBS7 errors at module 8, whole transistor lane | 0 | 0 | 0 | 0 | `benches/lane.py`, schematic |
+| prbs_bits: bits compared | >= 254 | 254 | 254 | 254 | `benches/lane.py`, schematic |
+| rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | 1.600 | 1.600 | `benches/lane.py`, schematic |
+| energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.35 | 13.40 | 18.13 | `benches/lane.py`, schematic |
+| model_pda: model's PRBS7 pulse-peak margin at module 8 against the lane's | ±20 % | +1.80 | +1.40 | +3.02 | `benches/lane.py`, model against schematic |
+| ron: driver after ZQ, at 2/3 vdd | 45-55 ohm | 50.65 | 50.15 | 50.51 | `benches/zq.py`, schematic and RTL |
+| rtt: termination after ZQ, at 2/3 vdd | 45-55 ohm | 50.44 | 50.08 | 50.29 | `benches/zq.py`, schematic and RTL |
+| offset: residual after training, 20 mismatch samples at tt | ±8 mV | −1.87 to +0.56 | | | `benches/offset.sp`, schematic |
+| offset_raw: before training (stretch, reported) | | −0.09 | +0.16 | +1.04 | `benches/offset.sp`, schematic |
+| detect: 17 mV, 300 ps pulses missed of 12 (row at ss) | 0 | | 11 | | `benches/detect.sp`, schematic |
+| detect_pulses: pulses sent | >= 8 | | 12 | | `benches/detect.sp`, schematic |
+| dac_step: largest DAC step, input-referred | <= 4 mV | 1.50 | 1.55 | 1.65 | `benches/dac.sp`, schematic |
+| delay_range: strobe delay line range | >= 1 UI | 1.540 | 2.318 | 1.048 | `benches/delay.sp`, schematic |
+| strobe_margin: strobe-to-data, delay-code search | >= 0.25 UI | 0.318 | 0.316 | 0.341 | `benches/strobe.py`, schematic |
+| channel_loss: through loss at 800 MHz to coupler 8 | >= 4 dB | 4.26 | 4.37 | 4.17 | `benches/channel.sp` on the model's netlist |
+| pad_cap: pad and ESD capacitance at 800 MHz | >= 200 fF | 224 | 240 | 209 | `benches/pad.sp`, schematic |
+| ibis: IBIS pulse peak against transistors | ±15 % | not built | | | |
+| model_margin: voltage margin at the decision (stretch) | | −2.31 | +4.75 | −2.28 | `benches/model.py`, model |
+| model_timing: timing margin (stretch) | | 0.377 | 0.352 | 0.400 | `benches/model.py`, model |
+| model_ber: log10 BER estimate (stretch) | | −0.30 | −84.3 | −0.30 | `benches/model.py`, model |
+| logic_bench: failed checks | 0 | 0 | | | `benches/logic.py`, RTL in Icarus on the model |
+| logic_cases: cases run | >= 6 | 12 | | | `benches/logic.py`, RTL in Icarus on the model |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | `benches/logic.py`, RTL in Icarus |
+| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built | | | |
 
-Energy is judged at tt only; the ss and ff figures are printed for reference. The detect bench runs at
-ss alone in CI, and its tt and ff figures come from `benches/sim tt benches/detect.sp` (and ff) outside sign-off. The prbs row names the
-extracted receiver, which is not drawn yet, so its figures here are the schematic's. The lane costs
-11.7 CPU s a bit at tt (11.9 s a simulated ns, about 1200 MOS devices, 50 CPU minutes for the three
-runs and the code searches), 10.4 at ss and 12.9 at ff. The whole of `.ci/run` took 26 minutes on 8 cores
-(185 CPU minutes), the lane's three corners running side by side.
+Energy and the logic rows are judged at tt only, and detect at ss only. The model's margin and BER
+estimate assume the plan's pattern-pass training (the DAC centred between the codes where positive and
+negative pulses are lost), with 0.25-0.29 mV rms of noise from `.noise` and 1.3-2.0 ps rms of jitter,
+and subtract half a DAC step and 7 sigma of noise. At tt and ff that centre lies outside the receiver's
+narrow quiet-line window, so the model estimates a BER of 0.5 there; at the middle of the quiet-line
+window, where the lane runs, it estimates 1e-37.6 at tt and 1e-11.2 at ff (model runs of `python -m
+model.link --figures`). The lane costs 6.3 CPU s a bit at tt, 5.5 at ss and 7.2 at ff, the model's block
+runs and the code searches included (1601, 1402 and 1840 CPU s). The whole of `.ci/run` took 24 minutes
+on 8 cores, about 175 CPU minutes, the lane and the strobe bench (17-21 CPU minutes a corner) the largest.
 
-Not built yet, and listed in `signoff/pending`: the ZQ replica and comparator, the logic and its flow,
-the link model (peak-distortion margin, budgets, BER estimate), the offset and strobe benches, the IBIS
-file, the receiver's layout and the four planted faults. The receiver misses 17 mV pulses at the slow
-corner; that row and every unmet row stand in `signoff/pending` with their reasons.
+## Open
+
+Not built yet, and listed in `signoff/pending`: the receiver's layout and its extraction (rows prbs and
+detect name the extracted receiver), the logic's OpenROAD flow, the IBIS file, and two of the four
+planted faults (the circuit fault that moves a row of the model, and the layout fault). The two built
+faults, a wrong leg in the ZQ replica and an aliasing strobe-present count in the logic, are caught.
+
+Unmet: the receiver misses 17 mV, 300 ps pulses at ss and at ss_cold, its bias still follows the supply
+and the devices' speed (review findings T1, T10-T12), and its static threshold is 2.2-5.7 mV against the
+9-11 mV design point, so a trained code drifts out of its quiet-line window as the die warms (T2); five
+recorded attempts at a held bias are in `doc/failures.md`. The lane takes its DAC and strobe delay codes
+from its own transistor searches, not yet from the logic's training on the model. The other open items
+are in `signoff/pending` with their reasons.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice 45, the SG13G2 kit under
-`$PDK_ROOT`, Python 3, and the `signoff` command on the path):
+Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icarus Verilog 13, the SG13G2
+kit under `$PDK_ROOT`, Python 3, and the `signoff` command on the path; the Python packages, cocotb
+among them, are pinned in `requirements.txt` and installed into `build/venv`):
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others), three runs side by side on three cores, and writes `doc/plots/eye_rx_pad.png`; 17 minutes and 47 CPU minutes at tt on this machine |
+| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): the ZQ search, the model, the code searches, then two whole-lane runs side by side, and writes `doc/plots/eye_rx_pad_tt.png` (or `_ss`, `_ff`); about 15 minutes and 28 CPU minutes at tt on this machine |
 | `make test` | builds everything from source, runs the project's tests, runs `signoff run signoff/couple.toml` whole and prints `signoff/pending`; `.ci/run` calls it |
 
 The sign-off tool `signoff` is a tool the project needs; it is installed on the machine, not in this
 repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which CI prints.
+
+Other make targets run one part at `CORNER=tt` (or ss, ff): `make zq`, `make strobe`, `make dly_sweep`,
+`make logic` (the logic bench and its training-trace plot), `make figures` (the model's figures files
+for the logic bench, at every corner) and `make plots`.
 
 ## Repository
 
@@ -74,7 +118,9 @@ everything that failed stands in `signoff/pending`, which CI prints.
 |---|---|
 | `spice/` | one hand-written subcircuit a block |
 | `benches/` | plain ngspice decks, the lane script, the channel netlist written by the model |
-| `model/` | the channel model, corners and measurements (Python, NumPy, SciPy, scikit-rf) |
+| `model/` | the channel model, the link model and bit-level lane, corners and measurements (Python, NumPy, SciPy, scikit-rf) |
+| `rtl/` | the logic, one SystemVerilog module a file |
+| `tb/` | the logic's cocotb bench, reset test and training driver |
 | `signoff/` | the sign-off configuration, the locked limits' copy and the pending list |
 | `tests/` | pytest tests, their inputs (`cases/`), planted faults (`faults/`) |
 | `doc/` | datasheet, design review, design failures, plots |

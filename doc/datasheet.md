@@ -199,6 +199,42 @@ every input but the clocks and the reset until reset ends and counts unknown out
 The 100 ms maintenance timer itself is not simulated (10^7 cycles); the suspicion path that raises
 `burst_req` is.
 
+## Link model
+
+`model/link.py` builds the link model at one corner from that corner's own block runs: the driver's
+edge and swing (transistor driver into the calibrated termination), the channel's response at each
+module (scikit-rf on the bus model), the receiver's pulse and quiet-line thresholds, latency against
+overdrive and dead time after firing (the receiver and its DAC on pulses of module 8's shape), the DAC's
+step, the delay line's steps and the sampler's aperture, the speed ring's count, and the receiver's
+input noise from an ngspice `.noise` run. From these it gives module 8's pulse response, the
+peak-distortion margin under the rule that consecutive edges alternate, the voltage and timing budget, a
+BER estimate, and the figures of the bit-level lane (`model/bitlane.py`) on which the logic's bench
+trains. Every figure below is the model's, from the `model` bench of the CI run; the block runs cost
+113-130 CPU s a corner.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| pulse peak at module 8's pad (mV) | 52.1 | 44.2 | 60.2 |
+| worst PRBS7 pulse peak after peak distortion (mV) | 48.3 | 39.0 | 56.9 |
+| PRBS7 pulse-peak margin over the pulse threshold, `pda_margin_mv` (mV) | 40.2 | 29.0 | 51.0 |
+| ripple between pulses (mV) | 1.26 | 1.10 | 1.40 |
+| receiver pulse / quiet-line threshold, pad-referred (mV) | 9.38 / 4.69 | 12.8 / 9.25 | 6.47 / 3.49 |
+| DAC step, pad-referred (mV) | 1.87 | 2.31 | 1.75 |
+| input noise (mV rms) / jitter (ps rms) | 0.29 / 1.4 | 0.38 / 2.0 | 0.25 / 1.3 |
+| sampler aperture (ps) | 43.6 | 73.7 | 34.3 |
+| voltage margin, pattern-pass training / quiet-line middle (mV) | −2.31 / +1.22 | +4.75 / +5.42 | −2.28 / −0.64 |
+| log10 BER estimate, pattern-pass training / quiet-line middle | −0.30 / −37.6 | −84.3 / −99.7 | −0.30 / −11.2 |
+| timing margin (UI) | 0.377 | 0.352 | 0.400 |
+
+The voltage margins subtract half a DAC step and 7 sigma of the stated noise; the BER estimate counts a
+missed strobe pulse as a burst of 16 000 bits until the logic realigns. At tt and ff the plan's pattern
+pass centres the DAC 3-4 mV from the middle of the quiet-line window, outside that narrow window, so the
+model's estimate there is a BER of 0.5; the lane runs at the window's middle. The sampler's aperture at
+ss is above its 60 ps design point. Two inputs are still estimates rather than block runs at the corner:
+the receivers' raw offset sigma (4 mV) and the ZQ comparator's offset (3 mV), which the bit-level lane
+uses. The margin scan at tt is `doc/plots/margin_scan.png` (`make plots`), and a training trace of the
+logic on the tt figures is `doc/plots/training_trace.png` (`make logic`).
+
 ## Offset and strobe timing
 
 `benches/offset.sp` holds one receiver with its DAC, pad and termination. In one ngspice run a sample
@@ -286,29 +322,35 @@ and lane runs there meet the smallest pulse and the slowest receiver together.
 ## Lane
 
 The lane bench `benches/lane.py`, run by `signoff run signoff/couple.toml` at each corner (schematic):
-both pairs on transistors through pads, the bus model's netlist and eight loaded modules, with the codes
-found by the bench's own searches. Modules 1-7 are terminated by kit rppd trimmed to the calibrated
-resistance; module 8 and the transmitters keep their transistor legs. The 254 bits of two PRBS7 periods
-run as three whole-lane transients side by side. Each is sent from 16 bits inside the sequence before
-its counted window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo), and the counted windows are bits
-0-87, 88-175 and 176-253.
+both pairs on transistors through pads, the bus model's netlist and eight loaded modules. The driver and
+termination codes come from the logic's ZQ search on the transistor replica (`benches/zq.py`), the DAC
+codes from the quiet-line search of `benches/rx_trim.sp` and the strobe delay code from the bench's
+strobe skew search on the receive timing path. Modules 1-7 are terminated by kit rppd trimmed to the
+calibrated resistance; module 8 and the transmitters keep their transistor legs. The 254 bits of two
+PRBS7 periods run as two whole-lane transients side by side. Each is sent from 16 bits inside the
+sequence before its counted window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo), and the counted
+windows are bits 0-127 and 128-253. The bench also runs the link model's block runs at the same corner
+and compares the model's pulse-peak margin at module 8 with the one measured on the lane (`model_pda`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| driver and termination code | 32 / 32 | 41 / 41 | 25 / 23 |
+| driver and termination code | 31 / 31 | 41 / 41 | 24 / 23 |
 | DAC code (both receivers), gain bit | 64, low | 64, low | 63, low |
-| strobe delay code | 13 | 7 | 21 |
+| strobe delay code | 13 | 6 | 21 |
 | PRBS7 bits compared / errors | 254 / 0 | 254 / 0 | 254 / 0 |
 | rate from the recovered strobe's period (Gb/s) | 1.600 | 1.600 | 1.600 |
-| coupled pulse peaks at module 8's pad (mV) | +43.2 / −43.4 | +35.9 / −36.1 | +50.8 / −51.2 |
-| lane energy, (E_data + E_strobe / 8) / bits (pJ/bit) | 15.44 | 13.42 | 18.33 |
-| CPU s a bit, code searches included | 11.7 | 10.4 | 12.9 |
+| coupled pulse peaks at module 8's pad (mV) | +52.5 / −52.5 | +44.7 / −44.7 | +60.0 / −60.2 |
+| lane energy, (E_data + E_strobe / 8) / bits (pJ/bit) | 15.35 | 13.40 | 18.13 |
+| model's pulse-peak margin against the lane's (%) | +1.80 | +1.40 | +3.02 |
+| time points a simulated ns / Newton iterations a point | 101 / 4.17 | 92 / 4.01 | 116 / 4.27 |
+| CPU s a simulated ns, lane runs | 6.56 | 5.64 | 7.62 |
+| CPU s a bit, searches and model included | 6.30 | 5.52 | 7.24 |
 
 The energy at tt divides into the data transmitter with its clock buffers and near-end termination
-(6.8 pJ/bit), the data pair's board termination (5.8), the data receive path at module 8 (1.01), and one
-eighth of the strobe's transmitter, board termination and receive path (14.3). A transient carries no
-device noise, so 254 bits without error prove no error rate. The eye of the differential pad voltage
-at tt is `doc/plots/eye_rx_pad.png`, written by `make lane`.
+(6.73 pJ/bit), the data pair's board termination (5.83), the data receive path at module 8 (1.01), and
+one eighth of the strobe's transmitter, board termination and receive path (14.2). A transient carries
+no device noise, so 254 bits without error prove no error rate. The eyes of the differential pad voltage
+are `doc/plots/eye_rx_pad_tt.png`, `_ss.png` and `_ff.png`, written by `make lane CORNER=...`.
 
 The lane runs with KLU and with charge and convergence tolerances looser than ngspice's defaults
 (`chgtol=1e-13 abstol=1e-10 vntol=1e-5`), and holds the receivers' latches in their rest state for the
