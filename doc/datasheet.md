@@ -270,13 +270,15 @@ code range counts that side only when the other side has no failing edge.
 | passing window (codes) | 35-62 | 21-39 | 0-42 |
 | early / late margin (UI) | 0.318 / ≥ 0.341 | 0.330 / 0.316 | ≥ 0.344 / 0.341 |
 | strobe-to-data margin (UI) | 0.318 | 0.316 | 0.341 |
-| probes / CPU s | 33-35 / 1233-1712 | | |
+| probes / CPU s | 33 / 1117 | 34 / 1041 | 34 / 1287 |
 
 Code 0 already samples about 0.3 UI inside the eye, because `match` carries neither `strobe_dist`'s
 delay nor the strobe receiver's share of latency, so the window is cut by an end of the code range at tt
 and ff. `strobe_dist` lumps its wire at one node, so every bit sees the same strobe and the margin at the
 nearest and farthest bits is not measured (`strobe_bits` in `signoff/pending`). The scan at tt is
-`doc/plots/strobe_scan_tt.png` (`make strobe CORNER=tt`).
+`doc/plots/strobe_scan_tt.png` (`make strobe CORNER=tt`). The table's figures are the `strobe` bench's in the CI run (schematic); the
+windows and early and late margins were printed by the same bench run at each corner outside sign-off,
+which gave the same trained codes and margins.
 
 ## Crossed corners
 
