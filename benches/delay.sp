@@ -20,7 +20,7 @@ xb in ck1 vdd 0 sg13g2_inv_2
 * line's output edge by under 0.01 ps (tt, codes 0 and 63) and cost five times the line's own run;
 * benches/dly_load.sp measures the strobe edges under them
 xdly out in s0 s1 s2 s3 s4 s5 vdd 0 dly_line
-xdist ck out vdd 0 strobe_dist
+xdist ck ckf out vdd 0 strobe_dist
 
 .control
 set num_threads=1

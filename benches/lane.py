@@ -14,6 +14,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time as clock
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -56,6 +57,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 ERROR = re.compile(r"\berror\b|^\s*fatal\b|timestep too small|simulation\(s\) aborted|no such vector"
                    r"|unable to open|could not find", re.I | re.M)
 SUPPLIES = ["vtxd", "vtxs", "vbd", "vbs", "vrxd", "vrxs", "vmd", "vms"]
+# ngspice runs at once, every search and lane run together; 0 leaves them uncapped
+JOBS = int(os.environ.get("LANE_JOBS", "0") or 0)
+_slots = threading.BoundedSemaphore(JOBS) if JOBS > 0 else None
 
 
 class SimulationFailed(RuntimeError):
@@ -63,9 +67,10 @@ class SimulationFailed(RuntimeError):
 
 
 class Setting:
-    """Where the corner's header and the cells' netlist come from: signoff, or a hand run."""
+    """Where the corner's header and the cells' netlist come from: signoff, or a hand run in
+    build/<name>/<corner> with the named cells."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, cells=None, name="lane"):
         if os.environ.get("SIGNOFF_HEADER"):
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
@@ -76,12 +81,12 @@ class Setting:
         else:
             self.corner = corner
             self.vdd = corners.corners()[corner]["vdd"]
-            self.folder = ROOT / "build" / "lane" / corner
+            self.folder = ROOT / "build" / name / corner
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.header.write_text(corners.header(corner))
             self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
+            self.netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells or CELLS))
             corners.spiceinit(self.folder)
             self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), PDK="ihp-sg13g2")
         if not self.header.is_file() or not self.netlist.is_file():
@@ -98,17 +103,26 @@ def figures(text):
     return found
 
 
-def run_ngspice(setting, name, body):
-    """Run one deck in its own folder; return its output. Any ngspice error fails the bench."""
+def run_ngspice(setting, name, body, files=None):
+    """Run one deck in its own folder, with any named files written beside it; return its output.
+    Any ngspice error fails the bench."""
     folder = setting.folder / name
     folder.mkdir(parents=True, exist_ok=True)
+    for file_name, text in (files or {}).items():
+        (folder / file_name).write_text(text)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {setting.corner}\n.include {setting.header}\n.include {setting.netlist}\n{body}\n.end\n")
     # stderr apart: its gmin-stepping notes would land inside echoed figure lines
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=setting.env,
-                                   stdout=log, stderr=err, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
+    if _slots:
+        _slots.acquire()
+    try:
+        with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=setting.env,
+                                       stdout=log, stderr=err, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        if _slots:
+            _slots.release()
     process.returncode = os.waitstatus_to_exitcode(status)
     setting.cpu_s[name] = usage.ru_utime + usage.ru_stime
     text = (folder / "run.log").read_text()
@@ -256,10 +270,10 @@ def strobe_skew_s(setting, code):
         "xa b a vcode 0 sg13g2_inv_1",
         "xb in b vcode 0 sg13g2_inv_1",
         f"xdly sd in {levels} vcode 0 dly_line",
-        "xdist cks sd vcode 0 strobe_dist",
+        "xdist cks cksf sd vcode 0 strobe_dist",
         "xmatch dm in vcode 0 match",
         "xsamp qr qf dm cks vcode 0 sampler",
-        "xother or of 0 cks vcode 0 sampler_x7",
+        "xother or of 0 cksf vcode 0 sampler_x7",
     ]
     # the line may swallow the first edges after an idle start, so pair each late data edge with the
     # first strobe edge that follows it
@@ -340,21 +354,33 @@ def model_figures(setting):
     return figures
 
 
-def search_codes(setting):
-    """Every code the lane needs, the searches side by side."""
-    with concurrent.futures.ThreadPoolExecutor(4) as pool:
+def logic_codes(setting, compare=False):
+    """Every code the lane needs. Driver and termination come from the logic's ZQ search on the
+    transistor replica (benches/zq.py); the DACs, the strobe delay and the gain bit from the logic's
+    own training on the model at this corner (tb/train.py through model/link.py), whose figures the
+    model comparison reuses. compare adds the bench's own searches on the transistors as figures."""
+    from model import link
+    with concurrent.futures.ThreadPoolExecutor(6) as pool:
         legs = pool.submit(zq_codes, setting)
-        trim = pool.submit(receiver_code, setting)
-        delay = pool.submit(strobe_delay_code, setting)
+        model = pool.submit(model_figures, setting)
         unit = pool.submit(rppd_unit_ohm, setting)
         first = pool.submit(clk200_first_edge_s, setting)
+        trim = pool.submit(receiver_code, setting) if compare else None
+        delay = pool.submit(strobe_delay_code, setting) if compare else None
+    figures_model = model.result()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    trained = link.trained_codes(setting, setting.folder / "train", figures_model)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setting.cpu_s["train"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     ron_code, ron, rtt_code, rtt = legs.result()
-    # the gain bit stays low until the logic's transistor-speed reading exists, since the
-    # pull-up code also reads resistor spread
     codes = {"ron_code": ron_code, "ron_ohm": ron, "rtt_code": rtt_code, "rtt_ohm": rtt,
-             "dac_code": trim.result(), "delay_code": delay.result(), "cal": 0,
+             "dac_code": trained["dac"][0], "dac_strobe_code": trained["dac"][8], "delay_code": trained["delay"],
+             "cal": trained["cal"], "trained": trained,
              "module_units": max(1, round(unit.result() / rtt)), "unit_ohm": unit.result()}
-    return codes, first.result()
+    if compare:
+        codes["dac_code_rx_trim"] = trim.result()
+        codes["delay_code_skew_search"] = delay.result()
+    return codes, first.result(), figures_model
 
 
 # the deck
@@ -437,10 +463,12 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
     pd = code_nodes("pd", codes["ron_code"], 6, "vcode")
     pu = code_nodes("pu", codes["rtt_code"], 6, "0", low="vcode")
     dac = code_nodes("c", codes["dac_code"], 7, "vcode")
+    strobe_dac = code_nodes("c", codes["dac_strobe_code"], 7, "vcode")
     dly = code_nodes("s", codes["delay_code"], 6, "vcode")
     pd_nodes = " ".join(pd[f"pd{bit}"] for bit in range(6))
     pu_nodes = " ".join(pu[f"pu{bit}"] for bit in range(6))
     dac_nodes = " ".join(dac[f"c{bit}"] for bit in range(7))
+    strobe_dac_nodes = " ".join(strobe_dac[f"c{bit}"] for bit in range(7))
     dly_nodes = " ".join(dly[f"s{bit}"] for bit in range(6))
     cal = "vcode" if codes["cal"] else "0"
     lines = [
@@ -486,14 +514,14 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
     lines += [
         "* module 8: data and strobe receivers",
         f"xrxd qd qdb m8p m8n {cal} {dac_nodes} {pu_nodes} vrxd 0 rxfront",
-        f"xrxs qs qsb sm8p sm8n {cal} {dac_nodes} {pu_nodes} vrxs 0 rxfront",
+        f"xrxs qs qsb sm8p sm8n {cal} {strobe_dac_nodes} {pu_nodes} vrxs 0 rxfront",
         "xmatch dm qd vrxd 0 match",
         f"xdly sd qs {dly_nodes} vrxs 0 dly_line",
-        "xdist cks sd vrxs 0 strobe_dist",
+        "xdist cks cksf sd vrxs 0 strobe_dist",
         "xsamp qr qf dm cks vrxd 0 sampler",
         "xdes w0 w1 w2 w3 w4 w5 w6 w7 clk200r qr qf cks rstnr vrxd 0 deser",
-        "* the other seven bits' samplers load the strobe, inputs quiet",
-        "xother or of 0 cks vbench 0 sampler_x7",
+        "* the other seven bits' samplers load the strobe's farthest tap, inputs quiet",
+        "xother or of 0 cksf vbench 0 sampler_x7",
         "* the RX logic's input pins load the word",
         "xclkr clk200rb clk200r vbench 0 sg13g2_buf_2",
     ]
@@ -566,14 +594,22 @@ def main():
     parser.add_argument("--plot", help="write the eye at module 8's pad to this PNG")
     parser.add_argument("--pieces", type=int, default=PIECES, help="whole-lane runs side by side")
     parser.add_argument("--bits", type=int, default=PRBS_BITS, help="PRBS7 bits compared (a short look; the rows need 254)")
+    parser.add_argument("--compare", action="store_true", default=bool(os.environ.get("LANE_COMPARE")),
+                        help="also run the bench's own DAC and delay searches on the transistors and print their codes")
     args = parser.parse_args()
+    # zq and the model load this file as the module lane: one module, so one cap on ngspice runs
+    sys.modules.setdefault("lane", sys.modules[__name__])
     setting = Setting(args.corner)
     started = clock.time()
 
     print(f"lane at {setting.corner}: code searches", file=sys.stderr, flush=True)
-    codes, first_s = search_codes(setting)
+    codes, first_s, figures_model = logic_codes(setting, args.compare)
+    trained = codes["trained"]
     print("codes: driver and termination from the logic's ZQ search on the transistor replica (benches/zq.py); "
-          "DAC and strobe delay from the bench's own searches on the transistors (rx_trim.sp, the strobe skew runs)")
+          "DACs, strobe delay and gain bit from the logic's training on the model at this corner (tb/train.py): "
+          f"dac {trained['dac']} (the lane's data receiver takes bit 0's, its strobe receiver the strobe's), "
+          f"delay {trained['delay']}, cal {trained['cal']}, in {trained['cycles']} cycles; "
+          f"the model's own ZQ codes drv_pd {trained['drv_pd']}, term_pu {trained['term_pu']}")
     print(f"modules 1-7: terminations of {codes['module_units']} kit rppd units of {codes['unit_ohm']:.4g} ohm, "
           f"the calibrated {codes['rtt_ohm']:.4g} ohm; module 8 and the transmitters keep their transistor legs")
     searched = clock.time()
@@ -582,16 +618,13 @@ def main():
     windows = measure.counted_windows(args.bits, args.pieces)
     print(f"codes found in {searched - started:.0f} s ({search_cpu:.0f} CPU s); {len(windows)} lane runs side by side",
           file=sys.stderr, flush=True)
-    with concurrent.futures.ThreadPoolExecutor(len(windows) + 1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(len(windows)) as pool:
         running = [pool.submit(run_piece, setting, codes, first_s, window) for window in windows]
-        # the model's block runs, two ngspice at most, beside the lane runs
-        model = pool.submit(model_figures, setting)
         for done in concurrent.futures.as_completed(running):
             finished = done.result()
             print(f"{finished['name']} done after {clock.time() - started:.0f} s, {setting.cpu_s[finished['name']]:.0f} CPU s",
                   file=sys.stderr, flush=True)
         pieces = [run.result() for run in running]
-        figures_model = model.result()
     totals = measure.lane_totals([piece["piece"] for piece in pieces])
 
     for piece in pieces:
@@ -614,8 +647,12 @@ def main():
     print(f"rtt_code = {codes['rtt_code']}")
     print(f"rtt_search_ohm = {codes['rtt_ohm']:.4g}")
     print(f"dac_code = {codes['dac_code']}")
+    print(f"dac_strobe_code = {codes['dac_strobe_code']}")
     print(f"cal = {codes['cal']}")
     print(f"delay_code = {codes['delay_code']}")
+    if args.compare:
+        print(f"dac_code_rx_trim = {codes['dac_code_rx_trim']}")
+        print(f"delay_code_skew_search = {codes['delay_code_skew_search']}")
     print(f"pad_pulse_pos_mv = {positive * 1e3:.4g}")
     print(f"pad_pulse_neg_mv = {negative * 1e3:.4g}")
     print(f"errors = {totals['errors']}")

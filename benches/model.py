@@ -2,13 +2,13 @@
 """The model bench: the corner's block runs, then the link model's figures.
 
 Every figure printed here comes from the link model, built from block runs at this corner (driver,
-legs, receiver, delay line) and the channel model. Under signoff it reads $SIGNOFF_HEADER and
+legs, receiver at both gain settings, delay line, sampler, speed ring, the receivers' mismatch samples,
+the ZQ comparator's search) and the channel model. Under signoff it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; outside sign-off it writes its own header for --corner.
 """
 
 import argparse
 import json
-import os
 import pathlib
 import sys
 import time as clock
@@ -26,7 +26,7 @@ def main():
     parser.add_argument("--figures", help="also write the bit-level lane's figures to this JSON")
     args = parser.parse_args()
     started = clock.time()
-    setting = lane.Setting(args.corner) if os.environ.get("SIGNOFF_HEADER") else link.hand_setting(args.corner)
+    setting = link.hand_setting(args.corner)
     figures, _ = link.run(setting)
     print(f"model at {setting.corner}: every figure below is the link model's, from this corner's block runs")
     for key, meaning in link.PRINTED:
@@ -34,6 +34,11 @@ def main():
     for line in link.figure_lines(figures):
         print(line)
     cpu = sum(setting.cpu_s.values())
+    def share(test):
+        return sum(seconds for name, seconds in setting.cpu_s.items() if test(name))
+
+    print(f"# block CPU s of which mismatch samples {share(lambda name: name.startswith('model_offset_')):.0f}, "
+          f"zq search {share(lambda name: name.startswith('zq_')):.0f}, cal 1 {share(lambda name: name.endswith('_cal1')):.0f}")
     print(f"block_cpu_s = {cpu:.4g}")
     print(f"wall_s = {clock.time() - started:.4g}")
     if args.figures:

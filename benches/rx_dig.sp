@@ -46,7 +46,7 @@ xr1 rstn rst0 vdd 0 sg13g2_inv_1
 
 * strobe path
 xdly strd stb s0 s1 s2 s3 s4 s5 vdd 0 dly_line
-xdist ck strd vdd 0 strobe_dist
+xdist ck ckf strd vdd 0 strobe_dist
 
 * data path and the bit under test
 xmat d dat vdd 0 match
@@ -59,14 +59,14 @@ xdes w0 w1 w2 w3 w4 w5 w6 w7 clk200r qr qf ck rstn vdd 0 deser
 .nodeset v(xdes.p42)=0 v(xdes.p50)=0 v(xdes.p51)=0 v(xdes.p52)=0 v(xdes.p60)=0 v(xdes.p61)=0 v(xdes.p62)=0 v(xdes.p70)=0 v(xdes.p71)=0 v(xdes.p72)=0
 .nodeset v(xdes.rst)={vdd}
 
-* seven more bits on the strobe
-xq1 qr1 qf1 0 ck vdd 0 sampler
-xq2 qr2 qf2 0 ck vdd 0 sampler
-xq3 qr3 qf3 0 ck vdd 0 sampler
-xq4 qr4 qf4 0 ck vdd 0 sampler
-xq5 qr5 qf5 0 ck vdd 0 sampler
-xq6 qr6 qf6 0 ck vdd 0 sampler
-xq7 qr7 qf7 0 ck vdd 0 sampler
+* seven more bits on the strobe, at its farthest tap
+xq1 qr1 qf1 0 ckf vdd 0 sampler
+xq2 qr2 qf2 0 ckf vdd 0 sampler
+xq3 qr3 qf3 0 ckf vdd 0 sampler
+xq4 qr4 qf4 0 ckf vdd 0 sampler
+xq5 qr5 qf5 0 ckf vdd 0 sampler
+xq6 qr6 qf6 0 ckf vdd 0 sampler
+xq7 qr7 qf7 0 ckf vdd 0 sampler
 
 * the logic's capture flops
 xl0 l0 lb0 clk200r w0 vdd vdd 0 sg13g2_dfrbp_1

@@ -118,6 +118,45 @@ while pass < 2
   let pass = pass + 1
 end
 
+* the retrained code: the logic's middle of the 100 C window (rounded down), probed at 100 C from
+* both forced states; it holds when neither probe moves q
+let hot = floor((lows[1] + highs[1]) / 2)
+let kept = 0
+let side = 0
+while side < 2
+  if side = 0
+    let pre = 127
+  else
+    let pre = 0
+  end
+  let bit = 0
+  foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
+    let b0 = vs * (floor(64 / 2^bit) - 2 * floor(64 / 2^(bit + 1)))
+    let b1 = vs * (floor(pre / 2^bit) - 2 * floor(pre / 2^(bit + 1)))
+    let b2 = vs * (floor(hot / 2^bit) - 2 * floor(hot / 2^(bit + 1)))
+    alter @{$src}[pwl] = [ 0 $&b0 0.2n $&b0 0.22n $&b1 1n $&b1 1.02n $&b2 ]
+    let bit = bit + 1
+  end
+  tran 20p 3.2n
+  meas tran qpre find v(q) at=0.98n
+  meas tran qmin min v(q) from=1.02n to=3.2n
+  meas tran qmax max v(q) from=1.02n to=3.2n
+  set keep0 = "$&qpre"
+  set keep1 = "$&qmin"
+  set keep2 = "$&qmax"
+  destroy
+  setplot const
+  let qpre = $keep0
+  let qmin = $keep1
+  let qmax = $keep2
+  let ready = ((side eq 0) and (qpre gt (0.8 * vs))) or ((side eq 1) and (qpre lt (0.2 * vs)))
+  let still = ((side eq 0) and (qmin gt (vs / 2))) or ((side eq 1) and (qmax lt (vs / 2)))
+  let bad = bad + 1 - ready
+  let kept = kept + still
+  let side = side + 1
+end
+let retrained_held = kept eq 2
+
 let code = floor((lows[0] + highs[0]) / 2 + 0.5)
 let lo_cold = lows[0]
 let hi_cold = highs[0]
@@ -139,6 +178,8 @@ else
   echo "margin_low_codes = $&margin_low"
   echo "margin_high_codes = $&margin_high"
   echo "centre_shift_codes = $&centre_shift"
+  echo "retrained_code_100c = $&hot"
+  echo "retrained_held = $&retrained_held"
 end
 .endc
 .end

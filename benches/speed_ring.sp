@@ -1,4 +1,4 @@
-speed ring: frequency and the count the logic reads in one clk100 period
+speed ring: its frequency, the divide by 8 and the count the logic reads over 64 clk100 cycles
 .include $ROOT/spice/speed_ring.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -16,18 +16,23 @@ xff qc qcb osc qcb rstn vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-tran 2p 13n
+tran 5p 34n
 let vs = v(vdd)
 let half = vs[0] / 2
-* ten periods after the first two ns
-meas tran t10 trig v(osc) val=$&half rise=5 targ v(osc) val=$&half rise=15
-meas tran t5 trig v(qc) val=$&half rise=3 targ v(qc) val=$&half rise=8
-let period = t10 / 10
-let freq_mhz = 1e-6 / period
-let count = floor(10n / period)
-let divide = t5 / 5 / period
-echo "freq_mhz = $&freq_mhz"
-echo "count = $&count"
-echo "flop_divide = $&divide"
+* the ring over ten periods and the divided output over three, after the first two ns
+meas tran tring trig v(x1.r6) val=$&half rise=5 targ v(x1.r6) val=$&half rise=15
+meas tran tosc trig v(osc) val=$&half rise=2 targ v(osc) val=$&half rise=5
+meas tran tload trig v(qc) val=$&half rise=1 targ v(qc) val=$&half rise=2
+let ring_mhz = 1e-6 * 10 / tring
+let osc_mhz = 1e-6 * 3 / tosc
+let divide = (tosc / 3) / (tring / 10)
+* the logic counts rising edges of the divided output over 64 clk100 cycles
+let count_div8 = floor(640n / (tosc / 3))
+let load_divide = tload / (tosc / 3)
+echo "ring_mhz = $&ring_mhz"
+echo "osc_mhz = $&osc_mhz"
+echo "divide = $&divide"
+echo "count_div8 = $&count_div8"
+echo "load_divide = $&load_divide"
 .endc
 .end

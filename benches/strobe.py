@@ -4,18 +4,18 @@
 The driver's pulses come from one run through the bus netlist (benches/strobe_channel.sp); the data
 and strobe pins then see them again by superposition, behind the flex's far-end resistance. Each
 probe of a delay code is one transient of both receivers, the match, the delay line, strobe_dist and
-the samplers (benches/strobe_rx.sp). The trained code comes from the logic's own search
-(rtl/strobe_centre.sv), and the margin is the distance from its strobe delay to that of the nearer
-last passing code whose neighbour fails; a side cut off by an end of the code range counts only
-when neither side has a failing neighbour.
+the samplers of the nearest and the farthest of the eight bits, at strobe_dist's two ends
+(benches/strobe_rx.sp). A probe passes when both bits take every counted bit right, as the logic
+passes a code only when all eight do. The trained code comes from the logic's own search
+(rtl/strobe_centre.sv); each bit's margin is the distance from its strobe delay at that code to that
+of its own nearer last passing code whose neighbour fails; a side cut off by an end of the code range
+counts only when neither side has a failing neighbour. The row's margin is the worse bit's.
 """
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import re
-import subprocess
 import sys
 import time as clock
 
@@ -23,7 +23,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import corners, measure  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import lane  # noqa: E402
+from lane import SimulationFailed, figures, multiplied_cell, need, run_ngspice  # noqa: E402
+from model import measure  # noqa: E402
 
 CELLS = ["predrv", "drv", "term", "pad", "rx_fe", "rx_dac", "match", "dly_line", "strobe_dist", "sampler"]
 UI_S = 625e-12
@@ -42,127 +45,27 @@ COUNTED_BITS = 22
 LEAD_BITS = 8
 EXTRA_BITS = 2
 TAIL_S = 3.5e-9
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector"
-                   r"|unable to open|could not find|cannot open", re.I | re.M)
-PROBE_VECTORS = ["qd", "qs", "dm", "ck", "qr", "qf"]
+PROBE_VECTORS = ["qd", "qs", "dm", "ck", "qr", "qf", "ckf", "qrf", "qff"]
+# each bit's strobe tap and the flops of its rising and falling edges
+BITS = {"near": ("ck", "qr", "qf"), "far": ("ckf", "qrf", "qff")}
+NAMES = {"near": "nearest", "far": "farthest"}
+# the bits whose samplers the probe leaves out load the far tap as one stand-in
+STAND_INS = 8 - len(BITS)
 
 
-class SimulationFailed(RuntimeError):
-    pass
-
-
-class Setting:
-    """Where the corner's header and the cells' netlist come from: signoff, or a hand run."""
-
-    def __init__(self, corner):
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-            self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-            self.env = dict(os.environ)
-        else:
-            self.corner = corner
-            self.vdd = corners.corners()[corner]["vdd"]
-            self.folder = ROOT / "build" / "strobe" / corner
-            self.folder.mkdir(parents=True, exist_ok=True)
-            self.header = self.folder / "header.spice"
-            self.header.write_text(corners.header(corner))
-            self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
-            corners.spiceinit(self.folder)
-            self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), PDK="ihp-sg13g2")
-        if not self.header.is_file() or not self.netlist.is_file():
-            raise SimulationFailed("the header or the cells' netlist is missing")
-        self.cpu_s = {}
-
-
-def figures(text):
-    found = {}
-    for line in text.split("\n"):
-        match = FIGURE.match(line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
-
-
-def need(found, names, source):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationFailed(f"{source} printed no {', '.join(missing)}")
-    return [found[name] for name in names]
+def setting_for(corner):
+    """The lane's setting with the strobe bench's cells; outside sign-off in build/strobe."""
+    return lane.Setting(corner, CELLS, "strobe")
 
 
 def deck_body(path, params=None):
-    """A deck's body for this corner: its title and cell includes go, $ROOT and $PDK_ROOT are filled
-    in, and each .param named in params takes the value given."""
-    lines = path.read_text().split("\n")[1:]
-    kept = [line for line in lines if not re.match(r"(?i)\s*\.include\s+\S*\$ROOT/spice/", line)]
-    text = "\n".join(kept).replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    """A deck's body for this corner (lane.reused_deck), each .param named in params taking the value
+    given."""
+    text = lane.reused_deck(path)
     for name, value in (params or {}).items():
         text, count = re.subn(rf"(?im)^(\.param\b.*?\b{name}=)\S+", rf"\g<1>{value}", text)
         if count != 1:
             raise SimulationFailed(f"{path.name}: no single .param {name}")
-    return text
-
-
-def multiplied_cell(netlist_text, cell, factor, suffix):
-    """A copy of a cell and the subcircuits it calls, every device's m and every capacitor times
-    factor: factor copies of the cell in parallel with their inputs tied."""
-    blocks = {found[1].lower(): found[0] for found in
-              re.finditer(r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*", netlist_text)}
-    if cell not in blocks:
-        raise SimulationFailed(f"the cells' netlist has no subcircuit {cell}")
-    wanted, order = [cell], []
-    while wanted:
-        name = wanted.pop()
-        if name not in order:
-            order.append(name)
-            wanted += [callee.lower() for callee in re.findall(r"(?im)^x\S*\s.*?\s(\S+)\s*$", blocks[name])
-                       if callee.lower() in blocks]
-    renamed = {name: f"{name}{suffix}" for name in order}
-    text = []
-    for name in order:
-        for line in blocks[name].split("\n"):
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                text.append(line)
-            elif words[0].lower() == ".subckt":
-                text.append(" ".join([words[0], renamed[name]] + words[2:]))
-            elif words[0].lower() == ".ends":
-                text.append(f".ends {renamed[name]}")
-            elif words[0][0] in "xX" and words[-1].lower() in renamed:
-                text.append(" ".join(words[:-1] + [renamed[words[-1].lower()]]))
-            elif words[0][0] in "xX" and re.search(r"\bm=\d+\b", line):
-                text.append(re.sub(r"\bm=(\d+)\b", lambda found: f"m={int(found[1]) * factor}", line))
-            elif words[0][0] in "cC" and len(words) == 4:
-                text.append(" ".join(words[:3] + [f"{{{factor}*{words[3]}}}"]))
-            else:
-                raise SimulationFailed(f"{cell}: can't multiply the line '{line.strip()}'")
-    return "\n".join(text)
-
-
-def run_ngspice(setting, name, body, files=None):
-    """Run one deck in its own folder; return its output. Any ngspice error fails the bench."""
-    folder = setting.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    for file_name, text in (files or {}).items():
-        (folder / file_name).write_text(text)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name} at {setting.corner}\n.include {setting.header}\n.include {setting.netlist}\n{body}\n.end\n")
-    # stderr apart: its gmin-stepping notes would land inside echoed figure lines
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=setting.env,
-                                   stdout=log, stderr=err, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-    returncode = os.waitstatus_to_exitcode(status)
-    setting.cpu_s[name] = usage.ru_utime + usage.ru_stime
-    text = (folder / "run.log").read_text()
-    bad = ERROR.search(text) or ERROR.search((folder / "run.err").read_text())
-    if returncode or bad:
-        raise SimulationFailed(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(returncode)}); see {folder}/run.log and run.err")
     return text
 
 
@@ -295,12 +198,20 @@ def phase_difference_s(a_s, b_s):
     return float((a_s - b_s + UI_S / 2) % UI_S - UI_S / 2)
 
 
-def judge_probe(data, vdd):
-    """Errors over the counted bits and the strobe's sampling instant."""
+def judge_bit(data, vdd, tap, rising_q, falling_q):
+    """One bit's errors over the counted bits and its strobe's sampling instant."""
     counted_s, stop_s = run_span_s()
-    times, got = sampled_bits(data["time"], data["ck"], data["qr"], data["qf"], vdd, counted_s, stop_s)
+    times, got = sampled_bits(data["time"], data[tap], data[rising_q], data[falling_q], vdd, counted_s, stop_s)
     errors, _ = measure.window_errors(data_pattern(), got, LEAD_BITS, COUNTED_BITS)
     return {"errors": int(errors), "phase_s": edge_phase_s(times)}
+
+
+def judge_probe(data, vdd):
+    """Each bit's errors and sampling instant; errors adds them up, so that the probe passes only
+    when every bit does."""
+    result = {bit: judge_bit(data, vdd, *vectors) for bit, vectors in BITS.items()}
+    result["errors"] = sum(result[bit]["errors"] for bit in BITS)
+    return result
 
 
 class Prober:
@@ -318,7 +229,7 @@ class Prober:
             "a1 [%vd(srcdp 0) %vd(srcdn 0) %vd(srcsp 0) %vd(srcsn 0)] pins",
             f'.model pins filesource (file="{self.table}" amploffset=[0 0 0 0] amplscale=[1 1 1 1]',
             "+ timeoffset=0 timescale=1 timerelative=false amplstep=false)", ""])
-        self.quiet = multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7")
+        self.quiet = multiplied_cell(setting.netlist.read_text(), "sampler", STAND_INS, f"_x{STAND_INS}")
 
     def __call__(self, code):
         if code not in self.results:
@@ -339,6 +250,12 @@ class Prober:
 
     def passes(self, code):
         return self(code)["errors"] == 0
+
+    def bit_passes(self, bit):
+        return lambda code: self(code)[bit]["errors"] == 0
+
+    def bit_phase(self, bit):
+        return lambda code: self(code)[bit]["phase_s"]
 
 
 # the logic's search, and the margin
@@ -395,6 +312,32 @@ def centre_search(passes, stride=STRIDE, codes=CODES, ahead=None):
     return found
 
 
+def bit_window(passes, code, low, high, left, right, codes=CODES):
+    """One bit's last passing codes on each side of the trained code: from the edges that the search
+    found for all bits, walked outward a code at a time while this bit still passes. A side cut off by
+    an end of the range stays cut; a walk that reaches an end cuts that side. Returns (low, high,
+    left, right) as the search's found."""
+    if not passes(code):
+        raise ValueError(f"the bit fails at the trained code {code}")
+    if left:
+        while low > 0 and passes(low - 1):
+            low -= 1
+        left = low > 0
+    if right:
+        while high < codes - 1 and passes(high + 1):
+            high += 1
+        right = high < codes - 1
+    return low, high, left, right
+
+
+def worse_bit(margins):
+    """(name, margin) of the bit with the smallest margin; the first of equals."""
+    if not margins:
+        raise ValueError("no bit's margin")
+    name = min(margins, key=lambda bit: margins[bit])
+    return name, margins[name]
+
+
 def margins_s(delay_of, code, low, high):
     """Distances from a code's strobe delay to those of the window's last passing codes."""
     early, late = delay_of[code] - delay_of[low], delay_of[high] - delay_of[code]
@@ -420,20 +363,39 @@ def unwrapped_delays_s(codes, phase_of):
     return delays
 
 
+def bit_margins(prober, found):
+    """Each bit's window, margins and strobe delays at the trained code, from the prober's results;
+    a bit's own edges may need a probe or two beyond those of the search."""
+    code, per_bit = found["code"], {}
+    for bit in BITS:
+        low, high, left, right = bit_window(prober.bit_passes(bit), code, found["lo_pass"], found["hi_pass"],
+                                            found["left"], found["right"])
+        per_bit[bit] = {"low": low, "high": high, "left": left, "right": right}
+    probed = sorted(prober.results)
+    for bit, own in per_bit.items():
+        delay = dict(zip(probed, unwrapped_delays_s(probed, prober.bit_phase(bit))))
+        early, late = margins_s(delay, code, own["low"], own["high"])
+        own.update(delay=delay, early_s=early, late_s=late,
+                   margin_s=window_margin_s(early, late, own["left"], own["right"]))
+    return per_bit
+
+
 def plot_scan(path, prober, found, corner):
     """Errors at each probed code against its strobe delay from the trained code's."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
     codes = sorted(prober.results)
-    delays = dict(zip(codes, unwrapped_delays_s(codes, lambda code: prober(code)["phase_s"])))
-    zero = delays[found["code"]]
+    near = dict(zip(codes, unwrapped_delays_s(codes, prober.bit_phase("near"))))
+    zero = near[found["code"]]
     figure, axes = pyplot.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot([(delays[code] - zero) / UI_S for code in codes], [prober(code)["errors"] for code in codes],
-              "o", markersize=4)
+    for bit, marker in (("near", "o"), ("far", "x")):
+        axes.plot([(near[code] - zero) / UI_S for code in codes], [prober(code)[bit]["errors"] for code in codes],
+                  marker, markersize=4, label=f"{NAMES[bit]} bit", fillstyle="none" if bit == "near" else "full")
     for code in (found["lo_pass"], found["hi_pass"]):
-        axes.axvline((delays[code] - zero) / UI_S, color="grey", lw=0.8)
-    axes.set_xlabel("strobe delay from the trained code's (UI)")
+        axes.axvline((near[code] - zero) / UI_S, color="grey", lw=0.8)
+    axes.legend(fontsize=8)
+    axes.set_xlabel("nearest bit's strobe delay from the trained code's (UI)")
     axes.set_ylabel(f"errors of {COUNTED_BITS} bits")
     axes.set_title(f"delay codes probed, {corner}, schematic; trained code {found['code']}, "
                    f"window {found['lo_pass']}-{found['hi_pass']}", fontsize=9)
@@ -449,7 +411,7 @@ def main():
     parser.add_argument("--plot", help="write the probed codes' errors to this PNG")
     parser.add_argument("--jobs", type=int, default=2, help="simulations side by side")
     args = parser.parse_args()
-    setting = Setting(args.corner)
+    setting = setting_for(args.corner)
     started = clock.time()
 
     with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
@@ -465,6 +427,7 @@ def main():
     print(f"pulse_fall_mv = {channel['fall_mv']:.4g}")
     if args.code is not None:
         print(prober(args.code))
+        print(f"probe_cpu_s = {setting.cpu_s[f'probe{args.code:02d}']:.4g}")
         print(f"cpu_s = {sum(setting.cpu_s.values()):.4g}")
         return
 
@@ -474,22 +437,33 @@ def main():
     code = found["code"]
     if not prober.passes(code):
         raise SimulationFailed(f"the trained code {code} fails")
-    probed = sorted(prober.results)
-    delay = dict(zip(probed, unwrapped_delays_s(probed, lambda c: prober(c)["phase_s"])))
-    early, late = margins_s(delay, code, found["lo_pass"], found["hi_pass"])
-    margin = window_margin_s(early, late, found["left"], found["right"])
+    per_bit = bit_margins(prober, found)
+    worse, margin = worse_bit({bit: own["margin_s"] for bit, own in per_bit.items()})
 
-    print(f"probed codes: {' '.join(f'{c}{chr(43) if prober.passes(c) else chr(45)}' for c in sorted(prober.results))}")
-    if not found["left"]:
-        print("note: code 0 cuts the window, so the early margin is a lower bound, counted only without a late edge")
-    if not found["right"]:
-        print("note: the last code cuts the window, so the late margin is a lower bound, counted only without an early edge")
+    def mark(c):
+        return "".join("+" if prober(c)[bit]["errors"] == 0 else "-" for bit in BITS)
+    print(f"probed codes (nearest, farthest bit): {' '.join(f'{c}{mark(c)}' for c in sorted(prober.results))}")
+    for bit, own in per_bit.items():
+        if not own["left"]:
+            print(f"note: code 0 cuts the {NAMES[bit]} bit's window, so its early margin is a lower bound, counted only without a late edge")
+        if not own["right"]:
+            print(f"note: the last code cuts the {NAMES[bit]} bit's window, so its late margin is a lower bound, counted only without an early edge")
     print(f"trained_code = {code}")
     print(f"window_low_code = {found['lo_pass']}")
     print(f"window_high_code = {found['hi_pass']}")
-    print(f"margin_early_ui = {early / UI_S:.4g}")
-    print(f"margin_late_ui = {late / UI_S:.4g}")
+    for bit, own in per_bit.items():
+        print(f"window_low_code_{bit} = {own['low']}")
+        print(f"window_high_code_{bit} = {own['high']}")
+        print(f"margin_early_{bit}_ui = {own['early_s'] / UI_S:.4g}")
+        print(f"margin_late_{bit}_ui = {own['late_s'] / UI_S:.4g}")
+        print(f"margin_{bit}_ui = {own['margin_s'] / UI_S:.4g}")
+    print(f"worse bit: the {NAMES[worse]}")
+    print(f"margin_early_ui = {per_bit[worse]['early_s'] / UI_S:.4g}")
+    print(f"margin_late_ui = {per_bit[worse]['late_s'] / UI_S:.4g}")
     print(f"margin_ui = {margin / UI_S:.4g}")
+    skew_s = phase_difference_s(prober(code)["far"]["phase_s"], prober(code)["near"]["phase_s"])
+    print(f"tap_skew_ps = {skew_s * 1e12:.4g}")
+    delay = per_bit["near"]["delay"]
     span_s = delay[found["hi_pass"]] - delay[found["lo_pass"]]
     print(f"delay_step_ps = {span_s / max(1, found['hi_pass'] - found['lo_pass']) * 1e12:.4g}")
     print(f"dac_code = {dac_code}")

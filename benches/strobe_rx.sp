@@ -1,4 +1,4 @@
-strobe bench: data and strobe receivers at module 8 through to the samplers, at one delay code
+strobe bench: data and strobe receivers at module 8 through to the nearest and farthest bits' samplers, at one delay code
 .include $ROOT/spice/rx_fe.sp
 .include $ROOT/spice/rx_dac.sp
 .include $ROOT/spice/pad.sp
@@ -64,16 +64,20 @@ xdacd ofpd ofnd dc0 dc1 dc2 dc3 dc4 dc5 dc6 vdd 0 rx_dac
 xfes qs qsb sp sn cal ofps ofns vdd 0 rx_fe
 xdacs ofps ofns sc0 sc1 sc2 sc3 sc4 sc5 sc6 vdd 0 rx_dac
 
-* data path of the bit under test, strobe path at the code
+* data path, strobe path at the code. Every bit's receiver, DAC and match are the same circuit on the
+* same pins' waves at the same code, so one data path stands for each bit's and feeds both samplers.
+* Its match drives one sampler more than in the circuit, which errs on the safe side: at ss a match
+* per bit passed code 18, which this deck fails, for 16 % more CPU a probe (hand run)
 xmatch dm qd vdd 0 match
 xdly sd qs s0 s1 s2 s3 s4 s5 vdd 0 dly_line
-xdist ck sd vdd 0 strobe_dist
+xdist ck ckf sd vdd 0 strobe_dist
 
-* the bit under test and the other seven bits' samplers, inputs quiet (sampler_x7: seven samplers as
-* one, every device m x7, written by benches/strobe.py). strobe_dist lumps its wire at ck, so every
-* bit sees the same strobe here.
+* the nearest bit's sampler at ck, the farthest's at ckf, and the six between as one stand-in at ckf,
+* inputs quiet (sampler_x6: every device m x6, written by benches/strobe.py), since strobe_dist
+* reaches their taps only through its wire
 xsamp qr qf dm ck vdd 0 sampler
-xquiet qrq qfq 0 ck vdd 0 sampler_x7
+xsampf qrf qff dm ckf vdd 0 sampler
+xquiet qrq qfq 0 ckf vdd 0 sampler_x6
 
 * both receivers' latches armed and their state low, held while the operating point is found
 .ic v(xfed.xp)={vdd} v(xfed.fp)=0 v(xfed.p2)={vdd} v(xfed.pd)=0 v(xfed.p4)={vdd} v(xfed.p5)=0 v(xfed.rpb)={vdd}
@@ -89,8 +93,8 @@ xquiet qrq qfq 0 ck vdd 0 sampler_x7
 .control
 set num_threads=1
 set wr_singlescale
-save v(qd) v(qs) v(dm) v(ck) v(qr) v(qf)
+save v(qd) v(qs) v(dm) v(ck) v(qr) v(qf) v(ckf) v(qrf) v(qff)
 tran 10p $&stop_s 0 20p
-wrdata probe.txt v(qd) v(qs) v(dm) v(ck) v(qr) v(qf)
+wrdata probe.txt v(qd) v(qs) v(dm) v(ck) v(qr) v(qf) v(ckf) v(qrf) v(qff)
 .endc
 .end

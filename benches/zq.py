@@ -22,7 +22,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 from lane import SimulationFailed  # noqa: E402
-from model import corners  # noqa: E402
 
 # leaf cells from the cells' netlist; zq_rep, built on drv's and term's legs, is a level above
 # them and comes from its file
@@ -43,24 +42,9 @@ EDGE_S = 50e-12
 WINDOWS = (4, 12)
 
 
-class Setting(lane.Setting):
-    """The lane's setting; outside sign-off, with its own run folder and the cells the zq bench names."""
-
-    def __init__(self, corner):
-        if os.environ.get("SIGNOFF_HEADER"):
-            super().__init__(corner)
-            return
-        self.corner = corner
-        self.vdd = corners.corners()[corner]["vdd"]
-        self.folder = ROOT / "build" / "zq" / corner
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.header = self.folder / "header.spice"
-        self.header.write_text(corners.header(corner))
-        self.netlist = self.folder / "cells.spice"
-        self.netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS))
-        corners.spiceinit(self.folder)
-        self.env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), PDK="ihp-sg13g2")
-        self.cpu_s = {}
+def setting_for(corner):
+    """The lane's setting with the cells the zq bench names; outside sign-off in build/zq."""
+    return lane.Setting(corner, CELLS, "zq")
 
 
 class Model:
@@ -180,23 +164,7 @@ def dc_body(setting, phase, pucode, rzq):
     return with_params(deck_body(setting, ROOT / "benches" / "zq_dc.sp"), phase=phase, pucode=pucode, rzq=rzq)
 
 
-def run_ngspice(setting, name, body):
-    """lane.run_ngspice with ngspice's stdout kept apart from its stderr, whose notes would
-    otherwise land inside the lines this bench reads; returns stdout."""
-    folder = setting.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name} at {setting.corner}\n.include {setting.header}\n.include {setting.netlist}\n{body}\n.end\n")
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=setting.env,
-                                   stdout=log, stderr=err, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-    setting.cpu_s[name] = usage.ru_utime + usage.ru_stime
-    text = (folder / "run.log").read_text()
-    bad = lane.ERROR.search(text + "\n" + (folder / "run.err").read_text())
-    if os.waitstatus_to_exitcode(status) or bad:
-        raise SimulationFailed(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(os.waitstatus_to_exitcode(status))}); see {folder}/run.log and run.err")
-    return text
+run_ngspice = lane.run_ngspice
 
 
 # parsing and the model
@@ -422,7 +390,7 @@ def main():
     parser.add_argument("--full", action="store_true", help="probe every code, not the window around the trip")
     parser.add_argument("--plot", help="write the model and the search trace to this PNG")
     args = parser.parse_args()
-    setting = Setting(args.corner)
+    setting = setting_for(args.corner)
     started = clock.time()
     found = search(setting, unmet=True, full=args.full)
     logic, legs = found["logic"], found["legs"]

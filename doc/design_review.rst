@@ -245,7 +245,7 @@ Review of the first lane
    * - T14
      - Equal lane pieces repeat each other exactly, and the preamble sends a run PRBS7 never sends.
      - fixed
-     - Counted windows 0-87, 88-175 and 176-253 tile both periods once; each run is sent from 16 bits
+     - Counted windows 0-127 and 128-253 tile both periods once; each run is sent from 16 bits
        inside the sequence (7 bits of pattern memory and the bus's 7.2-UI echo), and those 16 bits are
        its preamble.
      - ``benches/lane.py`` prints each run's window; ``tests/test_measure.py`` and

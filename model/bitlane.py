@@ -38,10 +38,13 @@ pair [cal 0, cal 1], or one number for both):
 | rzq_ohm | the bench's calibration resistor |
 | zq_offset_mv | the ZQ comparator's input offset |
 | speed_count | ring edges counted in the logic's window at this corner |
+| cal1 | optional: the receiver's figures with the gain bit set (thresholds, offsets, DAC step, noise, latency tables), read in place of the top-level ones while cal is 1; a key it lacks keeps its top-level value |
 
 A quiet bit fires a latch when its echoes and shift pass the pulse threshold or its shift alone passes
-the quiet-line one. The pulses are those of the calibrated driver and terminations: drv_pd and term_pu
-are kept for the bench's glue and reach only the ZQ replica through zq_cmp's arguments. Keys the lane does not read (the link model's own figures) may sit beside these.
+the quiet-line one. A latch forced that way (a code outside the receiver's quiet-line window) fires again
+whenever it and the amplifier re-arm, pulse or not, as the transistors do: a forced data receiver flips
+bits, and a forced strobe receiver adds sampling edges and loses others. The pulses are those of the
+calibrated driver and terminations: drv_pd and term_pu are kept for the bench's glue and reach only the ZQ replica through zq_cmp's arguments. Keys the lane does not read (the link model's own figures) may sit beside these.
 """
 
 import bisect
@@ -84,6 +87,7 @@ def _check(figures):
         table = figures.get(key, figures["latency_table"])
         if len(table) < 2 or any(b[0] <= a[0] for a, b in zip(table, table[1:])):
             raise ValueError(f"{key} needs two or more rows with overdrive rising")
+    _check_cal1(figures)
     if "dac_shift_mv" in figures and len(figures["dac_shift_mv"]) != CODES_DAC:
         raise ValueError(f"dac_shift_mv must have {CODES_DAC} entries")
     for key in REQUIRED:
@@ -91,6 +95,27 @@ def _check(figures):
         flat = [x for value in values for x in (value if isinstance(value, list) else [value])]
         if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in flat):
             raise ValueError(f"{key} holds a value that is not a finite number")
+
+
+CAL1_NUMBERS = ["threshold_static_mv", "threshold_pulse_mv", "dac_step_mv", "noise_mv", "pulse_offset_mv",
+                "static_offset_mv"]
+
+
+def _check_cal1(figures):
+    """The cal1 entries: numbers where the lane reads numbers, latency tables with overdrive rising."""
+    cal1 = figures.get("cal1", {})
+    if not isinstance(cal1, dict):
+        raise ValueError("cal1 must be a dict of the figures at cal 1")
+    for key in CAL1_NUMBERS:
+        if key in cal1 and not (isinstance(cal1[key], (int, float)) and math.isfinite(cal1[key])):
+            raise ValueError(f"cal1 {key} is not a finite number")
+    if "latency_table_neg" in cal1 and "latency_table" not in cal1:
+        raise ValueError("cal1 has a negative latency table without its positive one")
+    for key in ("latency_table", "latency_table_neg"):
+        table = cal1.get(key)
+        if table is not None and (len(table) < 2 or any(b[0] <= a[0] for a, b in zip(table, table[1:]))
+                                  or not all(math.isfinite(x) for row in table for x in row)):
+            raise ValueError(f"cal1 {key} needs two or more finite rows with overdrive rising")
 
 
 class _Codes(list):
@@ -155,9 +180,21 @@ class BitLane:
         list.__init__(self._dac, codes)
         self._settle()
 
-    def _by_cal(self, key):
-        value = self.figures[key]
+    def _by_cal(self, key, default=None):
+        """A figure at the current gain bit: while cal is 1 the cal1 entry if there is one, else the
+        top-level one, a pair [cal 0, cal 1] or one number for both."""
+        value = self.figures.get(key, default)
+        if self.cal & 1:
+            value = self.figures.get("cal1", {}).get(key, value)
+        if value is None:
+            raise KeyError(key)
         return float(value[self.cal & 1] if isinstance(value, list) else value)
+
+    def _table(self, key):
+        """A latency table at the current gain bit; a missing negative table is the positive one."""
+        source = self.figures.get("cal1", {}) if self.cal & 1 else {}
+        source = source if "latency_table" in source else self.figures
+        return source.get(key, source["latency_table"])
 
     def shift_mv(self, receiver):
         """Shift of the decision centre towards the positive latch: raw offset plus the DAC's shift."""
@@ -177,8 +214,8 @@ class BitLane:
 
     def _quiet(self, receiver):
         threshold = self._by_cal("threshold_static_mv")
-        shift = self.shift_mv(receiver) + float(self.figures.get("static_offset_mv", 0.0))
-        sigma = max(float(self.figures["noise_mv"]), 1e-9)
+        shift = self.shift_mv(receiver) + self._by_cal("static_offset_mv", 0.0)
+        sigma = max(self._by_cal("noise_mv"), 1e-9)
         # the chance that noise crosses either threshold in the samples of a quiet read
         chance = [1 - (1 - 0.5 * math.erfc((threshold - level) / (sigma * math.sqrt(2)))) ** QUIET_SAMPLES
                   for level in (shift, -shift)]
@@ -233,10 +270,25 @@ class BitLane:
     def set_rzq(self, ohm):
         self.rzq_ohm = float(ohm)
 
+    def quiet_window(self, receiver):
+        """Lowest and highest code that leaves the receiver unforced on a quiet line, noise aside,
+        or None when every code forces it."""
+        static = self._by_cal("threshold_static_mv")
+        steady = self.offset_mv[receiver] + self._by_cal("static_offset_mv", 0.0)
+        inside = []
+        for code in range(CODES_DAC):
+            if "dac_shift_mv" in self.figures:
+                dac = float(self.figures["dac_shift_mv"][code])
+            else:
+                dac = (code - self.figures["dac_mid"]) * self._by_cal("dac_step_mv")
+            if abs(steady + dac) < static:
+                inside.append(code)
+        return (inside[0], inside[-1]) if inside else None
+
     # the line
 
     def latency_s(self, overdrive_mv, polarity=1):
-        table = self.figures["latency_table"] if polarity > 0 else self.figures.get("latency_table_neg", self.figures["latency_table"])
+        table = self._table("latency_table" if polarity > 0 else "latency_table_neg")
         if overdrive_mv <= table[0][0]:
             return float(table[0][1])
         for (low, early), (high, late) in zip(table, table[1:]):
@@ -262,44 +314,58 @@ class BitLane:
         return level
 
     def _detect(self, receiver, polarity, bit):
-        """One UI at one receiver: returns the time of its state's change within the UI, or None."""
+        """One UI at one receiver: its state's changes as (time within the UI, new state), in order."""
         height = self._pulse(receiver, polarity)
-        shift = self.shift_mv(receiver) + self.random.gauss(0.0, float(self.figures["noise_mv"]))
-        level = height + shift + float(self.figures.get("pulse_offset_mv", 0.0))
-        steady = shift + float(self.figures.get("static_offset_mv", 0.0))
+        shift = self.shift_mv(receiver) + self.random.gauss(0.0, self._by_cal("noise_mv"))
+        level = height + shift + self._by_cal("pulse_offset_mv", 0.0)
+        steady = shift + self._by_cal("static_offset_mv", 0.0)
         # pulses and echoes fire against the pulse threshold, a steady shift alone against the
         # quiet-line one
         pulse, static = self._by_cal("threshold_pulse_mv"), self._by_cal("threshold_static_mv")
+        dead, amp = float(self.figures["dead_time_s"]) / self.ui, float(self.figures["amp_dead_s"]) / self.ui
+        last = self._fired[receiver]
+        changes = []
         for sign, latch in ((1, 1), (-1, 0)):
             overdrive = max(sign * level - pulse, sign * steady - static)
             if overdrive <= 0:
                 continue
-            last = self._fired[receiver]
-            if (bit - last[latch]) * self.ui < float(self.figures["dead_time_s"]):
-                continue
-            if (bit - max(last)) * self.ui < float(self.figures["amp_dead_s"]):
+            if bit - last[latch] < dead or bit - max(last) < amp:
                 continue
             last[latch] = bit
-            changed = self.state[receiver] != latch
-            self.state[receiver] = latch
-            return self.latency_s(overdrive, sign) if changed else None
-        return None
+            if self.state[receiver] != latch:
+                self.state[receiver] = latch
+                changes.append((self.latency_s(overdrive, sign), latch))
+            break
+
+        # a forced latch fires again as soon as it and the amplifier re-arm, pulse or not, so a
+        # code outside the quiet-line window adds edges and blanks the amplifier
+        for sign, latch in ((1, 1), (-1, 0)):
+            forced = sign * steady - static
+            if forced <= 0:
+                continue
+            while True:
+                at = max(bit, last[latch] + dead, max(last) + amp)
+                if at >= bit + 1:
+                    break
+                last[latch] = at
+                if self.state[receiver] != latch:
+                    self.state[receiver] = latch
+                    changes.append(((at - bit) * self.ui + self.latency_s(forced, sign), latch))
+        return sorted(changes)
 
     def _strobe_edges(self, bit):
-        """The strobe's sampling edge for this UI, or None when its receiver keeps its state."""
+        """The strobe's sampling edges in this UI: one for each change of its receiver's state."""
         new = 1 - self._strobe_line
         polarity = 1 if new else -1
         self._strobe_line = new
         if self._drop:
             self._drop -= 1
             self._pulse(STROBE, polarity)
-            return None
-        latency = self._detect(STROBE, polarity, bit)
-        if latency is None:
-            return None
+            return []
         extra = (float(self.figures["skew_code0_s"]) + float(self.figures["delay_s"][int(self.delay)])
-                 + self.drift_s + self.random.gauss(0.0, float(self.figures["jitter_rms_s"])))
-        return bit * self.ui + latency + extra
+                 + self.drift_s)
+        return [bit * self.ui + latency + extra + self.random.gauss(0.0, float(self.figures["jitter_rms_s"]))
+                for latency, _ in self._detect(STROBE, polarity, bit)]
 
     def _sample(self, receiver, time_s):
         changes = self._changes[receiver]
@@ -321,14 +387,12 @@ class BitLane:
                 level = (tx_words[receiver] >> offset) & 1
                 polarity = level - self._line[receiver]
                 self._line[receiver] = level
-                latency = self._detect(receiver, polarity, bit)
-                if latency is not None:
-                    self._changes[receiver].append((bit * self.ui + latency, self.state[receiver]))
+                for latency, state in self._detect(receiver, polarity, bit):
+                    bisect.insort(self._changes[receiver], (bit * self.ui + latency, state))
             if self.strobe_on:
                 sampling = self._strobe_edges(bit)
-                if sampling is not None:
-                    self._sampling.append(sampling)
-                    edges += 1
+                self._sampling += sampling
+                edges += len(sampling)
             else:
                 self._pulse(STROBE, 0)
         self._bit += WORD_BITS

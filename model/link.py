@@ -3,18 +3,23 @@
 The driver's edge comes from a transistor run into a matched fixture; the channel model carries it to
 module 8's pads; the receiver's small-signal response (.ac), its noise (.noise), its thresholds,
 latency and dead time (transients on module 8's own pulse shape), the DAC's step, the strobe delay
-line's steps and the sampler's aperture come from short block runs. Every voltage is referred to module 8's pads as the peak of
-a pulse of module 8's shape: the receiver's amplifier output is divided by its gain for that pulse.
+line's steps and the sampler's aperture come from short block runs; the receiver's figures at
+both gain settings, the receivers' raw offset from mismatch samples of the offset bench's own
+circuit, and the ZQ comparator's offset from the zq bench's search, likewise. Every voltage is
+referred to module 8's pads as the peak of a pulse of module 8's shape: the receiver's amplifier
+output is divided by its gain for that pulse.
 """
 
 import argparse
 import concurrent.futures
+import copy
 import importlib.util
 import json
 import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -36,9 +41,7 @@ Q_BUDGET = float(-special.ndtri(1e-12))
 REALIGN_BITS = 16000
 # figures that no block run gives yet
 ESTIMATES = {
-    "offset_sigma_mv": (4.0, "raw offset before training, pad-referred, until the mismatch bench's figure"),
-    "zq_offset_mv": (3.0, "ZQ comparator offset, until the comparator's own run"),
-    "speed_count": (300, "ring edges in the logic's window, until the speed ring block exists"),
+    "speed_count": (164, "divided ring edges in the logic's window (tt), when the cells hold no speed ring"),
 }
 
 
@@ -510,18 +513,19 @@ def run_tx(setting, ron_code, rtt_code):
 def run_rx_small_signal(setting, cal):
     """Gain from the pads to the amplifier's output over the channel's grid, and its output noise."""
     lane = _lane()
+    name = "model_rx_ac" + cal_tag(cal)
     text = setting.netlist.read_text()
     lines = receiver_lines(text, [(0, 64)], cal=cal)
     lines += [".control", "set num_threads=1", "op",
               f"ac lin {FREQ_HZ.size} {FREQ_HZ[0]:g} {FREQ_HZ[-1]:g}",
               "let gain = (v(ofp) - v(ofn)) / (v(inp) - v(inn))",
-              "wrdata model_rx_ac.txt real(gain) imag(gain)",
+              f"wrdata {name}.txt real(gain) imag(gain)",
               "noise v(ofp,ofn) vsp dec 40 1meg 20g",
               "setplot noise2",
               "echo \"onoise_v = $&onoise_total\"", ".endc"]
-    found = lane.figures(lane.run_ngspice(setting, "model_rx_ac", "\n".join(lines)))
+    found = lane.figures(lane.run_ngspice(setting, name, "\n".join(lines)))
     onoise, = lane.need(found, ["onoise_v"], "the receiver's noise run")
-    rows = np.loadtxt(setting.folder / "model_rx_ac" / "model_rx_ac.txt")
+    rows = np.loadtxt(setting.folder / name / f"{name}.txt")
     if rows.ndim != 2 or rows.shape[0] != FREQ_HZ.size:
         raise ModelError("the receiver's .ac run wrote the wrong number of points")
     freq = rows[:, 0]
@@ -553,7 +557,7 @@ def run_rx_sweep(setting, direction, first, set_pulse, cal):
     # a carry glitch must fire only the latch that already holds q
     lines = receiver_lines(setting.netlist.read_text(), plan, drive=(time, volts), cal=cal,
                            lead="off" if direction > 0 else "on")
-    name = f"model_rx_sweep_{'up' if direction > 0 else 'down'}_{first}"
+    name = f"model_rx_sweep_{'up' if direction > 0 else 'down'}_{first}{cal_tag(cal)}"
     stop = SWEEP_START_S + len(codes) * SWEEP_STEP_S
     trip = f"v(q) > {0.8 * setting.vdd:.4g}" if direction > 0 else f"v(q) < {0.2 * setting.vdd:.4g}"
     lines += [".control", "set num_threads=1", "set wr_singlescale", f"stop when time > {SWEEP_START_S:.4e} when {trip}",
@@ -624,6 +628,7 @@ def pulse_events(sequence, shape_time, shape_volts, ui_s=UI_S, start_s=1.5e-9, s
 
 def run_rx_pulses(setting, name, sequence, shape, code, cal):
     lane = _lane()
+    name += cal_tag(cal)
     time, volts, peaks, stop = pulse_events(sequence, *shape)
     lines = receiver_lines(setting.netlist.read_text(), [(0.0, code)], drive=(time, volts), cal=cal)
     lines += [".control", "set num_threads=1", "set wr_singlescale", f"tran 10p {stop:.4e} 0 10p",
@@ -725,8 +730,8 @@ def run_strobe_timing(setting, codes):
     for bit in range(6):
         lines += [f"vs{bit} s{bit}s 0 {code_pwl(plan, bit)}", f"rs{bit} s{bit}s s{bit} 1k"]
     name = f"model_strobe_{codes[0]}"
-    lines += ["xdly sd in s0 s1 s2 s3 s4 s5 vdd 0 dly_line", "xdist cks sd vdd 0 strobe_dist",
-              "xmatch dm in vdd 0 match", "xsamp qr qf dm cks vdd 0 sampler", "xother or of 0 cks vdd 0 sampler_x7",
+    lines += ["xdly sd in s0 s1 s2 s3 s4 s5 vdd 0 dly_line", "xdist cks cksf sd vdd 0 strobe_dist",
+              "xmatch dm in vdd 0 match", "xsamp qr qf dm cks vdd 0 sampler", "xother or of 0 cksf vdd 0 sampler_x7",
               ".control", "set num_threads=1", "set wr_singlescale",
               f"tran 5p {len(codes) * STROBE_SEGMENT_S:.4e} 0 10p", f"wrdata {name}.txt v(dm) v(cks) v(vdd)", ".endc"]
     lane.run_ngspice(setting, name, "\n".join(lines))
@@ -794,9 +799,9 @@ def sampler_lines(setting, data_pwl, stop_s):
             lane.multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
             "vdd vdd 0 {vdd}",
             f"vck a 0 pulse(0 {{vdd}} 200p 40p 40p {STROBE_PERIOD_S / 2 - 40e-12:.4e} {STROBE_PERIOD_S:.4e})",
-            "xa b a vdd 0 sg13g2_inv_1", "xb sd b vdd 0 sg13g2_inv_1", "xdist ck sd vdd 0 strobe_dist",
+            "xa b a vdd 0 sg13g2_inv_1", "xb sd b vdd 0 sg13g2_inv_1", "xdist ck ckf sd vdd 0 strobe_dist",
             f"vdata dd 0 {data_pwl}", "xd d dd vdd 0 sg13g2_inv_1",
-            "xs qr qf d ck vdd 0 sampler", "xother or of 0 ck vdd 0 sampler_x7",
+            "xs qr qf d ck vdd 0 sampler", "xother or of 0 ckf vdd 0 sampler_x7",
             "xqr qrb qr vdd 0 sg13g2_inv_1",
             ".control", "set num_threads=1", "set wr_singlescale", f"tran 5p {stop_s:.4e} 0 5p"]
 
@@ -867,12 +872,140 @@ def aperture_width(data, first, count, period_s=STROBE_PERIOD_S, push=APERTURE_P
     return float(max(inside) - min(inside)) + step_s
 
 
+# receivers' raw offset: mismatch samples of the offset bench's own circuit at code 64
+
+OFFSET_SEEDS = tuple(range(1, 21))
+# each source's swing (the pins see about as much differentially, the offset bench's pin ratio),
+# the ramp's time from one end to the other, and the hold at the bottom where the code steps up
+OFFSET_SWING_V = 0.05
+OFFSET_RAMP_S = 4e-9
+OFFSET_HOLD_S = 0.5e-9
+OFFSET_CODE = 64
+OFFSET_STEP_CODES = 8
+KIT_SECTION = re.compile(r"(?im)^(\.lib\s+\S+\s+(?:mos|res|cap|hbt)_[a-z]+)(?:_mismatch)?[ \t]*$")
+SEED_LINE = re.compile(r"(?im)^\.option\s+seed\s*=\s*\S+[ \t]*$")
+
+
+def mismatch_header(text, seed):
+    """The corner's header with the kit's mismatch sections of the same corner and the sample's seed."""
+    if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
+        raise ValueError(f"seed {seed!r}: a positive whole number")
+    sections = KIT_SECTION.findall(text)
+    if not any(" mos_" in section for section in sections):
+        raise ValueError("the header loads no MOS section of the kit")
+    text = KIT_SECTION.sub(lambda found: f"{found[1]}_mismatch", text)
+    if len(SEED_LINE.findall(text)) > 1:
+        raise ValueError("the header sets the seed more than once")
+    if SEED_LINE.search(text):
+        return SEED_LINE.sub(f".option seed={seed}", text)
+    return text.rstrip("\n") + f"\n.option seed={seed}\n"
+
+
+def offset_plan(swing_v=OFFSET_SWING_V, ramp_s=OFFSET_RAMP_S, hold_s=OFFSET_HOLD_S):
+    """The sources' ramp, one triangle and a half: down to -swing (q low whatever the offset), up
+    (q rises), down (q falls), a hold where the code steps up by OFFSET_STEP_CODES, up again (q
+    rises earlier by that many steps). Returns the PWL corners of one source's swing, the code's
+    step time, the windows (sense, start, end) of the three changes of q, and the run's end."""
+    start = 0.2e-9
+    points = [(0.0, 0.0), (start, 0.0), (start + ramp_s / 2, -swing_v)]
+    at = start + ramp_s / 2
+    windows = []
+    for sense, end in (("rise", swing_v), ("fall", -swing_v)):
+        windows.append((sense, at, at + ramp_s))
+        at += ramp_s
+        points.append((at, end))
+    code_at = at + 0.1e-9
+    at += hold_s
+    points.append((at, -swing_v))
+    windows.append(("rise", at, at + ramp_s))
+    at += ramp_s
+    points.append((at, swing_v))
+    return {"points": points, "code_at_s": code_at, "windows": windows, "stop_s": at + 0.2e-9}
+
+
+def offset_body(setting, name, plan):
+    """offset.sp's circuit (pins, pads, termination, receiver and DAC at code 64, its .ic) with the
+    ramp on its sources and the code's step on its code lines; so a seed draws the same devices."""
+    lane = _lane()
+    body = lane.reused_deck(ROOT / "benches" / "offset.sp")
+    circuit, control = body.split("\n.control", 1) if "\n.control" in body else (body, None)
+    if control is None:
+        raise ModelError("benches/offset.sp has no control section to replace")
+    def swing(sign):
+        return "pwl(" + " ".join(f"{t:.5e} {{vdd{sign * v:+.6g}}}" for t, v in plan["points"]) + ")"
+
+    replaced = {"vsp": f"vsp srcp 0 {swing(1)}", "vsn": f"vsn srcn 0 {swing(-1)}"}
+    steps = [(0.0, OFFSET_CODE), (plan["code_at_s"], OFFSET_CODE + OFFSET_STEP_CODES)]
+    for bit in range(7):
+        replaced[f"vc{bit}"] = f"vc{bit} c{bit}s 0 {code_pwl(steps, bit)}"
+    lines = circuit.split("\n")
+    for source, text in replaced.items():
+        where = [k for k, line in enumerate(lines) if re.match(rf"(?i)\s*{source}\s", line)]
+        if len(where) != 1:
+            raise ModelError(f"benches/offset.sp holds source {source} {len(where)} times, not once")
+        lines[where[0]] = text
+    # the run ends once q has risen on the last ramp
+    lines += [".control", "set num_threads=1", "set wr_singlescale",
+              f"stop when time > {plan['windows'][-1][1]:.4e} when v(q) > {0.8 * setting.vdd:.4g}",
+              f"tran 10p {plan['stop_s']:.4e} 0 50p",
+              f"wrdata {name}.txt v(q) v(x1.gp) v(x1.gn) v(vdd)", ".endc"]
+    return "\n".join(lines)
+
+
+def ramp_offset(data, plan, codes=OFFSET_STEP_CODES):
+    """A sample's offset at code 64 from its ramp run: the receiver's input (gates, differential) where
+    q rises, where it falls, and where it rises again after the code's step. The offset is minus the
+    middle of the first two, positive when the receiver acts as if inp were above inn; the step is
+    the rise's shift over the code's step. Returns both in the gates' volts and the offset in codes."""
+    time, q = _trace(data["time"], data["v(q)"])
+    gates = _vector(data["v(x1.gp)"], "gp") - _vector(data["v(x1.gn)"], "gn")
+    if gates.size != time.size:
+        raise ValueError("gates and q differ in length")
+    vdd = float(np.median(_vector(data["v(vdd)"], "vdd")))
+    found = []
+    for sense, start, end in plan["windows"]:
+        if (float(np.interp(start, time, q)) > vdd / 2) == (sense == "rise"):
+            raise ModelError(f"q is not low before its {sense} at {start * 1e9:.2f} ns: the ramp does not reach the offset")
+        change = measure.crossings(time, q, vdd / 2, sense)
+        change = change[(change > start) & (change < end)]
+        if change.size == 0:
+            raise ModelError(f"q does not {sense} on the ramp from {start * 1e9:.2f} ns: the offset passes the ramp's swing")
+        found.append(float(np.interp(change[0], time, gates)))
+    up, down, stepped = found
+    step = (up - stepped) / codes
+    if step <= 0:
+        raise ModelError("a higher DAC code does not move the receiver toward its positive latch")
+    offset = -(up + down) / 2
+    return {"offset_v": offset, "step_v": step, "offset_codes": offset / step, "window_v": up - down}
+
+
+def run_offset_sample(setting, seed):
+    """One mismatch sample of the offset bench's circuit at the corner: its raw offset at code 64."""
+    lane = _lane()
+    sample = copy.copy(setting)
+    sample.header = setting.folder / f"header_seed{seed}.spice"
+    sample.header.write_text(mismatch_header(setting.header.read_text(), seed))
+    name = f"model_offset_{seed}"
+    plan = offset_plan()
+    lane.run_ngspice(sample, name, offset_body(setting, name, plan))
+    return ramp_offset(_wrdata(setting, name, ["v(q)", "v(x1.gp)", "v(x1.gn)", "v(vdd)"]), plan)
+
+
+def offset_sigma_mv(offset_codes, dac_step_mv):
+    """Standard deviation of the samples' offsets, in DAC codes times the pad-referred DAC step."""
+    codes = _vector(offset_codes, "offsets", 3)
+    step = _number(dac_step_mv, "dac step")
+    if step <= 0:
+        raise ValueError("dac step: must be positive")
+    return float(np.std(codes, ddof=1) * step)
+
+
 SPEED_WINDOW_S = 64 * 10e-9
 
 
 def run_speed_ring(setting):
-    """Rising edges of the speed ring in the logic's window of 64 clk100 cycles, or None when the
-    cells' netlist holds no ring yet."""
+    """Rising edges of the speed ring's output (the ring divided by 8) in the logic's window of 64
+    clk100 cycles, or None when the cells' netlist holds no ring yet."""
     lane = _lane()
     text = setting.netlist.read_text()
     if not re.search(r"(?im)^\.subckt\s+speed_ring\b", text):
@@ -880,7 +1013,7 @@ def run_speed_ring(setting):
     lines = [f".include {lane.stdcells()}", "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.55n {vdd})",
              instance("xring", "speed_ring", {"vss": "0"}, text),
              "* the logic's counter input", "xload osb osc vdd 0 sg13g2_inv_1",
-             ".control", "set num_threads=1", "set wr_singlescale", "tran 5p 12n 0 10p",
+             ".control", "set num_threads=1", "set wr_singlescale", "tran 5p 34n 0 10p",
              "wrdata model_ring.txt v(osc) v(vdd)", ".endc"]
     lane.run_ngspice(setting, "model_ring", "\n".join(lines))
     data = _wrdata(setting, "model_ring", ["v(osc)", "v(vdd)"])
@@ -910,23 +1043,10 @@ MODEL_CELLS = ["speed_ring"]
 
 
 def hand_setting(corner):
-    """Header and cells' netlist for a hand run, in the model's own run folder."""
+    """Header and cells' netlist for a run at the corner, in the model's own run folder outside sign-off."""
     lane = _lane()
-    folder = ROOT / "build" / "model" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    setting = lane.Setting.__new__(lane.Setting)
-    setting.corner = corner
-    setting.vdd = corners.corners()[corner]["vdd"]
-    setting.folder = folder
-    setting.header = folder / "header.spice"
-    setting.header.write_text(corners.header(corner))
-    setting.netlist = folder / "cells.spice"
     cells = list(lane.CELLS) + [cell for cell in MODEL_CELLS if cell not in lane.CELLS]
-    setting.netlist.write_text("\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells))
-    corners.spiceinit(folder)
-    setting.env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    setting.cpu_s = {}
-    return setting
+    return lane.Setting(corner, cells, "model")
 
 
 TX_RISE_S = (1.0e-9, 3.7e-9)
@@ -945,7 +1065,7 @@ def edge_time(time_s, volts, window):
     return float(abs(last[0] - first[0]))
 
 
-def block_runs(setting, kc, kl, cal=0):
+def block_runs(setting, kc, kl, cal=0, seeds=OFFSET_SEEDS):
     """Every block run at the setting's corner, two ngspice processes at most. The pulse tests run at
     the middle of the quiet-line window, so they need the sweeps and the driver's pulse first."""
     runs = {}
@@ -960,25 +1080,116 @@ def block_runs(setting, kc, kl, cal=0):
         strobe.append(side.submit(run_strobe_timing, setting, STROBE_CODES[1]))
         ring = side.submit(run_speed_ring, setting)
         aperture = side.submit(run_sampler_aperture, setting)
-        code = int(round((sweeps[1]["forcing_code"] + sweeps[-1]["forcing_code"]) / 2))
-        big = 1.5 * height
-        coarse = run_rx_pulses(setting, "model_rx_coarse", test_sequence(height * COARSE_FRACTIONS, big), shape, code, cal)
-        bracket = receiver_thresholds(coarse, height)
-        sequence = [(1, big, 0, "set")]
-        for polarity in (1, -1):
-            middle, width = bracket[polarity]
-            for amplitude in np.linspace(middle - width / 2, middle + width / 2, 6)[1:-1]:
-                sequence += [(-polarity, big, 2, "set"), (polarity, float(amplitude), 2, "test")]
-            if polarity > 0:
-                sequence.append((-1, big, 2, "set"))
-        sequence += dead_time_sequence(height)
-        fine = run_rx_pulses(setting, "model_rx_fine", sequence, shape, code, cal)
+        code = window_middle(sweeps)
+        pulses = receiver_pulse_runs(setting, shape, height, code, cal, dead=True)
         runs["gain"], runs["onoise_v"] = small.result()
         runs["skews"] = {code: skew for future in strobe for code, skew in future.result().items()}
         runs["speed_count"] = ring.result()
         runs["aperture_s"] = aperture.result()
-    runs.update(legs=legs, link=link, pulses=coarse + fine, tx=(tx_time, tx_diff), sweeps=sweeps, pulse_code=code)
+    runs.update(legs=legs, link=link, pulses=pulses, tx=(tx_time, tx_diff), sweeps=sweeps, pulse_code=code)
+
+    # the mismatch samples, the ZQ comparator and, at cal 0, the receiver with its gain bit set
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = {"zq_offset_mv": pool.submit(run_zq_offset, setting)}
+        if cal == 0:
+            jobs["cal1"] = pool.submit(receiver_runs, setting, link, 1)
+        samples = [pool.submit(run_offset_sample, setting, seed) for seed in seeds]
+        try:
+            runs.update({key: job.result() for key, job in jobs.items()})
+            if samples:
+                runs["offsets"] = [job.result() for job in samples]
+        except BaseException:
+            for job in [*jobs.values(), *samples]:
+                job.cancel()
+            raise
     return runs
+
+
+CAL_KEYS = ("threshold_static_mv", "threshold_pulse_mv", "threshold_pos_mv", "threshold_neg_mv", "window_codes",
+            "dac_step_mv", "noise_mv", "pulse_gain", "latency_table", "latency_table_neg", "pulse_offset_mv",
+            "static_offset_mv", "pulse_test_code")
+
+
+def cal_tag(cal):
+    if cal not in (0, 1):
+        raise ValueError(f"cal {cal!r} is 0 or 1")
+    return "_cal1" if cal else ""
+
+
+def window_middle(sweeps):
+    return int(round((sweeps[1]["forcing_code"] + sweeps[-1]["forcing_code"]) / 2))
+
+
+def receiver_pulse_runs(setting, shape, height, code, cal, dead):
+    """Test pulses at the code: a coarse run that brackets each polarity's threshold, a fine run
+    inside the brackets, with the dead-time triples when dead."""
+    big = 1.5 * height
+    coarse = run_rx_pulses(setting, "model_rx_coarse", test_sequence(height * COARSE_FRACTIONS, big), shape, code, cal)
+    bracket = receiver_thresholds(coarse, height)
+    sequence = [(1, big, 0, "set")]
+    for polarity in (1, -1):
+        middle, width = bracket[polarity]
+        for amplitude in np.linspace(middle - width / 2, middle + width / 2, 6)[1:-1]:
+            sequence += [(-polarity, big, 2, "set"), (polarity, float(amplitude), 2, "test")]
+        if polarity > 0:
+            sequence.append((-1, big, 2, "set"))
+    if dead:
+        sequence += dead_time_sequence(height)
+    return coarse + run_rx_pulses(setting, "model_rx_fine", sequence, shape, code, cal)
+
+
+class _Inline:
+    """An executor that runs each job at once in the caller's thread, for a chain of runs that
+    holds one ngspice at a time."""
+
+    def submit(self, function, *args):
+        future = concurrent.futures.Future()
+        try:
+            future.set_result(function(*args))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
+
+def receiver_runs(setting, link, cal):
+    """The receiver's runs at one gain setting, one after another: .ac and .noise, the quiet-line
+    window, and the test pulses at its middle (no dead-time triples)."""
+    height, shape = link["height_v"], link["shape"]
+    gain, onoise = run_rx_small_signal(setting, cal)
+    sweeps = quiet_window(setting, _Inline(), (shape[0], 2 * height * shape[1]), cal)
+    code = window_middle(sweeps)
+    pulses = receiver_pulse_runs(setting, shape, height, code, cal, dead=False)
+    return {"gain": gain, "onoise_v": onoise, "sweeps": sweeps, "pulses": pulses, "pulse_code": code}
+
+
+def _zq():
+    """benches/zq.py, whose search gives the ZQ comparator's trips."""
+    _lane()
+    if "zq" not in sys.modules:
+        spec = importlib.util.spec_from_file_location("zq", ROOT / "benches" / "zq.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules["zq"] = module
+        spec.loader.exec_module(module)
+    return sys.modules["zq"]
+
+
+def run_zq_offset(setting):
+    """The ZQ comparator's offset from the zq bench's own search at the corner (one ngspice at a time)."""
+    found = _zq().search(setting)
+    return zq_offset_mv(found["pull_up"], found["pull_down"])
+
+
+def zq_offset_mv(pull_up, pull_down):
+    """The comparator's offset in BitLane.zq_cmp's sense (it says above when its input passes
+    -offset with swap low, +offset with swap high): a quarter of the two phases' trip shifts
+    between swap high and swap low, each trip from zq.Model.trip_mv."""
+    shifts = []
+    for phase in (pull_up, pull_down):
+        trips = [phase.trip_mv(swap) for swap in (0, 1)]
+        if None in trips:
+            raise ModelError("the ZQ comparator's decision never turns in a phase's probed codes")
+        shifts.append(_number(trips[1], "trip") - _number(trips[0], "trip"))
+    return sum(shifts) / 4
 
 
 def channel_pulses(legs, tx_time, tx_diff, kc, kl):
@@ -1004,6 +1215,54 @@ def channel_pulses(legs, tx_time, tx_diff, kc, kl):
             "fall_s": edge_time(tx_time, tx_diff, TX_FALL_S)}
 
 
+def receiver_figures(rx, link):
+    """The receiver's figures at one gain setting from its runs (rx: gain, onoise_v, sweeps, pulses,
+    pulse_code), every voltage referred to the pads by its gain for module 8's pulse; and that
+    decision's waveforms for a rising and a falling edge."""
+    height = link["height_v"]
+    node = {label: channel.step_response(FREQ_HZ, spectrum * rx["gain"], TIME_S)
+            for label, spectrum in link["spectra"].items()}
+    pulse_gain = float(np.max(node["rise"]) / height)
+    if pulse_gain <= 0:
+        raise ModelError("the amplifier's output falls on a positive pulse")
+    decision = {label: wave / pulse_gain for label, wave in node.items()}
+
+    # pulse thresholds, the quiet-line window and the dac's step
+    thresholds = receiver_thresholds(rx["pulses"], height)
+    positive, negative = thresholds[1][0] * 1e3, thresholds[-1][0] * 1e3
+    up, down = rx["sweeps"][1], rx["sweeps"][-1]
+    node_step = dac_node_step(up, down)
+    if node_step <= 0:
+        raise ModelError("a higher DAC code does not move the amplifier's output up")
+    dac_step = node_step / pulse_gain * 1e3
+    window = up["forcing_code"] - down["forcing_code"]
+
+    # latency of each polarity against its own threshold; the first pulse after the quiet start
+    # and the dead-time pulses are left out
+    tables = {}
+    for polarity, threshold in ((1, positive), (-1, negative)):
+        rows = [(r["amplitude"] * 1e3 - threshold, r["latency_s"]) for r in rx["pulses"][1:]
+                if r["latency_s"] is not None and r["polarity"] == polarity and r["role"] in ("set", "test")]
+        rows = [row for row in rows if row[0] > 0]
+        if len(rows) < 2:
+            raise ModelError(f"fewer than two latencies of {'positive' if polarity > 0 else 'negative'} pulses")
+        tables[polarity] = latency_table(*zip(*rows))
+    figures = {
+        "pulse_gain": pulse_gain,
+        "threshold_static_mv": window / 2 * dac_step, "threshold_pulse_mv": (positive + negative) / 2,
+        "threshold_pos_mv": positive, "threshold_neg_mv": negative,
+        "window_codes": [down["forcing_code"], up["forcing_code"]],
+        "noise_mv": rx["onoise_v"] / pulse_gain * 1e3, "dac_step_mv": dac_step,
+        "latency_table": tables[1], "latency_table_neg": tables[-1],
+        # at code 64: the pulses' centre and the quiet-line window's centre, as a shift towards
+        # the positive latch
+        "pulse_offset_mv": (negative - positive) / 2 - (rx["pulse_code"] - 64) * dac_step,
+        "static_offset_mv": (64 - (up["forcing_code"] + down["forcing_code"]) / 2) * dac_step,
+        "pulse_test_code": rx["pulse_code"],
+    }
+    return figures, decision
+
+
 def model_figures(setting, runs, kc, kl, cal=0):
     """The BitLane's figures and the link's own: pulse response at the decision, thresholds, budgets."""
     link = runs["link"]
@@ -1011,14 +1270,8 @@ def model_figures(setting, runs, kc, kl, cal=0):
     step = TIME_S[1] - TIME_S[0]
     ui_points = int(round(UI_S / step))
 
-    # the decision: the amplifier's output, referred to the pads by its gain for module 8's pulse
-    node = {label: channel.step_response(FREQ_HZ, spectrum * runs["gain"], TIME_S)
-            for label, spectrum in link["spectra"].items()}
-    peak_rise, peak_fall = int(np.argmax(node["rise"])), int(np.argmin(node["fall"]))
-    pulse_gain = float(node["rise"][peak_rise] / height)
-    if pulse_gain <= 0:
-        raise ModelError("the amplifier's output falls on a positive pulse")
-    decision = {label: wave / pulse_gain for label, wave in node.items()}
+    rx, decision = receiver_figures(runs, link)
+    peak_rise, peak_fall = int(np.argmax(decision["rise"])), int(np.argmin(decision["fall"]))
 
     def cursors(wave, at, sign):
         post = [float(sign * wave[at + k * ui_points] * 1e3) for k in range(CURSORS)]
@@ -1027,38 +1280,11 @@ def model_figures(setting, runs, kc, kl, cal=0):
 
     post_rise, pre_rise = cursors(decision["rise"], peak_rise, 1)
     post_fall, pre_fall = cursors(decision["fall"], peak_fall, -1)
-
-    # receiver: pulse thresholds, the quiet-line window and the dac's step
-    thresholds = receiver_thresholds(runs["pulses"], height)
-    positive, negative = thresholds[1][0] * 1e3, thresholds[-1][0] * 1e3
-    threshold_pulse = (positive + negative) / 2
-    up, down = runs["sweeps"][1], runs["sweeps"][-1]
-    node_step = dac_node_step(up, down)
-    if node_step <= 0:
-        raise ModelError("a higher DAC code does not move the amplifier's output up")
-    dac_step = node_step / pulse_gain * 1e3
-    window = up["forcing_code"] - down["forcing_code"]
-    threshold_static = window / 2 * dac_step
-    # at code 64: the quiet-line window's centre and the pulses' centre, as a shift towards the
-    # positive latch
-    static_offset = (64 - (up["forcing_code"] + down["forcing_code"]) / 2) * dac_step
-
-    # latency of each polarity against its own threshold; the first pulse after the quiet start
-    # and the dead-time pulses are left out
-    tables = {}
-    for polarity, threshold in ((1, positive), (-1, negative)):
-        rows = [(r["amplitude"] * 1e3 - threshold, r["latency_s"]) for r in runs["pulses"][1:]
-                if r["latency_s"] is not None and r["polarity"] == polarity and r["role"] in ("set", "test")]
-        rows = [row for row in rows if row[0] > 0]
-        if len(rows) < 2:
-            raise ModelError(f"fewer than two latencies of {'positive' if polarity > 0 else 'negative'} pulses")
-        tables[polarity] = latency_table(*zip(*rows))
     amp_dead, latch_dead = dead_times(runs["pulses"])
 
-    # noise, jitter
-    noise = runs["onoise_v"] / pulse_gain * 1e3
-    slope = _slope_at(decision["rise"], threshold_pulse * 1e-3, peak_rise)
-    jitter = math.sqrt(2) * noise * 1e-3 / slope
+    # jitter
+    slope = _slope_at(decision["rise"], rx["threshold_pulse_mv"] * 1e-3, peak_rise)
+    jitter = math.sqrt(2) * rx["noise_mv"] * 1e-3 / slope
 
     delays = delay_table(runs["skews"])
     legs = runs["legs"]
@@ -1066,14 +1292,7 @@ def model_figures(setting, runs, kc, kl, cal=0):
         "ui_s": UI_S, "vdd": setting.vdd, "cal": cal, "kc": kc, "kl": kl,
         "cursors_mv": post_rise, "cursors_neg_mv": post_fall, "precursors_mv": pre_rise, "precursors_neg_mv": pre_fall,
         "pad_peak_mv": height * 1e3, "pad_fall_peak_mv": float(-np.min(link["pads"]["fall"]) * 1e3),
-        "pulse_gain": pulse_gain,
-        "threshold_static_mv": threshold_static, "threshold_pulse_mv": threshold_pulse,
-        "threshold_pos_mv": positive, "threshold_neg_mv": negative,
-        "window_codes": [down["forcing_code"], up["forcing_code"]],
-        "noise_mv": noise, "dac_step_mv": dac_step, "dac_mid": 64,
-        "latency_table": tables[1], "latency_table_neg": tables[-1], "dead_time_s": latch_dead, "amp_dead_s": amp_dead,
-        "pulse_offset_mv": (negative - positive) / 2 - (runs["pulse_code"] - 64) * dac_step,
-        "static_offset_mv": static_offset, "pulse_test_code": runs["pulse_code"],
+        **rx, "dac_mid": 64, "dead_time_s": latch_dead, "amp_dead_s": amp_dead,
         "skew_code0_s": runs["skews"][0], "delay_s": delays, "jitter_rms_s": jitter,
         "term_ohm": legs["term_ohm"], "drv_ohm": legs["drv_ohm"], "far_ohm": legs["far_ohm"],
         "ron_code": legs["ron_code"], "rtt_code": legs["rtt_code"], "zq_units": 4.8, "rzq_ohm": 240.0,
@@ -1084,7 +1303,18 @@ def model_figures(setting, runs, kc, kl, cal=0):
     figures["aperture_s"] = runs["aperture_s"]
     if runs.get("speed_count") is not None:
         figures["speed_count"] = runs["speed_count"]
-        del estimates["speed_count"]
+        estimates.pop("speed_count", None)
+    if "offsets" in runs:
+        offsets = [sample["offset_codes"] for sample in runs["offsets"]]
+        figures["offset_sigma_mv"] = offset_sigma_mv(offsets, rx["dac_step_mv"])
+        figures["offset_mean_codes"] = float(np.mean(offsets))
+        figures["offset_samples"] = len(offsets)
+    figures["zq_offset_mv"] = runs["zq_offset_mv"]
+    if "cal1" in runs:
+        figures["cal1"] = {key: value for key, value in receiver_figures(runs["cal1"], link)[0].items()
+                           if key in CAL_KEYS}
+        for key in ("threshold_pulse", "threshold_static", "dac_step"):
+            figures[f"{key}_cal1_mv"] = figures["cal1"][f"{key}_mv"]
     figures.update({key: value for key, (value, _) in estimates.items()})
     figures["estimates"] = {key: reason for key, (_, reason) in estimates.items()}
     figures.update(link_figures(figures, decision, link["pads"]))
@@ -1179,6 +1409,12 @@ PRINTED = [
     ("threshold_pulse_mv", "receiver threshold for module 8's pulse shape"),
     ("threshold_static_mv", "receiver threshold on a quiet line"),
     ("dac_step_mv", "DAC step, pad-referred"),
+    ("threshold_pulse_cal1_mv", "receiver threshold for module 8's pulse shape, gain bit set (cal 1)"),
+    ("threshold_static_cal1_mv", "receiver threshold on a quiet line, cal 1"),
+    ("dac_step_cal1_mv", "DAC step, pad-referred, cal 1"),
+    ("offset_sigma_mv", f"receivers' raw offset: standard deviation over {len(OFFSET_SEEDS)} mismatch samples (kit mismatch models, "
+                        f"seeds {OFFSET_SEEDS[0]}-{OFFSET_SEEDS[-1]}) of the offset bench's circuit at code 64, in DAC codes times the DAC step"),
+    ("zq_offset_mv", "ZQ comparator's input offset from the zq bench's search at this corner, swap-low sense"),
     ("noise_mv", "receiver input noise, rms, pad-referred, from .noise"),
     ("jitter_rms_s", "random jitter, data and strobe receivers' noise over the pulse's slope"),
     ("timing_latency_spread_s", "data latency spread, worst to best pulse"),
@@ -1209,10 +1445,61 @@ def bitlane_figures(figures, corner, command):
     return dict(sorted(kept.items()))
 
 
-def run(setting, cal=0):
+def run(setting, cal=0, seeds=OFFSET_SEEDS):
+    """The corner's figures and block runs; seeds are the mismatch samples of the receivers' raw
+    offset (none: the figures carry no offset_sigma_mv)."""
     kc, kl = corner_params(setting)
-    runs = block_runs(setting, kc, kl, cal)
+    runs = block_runs(setting, kc, kl, cal, seeds)
     return model_figures(setting, runs, kc, kl, cal), runs
+
+
+TRAINED_KEYS = ("drv_pd", "term_pu", "dac", "delay", "cal", "zq_err", "strobe_err", "train_err", "cycles")
+
+
+def read_trained_codes(path):
+    """The codes tb/train.py wrote; a missing key, a code out of range or a raised error flag fails."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: the training wrote no codes")
+    try:
+        codes = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: {error}") from error
+    missing = [key for key in TRAINED_KEYS if key not in codes]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    ranges = {"drv_pd": 64, "term_pu": 64, "delay": 64, "cal": 2}
+    if (any(not isinstance(codes[key], int) or not 0 <= codes[key] < top for key, top in ranges.items())
+            or not isinstance(codes["dac"], list) or len(codes["dac"]) != 9
+            or any(not isinstance(code, int) or not 0 <= code < 128 for code in codes["dac"])):
+        raise ModelError(f"{path}: a code out of its range")
+    raised = [flag for flag in ("zq_err", "strobe_err", "train_err") if codes[flag]]
+    if raised:
+        raise ModelError(f"{path}: the training ended with {', '.join(raised)}")
+    return codes
+
+
+def trained_codes(setting, folder, figures=None):
+    """The logic's own training at this corner: the RTL in Icarus (tb/train.py) on the bit-level lane
+    with this corner's figures. The lane's receivers are schematic, without mismatch, so the model's
+    receivers get no raw offset either."""
+    if figures is None:
+        figures, _ = run(setting)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lane = bitlane_figures(figures, setting.corner, "model.link.trained_codes")
+    lane["offset_sigma_mv"] = 0.0
+    (folder / "lane_figures.json").write_text(json.dumps(lane, indent=1) + "\n")
+    out = folder / "codes.json"
+    if out.exists():
+        out.unlink()
+    command = [sys.executable, str(ROOT / "tb" / "train.py"), "--figures", str(folder / "lane_figures.json"),
+               "--out", str(out), "--workdir", str(folder / "train")]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=900)
+    (folder / "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"tb/train.py failed at {setting.corner}: {done.stderr.strip()[-400:]}")
+    return read_trained_codes(out)
 
 
 def margin_scan_voltage(figures, pda):
@@ -1266,13 +1553,65 @@ def plot_margin_scan(path, figures, corner):
     plt.close(fig)
 
 
+TABLE = [
+    ("pda_margin_mv", "PRBS7 pulse margin at module 8 (mV)", "{:.1f}"),
+    ("threshold_pulse_mv", "pulse threshold (mV)", "{:.1f}"),
+    ("threshold_static_mv", "quiet-line threshold (mV)", "{:.1f}"),
+    ("margin_mv", "voltage margin, code between the pulse thresholds (mV)", "{:.1f}"),
+    ("margin_quiet_centre_mv", "voltage margin, code at the quiet-line middle (mV)", "{:.1f}"),
+    ("ber_log10", "log10 BER estimate", "{:.1f}"),
+    ("ber_quiet_centre_log10", "log10 BER estimate, quiet-line middle", "{:.1f}"),
+    ("timing_margin_ui", "timing margin (UI)", "{:.3f}"),
+    ("dac_step_mv", "DAC step (mV)", "{:.2f}"),
+    ("window_codes", "quiet-line window (forcing codes)", "{}"),
+    ("speed_count", "speed ring count in 640 ns", "{}"),
+    ("offset_sigma_mv", "raw offset sigma (mV)", "{:.2f}"),
+    ("zq_offset_mv", "ZQ comparator offset (mV)", "{:.2f}"),
+    ("cal1.threshold_pulse_mv", "pulse threshold, cal 1 (mV)", "{:.1f}"),
+    ("cal1.threshold_static_mv", "quiet-line threshold, cal 1 (mV)", "{:.1f}"),
+    ("cal1.dac_step_mv", "DAC step, cal 1 (mV)", "{:.2f}"),
+    ("cal1.window_codes", "quiet-line window, cal 1 (forcing codes)", "{}"),
+]
+
+
+def table_markdown(by_corner):
+    """A markdown table of the main figures, one column a corner; a figure a corner lacks is a dash."""
+    if not by_corner:
+        raise ValueError("no corner's figures")
+    names = list(by_corner)
+    lines = ["| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for key, label, form in TABLE:
+        cells = []
+        for name in names:
+            value = by_corner[name]
+            for part in key.split("."):
+                value = value.get(part) if isinstance(value, dict) else None
+            cells.append("-" if value is None else form.format(
+                "-".join(str(v) for v in value) if isinstance(value, list) else value))
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--figures", action="store_true", help="write tests/cases/lane_figures_CORNER.json")
     parser.add_argument("--plot", help="write the margin scan to this PNG")
     parser.add_argument("--from-json", help="plot from figures written earlier instead of running the block runs")
+    parser.add_argument("--table", nargs="+", metavar=("OUT", "CORNER"),
+                        help="write a markdown table of the figures that hand runs left at these corners")
     args = parser.parse_args()
+    if args.table:
+        if len(args.table) < 2:
+            raise ModelError("--table needs the output file and one corner or more")
+        found = {}
+        for corner in args.table[1:]:
+            path = ROOT / "build" / "model" / corner / "figures.json"
+            if not path.is_file():
+                raise ModelError(f"no figures of a hand run at {corner}: {path}")
+            found[corner] = json.loads(path.read_text())
+        pathlib.Path(args.table[0]).write_text(table_markdown(found))
+        return
     if args.from_json:
         figures = json.loads(pathlib.Path(args.from_json).read_text())
         if not args.plot:
@@ -1286,6 +1625,7 @@ def main():
         print(line)
     cpu = sum(setting.cpu_s.values())
     print(f"block runs: {cpu:.0f} CPU s ({', '.join(f'{k} {v:.0f}' for k, v in setting.cpu_s.items())})", file=sys.stderr)
+    (setting.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     if args.figures:
         command = f"python -m model.link --figures --corner {args.corner}"
         path = ROOT / "tests" / "cases" / f"lane_figures_{args.corner}.json"

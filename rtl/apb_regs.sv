@@ -1,6 +1,6 @@
 // APB register block in clk100: reads every code, count and flag, and forces any code.
 module apb_regs #(
-  parameter logic [11:0] SpdThreshold = 12'd1088
+  parameter logic [11:0] SpdThreshold = 12'd256
 ) (
   input  logic            clk_i,
   input  logic            rst_ni,

@@ -5,9 +5,10 @@ module couple_top #(
   parameter int          Settle       = 16,       // 5 tau of the receiver's input coupling, 150 ns
   parameter int          CoarseStride = 2,        // 0.1 UI over the slowest delay step, 26 ps
   parameter int          SpdWindow    = 64,       // clk100 cycles of ring counting
-  // ring edges in 64 cycles from which cal is set: 17 in 10 ns splits ss and ss_cold (14) from
-  // tt (20), ff_hot (22) and ff (28) in the speed ring's runs
-  parameter logic [11:0] SpdThreshold = 12'd1088,
+  // divided ring edges in 64 cycles from which cal is set: above ff (225), so every specified
+  // corner keeps cal 0; at ff the 300 ps threshold would go from 7.9 to 10.5 mV with cal 1, but
+  // the receiver then misses pulses one UI apart (the lane at ff: 14 errors in 254 bits)
+  parameter logic [11:0] SpdThreshold = 12'd256,
   // known bursts: temperature moves a trained window by a few mV over the whole range and a die
   // warms over seconds, so one burst each 100 ms keeps the codes a small part of a step behind
   parameter int          MaintPeriod  = 10_000_000,
@@ -133,10 +134,11 @@ module couple_top #(
 
   logic            offset_start, offset_done;
   logic [8:0]      offset_fail;
-  logic [8:0][6:0] offset_dac;
+  logic [8:0][6:0] offset_dac, offset_forced_lo, offset_forced_hi;
 
   offset_train #(.Settle(Settle)) u_offset (
     .clk_i(clk100_i), .rst_ni(rst_ni), .start_i(offset_start), .q_i(q_sync), .dac_o(offset_dac),
+    .forced_lo_o(offset_forced_lo), .forced_hi_o(offset_forced_hi),
     .done_o(offset_done), .fail_o(offset_fail)
   );
 
@@ -196,13 +198,14 @@ module couple_top #(
     .done_o(centre_done), .fail_o(centre_fail)
   );
 
-  logic            pattern_start, pattern_done;
+  logic            pattern_start, pattern_done, maint;
   logic [8:0]      pattern_fail;
   logic [8:0][6:0] pattern_dac, dac_q;
   logic [5:0]      dly_q;
 
   pattern_pass u_pattern (
-    .clk_i(clk100_i), .rst_ni(rst_ni), .start_i(pattern_start), .dac_i(dac_q),
+    .clk_i(clk100_i), .rst_ni(rst_ni), .start_i(pattern_start), .bound_i(maint), .dac_i(dac_q),
+    .forced_lo_i(offset_forced_lo), .forced_hi_i(offset_forced_hi),
     .probe_o(probe_pattern), .probe_done_i(probe_done), .probe_pass_i(probe_pass),
     .dac_o(pattern_dac), .done_o(pattern_done), .fail_o(pattern_fail)
   );
@@ -227,7 +230,7 @@ module couple_top #(
     .probe_start_o(probe_seq), .probe_done_i(probe_done), .probe_pass_i(probe_pass),
     .bit_done_i(bit_done), .found_i(found), .offset_i(offset), .commit_o(commit), .ref_o(ref_seq),
     .suspect_i(suspect), .step_o(step), .tx_mode_o(seq_mode), .busy_o(seq_busy),
-    .trained_o(trained_o), .watch_o(watch), .burst_req_o(burst_req_o),
+    .trained_o(trained_o), .watch_o(watch), .maint_o(maint), .burst_req_o(burst_req_o),
     .strobe_err_o(strobe_err_o), .train_err_o(train_err_o), .slip_o(slip), .step_err_o(step_err)
   );
 

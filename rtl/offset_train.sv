@@ -1,6 +1,7 @@
 // Offset training on a quiet line with no strobe, all nine receivers at once. From each end of the
 // DAC a binary search finds the last code that still forces the held state, after first forcing
 // the opposite state from the other end; the trained code is the middle of the unforced codes.
+// The two last forced codes bound the quiet-line window that the pattern pass keeps to.
 module offset_train #(
   parameter int Settle = 16   // 5 tau of the receiver's input coupling, in clk100 cycles
 ) (
@@ -9,6 +10,8 @@ module offset_train #(
   input  logic           start_i,
   input  logic [8:0]     q_i,      // held states, synchronised
   output logic [8:0][6:0] dac_o,
+  output logic [8:0][6:0] forced_lo_o,  // highest code forced to code 0's state, valid from done_o
+  output logic [8:0][6:0] forced_hi_o,  // lowest code forced to code 127's state
   output logic           done_o,
   output logic [8:0]     fail_o
 );
@@ -27,6 +30,9 @@ module offset_train #(
   logic            waited;
 
   assign waited = timer_q == 8'(Wait - 1);
+
+  assign forced_lo_o = edge_q;
+  assign forced_hi_o = hi_q;
 
   always_ff @(posedge clk_i) begin
     if (!rst_ni) begin

@@ -1,5 +1,6 @@
-// Gain bit from a transistor-speed reading: runs the speed ring, counts its edges over Window
-// clk100 cycles and sets cal when the count reaches the threshold (fast silicon). Not trained.
+// Gain bit from a transistor-speed reading: runs the speed ring, counts its divided output's edges
+// over Window clk100 cycles and sets cal when the count reaches the threshold (fast silicon). Not
+// trained.
 module speed_cal #(
   parameter int Window = 64,
   parameter int Width  = 12
@@ -17,15 +18,17 @@ module speed_cal #(
 
   // ring start, clear, count window, hold and read; 8 cycles cover the synchronisers at each step
   localparam int Gap = 8;
+  // 64 cycles of a 360 MHz output count 230, so 9 bits keep twice that before the counter saturates
+  localparam int CountWidth = 9;
 
   typedef enum logic [2:0] {Idle, Start, Clear, Count, Hold, Read} state_e;
 
-  state_e           state_q;
-  logic [7:0]       timer_q;
-  logic             clear_q, count_q;
-  logic [Width-1:0] ring_count, ring_count_s;
+  state_e                state_q;
+  logic [7:0]            timer_q;
+  logic                  clear_q, count_q;
+  logic [CountWidth-1:0] ring_count, ring_count_s;
 
-  speed_count #(.Width(Width)) u_count (
+  speed_count #(.Width(CountWidth)) u_count (
     .osc_i  (osc_i),
     .clear_i(clear_q),
     .count_i(count_q),
@@ -33,7 +36,7 @@ module speed_cal #(
   );
 
   // a static value by the time it is read
-  sync_2ff #(.Width(Width)) u_sync_count (
+  sync_2ff #(.Width(CountWidth)) u_sync_count (
     .clk_i(clk_i), .rst_ni(rst_ni), .d_i(ring_count), .q_o(ring_count_s));
 
   always_ff @(posedge clk_i) begin
@@ -81,7 +84,7 @@ module speed_cal #(
         end
         Hold: begin
           if (timer_q == 8'(Gap - 1)) begin
-            count_o <= ring_count_s;
+            count_o <= Width'(ring_count_s);
             state_q <= Read;
           end
         end

@@ -1,7 +1,8 @@
-// Ring-oscillator edge counter, clocked by the speed ring itself. clear_i and count_i come from
-// clk100 and never change together; the count is read in clk100 only while it holds still.
+// Edge counter on the speed ring's output (the ring divided by 8, 180-360 MHz over the corners).
+// clear_i and count_i come from clk100 and never change together; the count is read in clk100 only
+// while it holds still.
 module speed_count #(
-  parameter int Width = 12
+  parameter int Width = 9
 ) (
   input  logic             osc_i,
   input  logic             clear_i,
@@ -15,8 +16,9 @@ module speed_count #(
   always_ff @(posedge osc_i) begin
     clear_s <= {clear_s[0], clear_i};
     count_s <= {count_s[0], count_i};
-    if (clear_s[1])      count_o <= '0;
-    else if (count_s[1]) count_o <= count_o + Width'(1);
+    // saturates: a count that wrapped would read as slow silicon and leave cal low
+    if (clear_s[1])                       count_o <= '0;
+    else if (count_s[1] && count_o != '1) count_o <= count_o + Width'(1);
   end
 
 endmodule

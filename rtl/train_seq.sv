@@ -1,7 +1,8 @@
 // Training sequencer: ZQ, gain bit, offset on a quiet line, strobe present, strobe centring,
 // pattern pass on the DACs, strobe centring again, then a confirming frame that commits the word
 // alignment. A maintenance request runs the bounded retrain on the controller's known burst,
-// starting with a frame at the present codes that confirms or clears a strobe slip.
+// starting with a frame at the present codes that confirms or clears a strobe slip, then the
+// training from the offset step on; the pattern pass moves each DAC code a bounded step.
 // Every step has a cycle bound; a step that passes it ends training with train_err.
 module train_seq #(
   parameter int ZqBound      = 512,
@@ -52,6 +53,7 @@ module train_seq #(
   output logic       busy_o,
   output logic       trained_o,
   output logic       watch_o,
+  output logic       maint_o,        // the running steps are a retrain on the known burst
   output logic       burst_req_o,
   output logic       strobe_err_o,
   output logic       train_err_o,
@@ -89,13 +91,14 @@ module train_seq #(
   logic settled;
   assign settled = timer_q >= 14'd2;
 
-  // a two-bit shift on every bit, either way
+  // a two-bit shift on every bit, either way; the 8:16 pairing may also move by one 8-bit word
+  // when the slip carries rx_clk200 across a clk100 edge, so the shift counts modulo 8
   logic slip_seen;
   always_comb begin
     slip_seen = &bit_done_i;
     for (int b = 0; b < 8; b++) begin
-      slip_seen = slip_seen && (4'(found_i[b] - offset_i[b]) == 4'd2
-                                || 4'(found_i[b] - offset_i[b]) == 4'd14);
+      slip_seen = slip_seen && (3'(found_i[b] - offset_i[b]) == 3'd2
+                                || 3'(found_i[b] - offset_i[b]) == 3'd6);
     end
   end
 
@@ -168,6 +171,7 @@ module train_seq #(
           StepIdle, StepDone: begin
             if (train_i) begin
               busy_o       <= 1'b1;
+              maint_q      <= 1'b0;
               trained_o    <= 1'b0;
               strobe_err_o <= 1'b0;
               train_err_o  <= 1'b0;
@@ -278,14 +282,16 @@ module train_seq #(
             end
           end
 
-          // a frame at the present codes, before any code moves
+          // a frame at the present codes, before any code moves; then the quiet line, since the
+          // windows move with temperature
           StepSlipCheck: if (probe_done_i) begin
             slip_o         <= slip_seen;
             commit_o       <= 1'b1;
             ref_o          <= 1'b1;
-            centre_start_o <= 1'b1;
+            tx_mode_o      <= TxQuiet;
+            offset_start_o <= 1'b1;
             timer_q        <= '0;
-            step_q         <= StepCentre;
+            step_q         <= StepOffset;
           end
 
           default: step_q <= StepIdle;
@@ -296,5 +302,6 @@ module train_seq #(
 
   assign step_o  = step_q;
   assign watch_o = trained_o && step_q == StepDone;
+  assign maint_o = maint_q;
 
 endmodule

@@ -27,9 +27,11 @@ XP4 ofp snb ofn vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u 
 * equaliser on the gain stage, same one-shots
 XN74 g sp gr vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
 XP74 g snb gr vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
-* gain bit m2: 62 kohm across the loads
-XN5 ofp cal m2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
-XR5 m2 ofn vss rppd w=0.5u l=120u b=0 m=1
+* gain bit m2: 5.2 kohm from ofp to the mirror node, about twice ofp's own resistance, so cal=1
+* lowers the gain by 26 % at ff, where the logic sets it (23-31 % over the corners)
+XR5 ofp m2 vss rppd w=1u l=20u b=0 m=1
+* 4 um switch on the low-impedance side: 0.8 kohm on at ff (1.5 at tt) in series with the shunt
+XN5 m2 cal ofn vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u m=1
 * wire est. 30 um
 C1 ofp vss 3f
 C2 ofn vss 3f

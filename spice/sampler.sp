@@ -25,13 +25,17 @@ XN6 k4 q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u 
 .ends sampler_dff
 
 .subckt sampler qr qf d ck vdd vss
-* clock phases
+* clock phases, switching together: a skew between them opens one half of each gate alone and
+* widens the aperture (73.7 ps at ss with ckb one inverter ahead of ckd, 54.3 ps matched)
 * one gate per bit on the strobe net
-XN0 ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
-XP0 ckb ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
+XN0 ckb0 ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1
+XP0 ckb0 ck vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u m=1
 * drives four gate pairs
-XN1 ckd ckb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u m=1
-XP1 ckd ckb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u m=1
+XN1 ckd ckb0 vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u m=1
+XP1 ckd ckb0 vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u m=1
+* always-on pass gate, the inverter's size: ckb lags ckb0 by about ckd's inverter delay
+XN8 ckb vdd ckb0 vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u m=1
+XP8 ckb vss ckb0 vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u m=1
 Xr qr d ckd ckb vdd vss sampler_dff
 Xf qf d ckb ckd vdd vss sampler_dff
 * wire est. 20 um each

@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 
 # stand-ins: slow silicon with the specification's largest delay step (26 ps), fast with the
 # smallest (range 1.06 UI over 63 codes); latencies and ring counts move with speed, the counts
-# as the speed ring's runs give them (14 and 28 in 10 ns against 20 at tt)
+# as the speed ring's runs give them (116 and 225 in the logic's window against 164 at tt)
 STAND_IN = {
     "ss": {"delay_step_s": 26e-12, "latency_scale": 1.4, "cursor_scale": 0.93, "speed_scale": 0.7},
     "ff": {"delay_step_s": 10.5e-12, "latency_scale": 0.8, "cursor_scale": 1.06, "speed_scale": 1.4},

@@ -18,6 +18,7 @@ ADDR_DELAY, ADDR_SPEED, ADDR_FRAMES = 0x10, 0x14, 0x8C
 ADDR_DAC, ADDR_ERRORS, ADDR_FORCE_DAC = 0x20, 0x60, 0xA0
 TRAIN_LIMIT_CYCLES = 12_000
 MAINT_LIMIT_CYCLES = 10_240
+MAX_STEP = 2               # pattern_pass MaxStep: codes a retrain may move
 TRAFFIC_WORDS = 160
 MAX_LATENCY = 40
 
@@ -95,6 +96,13 @@ async def codes(apb):
     return dac, await apb.read(ADDR_DELAY)
 
 
+def outside_windows(lane, dac):
+    """Receivers whose code forces their latch on a quiet line, with the code and the model's window."""
+    windows = [lane.quiet_window(r) for r in range(9)]
+    return {r: (dac[r], windows[r]) for r in range(9)
+            if windows[r] is None or not windows[r][0] <= dac[r] <= windows[r][1]}
+
+
 async def trains_and_passes(dut, figures, seed=1, base_ps=6800, offsets=None, trace=None):
     lane, loop, apb = await bring_up(dut, figures, seed, base_ps)
     for receiver, mv in (offsets or {}).items():
@@ -108,6 +116,7 @@ async def trains_and_passes(dut, figures, seed=1, base_ps=6800, offsets=None, tr
     dut._log.info("trained in %d cycles, flags %s, step errors %04x, dac %s, delay %d, raw offsets %s mV",
                   cycles, state, step_err, dac, delay, [round(x, 1) for x in lane.offset_mv])
     assert state["trained"] == 1 and state["train_err"] == 0 and state["strobe_err"] == 0, state
+    assert not outside_windows(lane, dac), f"codes outside their quiet-line windows: {outside_windows(lane, dac)}"
     errors, bits, invalid, results = await traffic(dut)
     dut._log.info("traffic: %d errors in %d bits, %d invalid words, latencies %s", errors, bits, invalid,
                   [r[0] for r in results])
@@ -230,6 +239,52 @@ async def drift_retrain(dut):
     assert min(moved, ui_codes - moved) <= max(4.0, ui_codes / 8), "the delay code did not follow the drift"
 
 
+async def warms_and_retrains(dut, corner, seed, shift_codes):
+    """Every receiver's offset drifts in three equal steps by the quiet-line window's move from 25 to
+    100 C; after each step the periodic retrain moves each DAC code at most MAX_STEP codes, and every
+    code ends inside its window with the PRBS check passing."""
+    figures = corner_figures(corner)
+    step = figures["dac_step_mv"][0] if isinstance(figures["dac_step_mv"], list) else figures["dac_step_mv"]
+    lane, loop, apb, dac, delay = await trains_and_passes(dut, figures, seed=seed)
+    trained = dac
+    # a window moving down by n codes is an offset rising by n DAC steps
+    drift_mv = -shift_codes * step
+    for part in range(3):
+        for r in range(9):
+            lane.set_offset_mv(r, lane.offset_mv[r] + drift_mv / 3)
+        stale = outside_windows(lane, dac)
+        errors_before, _, _, _ = await traffic(dut)
+        cycles = await maintain(dut)
+        state = await flags(dut)
+        moved, delay = await codes(apb)
+        errors, bits, invalid, _ = await traffic(dut)
+        dut._log.info("drift %.2f mV: %d codes outside before the burst %s, %d errors; retrain %s cycles, "
+                      "dac %s -> %s, flags %s, %d errors in %d bits after", drift_mv * (part + 1) / 3, len(stale),
+                      stale, errors_before, cycles, dac, moved, state, errors, bits)
+        assert cycles is not None and cycles <= MAINT_LIMIT_CYCLES
+        assert state["trained"] == 1 and state["train_err"] == 0, state
+        assert all(abs(a - b) <= MAX_STEP for a, b in zip(dac, moved)), f"a code moved more than {MAX_STEP}"
+        assert not outside_windows(lane, moved), f"outside their windows: {outside_windows(lane, moved)}"
+        assert errors == 0 and invalid == 0, f"{errors} bit errors, {invalid} invalid words"
+        dac = moved
+    stale = outside_windows(lane, trained)
+    dut._log.info("at 100 C the codes trained at 25 C would leave %d receivers forced: %s", len(stale), stale)
+    followed = [b - a for a, b in zip(trained, dac)]
+    assert all(abs(move - shift_codes) <= 1.5 for move in followed), f"codes moved {followed}, windows {shift_codes}"
+
+
+@cocotb.test()
+async def warm_retrain_tt(dut):
+    """tt: the quiet-line window moves 2 codes down from 25 to 100 C (benches/rx_drift.sp)."""
+    await warms_and_retrains(dut, "tt", 9, -2.0)
+
+
+@cocotb.test()
+async def warm_retrain_ff(dut):
+    """ff: the window moves 2.5 codes down from 25 to 100 C (benches/rx_drift.sp)."""
+    await warms_and_retrains(dut, "ff", 10, -2.5)
+
+
 @cocotb.test()
 async def slow_delay_steps(dut):
     """The specification's largest delay step, 26 ps at ss: the coarse scan still finds the window."""
@@ -266,7 +321,7 @@ async def offsets_beyond_threshold(dut):
 async def register_force(dut):
     """Reset values of the register block, then every code forced through it and released."""
     lane, loop, apb = await bring_up(dut, corner_figures("tt"))
-    reset = {0x00: 0, 0x04: 0, 0x08: 0, 0x0C: 0x2020, 0x10: 0, 0x14: 0, 0x18: 1088, 0x1C: 0, 0x8C: 0,
+    reset = {0x00: 0, 0x04: 0, 0x08: 0, 0x0C: 0x2020, 0x10: 0, 0x14: 0, 0x18: 256, 0x1C: 0, 0x8C: 0,
              0x80: 0, 0x84: 0, 0x88: 0}
     reset.update({ADDR_DAC + 4 * r: 64 for r in range(9)})
     reset.update({ADDR_ERRORS + 4 * b: 0 for b in range(8)})

@@ -110,6 +110,49 @@ def test_an_offset_past_a_pulse_loses_one_polarity():
     assert [w[1:] for w, _ in got[1:]] == [w[1:] for w in sent[:-1]]
 
 
+# a forced receiver (window of the test figures: codes 60-68)
+
+@pytest.mark.parametrize("code", [56, 72])
+def test_a_forced_strobe_receiver_loses_edges_and_every_bit(code):
+    lane = lane_on()
+    lane.dac[8] = code
+    sent = words_of(9, 12)
+    got = run(lane, sent)
+    assert any(edges != 8 for _, edges in got)
+    assert all(w != s for (w, _), s in zip(got[1:], sent[:-1]))
+
+
+@pytest.mark.parametrize("code", [60, 68])
+def test_a_strobe_receiver_inside_its_window_keeps_every_edge(code):
+    lane = lane_on()
+    lane.dac[8] = code
+    sent = words_of(9, 12)
+    got = run(lane, sent)
+    assert all(edges == 8 for _, edges in got)
+    assert [w for w, _ in got[1:]] == sent[:-1]
+
+
+@pytest.mark.parametrize("code, good", [(56, False), (72, False), (60, True), (68, True)])
+def test_a_forced_data_receiver_flips_alternating_bits(code, good):
+    lane = lane_on()
+    lane.dac[2] = code
+    sent = [[0x55] * 8] * 12
+    got = [w for w, _ in run(lane, sent)[1:]]
+    assert all(w[:2] + w[3:] == s[:2] + s[3:] for w, s in zip(got, sent))
+    assert all((w[2] == s[2]) == good for w, s in zip(got, sent))
+
+
+def test_quiet_window_follows_the_offset():
+    lane = BitLane(figures())
+    assert lane.quiet_window(4) == (60, 68)
+    lane.set_offset_mv(4, 3.0)
+    assert lane.quiet_window(4) == (57, 65)
+    lane.set_offset_mv(4, -3.0)
+    assert lane.quiet_window(4) == (63, 71)
+    lane.set_offset_mv(4, 200.0)
+    assert lane.quiet_window(4) is None
+
+
 # held state
 
 def test_held_state_is_forced_past_the_quiet_threshold():
@@ -224,3 +267,71 @@ def test_from_json_reads_the_committed_corners():
     for path in sorted(CASES.glob("lane_figures_*.json")):
         lane = BitLane.from_json(path)
         assert "generator" in lane.figures and lane.speed_count() > 0
+
+
+# the gain bit's own figures (cal1)
+
+CAL1 = {"threshold_pulse_mv": 40.0, "threshold_static_mv": 8.0, "dac_step_mv": 2.0, "noise_mv": 0.001,
+        "pulse_offset_mv": 0.0, "static_offset_mv": -3.0, "latency_table": [[0.1, 4e-10], [50.0, 3e-10]]}
+
+
+def test_cal1_thresholds_follow_the_gain_bit():
+    lane = lane_on(cal1=CAL1)
+    sent = words_of(7, 6)
+    assert all(edges == 8 for _, edges in run(lane, sent))
+    lane.cal = 1
+    assert all(edges == 0 for _, edges in run(lane, sent))
+
+
+def test_cal1_latency_table_and_step_follow_the_gain_bit():
+    lane = BitLane(figures(cal1=CAL1))
+    assert lane.latency_s(50.0, 1) == pytest.approx(1e-10)
+    assert lane.latency_s(50.0, -1) == pytest.approx(1e-10)
+    lane.dac[0] = 66
+    assert lane.shift_mv(0) == pytest.approx(2.0)
+    lane.cal = 1
+    assert lane.latency_s(50.0, 1) == pytest.approx(3e-10)
+    assert lane.latency_s(50.0, -1) == pytest.approx(3e-10)
+    assert lane.shift_mv(0) == pytest.approx(4.0)
+
+
+def test_cal1_static_offset_moves_the_quiet_window():
+    # cal 0: 5 mV window, 1 mV step: codes 60-68; cal 1: 8 mV, 2 mV step, -3 mV offset: codes 62-69
+    lane = BitLane(figures(cal1=CAL1))
+    assert lane.quiet_window(0) == (60, 68)
+    lane.cal = 1
+    assert lane.quiet_window(0) == (62, 69)
+
+
+def test_cal1_forces_the_held_state_past_its_own_window():
+    lane = BitLane(figures(cal1=CAL1))
+    lane.cal = 1
+    held = []
+    for code in (70, 62, 61, 69, 70):
+        lane.dac[0] = code
+        held.append(lane.held_state(0))
+    assert held == [1, 1, 0, 0, 1]
+
+
+def test_figures_without_cal1_read_the_same_at_both_settings():
+    found = json.loads((CASES / "lane_figures_tt.json").read_text())
+    found.pop("cal1", None)
+    lane = BitLane(found)
+    at_zero = (lane._by_cal("threshold_pulse_mv"), lane.latency_s(5.0, -1), lane.shift_mv(0))
+    lane.cal = 1
+    assert (lane._by_cal("threshold_pulse_mv"), lane.latency_s(5.0, -1), lane.shift_mv(0)) == at_zero
+
+
+@pytest.mark.parametrize("change", ["not_a_dict", "nan", "backwards", "negative_alone"])
+def test_garbled_cal1_fails(change):
+    cal1 = dict(CAL1)
+    if change == "not_a_dict":
+        cal1 = [40.0]
+    elif change == "nan":
+        cal1["threshold_pulse_mv"] = float("nan")
+    elif change == "backwards":
+        cal1["latency_table"] = cal1["latency_table"][::-1]
+    else:
+        cal1["latency_table_neg"] = cal1.pop("latency_table")
+    with pytest.raises(ValueError):
+        BitLane(figures(cal1=cal1))

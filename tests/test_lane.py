@@ -182,11 +182,27 @@ def test_lane_deck_asks_ngspice_for_its_solver_counts_after_the_transient(tmp_pa
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "spice" / "sampler.sp").read_text() + (ROOT / "spice" / "rx_fe.sp").read_text())
     setting = types.SimpleNamespace(netlist=netlist)
-    codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 64, "delay_code": 13, "cal": 0, "module_units": 78}
+    codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 64, "dac_strobe_code": 62, "delay_code": 13, "cal": 0,
+             "module_units": 78}
     lines = lane.lane_body(setting, codes, [], 20e-9, ["v(cks)"]).split("\n")
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
     assert lines[tran + 1] == "rusage all"
     assert lines[tran + 2].startswith("wrdata ")
+
+
+def test_lane_deck_gives_each_receiver_its_own_dac_code(tmp_path):
+    import types
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "spice" / "sampler.sp").read_text() + (ROOT / "spice" / "rx_fe.sp").read_text())
+    setting = types.SimpleNamespace(netlist=netlist)
+    codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 65, "dac_strobe_code": 48, "delay_code": 13, "cal": 1,
+             "module_units": 78}
+    lines = lane.lane_body(setting, codes, [], 20e-9, ["v(cks)"]).split("\n")
+    data = next(line for line in lines if line.startswith("xrxd ")).split()
+    strobe = next(line for line in lines if line.startswith("xrxs ")).split()
+    # rxfront: q qb padp padn cal c0..c6 pu0..pu5 vdd vss, codes lsb first
+    assert data[6:13] == ["vcode", "0", "0", "0", "0", "0", "vcode"]
+    assert strobe[6:13] == ["0", "0", "0", "0", "vcode", "vcode", "0"]
 
 
 RX_STUB = """.subckt rx_fe q qb inp inn cal ofp ofn vdd vss

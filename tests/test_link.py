@@ -457,6 +457,16 @@ def test_ring_count_from_its_period():
         link.ring_count(time, np.full_like(time, 1.2), 1.2)
 
 
+def test_ring_count_of_the_divided_output_needs_the_long_run():
+    # the ss ring's 1456 MHz divided by 8: 116 edges in 640 ns, and too few edges in 12 ns to count
+    time = np.arange(0, 34e-9, 1e-12)
+    square = np.where(np.sin(2 * np.pi * 182.0e6 * time) > 0, 1.2, 0.0)
+    assert link.ring_count(time, square, 1.2) == 116
+    assert link.ring_count(time, np.where(np.sin(2 * np.pi * 364.0e6 * time) > 0, 1.2, 0.0), 1.2) == 232
+    with pytest.raises(link.ModelError):
+        link.ring_count(time[time < 12e-9], square[time < 12e-9], 1.2)
+
+
 def test_carry_code_and_the_levels_it_drops():
     assert link.carry_code(63, 64, 1) == 0 and link.carry_code(64, 63, -1) == 127
     assert link.carry_code(65, 66, 1) == 64
@@ -569,3 +579,243 @@ def test_aperture_width_fails_when_the_sweep_misses_or_clips():
         link.aperture_width(aperture_data(offsets, frozen=set(), slow={}), 2, len(offsets))
     with pytest.raises(link.ModelError):
         link.aperture_width(aperture_data(offsets, frozen={round(60e-12, 15)}, slow={}), 2, len(offsets))
+
+
+# receivers' raw offset from the mismatch samples
+
+HEADER = """.lib /kit/cornerMOSlv.lib mos_ss
+.lib /kit/cornerMOShv.lib mos_ss
+.lib /kit/cornerRES.lib res_bcs
+.lib /kit/cornerCAP.lib cap_bcs
+.lib /kit/cornerHBT.lib hbt_bcs
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=1
+.temp 0
+"""
+
+
+def test_mismatch_header_names_each_section_and_the_seed():
+    text = link.mismatch_header(HEADER, 7)
+    assert text.count("_mismatch") == 5
+    assert ".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n" in text and ".lib /kit/cornerRES.lib res_bcs_mismatch\n" in text
+    assert "dio_ss\n" in text and "dio_ss_mismatch" not in text
+    assert ".option seed=7\n" in text and "seed=1\n" not in text
+    assert link.mismatch_header(text, 7) == text
+
+
+def test_mismatch_header_adds_a_missing_seed():
+    assert link.mismatch_header(HEADER.replace(".option seed=1\n", ""), 3).endswith(".option seed=3\n")
+
+
+@pytest.mark.parametrize("text, seed", [(HEADER.replace("mos_ss", "nokit"), 1), (HEADER, 0), (HEADER, "2"),
+                                        (HEADER + ".option seed=4\n", 2)])
+def test_mismatch_header_refuses_garbled_input(text, seed):
+    with pytest.raises(ValueError):
+        link.mismatch_header(text, seed)
+
+
+def ramp_run(offset_v, step_v, window_v=3e-3, scale=0.97, lag_s=150e-12):
+    """A receiver with a dead band of +-window around -offset, moved by the code's step after the
+    plan's code change, on the plan's ramp seen at the gates (scaled), firing lag_s late."""
+    plan = link.offset_plan()
+    time = np.arange(0, plan["stop_s"], 2e-12)
+    ramp = scale * np.interp(time, *zip(*plan["points"]))
+    shift = ramp + offset_v + np.where(time > plan["code_at_s"], link.OFFSET_STEP_CODES * step_v, 0.0)
+    seen = np.interp(time - lag_s, time, shift)
+    q, state = np.zeros_like(time), 0
+    for k, level in enumerate(seen):
+        state = 1 if level > window_v else (0 if level < -window_v else state)
+        q[k] = state * 1.2
+    q = np.convolve(q, np.ones(10) / 10, mode="same")
+    q[-10:] = q[-11]
+    return plan, {"time": time, "v(q)": q, "v(x1.gp)": ramp / 2 + 0.85, "v(x1.gn)": -ramp / 2 + 0.85,
+                  "v(vdd)": np.full_like(time, 1.2)}
+
+
+@pytest.mark.parametrize("offset_mv", [6.0, -9.0, 0.0])
+def test_ramp_offset_known_answer(offset_mv):
+    plan, data = ramp_run(offset_mv * 1e-3, 1.5e-3)
+    found = link.ramp_offset(data, plan)
+    assert found["offset_v"] * 1e3 == pytest.approx(offset_mv, abs=0.1)
+    assert found["step_v"] * 1e3 == pytest.approx(1.5, rel=0.03)
+    assert found["offset_codes"] == pytest.approx(offset_mv / 1.5, abs=0.1)
+
+
+def test_ramp_offset_fails_past_the_ramp():
+    plan, data = ramp_run(60e-3, 1.5e-3)
+    with pytest.raises(link.ModelError):
+        link.ramp_offset(data, plan)
+
+
+def test_ramp_offset_fails_when_the_code_moves_the_wrong_way():
+    plan, data = ramp_run(2e-3, -1.5e-3)
+    with pytest.raises(link.ModelError):
+        link.ramp_offset(data, plan)
+
+
+@pytest.mark.parametrize("change", ["missing", "nan", "short"])
+def test_ramp_offset_refuses_garbled_input(change):
+    plan, data = ramp_run(2e-3, 1.5e-3)
+    if change == "missing":
+        del data["v(x1.gn)"]
+    elif change == "nan":
+        data["v(x1.gp)"][100] = np.nan
+    else:
+        data["v(x1.gp)"] = data["v(x1.gp)"][:-5]
+    with pytest.raises((KeyError, ValueError)):
+        link.ramp_offset(data, plan)
+
+
+def test_offset_plan_ramps_through_both_ends():
+    plan = link.offset_plan()
+    levels = [v for _, v in plan["points"]]
+    assert min(levels) == -link.OFFSET_SWING_V and max(levels) == link.OFFSET_SWING_V
+    assert [sense for sense, _, _ in plan["windows"]] == ["rise", "fall", "rise"]
+    assert plan["windows"][1][2] < plan["code_at_s"] < plan["windows"][2][1]
+
+
+def test_offset_sigma_known_answer():
+    # sd of +-1 code over four samples is sqrt(4/3); times the 2 mV step
+    assert link.offset_sigma_mv([1, -1, 1, -1], 2.0) == pytest.approx(2 * math.sqrt(4 / 3), rel=1e-9)
+    assert link.offset_sigma_mv([5, 3, 5, 3], 2.0) == pytest.approx(2 * math.sqrt(4 / 3), rel=1e-9)
+
+
+@pytest.mark.parametrize("codes, step", [([1.0, 2.0], 1.0), ([1.0, float("nan"), 2.0], 1.0), ([1, 2, 3], 0.0),
+                                         ([1, 2, 3], "x")])
+def test_offset_sigma_refuses_garbled_input(codes, step):
+    with pytest.raises(ValueError):
+        link.offset_sigma_mv(codes, step)
+
+
+# ZQ comparator's offset from the zq bench's trips
+
+def zq_phase(trips_mv):
+    """A zq.Model whose decision turns between codes 11 and 12, the inputs there set by each swap's trip."""
+    zq = link._zq()
+    codes = [10, 11, 12, 13]
+    decisions = {}
+    for swap, trip in enumerate(trips_mv):
+        for code, bit, dv in zip(codes, (0, 0, 1, 1), (trip - 3, trip - 1, trip + 1, trip + 3)):
+            decisions[(code, swap)] = (bit, dv)
+    return zq.Model(0, None, decisions, codes, None)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_zq_offset_known_answer(sign):
+    # shifts of 4 and 2 mV between swap high and swap low: a quarter of their sum
+    assert link.zq_offset_mv(zq_phase([0.0, sign * 4.0]), zq_phase([1.0, 1.0 + sign * 2.0])) == pytest.approx(sign * 1.5)
+
+
+def test_zq_offset_fails_when_a_decision_never_turns():
+    phase = zq_phase([0.0, 2.0])
+    for code in (12, 13):
+        phase.decisions[(code, 1)] = (0, 5.0)
+    with pytest.raises(link.ModelError):
+        link.zq_offset_mv(phase, zq_phase([0.0, 2.0]))
+
+
+def test_cal1_keys_hold_every_figure_the_lane_reads_by_cal():
+    from model import bitlane
+    assert set(bitlane.CAL1_NUMBERS) <= set(link.CAL_KEYS)
+    assert {"latency_table", "latency_table_neg"} <= set(link.CAL_KEYS)
+    with pytest.raises(ValueError):
+        link.cal_tag(2)
+    assert link.cal_tag(1) == "_cal1" and link.cal_tag(0) == ""
+
+
+def test_table_markdown_one_column_a_corner():
+    text = link.table_markdown({"ss_cold": {"pda_margin_mv": 12.345, "window_codes": [59, 67], "cal1": {"dac_step_mv": 2.5}},
+                                "ff_hot": {"pda_margin_mv": -3.0}})
+    lines = text.splitlines()
+    assert lines[0] == "| figure | ss_cold | ff_hot |" and len(lines) == 2 + len(link.TABLE)
+    assert "| PRBS7 pulse margin at module 8 (mV) | 12.3 | -3.0 |" in lines
+    assert "| quiet-line window (forcing codes) | 59-67 | - |" in lines
+    assert "| DAC step, cal 1 (mV) | 2.50 | - |" in lines
+    with pytest.raises(ValueError):
+        link.table_markdown({})
+
+
+class _Vdd:
+    vdd = 1.2
+
+
+def test_offset_body_ramps_the_offset_benchs_sources():
+    plan = link.offset_plan()
+    body = link.offset_body(_Vdd(), "model_offset_1", plan)
+    lines = body.split("\n")
+    vsp = [line for line in lines if line.startswith("vsp ")]
+    vsn = [line for line in lines if line.startswith("vsn ")]
+    assert len(vsp) == 1 and "{vdd-0.05}" in vsp[0] and "{vdd+0.05}" in vsp[0]
+    assert vsn[0].split()[4:] != vsp[0].split()[4:]
+    # code 64 steps to 72: only bit 3 moves
+    vc3 = next(line for line in lines if line.startswith("vc3 "))
+    assert vc3.startswith("vc3 c3s 0 pwl(0 0 ") and vc3.endswith("{vdd})")
+    assert next(line for line in lines if line.startswith("vc6 ")) == "vc6 c6s 0 pwl(0 {vdd})"
+    assert any(line.startswith(".ic v(x1.xp)") for line in lines)
+    assert "let probes" not in body and "wrdata model_offset_1.txt v(q) v(x1.gp) v(x1.gn) v(vdd)" in body
+
+
+def test_offset_body_fails_when_the_bench_lacks_a_source(monkeypatch):
+    lane = link._lane()
+    text = lane.reused_deck(link.ROOT / "benches" / "offset.sp")
+    monkeypatch.setattr(lane, "reused_deck", lambda path: text.replace("vsn srcn", "* vsn srcn"))
+    with pytest.raises(link.ModelError):
+        link.offset_body(_Vdd(), "model_offset_1", link.offset_plan())
+    monkeypatch.setattr(lane, "reused_deck", lambda path: text.split("\n.control")[0])
+    with pytest.raises(link.ModelError):
+        link.offset_body(_Vdd(), "model_offset_1", link.offset_plan())
+
+
+def receiver_case(gain=2.0, up=69, down=61):
+    """A receiver with a flat gain, a 4 mV-a-code node step, known test pulses and a gaussian pulse."""
+    freq = link.FREQ_HZ
+    sigma, at = 100e-12, 2e-9
+    shape = 2j * np.pi * freq * sigma * np.sqrt(2 * np.pi) * np.exp(-2 * (np.pi * sigma * freq) ** 2 - 2j * np.pi * freq * at)
+    height = 0.04
+    from model import channel
+    peak = float(np.max(channel.step_response(freq, height * shape, link.TIME_S)))
+    link_case = {"height_v": peak, "spectra": {"rise": height * shape, "fall": -height * shape}}
+    levels = lambda codes: [(code, gain * 0.002 * (code - 65)) for code in codes]
+    sweeps = {1: {"forcing_code": up, "levels": levels(range(65, up))},
+              -1: {"forcing_code": down, "levels": levels(range(65, down, -1))}}
+
+    def pulse(polarity, mv, latency_ps=None, role="test"):
+        return {"polarity": polarity, "amplitude": mv * 1e-3, "role": role, "detected": latency_ps is not None,
+                "latency_s": None if latency_ps is None else latency_ps * 1e-12}
+
+    pulses = [pulse(1, 60, 100, "set"), pulse(1, 8), pulse(1, 12, 300), pulse(1, 20, 200),
+              pulse(-1, 14), pulse(-1, 18, 300), pulse(-1, 30, 200)]
+    rx = {"gain": np.full(freq.size, gain + 0j), "onoise_v": 0.001 * gain / 2, "sweeps": sweeps, "pulses": pulses,
+          "pulse_code": 64}
+    return rx, link_case
+
+
+def test_receiver_figures_known_answer():
+    found, decision = link.receiver_figures(*receiver_case())
+    assert found["pulse_gain"] == pytest.approx(2.0, rel=2e-3)
+    assert found["dac_step_mv"] == pytest.approx(2.0, rel=2e-3)
+    assert found["threshold_static_mv"] == pytest.approx(8.0, rel=2e-3)
+    assert found["static_offset_mv"] == pytest.approx(-2.0, rel=2e-3)
+    assert (found["threshold_pos_mv"], found["threshold_neg_mv"]) == pytest.approx((10.0, 16.0))
+    assert found["threshold_pulse_mv"] == pytest.approx(13.0)
+    assert found["pulse_offset_mv"] == pytest.approx(3.0)
+    assert found["noise_mv"] == pytest.approx(0.5, rel=2e-3)
+    assert np.allclose(found["latency_table"], [[2.0, 300e-12], [10.0, 200e-12]], rtol=1e-9, atol=0)
+    assert np.allclose(found["latency_table_neg"], [[2.0, 300e-12], [14.0, 200e-12]], rtol=1e-9, atol=0)
+    assert found["window_codes"] == [61, 69]
+    assert np.max(decision["rise"]) == pytest.approx(0.04, rel=1e-2)
+
+
+def test_receiver_figures_refer_by_their_own_gain():
+    # half the gain halves the pulse gain and the node step alike: the pad-referred step stays
+    found, _ = link.receiver_figures(*receiver_case(gain=1.0))
+    assert found["pulse_gain"] == pytest.approx(1.0, rel=2e-3)
+    assert found["dac_step_mv"] == pytest.approx(2.0, rel=2e-3)
+
+
+def test_receiver_figures_fail_on_a_backwards_dac():
+    rx, link_case = receiver_case()
+    for sweep in rx["sweeps"].values():
+        sweep["levels"] = [(code, -level) for code, level in sweep["levels"]]
+    with pytest.raises(link.ModelError):
+        link.receiver_figures(rx, link_case)

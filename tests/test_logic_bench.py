@@ -146,7 +146,7 @@ def test_bench_module_holds_the_required_cases():
     assert len(names) >= 6
     for needed in ("corner_tt", "corner_ss", "corner_ff", "zq_unmeetable", "no_strobe", "strobe_slip",
                    "drift_retrain", "slow_delay_steps", "offset_near_end", "exact_2x_clocks",
-                   "offsets_beyond_threshold"):
+                   "offsets_beyond_threshold", "warm_retrain_tt", "warm_retrain_ff"):
         assert needed in names
 
 
@@ -211,3 +211,44 @@ def test_training_run_must_hold_one_passing_case(tmp_path):
     path.write_text("<testsuites><testsuite>")
     with pytest.raises(ElementTree.ParseError):
         train.passed(path)
+
+
+GOOD_CODES = {"drv_pd": 31, "term_pu": 30, "dac": [62, 63, 62, 62, 63, 62, 62, 62, 61], "delay": 13, "cal": 1,
+              "zq_err": 0, "strobe_err": 0, "train_err": 0, "cycles": 4514}
+
+
+def test_trained_codes_read_back(tmp_path):
+    from model import link
+
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps(GOOD_CODES))
+    codes = link.read_trained_codes(path)
+    assert codes["dac"][8] == 61 and codes["dac"][0] == 62 and codes["delay"] == 13 and codes["cal"] == 1
+
+
+@pytest.mark.parametrize("change", [{"train_err": 1}, {"strobe_err": 1}, {"zq_err": 1}, {"dac": [62] * 8},
+                                    {"dac": [62] * 8 + [128]}, {"delay": 64}, {"cal": 2}, {"drv_pd": -1},
+                                    {"delay": 13.0}])
+def test_trained_codes_refuse_a_failed_training_or_a_bad_code(tmp_path, change):
+    from model import link
+
+    path = tmp_path / "codes.json"
+    path.write_text(json.dumps({**GOOD_CODES, **change}))
+    with pytest.raises(link.ModelError):
+        link.read_trained_codes(path)
+
+
+def test_trained_codes_refuse_a_missing_or_garbled_file(tmp_path):
+    from model import link
+
+    with pytest.raises(link.ModelError):
+        link.read_trained_codes(tmp_path / "none.json")
+    path = tmp_path / "codes.json"
+    path.write_text('{"dac": [62, 63')
+    with pytest.raises(link.ModelError):
+        link.read_trained_codes(path)
+    codes = dict(GOOD_CODES)
+    del codes["delay"]
+    path.write_text(json.dumps(codes))
+    with pytest.raises(link.ModelError):
+        link.read_trained_codes(path)

@@ -145,12 +145,10 @@ def test_sampled_bits_need_two_edges():
         strobe.sampled_bits(time, np.zeros(time.size), np.zeros(time.size), np.zeros(time.size), 1.2, 0, 3e-9)
 
 
-def probe_record(sent, shift_bits, vdd=1.2, flip=None):
-    """Strobe edges on the bit grid plus a third of a UI, each flop showing the bit its edge took."""
-    counted_s, stop_s = strobe.run_span_s()
-    time = np.arange(0, stop_s + 2 * UI, 2e-12)
+def tap_record(sent, shift_bits, vdd, time, phase_s, flip=None):
+    """A strobe tap whose edges sit on the bit grid plus phase_s, each flop showing the bit its edge took."""
     count = int((time[-1] - strobe.STROBE_START_S) / UI) - 1
-    edges = strobe.STROBE_START_S + UI / 3 + UI * np.arange(count)
+    edges = strobe.STROBE_START_S + phase_s + UI * np.arange(count)
     rising, falling = np.zeros(time.size), np.zeros(time.size)
     for k, at in enumerate(edges):
         bit = sent[k - shift_bits] if 0 <= k - shift_bits < len(sent) else 0
@@ -158,24 +156,55 @@ def probe_record(sent, shift_bits, vdd=1.2, flip=None):
             bit = 1 - bit
         target = rising if k % 2 == 0 else falling
         target[(time >= at + 50e-12) & (time < at + 2 * UI)] = bit * vdd
-    return {"time": time, "ck": square(time, edges, 0, vdd), "qr": rising, "qf": falling}
+    return square(time, edges, 0, vdd), rising, falling
 
 
-def test_judge_counts_no_error_on_a_clean_record_and_reads_its_phase():
+def probe_record(sent, shift_bits, vdd=1.2, flip=None, far_flip=None, far_phase_s=UI / 3 + 3e-12):
+    """Both bits' taps: the nearest at a third of a UI, the farthest 3 ps later unless told."""
+    _, stop_s = strobe.run_span_s()
+    time = np.arange(0, stop_s + 2 * UI, 2e-12)
+    record = {"time": time}
+    for bit, phase_s, wrong in (("near", UI / 3, flip), ("far", far_phase_s, far_flip)):
+        tap, rising, falling = strobe.BITS[bit]
+        record[tap], record[rising], record[falling] = tap_record(sent, shift_bits, vdd, time, phase_s, wrong)
+    return record
+
+
+def test_judge_counts_no_error_on_a_clean_record_and_reads_each_bits_phase():
     result = strobe.judge_probe(probe_record(list(strobe.data_pattern()), 1), 1.2)
-    assert result["errors"] == 0
-    assert result["phase_s"] == pytest.approx(UI / 3, abs=1e-12)
+    assert (result["errors"], result["near"]["errors"], result["far"]["errors"]) == (0, 0, 0)
+    assert result["near"]["phase_s"] == pytest.approx(UI / 3, abs=1e-12)
+    assert result["far"]["phase_s"] == pytest.approx(UI / 3 + 3e-12, abs=1e-12)
 
 
-def test_judge_counts_a_wrong_counted_bit():
-    record = probe_record(list(strobe.data_pattern()), 1, flip=strobe.LEAD_BITS + 5)
-    assert strobe.judge_probe(record, 1.2)["errors"] == 1
+@pytest.mark.parametrize("flip, far_flip, near_errors, far_errors", [(strobe.LEAD_BITS + 5, None, 1, 0),
+                                                                      (None, strobe.LEAD_BITS + 5, 0, 1)])
+def test_judge_counts_a_wrong_counted_bit_against_its_own_bit(flip, far_flip, near_errors, far_errors):
+    record = probe_record(list(strobe.data_pattern()), 1, flip=flip, far_flip=far_flip)
+    result = strobe.judge_probe(record, 1.2)
+    assert (result["near"]["errors"], result["far"]["errors"], result["errors"]) == (near_errors, far_errors, 1)
 
 
-def test_judge_counts_the_flops_swapped_as_errors():
+@pytest.mark.parametrize("bit", ["near", "far"])
+def test_judge_counts_the_flops_swapped_as_errors(bit):
     record = probe_record(list(strobe.data_pattern()), 1)
-    record["qr"], record["qf"] = record["qf"], record["qr"]
-    assert strobe.judge_probe(record, 1.2)["errors"] > 0
+    _, rising, falling = strobe.BITS[bit]
+    record[rising], record[falling] = record[falling], record[rising]
+    result = strobe.judge_probe(record, 1.2)
+    other = "far" if bit == "near" else "near"
+    assert result[bit]["errors"] > 0 and result[other]["errors"] == 0
+
+
+def test_judge_needs_the_far_taps_vectors():
+    record = probe_record(list(strobe.data_pattern()), 1)
+    del record["ckf"]
+    with pytest.raises(KeyError):
+        strobe.judge_probe(record, 1.2)
+
+
+def test_probe_vectors_hold_every_bits_tap_and_flops():
+    assert all(name in strobe.PROBE_VECTORS for vectors in strobe.BITS.values() for name in vectors)
+    assert strobe.STAND_INS + len(strobe.BITS) == 8
 
 
 def test_counted_bits_hold_the_densest_toggling_and_both_longest_runs():
@@ -291,6 +320,82 @@ def test_figures_need_every_name():
     assert found == {"pin_ratio": 0.498, "pulse_rise_mv": 51.2}
     with pytest.raises(strobe.SimulationFailed):
         strobe.need(found, ["pin_ratio", "pulse_fall_mv"], "strobe_channel.sp")
+
+
+# each bit's window and the worse bit
+
+def test_bit_window_walks_out_while_its_bit_passes():
+    assert strobe.bit_window(banded(5, 31), 18, 7, 29, True, True) == (5, 31, True, True)
+    assert strobe.bit_window(banded(7, 29), 18, 7, 29, True, True) == (7, 29, True, True)
+
+
+def test_bit_window_keeps_a_cut_side_cut_and_cuts_a_side_that_reaches_an_end():
+    assert strobe.bit_window(banded(0, 40), 30, 20, 40, False, True) == (20, 40, False, True)
+    assert strobe.bit_window(banded(0, 40), 20, 2, 38, True, True) == (0, 40, False, True)
+    assert strobe.bit_window(banded(10, 63), 40, 12, 62, True, True) == (10, 63, True, False)
+
+
+def test_bit_window_refuses_a_bit_that_fails_at_the_trained_code():
+    with pytest.raises(ValueError):
+        strobe.bit_window(banded(0, 10), 18, 7, 29, True, True)
+
+
+@pytest.mark.parametrize("margins, expected", [({"near": 100e-12, "far": 130e-12}, ("near", 100e-12)),
+                                               ({"far": 130e-12, "near": 100e-12}, ("near", 100e-12)),
+                                               ({"near": 130e-12, "far": 100e-12}, ("far", 100e-12)),
+                                               ({"far": 100e-12, "near": 130e-12}, ("far", 100e-12)),
+                                               ({"near": 90e-12, "far": 90e-12}, ("near", 90e-12))])
+def test_worse_bit_is_the_smaller_margin_in_either_order(margins, expected):
+    assert strobe.worse_bit(margins) == expected
+
+
+def test_worse_bit_needs_a_margin():
+    with pytest.raises(ValueError):
+        strobe.worse_bit({})
+
+
+class TwoBitProber(strobe.Prober):
+    """Each bit passes inside its own band; its strobe delay is 15 ps a code, the far bit's 3 ps later."""
+
+    def __init__(self, near, far):
+        self.results, self.jobs, self.runs, self.bands = {}, 1, [], {"near": near, "far": far}
+
+    def __call__(self, code):
+        if code not in self.results:
+            self.runs.append(code)
+            result = {}
+            for bit, (low, high) in self.bands.items():
+                delay = code * 15e-12 + (3e-12 if bit == "far" else 0.0)
+                result[bit] = {"errors": 0 if low <= code <= high else 2, "phase_s": delay % UI}
+            result["errors"] = sum(result[bit]["errors"] for bit in strobe.BITS)
+            self.results[code] = result
+        return self.results[code]
+
+
+@pytest.mark.parametrize("near, far, worse, worse_codes, other_codes", [((7, 29), (5, 31), "near", 11, 13),
+                                                                      ((5, 31), (7, 29), "far", 11, 13)])
+def test_bit_margins_take_each_bits_own_edges_and_pick_the_worse(near, far, worse, worse_codes, other_codes):
+    prober = TwoBitProber(near, far)
+    found = strobe.centre_search(prober.passes, ahead=prober.ahead)
+    assert (found["lo_pass"], found["hi_pass"], found["code"]) == (7, 29, 18)
+    per_bit = strobe.bit_margins(prober, found)
+    assert (per_bit["near"]["low"], per_bit["near"]["high"]) == near
+    assert (per_bit["far"]["low"], per_bit["far"]["high"]) == far
+    other = "far" if worse == "near" else "near"
+    assert per_bit[worse]["margin_s"] == pytest.approx(worse_codes * 15e-12, abs=1e-15)
+    assert per_bit[other]["margin_s"] == pytest.approx(other_codes * 15e-12, abs=1e-15)
+    name, margin = strobe.worse_bit({bit: own["margin_s"] for bit, own in per_bit.items()})
+    assert (name, margin) == (worse, pytest.approx(worse_codes * 15e-12, abs=1e-15))
+    # the wider bit's own edges take a probe each beyond the search's
+    assert sorted(set(prober.runs) - set(range(0, 63, 2)) - {7, 29}) == sorted({near[0], near[1], far[0], far[1]} - {7, 29})
+
+
+def test_bit_margins_measure_the_far_bit_on_its_own_strobe_delay():
+    prober = TwoBitProber((7, 29), (7, 29))
+    found = strobe.centre_search(prober.passes, ahead=prober.ahead)
+    per_bit = strobe.bit_margins(prober, found)
+    assert per_bit["far"]["delay"][18] - per_bit["far"]["delay"][0] == pytest.approx(18 * 15e-12, abs=1e-15)
+    assert per_bit["near"]["early_s"] == pytest.approx(per_bit["far"]["early_s"], abs=1e-15)
 
 
 class FakeProber(strobe.Prober):

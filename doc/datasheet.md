@@ -28,7 +28,7 @@ lane.
 | `strobe_dist` | ck in vdd vss | strobe buffer across eight bits |
 | `sampler` | qr qf d ck vdd vss | flops on the rising and falling strobe edges |
 | `deser` | w0..w7 clk200r qr qf ck rstn vdd vss | 2:8 deserialiser on four 200 MHz phases of a Johnson counter clocked by the strobe, keeper-free latches refreshed every word, each with a reset device that gives q a DC path; w0..w7 are valid around clk200r's rising edge |
-| `speed_ring` | osc en vdd vss | NAND and six inverters; its rising edges, counted by the logic over 64 clk100 cycles, set the gain bit |
+| `speed_ring` | osc en vdd vss | NAND and six inverters, then a divide-by-8 of three static toggle flops; the divided output's rising edges, counted by the logic over 64 clk100 cycles, set the gain bit |
 
 ## Block figures
 
@@ -58,7 +58,7 @@ lane.
 | receiver latency, pulse peak to q (ps) | 328 | not measured | 132 | `benches/detect.sp` |
 | receiver and DAC supply current at code 64 (uA) | 1169 | 646 | 2261 | `benches/rx_op.sp` |
 | smallest saturation margin in the amplifier (mV) | 31 | 24 | 13 | `benches/rx_op.sp` |
-| speed ring, rising edges in 10 ns (MHz) | 20 (2054) | 14 (1456) | 28 (2818) | `benches/speed_ring.sp` |
+| speed ring, divided rising edges in 640 ns (ring MHz) | 164 (2054) | 116 (1456) | 225 (2816) | `benches/speed_ring.sp` |
 | delay line range (UI) | 1.540 | 2.318 | 1.048 | `benches/delay.sp` |
 | delay line largest step (ps) | 15.9 | 25.3 | 11.4 | `benches/delay.sp` |
 | match against delay line at code 0 (ps) | −6.1 | −7.8 | −4.9 | `benches/dly_load.sp` |
@@ -99,6 +99,22 @@ measured on transistors at those codes. The search keeps the last code on the we
 resistance sits up to one step (1-2.4 %) above 50 ohm. A resistor that no code can meet ends in `zq_err`
 with the last good code kept. Figures of the tt, ss and ff columns come from `signoff sim` of the `zq`
 bench; the crossed-corner columns from `benches/zq.py --corner NAME` outside sign-off (schematic).
+
+The gain bit `cal` lowers the receiver's gain on fast silicon: 5.2 kohm of rppd across the amplifier's
+output, switched at the mirror node. The logic sets it from the speed ring's count (divided by 8, rising
+edges over 64 clk100 cycles) against SPEED_THR. Its reset value, 256, lies above the ff count (225), so
+every specified corner keeps cal 0: with cal 1 at ff the 300 ps threshold would rise from 7.9 to 10.5 mV,
+into the 9-11 mV design point, but the lane at ff then fails (14 errors in 254 bits, bits one UI after an
+opposite edge; hand runs of `benches/lane.py` at the logic's codes, cal 0 and 1). The register lets
+software set it. Figures from hand runs of `benches/gain_bit.sp` and `benches/speed_ring.sp`
+(schematic), outside sign-off:
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| amplifier gain at 1 GHz, cal 0 / 1 | 6.01 / 4.53 | 4.93 / 3.79 | 6.38 / 4.93 | 4.47 / 3.52 | 5.28 / 4.25 |
+| 300 ps pulse threshold, cal 0 / 1 (mV) | 15.4 / 19.5 | 33.8 / 37.1 | 7.9 / 10.5 | above 96 / 63.8 | 10.1 / 11.6 |
+| static threshold, half window, cal 0 / 1 (mV) | 2.74 / 3.41 | 3.84 / 5.60 | 2.24 / 2.98 | 6.40 / 7.80 | 2.42 / 3.08 |
+| divided ring count in 640 ns; cal set | 164; 0 | 116; 0 | 225; 0 | 118; 0 | 181; 0 |
 
 ## Logic
 
@@ -164,7 +180,7 @@ must give the slice known bursts:
 | 0x0C | ZQ | RO | 0x2020 | [5:0] term_pu, [13:8] drv_pd |
 | 0x10 | DELAY | RO | 0 | [5:0] strobe delay code |
 | 0x14 | SPEED | RO | 0 | [11:0] ring count |
-| 0x18 | SPEED_THR | RW | 1088 | [11:0] count from which cal is set (17 in 10 ns) |
+| 0x18 | SPEED_THR | RW | 256 | [11:0] count from which cal is set (divided ring edges in 640 ns; above ff's 225, so cal stays 0 at every specified corner) |
 | 0x1C | ALIGN | RO | 0 | 4 bits of word alignment per data bit |
 | 0x20 + 4r | DAC0-DAC8 | RO | 64 | [6:0] DAC code; r = 8 is the strobe |
 | 0x60 + 4b | ERR0-ERR7 | RO | 0 | [15:0] PRBS7 test-mode errors, saturating |
@@ -307,7 +323,7 @@ ss_cold (ss MOS, 0 °C, 1.14 V, bcs passives), ss_cold_wcs (the same with wcs pa
 | rx_fe | `benches/rx_op.sp` | amplifier gm (mS) | | 2.26 | 2.26 | 5.88 | 5.88 |
 | rx_dac | `benches/dac.sp` | largest step (mV) | <= 4 | 1.62 | 1.62 | 1.46 | 1.46 |
 | rx_dac | `benches/dac.sp` | range at codes 127 / 0 (mV) | >= ±75 | +89 / −90 | +89 / −90 | +75.0 / −76.5 | +75.0 / −76.5 |
-| speed_ring | `benches/speed_ring.sp` | rising edges in 10 ns | | 14 | 14 | 22 | 22 |
+| speed_ring | `benches/speed_ring.sp` | divided rising edges in 640 ns (cal set from 256) | | 118 | 118 | 181 | 181 |
 | dly_line | `benches/delay.sp` | range (UI) / largest step (ps) | >= 1 / <= 26 | 2.033 / 22.5 | 2.275 / 24.3 | 1.470 / 16.8 | 1.310 / 14.3 |
 | channel | `benches/channel.sp` | loss to coupler 8 (dB) | 4 (locked corners) | 3.53 | 4.33 | 5.02 | 4.22 |
 | channel | `benches/channel.sp` | pulse at module 8, 150 ps edge (mV) | | 30.3 | 36.3 | 46.7 | 39.1 |

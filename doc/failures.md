@@ -168,6 +168,47 @@ latency at tt 328 ps (267).
 **First speed ring too coarse.** Twelve inverters ran at 1.18 GHz, a count of 11 in 10 ns, too few to
 split the corners. Six inverters and a NAND give 20 at tt, 14 at ss and ss_cold, 22 at ff_hot and 28 at ff.
 
+**Gain bit worth nothing.** 62 kohm across a node of 1-2 kohm moved the static threshold by 0 %. The bit
+is now 5.2 kohm of rppd switched at the mirror node: the gain at 1 GHz falls 20-25 % at every corner.
+Its switch was first sized for under 0.6 kohm but measures 0.8 kohm at ff and 2.5 kohm at ss, since its
+source sits at 0.55 V; the step was sized with the switch included.
+
+**Prescaler's operating point failed at ss.** With the ring stopped, each static toggle flop held a
+bistable keeper loop, and the transient's operating point ended in 'timestep too small'. `en` low now
+clears each stage through a 0.5 um NMOS at the node its keeper holds, so the stopped state has one
+solution.
+
+**Gain-bit bench started measured.** `vector(2)` in ngspice holds 0 and 1, so the bench's 'found' flag
+began set; `0 * vector(2)` starts it clear. No figure had been taken from it.
+
+**Receiver too slow for one-UI pulses at ss_cold.** The link model at ss MOS, 0 C, 1.14 V stops: a
+negative pulse 1 UI after a positive one changes the state 560 ps after its peak, and the amplifier's
+dead time at the locked ss corner is already one UI (625 ps). Cause: the bias that follows vdd - V_SG
+(rx_bias). No fix landed; it stands in `signoff/pending` under rx_bias.
+
+## Sampler and strobe
+
+**Strobe buffer edges too slow.** The two-stage strobe_dist buffer (2 then 10 fingers, fanout about 5)
+gave 79.7, 108.4 and 61.0 ps edges at tt, ss and ff against its own 60 ps. Four stages of 2, 4, 10 and 24
+fingers (fanout about 2.5) give 40, 54 and 31 ps at the near tap, at the cost of about 40 ps more delay
+at ss; the strobe window moved 2-3 codes lower.
+
+**Wire resistance refused by sign-off.** The kit's `Rparasitic` element has no subcircuit that the
+sign-off netlist accepts, so the strobe wire's eight segments are plain resistors (metal3, 0.088 ohm a
+square, 5.28 ohm a segment) with the metal's temperature coefficient, each a commented estimate.
+
+**A measured vector hid a node.** In `benches/dly_load.sp` a `meas` result named `ckf` shadowed `v(ckf)`
+and printed nonsense; measured vectors now carry names of their own.
+
+
+**Aperture wider than its budget at ss.** The sampling budget gives the sampler 60 ps at ss; the model's
+aperture run (data edges swept 5 ps a period across the clock, 10 % clock-to-output push-out) read 73.7 ps
+at ss, 43.6 at tt and 34.3 at ff. Cause: each transmission gate took its two phases from two inverters in
+series, so for about one inverter delay only the PMOS half of the master's gate was on. ckb now passes an
+always-on gate the size of ckd's inverter, so both phases switch together: 54.3 ps at ss, 54.4 at ss_cold,
+33.8 at tt, 22.2 at ff, with the strobe net still loaded by one inverter a bit; `benches/rx_dig.sp` compares 96
+bits with 0 errors at ss and ss_cold.
+
 ## Calibration
 
 **Comparator trip 12 mV off in both swap settings.** The latch's kickback met unequal source impedances
@@ -206,6 +247,28 @@ the transmit gear and the PRBS checker use generate loops.
 **Bench glue saw a stale comparator.** The bench evaluated the ZQ comparator only when a code changed, so
 a resistor changed after the start was never seen. It is evaluated every cycle now.
 
+**Pattern pass outside the quiet-line window.** The pattern pass searched codes 0-127 and centred
+between the codes where pulses are lost, 3-4 mV from the quiet-line window's middle at tt and ff; at ff
+the strobe receiver's code came to 48 (window 61-65), and with the model mended below still to 60
+(window 62-64), where its latch fires on a quiet line. It now searches only inside the window that offset
+training found, and keeps the middle of the codes that both hold a quiet line and pass the frames.
+
+**Retraining never measured the quiet-line window again.** The windows move 2-2.5 codes from 25 to
+100 C (`benches/rx_drift.sp`), so a retrain on pulses alone could leave a code forced. A retrain now
+re-runs the offset step on a parked line, then the pattern pass with each code moving at most two codes.
+
+**Slip not confirmed when the pairing moved too.** The slip check accepted only a shift of 2 or 14 bits in
+the 16-bit alignment. With the model built from block runs (raw offset sigma 8.7 mV in place of the 4 mV
+estimate) the dropped strobe pulse carried rx_clk200 across a clk100 edge and the 8:16 pairing moved by one
+8-bit word: the frame found a shift of 6, the retrain realigned the words, but `strobe_slip` stayed low.
+A two-bit shift now counts modulo 8 (2 or 6).
+
+**Gain bit breaks one-UI pulses at ff.** With cal 1, which the first threshold (203) set at ff, the lane at
+the logic's codes compared 254 bits with 14 errors, each a bit one UI after an opposite edge or a late
+rise after a run; the same codes with cal 0 give 0 errors. The model's cal-1 figures carry no dead
+times, so the bit-level lane trained at cal 1 without complaint. SPEED_THR is now 256, above the ff count,
+and every specified corner keeps cal 0; the bit's recovery at cal 1 stays open (`gain_bit_speed`).
+
 ## Model
 
 **Noise 25 times too high.** The square root of `onoise_total` was taken, which ngspice already gives in
@@ -223,6 +286,10 @@ detected, because the positive threshold lies at 8 %. They start at 4 %.
 
 **Pulse runs at twice the cost.** A PWL sample every 10 ps made every sample a breakpoint; samples every
 25 ps halved the run.
+
+**Model passed a forced receiver.** A latch forced by its code fired only at the start of a UI, and a
+strobe has no quiet UIs, so a strobe receiver outside its window lost no edge in the bit-level lane. A
+forced latch now fires again as soon as it and the amplifier re-arm.
 
 ## Lane
 
