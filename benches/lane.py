@@ -348,9 +348,10 @@ def zq_codes(setting):
 
 
 def model_figures(setting):
-    """The link model's figures from its own block runs at this corner (model/link.py)."""
+    """The link model's figures from its own block runs at this corner (model/link.py); no mismatch
+    samples, since the lane's receivers carry none and the logic trains them with none."""
     from model import link
-    figures, _ = link.run(setting, cal=0)
+    figures, _ = link.run(setting, cal=0, seeds=())
     return figures
 
 

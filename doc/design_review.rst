@@ -142,12 +142,14 @@ Second review
    * - S5
      - The benches load the shared strobe with one bit's sampler instead of eight, so its edges and the
        energy share are optimistic.
-     - fixed in part
-     - ``strobe_dist`` carries the strobe across eight bits with an estimated wire, and the lane and
-       delay benches load it with eight samplers and the deserialiser (in the lane, the other seven
-       samplers are one copy with every device's m times seven).
-     - ``benches/lane.py`` and ``benches/delay.sp``; the margin at the nearest and farthest bits is
-       ``strobe_bits`` in ``signoff/pending``.
+     - fixed
+     - ``strobe_dist`` carries the strobe across eight bits on an eight-segment RC ladder of estimated
+       wire with a near and a far tap; the lane, delay and strobe benches load it with eight samplers
+       and the deserialiser (stand-ins as one copy with every device's m multiplied, on the far tap).
+       The far tap lags the near one by 1.9-2.6 ps.
+     - ``benches/strobe.py`` measures the margin at the nearest and the farthest bit in the same
+       probes (``strobe.margin_near_ui``, ``strobe.margin_far_ui``); ``benches/dly_load.sp``;
+       ``benches/lane.py``.
 
 Review of the first lane
 ------------------------
@@ -173,10 +175,13 @@ Review of the first lane
        and ``rx_bias`` in ``signoff/pending``.
    * - T2
      - The trained code leaves its quiet-line window as the die warms from 25 to 100 C.
-     - open
-     - Measured: the window moves 2-2.5 codes at tt and ff and leaves the trained code; it holds at
-       ss and ss_cold. The logic retrains the DACs on a known burst every 100 ms.
-     - ``benches/rx_drift.sp`` (trim at 25 and 100 C on the same silicon); ``rx_drift`` in
+     - fixed by retraining in use; threshold open
+     - Measured: the window moves 2-2.5 codes at tt and ff and leaves the code trained at 25 C. Every
+       known burst now finds the quiet-line windows again on a parked line, and the pattern pass moves
+       each code at most two codes, inside its window. The static threshold stays at 2.2-5.7 mV against
+       the 9-11 mV design point (with T1).
+     - ``benches/rx_drift.sp`` (the retrained code at 100 C holds its window at tt and ff);
+       ``benches/logic.py`` cases ``warm_retrain_tt`` and ``warm_retrain_ff``; ``rx_drift`` in
        ``signoff/pending``.
    * - T3
      - The detect bench steps the code at the pulse phase and kicks the AC-coupled gates.
@@ -230,12 +235,14 @@ Review of the first lane
    * - T10-T12
      - Held gm stops at the input pair: the DAC unit, the gain stage and the gate bias still follow
        vdd, and the gain bit is worth about 3 %.
-     - open
+     - open (gain bit sized)
      - Measured on the receiver as landed: DAC steps 1.46-1.65 mV and range at least +-75 mV at all
-       seven corners (just +75.0 / -76.5 at ff_hot); the gain bit moves the static threshold by 0 %.
-       The speed ring and its count are built; the bit's size waits for the held bias.
-     - ``benches/dac.sp`` and ``benches/speed_ring.sp`` at the locked and crossed corners;
-       ``rx_bias`` and ``gain_bit_speed`` in ``signoff/pending``.
+       seven corners (just +75.0 / -76.5 at ff_hot). The gain bit is now 5.2 kohm across the
+       amplifier's output (gain -20 to -25 % at 1 GHz at every corner), and the speed ring's count runs
+       through a divide-by-8; but with cal 1 at ff the lane misses pulses one UI apart, so the count's
+       threshold keeps cal 0 at every specified corner until the held bias lands.
+     - ``benches/dac.sp``, ``benches/gain_bit.sp`` and ``benches/speed_ring.sp`` at the locked and
+       crossed corners; ``rx_bias`` and ``gain_bit_speed`` in ``signoff/pending``.
    * - T13
      - Retraining and slip confirmation need conditions that live traffic does not give.
      - fixed

@@ -1354,19 +1354,19 @@ def link_figures(figures, decision, pads):
     rising, falling = figures["cursors_mv"], figures["cursors_neg_mv"]
     pda = peak_distortion(rising, falling, figures["precursors_mv"], figures["precursors_neg_mv"])
     residual = figures["dac_step_mv"] / 2
-    # the logic's training centres the code between the pulse thresholds; the quiet-line window's
-    # middle (the lane bench's own search) is given beside it
+    # the logic's pattern pass keeps each code inside its quiet-line window, whose middle it takes;
+    # the code centred between the pulse thresholds (the first plan's rule) is given beside it
     gap = abs(figures["pulse_offset_mv"] - figures["static_offset_mv"])
-    sides = voltage_sides(figures, pda, "pulses")
+    sides = voltage_sides(figures, pda, "quiet")
     deterministic = min(sides.values())
     margin = deterministic - residual - Q_BUDGET * figures["noise_mv"]
-    quiet_margin = min(voltage_sides(figures, pda, "quiet").values()) - residual - Q_BUDGET * figures["noise_mv"]
+    pulse_margin = min(voltage_sides(figures, pda, "pulses").values()) - residual - Q_BUDGET * figures["noise_mv"]
     strobe = min(strobe_height_mv(rising, falling), strobe_height_mv(falling, rising))
     half, half_net, terms = timing_budget(figures, pda["worst"], pda["best"], strobe)
     bits = measure.prbs7(127)
     levels, needs, runs = prbs_decisions(bits, rising, falling, figures["precursors_mv"], figures["precursors_neg_mv"])
-    ber = ber_log10(figures, levels, needs, runs, half, strobe)
-    ber_quiet = ber_log10(figures, levels, needs, runs, half, strobe, centre="quiet")
+    ber = ber_log10(figures, levels, needs, runs, half, strobe, centre="quiet")
+    ber_pulses = ber_log10(figures, levels, needs, runs, half, strobe, centre="pulses")
 
     # the PRBS7 pulse margin on the model's own pad waveform, measured as on the lane's
     lead = 16
@@ -1388,19 +1388,19 @@ def link_figures(figures, decision, pads):
         "strobe_pulse_mv": strobe, "timing_half_window_s": half, "timing_margin_ui": half_net / UI_S,
         **{f"timing_{key}": value for key, value in terms.items()},
         "ber_log10": ber, "pda_margin_mv": pda_margin,
-        "margin_quiet_centre_mv": quiet_margin, "ber_quiet_centre_log10": ber_quiet,
+        "margin_pulse_centre_mv": pulse_margin, "ber_pulse_centre_log10": ber_pulses,
         "prbs_smallest_peak_mv": min(p * v for _, p, v in peaks) * 1e3,
         "ripple_mv": ripple * 1e3, "q_budget": Q_BUDGET, "realign_bits": REALIGN_BITS,
     }
 
 
 PRINTED = [
-    ("margin_mv", "worst-case voltage margin at the decision, pad-referred, code trained between the pulse thresholds, less half a DAC step and 7 sigma of noise"),
+    ("margin_mv", "worst-case voltage margin at the decision, pad-referred, code trained to the quiet-line window's middle as the logic does, less half a DAC step and 7 sigma of noise"),
     ("timing_margin_ui", "strobe-to-data half window left at the sampler, less Q sigma of jitter"),
     ("ber_log10", "log10 bit error rate estimate over PRBS7 with the stated noise and jitter"),
     ("pda_margin_mv", "smallest PRBS7 pulse peak at module 8's pads less the pulse threshold"),
-    ("margin_quiet_centre_mv", "the same with the code trained to the quiet-line window's middle"),
-    ("ber_quiet_centre_log10", "the error rate estimate with the code trained to the quiet-line window's middle"),
+    ("margin_pulse_centre_mv", "the same with the code centred between the pulse thresholds"),
+    ("ber_pulse_centre_log10", "the error rate estimate with the code centred between the pulse thresholds"),
     ("margin_best_code_mv", "the voltage margin at the DAC code with the most, no residual offset beyond the code's own"),
     ("pad_peak_mv", "module 8's pulse height for one rising edge"),
     ("ripple_mv", "module 8's largest excursion 1-8 ns after its pulse, at the pads"),
@@ -1557,10 +1557,10 @@ TABLE = [
     ("pda_margin_mv", "PRBS7 pulse margin at module 8 (mV)", "{:.1f}"),
     ("threshold_pulse_mv", "pulse threshold (mV)", "{:.1f}"),
     ("threshold_static_mv", "quiet-line threshold (mV)", "{:.1f}"),
-    ("margin_mv", "voltage margin, code between the pulse thresholds (mV)", "{:.1f}"),
-    ("margin_quiet_centre_mv", "voltage margin, code at the quiet-line middle (mV)", "{:.1f}"),
+    ("margin_mv", "voltage margin, code at the quiet-line middle (mV)", "{:.1f}"),
+    ("margin_pulse_centre_mv", "voltage margin, code between the pulse thresholds (mV)", "{:.1f}"),
     ("ber_log10", "log10 BER estimate", "{:.1f}"),
-    ("ber_quiet_centre_log10", "log10 BER estimate, quiet-line middle", "{:.1f}"),
+    ("ber_pulse_centre_log10", "log10 BER estimate, code between the pulse thresholds", "{:.1f}"),
     ("timing_margin_ui", "timing margin (UI)", "{:.3f}"),
     ("dac_step_mv", "DAC step (mV)", "{:.2f}"),
     ("window_codes", "quiet-line window (forcing codes)", "{}"),

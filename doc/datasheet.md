@@ -142,7 +142,7 @@ resets synchronously on `rst_ni`.
 | `spd_en_o`, `spd_osc_i` | out / in | | speed ring enable and output |
 
 Training runs in this order, each step bounded by a watchdog and ending in a flag (cycle counts from the
-logic bench at tt and ss):
+logic bench on the tt, ss and ff figures):
 
 | step | bound (cycles) | taken | on failure |
 |---|---|---|---|
@@ -151,12 +151,20 @@ logic bench at tt and ss):
 | offset of all nine receivers, quiet line, no strobe | 621 | | `train_err` |
 | strobe present: FIFO write pointer advances 64 in 256 cycles | 304 | | `strobe_err` |
 | strobe centring: coarse steps of 2 codes, then both edges by binary search | 3080 | | `train_err` |
-| pattern pass on each DAC, then centring again | 2568 | | `train_err` |
-| whole training | 10 381 | 5564-5874 | |
+| pattern pass on each DAC inside its quiet-line window, then centring again | 2568 | | `train_err` |
+| whole training | 10 381 | 4494-4794 | |
 
 A step of the strobe divider's Gray state seen in clk100 only raises a suspicion (`burst_req`); the
-words are realigned when the next known burst confirms a two-bit shift (`strobe_slip`), and the
-reference state is recorded again after every delay-code change.
+words are realigned when the next known burst confirms a two-bit shift (`strobe_slip`; counted modulo 8,
+since the slip can also move the 8:16 pairing by one word), and the reference state is recorded again
+after every delay-code change.
+
+A DAC code outside its receiver's quiet-line window fires the latch with no pulse, so the pattern pass
+searches only inside the window that offset training found: the last forced code at each end counts as
+failing and is never probed, and each receiver keeps the middle of the codes that both hold a quiet line
+and pass the training frames. The strobe receiver follows the same rule. In a retrain each DAC code moves
+at most two codes (3.7 mV at tt) from its code before the burst; if that leaves a code outside its new
+window, the receiver takes the window's middle and `train_err` is set.
 
 ### Interface requirements
 
@@ -165,8 +173,10 @@ must give the slice known bursts:
 
 - Training: a parked line with no strobe for the ZQ, gain-bit and offset steps (up to 1261 cycles), the
   strobe alone (up to 304 cycles), then frames until `trained` rises (up to 8816 cycles).
-- Maintenance: every 100 ms, and whenever `burst_req` rises, an idle window of 10 240 cycles of frames
-  with the strobe on, with `maint_req` pulsed at its start. A retrain takes at most 8904 cycles.
+- Maintenance: every 100 ms, and whenever `burst_req` rises, an idle window of 10 240 cycles with
+  `maint_req` pulsed at its start, holding in order: frames, a parked line with no strobe (up to 621
+  cycles, where the receivers' quiet-line windows are found again, since they move 2-2.5 codes from 25 to
+  100 C), the strobe alone (up to 304 cycles), then frames. A retrain takes at most 9829 cycles.
 - A frame is 16 words a bit: two words of zeros, then 14 words of PRBS7 (x^7 + x^6 + 1) from the bit's
   seed (bits 0-7: 7F 71 63 55 47 79 6B 5D), bit 0 first on the line.
 
@@ -201,13 +211,14 @@ every input but the clocks and the reset until reset ends and counts unknown out
 
 | case | result |
 |---|---|
-| corner_tt, corner_ss, corner_ff | trains in 5564-5874 cycles, 0 errors in 20 480 PRBS7 bits each |
+| corner_tt, corner_ss, corner_ff | trains in 4494-4754 cycles, every code inside the model's quiet-line window, 0 errors in 20 480 PRBS7 bits each |
 | zq_unmeetable (20 ohm resistor) | `zq_err`, reset codes 32 / 32 kept |
 | no_strobe | `strobe_err` after 1154 cycles, no other error |
 | strobe_slip (one strobe pulse dropped) | suspicion, burst, two-bit shift confirmed, realigned, 0 errors after |
-| drift_retrain (150 ps after training) | the maintenance retrain moves the delay code from 13 to 46, 0 errors after |
+| drift_retrain (150 ps after training) | the maintenance retrain moves the delay code from 12 to 41, 0 errors after |
+| warm_retrain_tt, warm_retrain_ff (offsets drift by the 25 to 100 C shift of `benches/rx_drift.sp`, in three steps) | each retrain moves every DAC code by at most one, every code stays in its window, 0 errors in 20 480 bits after each |
 | slow_delay_steps (26 ps a code) | trains, 0 errors |
-| offset_near_end (−109 mV) | that bit trains at code 119, 0 errors |
+| offset_near_end (−107 mV) | that bit trains at code 119, 0 errors |
 | exact_2x_clocks | trains, 0 errors |
 | offsets_beyond_threshold (data and strobe) | trains, 0 errors |
 | register_force | every reset value, every code forced and released |
