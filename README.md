@@ -31,53 +31,55 @@ and what covers them; `doc/failures.md` the designs that failed and why.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (`signoff run
-signoff/couple.toml`, verdict SIGNOFF OPEN: 18 of 23 items passed, every failure listed in
-`signoff/pending`), from the bench named. All are from schematic simulations or, where the row says so,
-from the model or the logic's RTL; no block is drawn yet, so nothing comes from an extracted layout. The
-lane bench runs every block of the data and strobe paths on transistors through pads, the bus model's
-netlist and eight loaded modules: the driver and termination codes come from the logic's ZQ state
-machine on the transistor replica, the DAC and strobe delay codes from the bench's own searches on the
-transistors. It compares the 254 bits of two PRBS7 periods as two whole-lane runs side by side, each sent
-from 16 bits inside the sequence before its counted window, and the windows tile both periods once. The
-transients carry no device noise, so 254 bits without error prove no error rate.
+Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME (`signoff run
+signoff/couple.toml`, verdict SIGNOFF OPEN: 18 of 23 items passed, both planted faults caught, every
+failure listed in `signoff/pending`), from the bench named. All are from schematic simulations or, where
+the row says so, from the model or the logic's RTL; no block is drawn yet, so nothing comes from an
+extracted layout. The lane bench runs every block of the data and strobe paths on transistors through
+pads, the bus model's netlist and eight loaded modules, at the logic's own codes: the driver and
+termination codes from the logic's ZQ state machine on the transistor replica, the nine DAC codes, the
+strobe delay and the gain bit from the logic's training (`rtl/`, in Icarus) on the model's bit-level lane
+at the same corner. It compares the 254 bits of two PRBS7 periods as two whole-lane runs side by side,
+each sent from 16 bits inside the sequence before its counted window, and the windows tile both periods
+once. The transients carry no device noise, so 254 bits without error prove no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
 | prbs_tt, prbs: PRBS7 errors at module 8, whole transistor lane | 0 | 0 | 0 | 0 | `benches/lane.py`, schematic |
 | prbs_bits: bits compared | >= 254 | 254 | 254 | 254 | `benches/lane.py`, schematic |
 | rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | 1.600 | 1.600 | `benches/lane.py`, schematic |
-| energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.35 | 13.40 | 18.13 | `benches/lane.py`, schematic |
-| model_pda: model's PRBS7 pulse-peak margin at module 8 against the lane's | ±20 % | +1.80 | +1.40 | +3.02 | `benches/lane.py`, model against schematic |
+| energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.37 | 13.43 | 18.14 | `benches/lane.py`, schematic |
+| model_pda: model's PRBS7 pulse-peak margin at module 8 against the lane's | ±20 % | +1.54 | +1.34 | +3.00 | `benches/lane.py`, model against schematic |
 | ron: driver after ZQ, at 2/3 vdd | 45-55 ohm | 50.65 | 50.15 | 50.51 | `benches/zq.py`, schematic and RTL |
 | rtt: termination after ZQ, at 2/3 vdd | 45-55 ohm | 50.44 | 50.08 | 50.29 | `benches/zq.py`, schematic and RTL |
-| offset: residual after training, 20 mismatch samples at tt | ±8 mV | −1.87 to +0.56 | | | `benches/offset.sp`, schematic |
-| offset_raw: before training (stretch, reported) | | −0.09 | +0.16 | +1.04 | `benches/offset.sp`, schematic |
+| offset: residual after training, 20 mismatch samples at tt, one schematic sample at ss and ff | ±8 mV | −1.93 to +0.56 | −0.76 | +0.12 | `benches/offset.sp`, schematic |
+| offset_raw: before training (stretch, reported) | | −0.09 | +0.19 | +1.04 | `benches/offset.sp`, schematic |
 | detect: 17 mV, 300 ps pulses missed of 12 (row at ss) | 0 | | 11 | | `benches/detect.sp`, schematic |
 | detect_pulses: pulses sent | >= 8 | | 12 | | `benches/detect.sp`, schematic |
 | dac_step: largest DAC step, input-referred | <= 4 mV | 1.50 | 1.55 | 1.65 | `benches/dac.sp`, schematic |
 | delay_range: strobe delay line range | >= 1 UI | 1.540 | 2.318 | 1.048 | `benches/delay.sp`, schematic |
-| strobe_margin: strobe-to-data, delay-code search | >= 0.25 UI | 0.318 | 0.316 | 0.341 | `benches/strobe.py`, schematic |
+| strobe_margin: strobe-to-data, delay-code search, worse of the nearest and farthest bit | >= 0.25 UI | 0.369 | 0.292 | 0.322 | `benches/strobe.py`, schematic |
 | channel_loss: through loss at 800 MHz to coupler 8 | >= 4 dB | 4.26 | 4.37 | 4.17 | `benches/channel.sp` on the model's netlist |
 | pad_cap: pad and ESD capacitance at 800 MHz | >= 200 fF | 224 | 240 | 209 | `benches/pad.sp`, schematic |
 | ibis: IBIS pulse peak against transistors | ±15 % | not built | | | |
-| model_margin: voltage margin at the decision (stretch) | | −2.31 | +4.75 | −2.28 | `benches/model.py`, model |
-| model_timing: timing margin (stretch) | | 0.377 | 0.352 | 0.400 | `benches/model.py`, model |
-| model_ber: log10 BER estimate (stretch) | | −0.30 | −84.3 | −0.30 | `benches/model.py`, model |
+| model_margin: voltage margin at the decision (stretch) | | +1.20 | +5.69 | −0.67 | `benches/model.py`, model |
+| model_timing: timing margin (stretch) | | 0.381 | 0.368 | 0.405 | `benches/model.py`, model |
+| model_ber: log10 BER estimate (stretch) | | −38.0 | −105.1 | −10.9 | `benches/model.py`, model |
 | logic_bench: failed checks | 0 | 0 | | | `benches/logic.py`, RTL in Icarus on the model |
-| logic_cases: cases run | >= 6 | 12 | | | `benches/logic.py`, RTL in Icarus on the model |
+| logic_cases: cases run | >= 6 | 14 | | | `benches/logic.py`, RTL in Icarus on the model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | `benches/logic.py`, RTL in Icarus |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built | | | |
 
 Energy and the logic rows are judged at tt only, and detect at ss only. The model's margin and BER
-estimate assume the plan's pattern-pass training (the DAC centred between the codes where positive and
-negative pulses are lost), with 0.25-0.29 mV rms of noise from `.noise` and 1.3-2.0 ps rms of jitter,
-and subtract half a DAC step and 7 sigma of noise. At tt and ff that centre lies outside the receiver's
-narrow quiet-line window, so the model estimates a BER of 0.5 there; at the middle of the quiet-line
-window, where the lane runs, it estimates 1e-37.6 at tt and 1e-11.2 at ff (model runs of `python -m
-model.link --figures`). The lane costs 6.3 CPU s a bit at tt, 5.5 at ss and 7.2 at ff, the model's block
-runs and the code searches included (1601, 1402 and 1840 CPU s). The whole of `.ci/run` took 24 minutes
-on 8 cores, about 175 CPU minutes, the lane and the strobe bench (17-21 CPU minutes a corner) the largest.
+estimate take the code where the logic's training puts it, the middle of the receiver's quiet-line window,
+with 0.25-0.38 mV rms of receiver noise from `.noise` and 1.4-2.1 ps rms of jitter; the margin subtracts
+half a DAC step and 7 sigma of noise. A code centred between the pulse thresholds instead, the first
+plan's rule, would leave −2.2 mV at tt and ff (printed beside as `margin_pulse_centre_mv`). The receivers'
+raw offset in the model, 8.7-9.7 mV rms, comes from 20 mismatch samples of the receiver at each corner.
+The lane costs 7.0 CPU s a bit at tt, 6.2 at ss and 8.3 at ff, the model's block runs and the logic's
+training included. The whole of `.ci/run` took 33 minutes on 8 cores (with two other ngspice runs on
+the machine for most of it; 31 minutes in the run before, alone), the lane and the strobe bench (21-30
+CPU minutes a corner) the largest.
 
 ## Open
 
@@ -86,12 +88,13 @@ detect name the extracted receiver), the logic's OpenROAD flow, the IBIS file, a
 planted faults (the circuit fault that moves a row of the model, and the layout fault). The two built
 faults, a wrong leg in the ZQ replica and an aliasing strobe-present count in the logic, are caught.
 
-Unmet: the receiver misses 17 mV, 300 ps pulses at ss and at ss_cold, its bias still follows the supply
-and the devices' speed (review findings T1, T10-T12), and its static threshold is 2.2-5.7 mV against the
-9-11 mV design point, so a trained code drifts out of its quiet-line window as the die warms (T2); five
-recorded attempts at a held bias are in `doc/failures.md`. The lane takes its DAC and strobe delay codes
-from its own transistor searches, not yet from the logic's training on the model. The other open items
-are in `signoff/pending` with their reasons.
+Unmet: the receiver misses 17 mV, 300 ps pulses at ss and at ss_cold, and its bias still follows the
+supply and the devices' speed (review findings T1, T10-T12); five recorded attempts at a held bias are in
+`doc/failures.md`. Its static threshold is 2.2-5.7 mV against the 9-11 mV design point; the logic
+therefore re-finds every receiver's quiet-line window on each known burst, since the windows move 2-2.5
+codes as the die warms (T2). The gain bit is sized but held at 0 at every specified corner, because the
+receiver at cal 1 misses pulses one UI apart at ff. The other open items are in `signoff/pending` with
+their reasons.
 
 ## Set-up and use
 
@@ -101,7 +104,7 @@ among them, are pinned in `requirements.txt` and installed into `build/venv`):
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): the ZQ search, the model, the code searches, then two whole-lane runs side by side, and writes `doc/plots/eye_rx_pad_tt.png` (or `_ss`, `_ff`); about 15 minutes and 28 CPU minutes at tt on this machine |
+| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): the ZQ search on the transistor replica, the model's block runs and the logic's training on the model, then two whole-lane runs side by side at the logic's codes, and writes `doc/plots/eye_rx_pad_tt.png` (or `_ss`, `_ff`); about 16 minutes and 32 CPU minutes at tt on this machine |
 | `make test` | builds everything from source, runs the project's tests, runs `signoff run signoff/couple.toml` whole and prints `signoff/pending`; `.ci/run` calls it |
 
 The sign-off tool `signoff` is a tool the project needs; it is installed on the machine, not in this

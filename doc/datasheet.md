@@ -25,8 +25,8 @@ lane.
 | `rx_dac` | ofp ofn c0..c6 vdd vss | 7-bit sign-magnitude current DAC into the amplifier's loads; code 64 is the centre, a higher code moves the input-referred offset positive |
 | `dly_line` | out in s0..s5 vdd vss | switched-load inverter line (cap_cmim behind transmission gates with keepers), 6-bit binary, monotonic over all 64 codes at ss, ff and ff_hot_bcs (`benches/dly_sweep.sp`) |
 | `match` | out in vdd vss | the data path's copy of `dly_line` at code 0 |
-| `strobe_dist` | ck in vdd vss | strobe buffer across eight bits |
-| `sampler` | qr qf d ck vdd vss | flops on the rising and falling strobe edges |
+| `strobe_dist` | ck ckf in vdd vss | four-stage strobe buffer driving an eight-segment RC ladder of metal3 wire across eight bits; ck is the nearest bit's tap, ckf the farthest's |
+| `sampler` | qr qf d ck vdd vss | transmission-gate flops on the rising and falling strobe edges; both clock phases switch together (an always-on pass gate matches the second inverter) |
 | `deser` | w0..w7 clk200r qr qf ck rstn vdd vss | 2:8 deserialiser on four 200 MHz phases of a Johnson counter clocked by the strobe, keeper-free latches refreshed every word, each with a reset device that gives q a DC path; w0..w7 are valid around clk200r's rising edge |
 | `speed_ring` | osc en vdd vss | NAND and six inverters, then a divide-by-8 of three static toggle flops; the divided output's rising edges, counted by the logic over 64 clk100 cycles, set the gain bit |
 
@@ -61,8 +61,10 @@ lane.
 | speed ring, divided rising edges in 640 ns (ring MHz) | 164 (2054) | 116 (1456) | 225 (2816) | `benches/speed_ring.sp` |
 | delay line range (UI) | 1.540 | 2.318 | 1.048 | `benches/delay.sp` |
 | delay line largest step (ps) | 15.9 | 25.3 | 11.4 | `benches/delay.sp` |
-| match against delay line at code 0 (ps) | −6.1 | −7.8 | −4.9 | `benches/dly_load.sp` |
-| strobe rise at the samplers, 10-90 % (ps) | 79.7 | 108.4 | 61.0 | `benches/dly_load.sp` |
+| match against delay line at code 0 (ps) | −5.9 | −7.5 | −4.8 | `benches/dly_load.sp` |
+| strobe rise at the nearest / farthest sampler, 10-90 % (ps) | 40.1 / 40.7 | 54.2 / 54.7 | 31.2 / 31.8 | `benches/dly_load.sp` |
+| delay through `strobe_dist` (ps) | 143.8 | 199.2 | 106.9 | `benches/dly_load.sp` |
+| sampler aperture, 10 % clock-to-output push-out (ps) | 33.8 | 44.7 | 24.6 | `benches/model.py` |
 
 The receiver misses the specification's 17 mV, 300 ps pulse at ss, and its static threshold is under
 the 9-11 mV design point at every corner; both stand in `signoff/pending` with the detect row. The
@@ -236,31 +238,55 @@ step, the delay line's steps and the sampler's aperture, the speed ring's count,
 input noise from an ngspice `.noise` run. From these it gives module 8's pulse response, the
 peak-distortion margin under the rule that consecutive edges alternate, the voltage and timing budget, a
 BER estimate, and the figures of the bit-level lane (`model/bitlane.py`) on which the logic's bench
-trains. Every figure below is the model's, from the `model` bench of the CI run; the block runs cost
-113-130 CPU s a corner.
+trains. It also runs the receiver with the gain bit set (cal 1), 20 mismatch samples of the receiver
+for its raw offset, and the ZQ comparator's search for its offset, so that no figure is typed in. Every
+figure below is the model's, from `signoff sim signoff/couple.toml model --corner C` on the committed
+netlists (the same command bench as the CI run, schematic block runs); the block runs cost 273-335 CPU s
+a corner.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | pulse peak at module 8's pad (mV) | 52.1 | 44.2 | 60.2 |
-| worst PRBS7 pulse peak after peak distortion (mV) | 48.3 | 39.0 | 56.9 |
+| worst PRBS7 pulse peak after peak distortion (mV) | 48.1 | 38.5 | 56.8 |
 | PRBS7 pulse-peak margin over the pulse threshold, `pda_margin_mv` (mV) | 40.2 | 29.0 | 51.0 |
 | ripple between pulses (mV) | 1.26 | 1.10 | 1.40 |
-| receiver pulse / quiet-line threshold, pad-referred (mV) | 9.38 / 4.69 | 12.8 / 9.25 | 6.47 / 3.49 |
-| DAC step, pad-referred (mV) | 1.87 | 2.31 | 1.75 |
-| input noise (mV rms) / jitter (ps rms) | 0.29 / 1.4 | 0.38 / 2.0 | 0.25 / 1.3 |
-| sampler aperture (ps) | 43.6 | 73.7 | 34.3 |
-| voltage margin, pattern-pass training / quiet-line middle (mV) | −2.31 / +1.22 | +4.75 / +5.42 | −2.28 / −0.64 |
-| log10 BER estimate, pattern-pass training / quiet-line middle | −0.30 / −37.6 | −84.3 / −99.7 | −0.30 / −11.2 |
-| timing margin (UI) | 0.377 | 0.352 | 0.400 |
+| receiver pulse / quiet-line threshold, pad-referred (mV) | 9.38 / 4.79 | 12.8 / 9.59 | 6.47 / 3.57 |
+| the same with the gain bit set, cal 1 (mV) | 10.7 / 6.02 | 18.3 / 7.98 | 6.59 / 4.24 |
+| DAC step, pad-referred, cal 0 / cal 1 (mV) | 1.92 / 1.72 | 2.40 / 1.77 | 1.78 / 1.70 |
+| receivers' raw offset, 20 mismatch samples (mV rms) | 8.71 | 9.68 | 9.59 |
+| ZQ comparator's offset (mV) | −0.07 | +1.50 | −0.08 |
+| input noise (mV rms) / jitter (ps rms) | 0.29 / 1.4 | 0.38 / 2.1 | 0.25 / 1.4 |
+| sampler aperture (ps) | 33.8 | 44.7 | 24.6 |
+| amplifier dead time, alternating pulses / latch re-arm, same polarity (ps) | 469 / 938 | 625 / 1250 | 313 / 625 |
+| voltage margin, code at the quiet-line middle / between the pulse thresholds (mV) | +1.20 / −2.21 | +5.69 / +5.02 | −0.67 / −2.22 |
+| log10 BER estimate, quiet-line middle / between the pulse thresholds | −38.0 / −0.30 | −105.1 / −89.4 | −10.9 / −0.30 |
+| timing margin (UI) | 0.381 | 0.368 | 0.405 |
 
 The voltage margins subtract half a DAC step and 7 sigma of the stated noise; the BER estimate counts a
-missed strobe pulse as a burst of 16 000 bits until the logic realigns. At tt and ff the plan's pattern
-pass centres the DAC 3-4 mV from the middle of the quiet-line window, outside that narrow window, so the
-model's estimate there is a BER of 0.5; the lane runs at the window's middle. The sampler's aperture at
-ss is above its 60 ps design point. Two inputs are still estimates rather than block runs at the corner:
-the receivers' raw offset sigma (4 mV) and the ZQ comparator's offset (3 mV), which the bit-level lane
-uses. The margin scan at tt is `doc/plots/margin_scan.png` (`make plots`), and a training trace of the
-logic on the tt figures is `doc/plots/training_trace.png` (`make logic`).
+missed strobe pulse as a burst of 16 000 bits until the logic realigns. The logic's pattern pass keeps
+each code inside its quiet-line window and takes its middle, and the model's margin and BER follow that
+rule; the code centred between the pulse thresholds (the first plan's rule) lies 3-4 mV from the window's
+middle at tt and ff, outside that narrow window, where the estimate is a BER of 0.5. The raw offset comes
+from the offset bench's circuit on the kit's mismatch models, seeds 1-20, read by one ramp a sample; on the
+same seeds at tt it agrees with `benches/offset.sp` to 1.6 % in its standard deviation (4.55 against 4.48
+DAC codes). The margin scan at tt is `doc/plots/margin_scan.png` (`make plots`), and a training trace of
+the logic on the tt figures is `doc/plots/training_trace.png` (`make logic`).
+
+The model was also run once at the crossed corners, outside sign-off (`python -m model.link --corner C`,
+schematic block runs, before `strobe_dist` became a ladder and the logic's pattern pass moved inside the
+quiet-line window). At ss_cold and ss_cold_wcs it stops, because the receiver there does not take
+alternating pulses one UI apart (a negative pulse after a positive one changes the state 560 ps after its
+peak); the columns below for those two corners were read from the same runs with that check set aside.
+
+| figure | ss_cold | ss_cold_wcs | ff_hot | ff_hot_bcs |
+|---|---|---|---|---|
+| PRBS7 pulse-peak margin (mV) | 22.8 | 23.1 | 42.8 | 44.3 |
+| pulse / quiet-line threshold (mV) | 18.4 / 14.5 | 19.1 / 14.5 | 8.1 / 4.1 | 6.8 / 3.2 |
+| voltage margin, quiet-line middle / between the pulse thresholds (mV) | 10.1 / 7.6 | 10.0 / 7.6 | −1.2 / −3.5 | 0.1 / −1.6 |
+| log10 BER estimate, quiet-line middle / between the pulse thresholds | −229 / −150 | −241 / −155 | −6.9 / −0.3 | −13.5 / −1.7 |
+| DAC step (mV) | 3.21 | 3.22 | 1.63 | 1.58 |
+| quiet-line window (codes) | 59-68 | 59-68 | 59-64 | 59-63 |
+| receivers' raw offset / ZQ comparator's offset (mV) | 10.03 / −0.06 | 10.13 / −0.06 | 11.00 / −0.06 | 10.66 / −0.08 |
 
 ## Offset and strobe timing
 
@@ -274,8 +300,8 @@ DAC step, so it is approximate for large offsets.
 
 | figure | tt, 20 mismatch samples | ss | ff |
 |---|---|---|---|
-| residual offset after training (mV) | −1.87 to +0.56 (mean −0.57, sd 0.72) | −0.76 | +0.12 |
-| raw offset before training (mV) | −11.6 to +25.1 (sd 7.6) | +0.16 | +1.04 |
+| residual offset after training (mV) | −1.93 to +0.56 (mean −0.57, sd 0.72) | −0.76 | +0.12 |
+| raw offset before training (mV) | −11.6 to +24.3 (sd 7.5) | +0.19 | +1.04 |
 | trained code | 50-72 | 64 | 63 |
 | CPU s a sample | 29-52 | | |
 
@@ -285,27 +311,34 @@ ss and ff are the schematic without mismatch.
 
 `benches/strobe.py` runs the driver once through the bus netlist, then drives the data and strobe
 receivers at module 8 with those pulses by superposition, through `match`, `dly_line`, `strobe_dist` and
-the samplers (the other seven bits' samplers as one seven-fold copy). Each probe of a delay code is one
-transient counting 22 PRBS7 bits that hold the pattern's densest toggling and its longest runs. The
-trained code comes from the logic's own search (`rtl/strobe_centre.sv`, mirrored), and the margin is the
-distance from its strobe delay to the nearer edge of the passing window; a window cut off by an end of the
-code range counts that side only when the other side has no failing edge.
+the samplers of the nearest and the farthest of the eight bits, at the two ends of `strobe_dist`'s wire
+(the other six samplers as one six-fold copy on the far tap). One data receiver and match feed both
+samplers, since the bits' data paths are identical copies; the match then drives two samplers, which
+delays the data by 7-9 ps, on the pessimistic side for the early edge. Each probe of a delay code is one
+transient counting 22 PRBS7 bits that hold the pattern's densest toggling and its longest runs, and it
+passes only when both bits take every counted bit right, as the logic passes a code only when all eight
+do. The trained code comes from the logic's own search (`rtl/strobe_centre.sv`, mirrored), and each
+bit's margin is the distance from its strobe delay to the nearer edge of its own passing window; a window
+cut off by an end of the code range counts that side only when the other side has no failing edge. The
+row's margin is the worse bit's.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained delay code | 48 | 30 | 21 |
-| passing window (codes) | 35-62 | 21-39 | 0-42 |
-| early / late margin (UI) | 0.318 / ≥ 0.341 | 0.330 / 0.316 | ≥ 0.344 / 0.341 |
-| strobe-to-data margin (UI) | 0.318 | 0.316 | 0.341 |
-| probes / CPU s | 33 / 1117 | 34 / 1041 | 34 / 1287 |
+| trained delay code | 47 | 27 | 20 |
+| passing window, nearest / farthest bit (codes) | 32-62 / 32-62 | 19-37 / 19-36 | 0-40 / 0-40 |
+| early / late margin, nearest bit (UI) | 0.369 / 0.363 | 0.292 / 0.351 | 0.328 / 0.322 |
+| early / late margin, farthest bit (UI) | 0.369 / 0.363 | 0.292 / 0.315 | 0.328 / 0.322 |
+| strobe-to-data margin, worse bit (UI) | 0.369 | 0.292 | 0.322 |
+| far tap behind the near tap (ps) | 2.2 | 2.7 | 2.1 |
+| probes / CPU s | 34 / 1287 | 35 / 1284 | 33 / 1796 |
 
-Code 0 already samples about 0.3 UI inside the eye, because `match` carries neither `strobe_dist`'s
-delay nor the strobe receiver's share of latency, so the window is cut by an end of the code range at tt
-and ff. `strobe_dist` lumps its wire at one node, so every bit sees the same strobe and the margin at the
-nearest and farthest bits is not measured (`strobe_bits` in `signoff/pending`). The scan at tt is
-`doc/plots/strobe_scan_tt.png` (`make strobe CORNER=tt`). The table's figures are the `strobe` bench's in the CI run (schematic); the
-windows and early and late margins were printed by the same bench run at each corner outside sign-off,
-which gave the same trained codes and margins.
+The far tap lags the near one by 2-3 ps against a delay step of 10-25 ps, so the two bits' margins differ
+only where a window's edge falls within that lag of a code boundary, as the late edge does at ss. Code 0
+already samples inside the eye at ff, because `match` carries neither `strobe_dist`'s delay nor the strobe
+receiver's share of latency, so the window is cut by code 0 there. The scan at tt is
+`doc/plots/strobe_scan_tt.png` (`make strobe CORNER=tt`). The margins are the `strobe` bench's in the CI
+run (schematic); the windows, early and late margins and costs were printed by the same command bench
+under `signoff sim` at each corner, which gave the same trained codes and margins.
 
 ## Crossed corners
 
@@ -351,33 +384,34 @@ and lane runs there meet the smallest pulse and the slowest receiver together.
 ## Lane
 
 The lane bench `benches/lane.py`, run by `signoff run signoff/couple.toml` at each corner (schematic):
-both pairs on transistors through pads, the bus model's netlist and eight loaded modules. The driver and
-termination codes come from the logic's ZQ search on the transistor replica (`benches/zq.py`), the DAC
-codes from the quiet-line search of `benches/rx_trim.sp` and the strobe delay code from the bench's
-strobe skew search on the receive timing path. Modules 1-7 are terminated by kit rppd trimmed to the
-calibrated resistance; module 8 and the transmitters keep their transistor legs. The 254 bits of two
-PRBS7 periods run as two whole-lane transients side by side. Each is sent from 16 bits inside the
-sequence before its counted window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo), and the counted
-windows are bits 0-127 and 128-253. The bench also runs the link model's block runs at the same corner
-and compares the model's pulse-peak margin at module 8 with the one measured on the lane (`model_pda`).
+both pairs on transistors through pads, the bus model's netlist and eight loaded modules. It runs at the
+logic's own codes: the driver and termination codes from the logic's ZQ search on the transistor replica
+(`benches/zq.py`), the nine DAC codes, the strobe delay code and the gain bit from the logic's training
+(`tb/train.py`: the RTL in Icarus on the model's bit-level lane, with the model's figures from this
+corner's block runs). Modules 1-7 are terminated by kit rppd trimmed to the calibrated resistance;
+module 8 and the transmitters keep their transistor legs. The 254 bits of two PRBS7 periods run as two
+whole-lane transients side by side. Each is sent from 16 bits inside the sequence before its counted
+window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo), and the counted windows are bits 0-127 and
+128-253. The bench compares the model's pulse-peak margin at module 8 with the one measured on the lane
+(`model_pda`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | driver and termination code | 31 / 31 | 41 / 41 | 24 / 23 |
-| DAC code (both receivers), gain bit | 64, low | 64, low | 63, low |
-| strobe delay code | 13 | 6 | 21 |
+| DAC code (data / strobe receiver), gain bit | 63 / 63, low | 63 / 63, low | 63 / 63, low |
+| strobe delay code | 12 | 31 | 21 |
 | PRBS7 bits compared / errors | 254 / 0 | 254 / 0 | 254 / 0 |
 | rate from the recovered strobe's period (Gb/s) | 1.600 | 1.600 | 1.600 |
 | coupled pulse peaks at module 8's pad (mV) | +52.5 / −52.5 | +44.7 / −44.7 | +60.0 / −60.2 |
-| lane energy, (E_data + E_strobe / 8) / bits (pJ/bit) | 15.35 | 13.40 | 18.13 |
-| model's pulse-peak margin against the lane's (%) | +1.80 | +1.40 | +3.02 |
-| time points a simulated ns / Newton iterations a point | 101 / 4.17 | 92 / 4.01 | 116 / 4.27 |
-| CPU s a simulated ns, lane runs | 6.56 | 5.64 | 7.62 |
-| CPU s a bit, searches and model included | 6.30 | 5.52 | 7.24 |
+| lane energy, (E_data + E_strobe / 8) / bits (pJ/bit) | 15.37 | 13.43 | 18.14 |
+| model's pulse-peak margin against the lane's (%) | +1.54 | +1.34 | +3.00 |
+| time points a simulated ns / Newton iterations a point | 101 / 4.16 | 92 / 3.99 | 116 / 4.27 |
+| CPU s a simulated ns, lane runs | 7.26 | 6.19 | 8.56 |
+| CPU s a bit, searches, model and training included | 7.03 | 6.17 | 8.27 |
 
 The energy at tt divides into the data transmitter with its clock buffers and near-end termination
-(6.73 pJ/bit), the data pair's board termination (5.83), the data receive path at module 8 (1.01), and
-one eighth of the strobe's transmitter, board termination and receive path (14.2). A transient carries
+(6.73 pJ/bit), the data pair's board termination (5.83), the data receive path at module 8 (1.02), and
+one eighth of the strobe's transmitter, board termination and receive path (14.3). A transient carries
 no device noise, so 254 bits without error prove no error rate. The eyes of the differential pad voltage
 are `doc/plots/eye_rx_pad_tt.png`, `_ss.png` and `_ff.png`, written by `make lane CORNER=...`.
 

@@ -267,7 +267,11 @@ A two-bit shift now counts modulo 8 (2 or 6).
 the logic's codes compared 254 bits with 14 errors, each a bit one UI after an opposite edge or a late
 rise after a run; the same codes with cal 0 give 0 errors. The model's cal-1 figures carry no dead
 times, so the bit-level lane trained at cal 1 without complaint. SPEED_THR is now 256, above the ff count,
-and every specified corner keeps cal 0; the bit's recovery at cal 1 stays open (`gain_bit_speed`).
+and every specified corner keeps cal 0. The receiver alone recovers alike in both settings (dead-time
+triples of module 8's pulse at ff: 313 ps for the amplifier, 625 ps for the latch), so the cause lies
+elsewhere in the lane: a run of bits 0-127 at ff with the receivers' states saved shows the strobe
+receiver's state changing 87 times against 81 at cal 0, and the data receiver's once early, extra
+firings on the strobe's pulse train one UI apart. It stays open (`gain_bit_speed`).
 
 ## Model
 
