@@ -77,9 +77,8 @@ half a DAC step and 7 sigma of noise. A code centred between the pulse threshold
 plan's rule, would leave −2.2 mV at tt and ff (printed beside as `margin_pulse_centre_mv`). The receivers'
 raw offset in the model, 8.7-9.7 mV rms, comes from 20 mismatch samples of the receiver at each corner.
 The lane costs 7.0 CPU s a bit at tt, 6.2 at ss and 8.3 at ff, the model's block runs and the logic's
-training included. The whole of `.ci/run` took 33 minutes on 8 cores (with two other ngspice runs on
-the machine for most of it; 31 minutes in the run before, alone), the lane and the strobe bench (21-30
-CPU minutes a corner) the largest.
+training included. The whole of `.ci/run` took 28 minutes on 8 cores, the lane and the strobe bench
+(21-30 CPU minutes a corner) the largest.
 
 ## Open
 

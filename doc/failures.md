@@ -271,7 +271,8 @@ and every specified corner keeps cal 0. The receiver alone recovers alike in bot
 triples of module 8's pulse at ff: 313 ps for the amplifier, 625 ps for the latch), so the cause lies
 elsewhere in the lane: a run of bits 0-127 at ff with the receivers' states saved shows the strobe
 receiver's state changing 87 times against 81 at cal 0, and the data receiver's once early, extra
-firings on the strobe's pulse train one UI apart. It stays open (`gain_bit_speed`).
+firings on the strobe's pulse train one UI apart: the state flips back 100-220 ps after a transition,
+every 2.5 ns, so on one of the transmitter's four mux phases. It stays open (`gain_bit_speed`).
 
 ## Model
 
