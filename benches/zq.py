@@ -256,6 +256,24 @@ def model_table(decisions, phase, codes):
     return table
 
 
+def comparator_trips(pull_up, pull_down):
+    """Each phase's trip in each swap setting, from its Model; a decision that never turns fails."""
+    trips = {}
+    for tag, model in (("pu", pull_up), ("pd", pull_down)):
+        for swap in (0, 1):
+            trips[tag, swap] = model.trip_mv(swap)
+            if trips[tag, swap] is None or trips[tag, swap] != trips[tag, swap]:
+                raise SimulationFailed(f"{tag}: the comparator's decision never turns with swap {swap}")
+    return trips
+
+
+def cmp_offset_mv(trips):
+    """The comparator says above when its input is above -offset with swap low and above +offset with
+    swap high (the bit-level model's sense): a quarter of the two phases' trip shifts between the swap
+    settings; each trip is known to half a code's step."""
+    return sum(trips[tag, 1] - trips[tag, 0] for tag in ("pu", "pd")) / 4
+
+
 def trip_mv(decisions, codes, swap):
     """Midway between the comparator inputs of the last weak and first strong probed codes; None
     when the decision never turns."""
@@ -415,17 +433,10 @@ def main():
     rtt = [legs[f"rtt_at_{level}"] for level in ("06", "08", "10")]
     print(f"ron_lin_pct = {100 * (max(ron) - min(ron)) / legs['ron_at_08']:.3g}")
     print(f"rtt_lin_pct = {100 * (max(rtt) - min(rtt)) / legs['rtt_at_08']:.3g}")
-    trips = {}
-    for tag, model in (("pu", found["pull_up"]), ("pd", found["pull_down"])):
-        for swap in (0, 1):
-            trips[tag, swap] = model.trip_mv(swap)
-            if trips[tag, swap] is None:
-                raise SimulationFailed(f"{tag}: the comparator's decision never turns with swap {swap}")
-            print(f"{tag}_trip_s{swap}_mv = {trips[tag, swap]:.3g}")
-    # the comparator says above when its input is above -offset with swap low and above +offset
-    # with swap high (the bit-level model's sense); each trip is known to half a code's step
-    offset = sum(trips[tag, 1] - trips[tag, 0] for tag in ("pu", "pd")) / 4
-    print(f"cmp_offset_mv = {offset:.3g}")
+    trips = comparator_trips(found["pull_up"], found["pull_down"])
+    for (tag, swap), trip in trips.items():
+        print(f"{tag}_trip_s{swap}_mv = {trip:.3g}")
+    print(f"cmp_offset_mv = {cmp_offset_mv(trips):.3g}")
     print(f"cycles = {logic['cycles']}")
     kept = logic["err_pu_code"] == logic["pu_code"] and logic["err_pd_code"] == logic["pd_code"]
     print(f"err_term_pu = {logic['err_pu_code']}")

@@ -1180,16 +1180,13 @@ def run_zq_offset(setting):
 
 
 def zq_offset_mv(pull_up, pull_down):
-    """The comparator's offset in BitLane.zq_cmp's sense (it says above when its input passes
-    -offset with swap low, +offset with swap high): a quarter of the two phases' trip shifts
-    between swap high and swap low, each trip from zq.Model.trip_mv."""
-    shifts = []
-    for phase in (pull_up, pull_down):
-        trips = [phase.trip_mv(swap) for swap in (0, 1)]
-        if None in trips:
-            raise ModelError("the ZQ comparator's decision never turns in a phase's probed codes")
-        shifts.append(_number(trips[1], "trip") - _number(trips[0], "trip"))
-    return sum(shifts) / 4
+    """The comparator's offset in BitLane.zq_cmp's sense, from the zq bench's own reading of the two
+    phases' trips (zq.comparator_trips, zq.cmp_offset_mv)."""
+    zq = _zq()
+    try:
+        return zq.cmp_offset_mv(zq.comparator_trips(pull_up, pull_down))
+    except zq.SimulationFailed as error:
+        raise ModelError(f"the ZQ comparator's offset: {error}") from None
 
 
 def channel_pulses(legs, tx_time, tx_diff, kc, kl):

@@ -4,7 +4,7 @@
 
 .subckt strobe_dist ck ckf in vdd vss
 * four stages keep the strobe's sense; fanout about 2.5 a stage
-* 2 fingers: the delay line's load unchanged, fanout 1.5
+* 2 fingers: the delay line's load unchanged, fanout 2
 XN0 b1 in vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2516p as=0.5032p pd=2.16u ps=4.32u m=1
 XP0 b1 in vdd vdd sg13_lv_pmos w=2.96u l=0.13u ng=2 ad=0.5032p as=1.006p pd=3.64u ps=7.28u m=1
 * 4 fingers
