@@ -34,16 +34,17 @@ pending:
 	@cat signoff/pending
 
 lane: $(PY)
-	$(PY) benches/lane.py --corner $(CORNER) --plot doc/plots/eye_rx_pad_$(CORNER).png
+	$(PY) benches/lane.py --corner $(CORNER) --plot build/lane/$(CORNER)/eye_rx_pad.png
 
 zq: $(PY)
-	$(PY) benches/zq.py --corner $(CORNER) --plot doc/plots/zq_search.png
+	$(PY) benches/zq.py --corner $(CORNER) --plot build/zq/$(CORNER)/zq_search.png
 
 logic: $(PY)
-	$(PY) benches/logic.py --trace build/logic/training_trace.csv --plot doc/plots/training_trace.png
+	$(PY) benches/logic.py --trace build/logic/training_trace.csv --plot build/logic/training_trace.png \
+		--margin-plot build/logic/margin_scan.png
 
 strobe: $(PY)
-	$(PY) benches/strobe.py --corner $(CORNER) --plot doc/plots/strobe_scan_$(CORNER).png
+	$(PY) benches/strobe.py --corner $(CORNER) --plot build/strobe/$(CORNER)/strobe_scan.png
 
 dly_sweep:
 	benches/sim $(CORNER) benches/dly_sweep.sp
@@ -51,9 +52,15 @@ dly_sweep:
 figures: $(PY)
 	for corner in tt ss ff; do $(PY) -m model.link --figures --corner $$corner || exit 1; done
 
+# the committed plots: the channel model's loss, and the plots that the benches of the last
+# signoff run (make test) left in their run folders, each titled with that run
+RUNS := build/signoff/couple/spec
 plots: $(PY)
 	$(PY) -m model.channel --plot doc/plots/channel_loss.png
-	$(PY) -m model.link --from-json tests/cases/lane_figures_tt.json --plot doc/plots/margin_scan.png
+	for corner in tt ss ff; do cp $(RUNS)/lane/$$corner/eye_rx_pad.png doc/plots/eye_rx_pad_$$corner.png || exit 1; done
+	cp $(RUNS)/strobe/tt/strobe_scan.png doc/plots/strobe_scan_tt.png
+	cp $(RUNS)/logic/tt/training_trace.png doc/plots/training_trace.png
+	cp $(RUNS)/logic/tt/margin_scan.png doc/plots/margin_scan.png
 
 test: $(PY)
 	$(STAGE) "build from source" $(MAKE) --no-print-directory check-netlists

@@ -60,6 +60,7 @@ let side = 0
 let found = vector(2)
 let probes = 0
 let bad = 0
+let unread = 0
 while side < 2
   if side = 0
     let pre = 127
@@ -80,6 +81,10 @@ while side < 2
       alter @{$src}[pwl] = [ 0 $&b0 0.2n $&b0 0.22n $&b1 1n $&b1 1.02n $&b2 ]
       let bit = bit + 1
     end
+    * a failed meas keeps the last value: start each probe from an impossible one
+    let qpre = -1
+    let qmin = -1
+    let qmax = -1
     tran 20p 3.2n
     meas tran qpre find v(q) at=0.98n
     meas tran qmin min v(q) from=1.02n to=3.2n
@@ -92,6 +97,7 @@ while side < 2
     let qpre = $keep0
     let qmin = $keep1
     let qmax = $keep2
+    let unread = unread + (qpre lt -0.5) + (qmin lt -0.5) + (qmax lt -0.5)
     let ready = ((side eq 0) and (qpre gt (0.8 * vs))) or ((side eq 1) and (qpre lt (0.2 * vs)))
     let moved = ((side eq 0) and (qmin lt (vs / 2))) or ((side eq 1) and (qmax gt (vs / 2)))
     let bad = bad + 1 - ready
@@ -111,11 +117,9 @@ let code_hi = found[1]
 let code = floor((code_lo + code_hi) / 2 + 0.5)
 
 
-* pulses: half-sine, 300 ps at the base, peak a at the pads (threshold: bisection of a on the
-* same pattern, upward from 17 mV if that failed); the trained code from the operating point
-* on, so no code step kicks the coupled gates, and the state starts low from its initial
-* condition; the first pulse is positive. Every latch firing beyond one a pulse is an error,
-* wherever it falls
+* pulses: half-sine, 300 ps at the base, peak a at the pads, both polarities at one height; the
+* trained code from the operating point on, so no code step kicks the coupled gates, and the
+* state starts low from its initial condition; the first pulse is positive
 let ui = 625p
 let width = 300p
 let start = 3n
@@ -132,6 +136,18 @@ while k < count
 end
 let tend = peaks[count - 1] + 1n
 
+* each pulse owns the time from its start to the next pulse's start, and is decided by
+* 450 ps after its peak (the next one starts 475 ps after it)
+let deadline = 450p
+let begins = peaks - width / 2
+let ends = vector(count)
+let k = 0
+while k < count - 1
+  let ends[k] = begins[k + 1]
+  let k = k + 1
+end
+let ends[count - 1] = tend
+
 let bit = 0
 foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
   let lev = vs * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
@@ -139,15 +155,31 @@ foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
   let bit = bit + 1
 end
 
+* threshold: bisection of a in [0, 17 mV] if 17 mV passes, else in [17, 68 mV] with 68 mV
+* untried; brackets for the whole pattern (no error of any kind), for no positive and for no
+* negative pulse missed; the pattern's first, then each polarity's
+let resolution = 0.5m
+let steps = 14
+let untried = 68m
+let lo = vector(3) * 0
+let hi = vector(3) * 0
+let verdict = vector(3) * 0
+let missed_pos = 0
+let missed_neg = 0
+let added = 0
+let state_errors = 0
+let errors = 0
+let latency = 0
+let late = 0
+let lost = 0
+let trial_missed_pos = 0
+let trial_missed_neg = 0
+let trial_added = 0
+let trial_states = 0
 let a = 17m
 let trial = 0
-let errors = 0
-let missed = 0
-let added = 0
-let latency = 0
-let lo = 0
-let hi = 17m
-while trial < 4
+let searching = 1
+while searching
   set wave_p = "0 $&vs"
   set wave_n = "0 $&vs"
   let k = 0
@@ -168,97 +200,182 @@ while trial < 4
   alter @vsp[pwl] = [ $wave_p ]
   alter @vsn[pwl] = [ $wave_n ]
   tran 5p $&tend
-  let fired = v(x1.xp) lt (vs / 2)
-  let last = length(fired) - 1
-  let rises = fired[1,last] gt fired[0,last - 1]
-  let firings_pos = mean(rises) * length(rises)
-  let fired = v(x1.xn) gt (vs / 2)
-  let rises = fired[1,last] gt fired[0,last - 1]
-  let firings_neg = mean(rises) * length(rises)
-  let surplus = (firings_pos gt count / 2) * (firings_pos - count / 2) + (firings_neg gt count / 2) * (firings_neg - count / 2)
-  let surplus = abs(surplus)
-  let wrong = surplus
-  let late = 0
-  let lost = 0
+
+  * steps of the run, the state at their ends
   let half = vs / 2
+  let last = length(time) - 1
+  let t0 = time[0,last - 1]
+  let t1 = time[1,last]
+  let q0 = v(q)[0,last - 1]
+  let q1 = v(q)[1,last]
+  * counts over the steps, and the state at a time; defined after the run, since a function
+  * fails on a vector that did not exist when it was defined
+  define count_of(mask) floor(mean(mask) * length(mask) + 0.5)
+  define hits(tx) count_of((t1 ge tx) * (t0 lt tx))
+  define level(tx) mean((t1 ge tx) * (t0 lt tx) * (q0 + (q1 - q0) * (tx - t0) / (t1 - t0))) * length(t1)
+
+  * latch firings: xp falls, xn rises; crossings of the state
+  let low_xp = v(x1.xp) lt half
+  let high_xn = v(x1.xn) gt half
+  let fire_pos = low_xp[1,last] gt low_xp[0,last - 1]
+  let fire_neg = high_xn[1,last] gt high_xn[0,last - 1]
+  let rise = (q1 ge half) * (q0 lt half)
+  let fall = (q1 lt half) * (q0 ge half)
+  let slope = (q1 - q0) * (rise + fall) + 1 - rise - fall
+  let crossing = t0 + (half - q0) * (t1 - t0) / slope
+
+  * firings before the first pulse
+  let trial_missed_pos = 0
+  let trial_missed_neg = 0
+  let trial_added = count_of((fire_pos + fire_neg) * (t1 lt begins[0]))
+  let trial_states = 0
+  let late = 0
   let k = 0
   while k < count
     let sign = 1 - 2 * (k - 2 * floor(k / 2))
-    let before = peaks[k] - width / 2 - 20p
-    let after = peaks[k] + 450p
-    meas tran qa find v(q) at=$&before
-    meas tran qb find v(q) at=$&after
-    let was = 1 - (sign + 1) / 2
-    let now = (sign + 1) / 2
-    let miss = abs(qb / vs - now) gt 0.5
-    let extra = abs(qa / vs - was) gt 0.5
-    if trial = 0
-      let missed = missed + miss
-      let added = added + extra
-      if miss + extra = 0
-        let from = peaks[k] - 100p
-        let tq = 0
-        if sign > 0
-          meas tran tq when v(q)=$&half rise=1 td=$&from
-        else
-          meas tran tq when v(q)=$&half fall=1 td=$&from
-        end
-        if tq < from
-          let lost = lost + 1
-        end
-        if tq - peaks[k] > late
-          let late = tq - peaks[k]
-        end
+    let inside = (t1 ge begins[k]) * (t1 lt ends[k])
+    let in_time = (t1 ge begins[k]) * (t1 le peaks[k] + deadline)
+    if sign > 0
+      let own = fire_pos
+      let other = fire_neg
+      let edge = rise
+    else
+      let own = fire_neg
+      let other = fire_pos
+      let edge = fall
+    end
+    let own_all = count_of(own * inside)
+    let own_in_time = count_of(own * in_time)
+    let other_all = count_of(other * inside)
+
+    * the state before, at the deadline and at the end of the pulse's time
+    let before = begins[k] - 20p
+    let decided = peaks[k] + deadline
+    let after = ends[k] - 20p
+    let unread = unread + abs(hits(before) - 1) + abs(hits(decided) - 1) + abs(hits(after) - 1)
+    let was = (1 - sign) / 2
+    let now = (1 + sign) / 2
+    let right_before = abs(level(before) / vs - was) lt 0.5
+    let right_decided = abs(level(decided) / vs - now) lt 0.5
+    let right_after = abs(level(after) / vs - now) lt 0.5
+
+    * missed: its latch did not fire in time, or the state it found right was not set; a
+    * missed pulse leaves the state wrong until the next detected edge (a state error, not a
+    * miss); added: the other latch's firings and the own latch's beyond one
+    let miss = 1 - (own_in_time gt 0) * (1 - right_before * (1 - right_decided))
+    if sign > 0
+      let trial_missed_pos = trial_missed_pos + miss
+    else
+      let trial_missed_neg = trial_missed_neg + miss
+    end
+    let trial_added = trial_added + other_all + (own_all gt 1) * (own_all - 1)
+    let trial_states = trial_states + 1 - right_decided * right_after
+
+    * latency: the state's crossing in the pulse's direction, from 100 ps before its peak
+    let window = edge * (t1 ge peaks[k] - 100p) * inside
+    let first = vecmin(crossing * window + 1 - window)
+    if first < 1
+      if first - peaks[k] > late
+        let late = first - peaks[k]
+      end
+    else
+      if trial = 0
+        let lost = lost + 1
       end
     end
-    let wrong = wrong + miss + extra
     let k = k + 1
   end
-  set keep0 = "$&wrong"
-  set keep1 = "$&late"
-  set keep2 = "$&lost"
-  set keep3 = "$&surplus"
   destroy
   setplot const
-  let wrong = $keep0
+
+  let wrong = trial_missed_pos + trial_missed_neg + trial_added
+  let verdict[0] = (wrong + trial_states) eq 0
+  let verdict[1] = trial_missed_pos eq 0
+  let verdict[2] = trial_missed_neg eq 0
+  let a_mv = 1000 * a
+  echo "search: $&a_mv mV, missed $&trial_missed_pos positive and $&trial_missed_neg negative, added $&trial_added, state errors $&trial_states"
   if trial = 0
+    let missed_pos = trial_missed_pos
+    let missed_neg = trial_missed_neg
+    let added = trial_added
+    let state_errors = trial_states
     let errors = wrong
-    let extra_firings = $keep3
-    let latency = $keep1
-    let unmeasured = $keep2
-    if wrong > 0
-      let lo = a
-      let hi = 4 * a
-    end
-    let a = (lo + hi) / 2
+    let latency = late
+    let lo = 17m * (1 - verdict)
+    let hi = verdict * 17m + (1 - verdict) * untried
   else
-    if wrong = 0
-      let hi = a
-    else
-      let lo = a
+    let b = 0
+    while b < 3
+      if (a > lo[b]) and (a < hi[b])
+        if verdict[b]
+          let hi[b] = a
+        else
+          let lo[b] = a
+        end
+      end
+      let b = b + 1
     end
-    let a = (lo + hi) / 2
   end
   let trial = trial + 1
+
+  * next height: the middle of the first bracket still wider than the resolution
+  let searching = 0
+  let b = 2
+  while b >= 0
+    if hi[b] - lo[b] > resolution
+      let searching = 1
+      let a = (lo[b] + hi[b]) / 2
+    end
+    let b = b - 1
+  end
+  if trial > steps
+    let searching = 0
+  end
 end
 
 let latency_ps = 1e12 * latency
-let threshold_mv = 1000 * hi
-echo "code = $&code"
-echo "pulses = $&count"
-echo "errors = $&errors"
-echo "missed = $&missed"
-echo "added = $&added"
-echo "extra_firings = $&extra_firings"
-if errors + unmeasured = 0
-  echo "latency_ps = $&latency_ps"
+let threshold_mv = 1000 * hi[0]
+let threshold_pos_mv = 1000 * hi[1]
+let threshold_neg_mv = 1000 * hi[2]
+let resolution_mv = 1000 * (hi[0] - lo[0])
+let resolution_pos_mv = 1000 * (hi[1] - lo[1])
+let resolution_neg_mv = 1000 * (hi[2] - lo[2])
+let floor_mv = 1000 * lo[0]
+let floor_pos_mv = 1000 * lo[1]
+let floor_neg_mv = 1000 * lo[2]
+if unread > 0
+  echo "error: the state was not read at $&unread times"
 else
-  echo "note: latency not measured, pulses lost at 17 mV"
-end
-if hi < 4 * 17m
-  echo "threshold_mv = $&threshold_mv"
-else
-  echo "note: threshold not measured, no pulse detected up to 68 mV"
+  echo "code = $&code"
+  echo "pulses = $&count"
+  echo "errors = $&errors"
+  echo "missed_pos = $&missed_pos"
+  echo "missed_neg = $&missed_neg"
+  echo "added = $&added"
+  echo "state_errors = $&state_errors"
+  if errors + state_errors + lost = 0
+    echo "latency_ps = $&latency_ps"
+  else
+    echo "note: latency not measured, pulses lost at 17 mV"
+  end
+  if hi[0] < untried
+    echo "threshold_mv = $&threshold_mv"
+    echo "threshold_resolution_mv = $&resolution_mv"
+  else
+    echo "note: threshold not measured, pulses lost or added up to $&floor_mv mV"
+  end
+  if hi[1] < untried
+    echo "threshold_pos_mv = $&threshold_pos_mv"
+    echo "threshold_pos_resolution_mv = $&resolution_pos_mv"
+  else
+    echo "note: positive threshold not measured, positive pulses missed up to $&floor_pos_mv mV"
+  end
+  if hi[2] < untried
+    echo "threshold_neg_mv = $&threshold_neg_mv"
+    echo "threshold_neg_resolution_mv = $&resolution_neg_mv"
+  else
+    echo "note: negative threshold not measured, negative pulses missed up to $&floor_neg_mv mV"
+  end
 end
 .endc
 .end

@@ -16,6 +16,7 @@ import subprocess
 import sys
 import threading
 import time as clock
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -57,9 +58,34 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 ERROR = re.compile(r"\berror\b|^\s*fatal\b|timestep too small|simulation\(s\) aborted|no such vector"
                    r"|unable to open|could not find", re.I | re.M)
 SUPPLIES = ["vtxd", "vtxs", "vbd", "vbs", "vrxd", "vrxs", "vmd", "vms"]
-# ngspice runs at once, every search and lane run together; 0 leaves them uncapped
-JOBS = int(os.environ.get("LANE_JOBS", "0") or 0)
+
+
+def job_cap(cores, override=None):
+    """ngspice runs at once, every search and lane run together: LANE_JOBS when it is set (0 leaves
+    them uncapped), else one a core that this process may use."""
+    if override is None or not override.strip():
+        return max(1, int(cores))
+    if not re.fullmatch(r"\s*\d+\s*", override):
+        raise ValueError(f"LANE_JOBS={override!r} is not a whole number of runs")
+    return int(override)
+
+
+def runs_at_once(runs, jobs):
+    """How many of these runs the cap lets ngspice take at once."""
+    return min(runs, jobs) if jobs > 0 else runs
+
+
+CORES = len(os.sched_getaffinity(0))
+JOBS = job_cap(CORES, os.environ.get("LANE_JOBS"))
+JOBS_FROM = (f"LANE_JOBS={os.environ['LANE_JOBS'].strip()}" if os.environ.get("LANE_JOBS", "").strip()
+             else f"one a core, {CORES} for this process")
 _slots = threading.BoundedSemaphore(JOBS) if JOBS > 0 else None
+# ngspice runs in flight in this process, by folder, for the progress report
+RUNNING = {}
+_running_lock = threading.Lock()
+PROGRESS_S = 30
+LIMITS = ROOT / "signoff" / "couple.limits.toml"
+LANE_ROWS = ("prbs_tt", "prbs", "prbs_bits", "rate", "energy", "energy_stretch", "model_pda")
 
 
 class SimulationFailed(RuntimeError):
@@ -93,6 +119,24 @@ class Setting:
             raise SimulationFailed("the header or the cells' netlist is missing")
         self.cpu_s = {}
 
+    def sibling(self, folder, corner=None, header_text=None, vdd=None):
+        """The same cells' netlist in its own run folder, with its own CPU record: at this setting's
+        corner and header, or at another corner whose header text and supply are given."""
+        other = object.__new__(type(self))
+        other.__dict__.update(vars(self))
+        other.folder = pathlib.Path(folder)
+        other.folder.mkdir(parents=True, exist_ok=True)
+        if corner is not None:
+            if header_text is None or vdd is None:
+                raise ValueError(f"corner {corner} needs its header and supply")
+            other.corner, other.vdd = corner, float(vdd)
+            other.header = other.folder / "header.spice"
+            other.header.write_text(header_text)
+        elif header_text is not None or vdd is not None:
+            raise ValueError("a header or a supply without its corner")
+        other.cpu_s = {}
+        return other
+
 
 def figures(text):
     found = {}
@@ -103,9 +147,10 @@ def figures(text):
     return found
 
 
-def run_ngspice(setting, name, body, files=None):
+def run_ngspice(setting, name, body, files=None, stop_s=None):
     """Run one deck in its own folder, with any named files written beside it; return its output.
-    Any ngspice error fails the bench."""
+    Any ngspice error fails the bench. While it runs it is listed in RUNNING for the progress
+    report, with stop_s, where its transient ends, when the caller gives it."""
     folder = setting.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     for file_name, text in (files or {}).items():
@@ -119,18 +164,117 @@ def run_ngspice(setting, name, body, files=None):
         with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=setting.env,
                                        stdout=log, stderr=err, stdin=subprocess.DEVNULL)
-            _, status, usage = os.wait4(process.pid, 0)
+            with _running_lock:
+                RUNNING[folder] = Running(name, folder, process.pid, stop_s)
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+                setting.cpu_s[name] = usage.ru_utime + usage.ru_stime
+            finally:
+                with _running_lock:
+                    RUNNING.pop(folder, None)
     finally:
         if _slots:
             _slots.release()
     process.returncode = os.waitstatus_to_exitcode(status)
-    setting.cpu_s[name] = usage.ru_utime + usage.ru_stime
     text = (folder / "run.log").read_text()
     notes = (folder / "run.err").read_text()
     bad = ERROR.search(text) or ERROR.search(notes)
     if process.returncode or bad:
         raise SimulationFailed(f"{name}: ngspice failed ({bad[0] if bad else 'exit ' + str(process.returncode)}); see {folder}/run.log and run.err")
     return text
+
+
+# progress of the runs in flight
+
+REFERENCE = re.compile(r"\s*Reference value\s*:\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*")
+
+
+class ProgressUnreadable(ValueError):
+    pass
+
+
+def latest_time_s(text):
+    """The last simulated time in an ngspice log, or None before the first. ngspice 45 in batch mode
+    writes " Reference value : 1.23456e-08" and a carriage return on stdout, that is into run.log,
+    every quarter second of its CPU time; a record that no return or newline has ended yet may be
+    half written, so it is left out."""
+    latest = None
+    for record in re.split(r"[\r\n]", text)[:-1]:
+        if "Reference value" in record:
+            found = REFERENCE.fullmatch(record)
+            if not found:
+                raise ProgressUnreadable(f"an ngspice progress record reads {record.strip()[:60]!r}")
+            latest = float(found[1])
+    return latest
+
+
+class ProgressReader:
+    """Follows a log that ngspice is still writing: each read takes the bytes added since the last,
+    and a record cut at the end waits for the next read."""
+
+    def __init__(self, path):
+        self.path, self.offset, self.tail, self.time_s = pathlib.Path(path), 0, b"", None
+
+    def read(self):
+        with open(self.path, "rb") as log:
+            log.seek(self.offset)
+            chunk = log.read()
+        self.offset += len(chunk)
+        text = self.tail + chunk
+        end = max(text.rfind(b"\r"), text.rfind(b"\n")) + 1
+        self.tail = text[end:]
+        found = latest_time_s(text[:end].decode("latin-1"))
+        if found is not None:
+            self.time_s = found
+        return self.time_s
+
+
+def stat_cpu_s(stat, ticks_per_s):
+    """User and system CPU seconds from a /proc/PID/stat line: fields 14 and 15, counted after the
+    command name, which sits in brackets and may hold spaces."""
+    name_end = stat.rfind(")")
+    fields = stat[name_end + 1:].split()
+    if name_end < 0 or len(fields) < 13 or not (fields[11].isdigit() and fields[12].isdigit()):
+        raise ValueError(f"a /proc stat line reads {stat[:80]!r}")
+    return (int(fields[11]) + int(fields[12])) / ticks_per_s
+
+
+def process_cpu_s(pid, command="ngspice"):
+    """CPU seconds so far of a process that runs command, or None once it has gone."""
+    try:
+        stat = pathlib.Path(f"/proc/{pid}/stat").read_text()
+    except (FileNotFoundError, ProcessLookupError):
+        return None
+    # a pid that has been reaped and given to another program
+    if not stat.partition("(")[2].startswith(f"{command})"):
+        return None
+    return stat_cpu_s(stat, os.sysconf("SC_CLK_TCK"))
+
+
+class Running:
+    """One ngspice process in flight: its run's name and folder, its pid and its transient's end."""
+
+    def __init__(self, name, folder, pid, stop_s=None):
+        self.name, self.folder, self.pid, self.stop_s = name, pathlib.Path(folder), pid, stop_s
+        self.progress = ProgressReader(self.folder / "run.log")
+
+    def cpu_s(self):
+        return process_cpu_s(self.pid)
+
+    def simulated(self):
+        """How far its transient has got, in words."""
+        try:
+            time_s = self.progress.read()
+        except ProgressUnreadable as error:
+            return f"simulated time unreadable ({error})"
+        if time_s is None:
+            return "no time point yet"
+        return f"{time_s * 1e9:.1f}" + (f" of {self.stop_s * 1e9:.1f}" if self.stop_s else "") + " ns simulated"
+
+
+def in_flight():
+    with _running_lock:
+        return list(RUNNING.values())
 
 
 SOLVER = {"points": "Accepted timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
@@ -339,31 +483,45 @@ def clk200_first_edge_s(setting):
     return float(edges[0])
 
 
-def zq_codes(setting):
-    """Driver and termination codes from the logic's ZQ search on the transistor replica (benches/zq.py)."""
+def zq_codes(setting, found):
+    """Driver and termination codes from the logic's ZQ search on the transistor replica (benches/zq.py),
+    found by that search earlier in this run."""
     sys.path.insert(0, str(ROOT / "benches"))
     import zq
-    found = zq.calibrate(setting)
-    return found["drv_pd"], found["ron_ohm"], found["term_pu"], found["rtt_ohm"]
+    codes = zq.calibrate(setting, found)
+    return codes["drv_pd"], codes["ron_ohm"], codes["term_pu"], codes["rtt_ohm"]
 
 
-def model_figures(setting):
-    """The link model's figures from its own block runs at this corner (model/link.py); no mismatch
-    samples, since the lane's receivers carry none and the logic trains them with none."""
+def model_figures(setting, zq_search):
+    """The link model's figures from its own block runs at this corner (model/link.py), the ZQ
+    comparator's offset from this run's search (a future); no mismatch samples, since the lane's
+    receivers carry none and the logic trains them with none."""
     from model import link
-    figures, _ = link.run(setting, cal=0, seeds=())
+    figures, _ = link.run(setting, cal=0, seeds=(), zq_search=zq_search)
     return figures
+
+
+def module_extra_ff(figures):
+    """What modules 1-7's stand-in adds beside its kit pad and rppd: the termination's and the
+    receiver's input capacitance at 800 MHz, a module's load less its pad, from the model's loads run."""
+    extra = figures["module_cap_ff"] - figures["pad_cap_ff"]
+    if not extra > 0:
+        raise SimulationFailed(f"a module's load ({figures['module_cap_ff']:.4g} fF) is not above its pad's")
+    return extra
 
 
 def logic_codes(setting, compare=False):
     """Every code the lane needs. Driver and termination come from the logic's ZQ search on the
     transistor replica (benches/zq.py); the DACs, the strobe delay and the gain bit from the logic's
     own training on the model at this corner (tb/train.py through model/link.py), whose figures the
-    model comparison reuses. compare adds the bench's own searches on the transistors as figures."""
+    model comparison reuses. The ZQ search runs once and gives the model its comparator's offset
+    too. compare adds the bench's own searches on the transistors as figures."""
     from model import link
+    sys.path.insert(0, str(ROOT / "benches"))
+    import zq
     with concurrent.futures.ThreadPoolExecutor(6) as pool:
-        legs = pool.submit(zq_codes, setting)
-        model = pool.submit(model_figures, setting)
+        search = pool.submit(zq.search, setting)
+        model = pool.submit(model_figures, setting, search)
         unit = pool.submit(rppd_unit_ohm, setting)
         first = pool.submit(clk200_first_edge_s, setting)
         trim = pool.submit(receiver_code, setting) if compare else None
@@ -373,11 +531,12 @@ def logic_codes(setting, compare=False):
     trained = link.trained_codes(setting, setting.folder / "train", figures_model)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     setting.cpu_s["train"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    ron_code, ron, rtt_code, rtt = legs.result()
+    ron_code, ron, rtt_code, rtt = zq_codes(setting, search.result())
     codes = {"ron_code": ron_code, "ron_ohm": ron, "rtt_code": rtt_code, "rtt_ohm": rtt,
              "dac_code": trained["dac"][0], "dac_strobe_code": trained["dac"][8], "delay_code": trained["delay"],
              "cal": trained["cal"], "trained": trained,
-             "module_units": max(1, round(unit.result() / rtt)), "unit_ohm": unit.result()}
+             "module_units": max(1, round(unit.result() / rtt)), "unit_ohm": unit.result(),
+             "module_extra_ff": module_extra_ff(figures_model)}
     if compare:
         codes["dac_code_rx_trim"] = trim.result()
         codes["delay_code_skew_search"] = delay.result()
@@ -477,7 +636,7 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
         f".include {ROOT}/benches/lane_top.sp",
         f".include {stdcells()}",
         multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
-        f".param module_units={codes['module_units']}",
+        f".param module_units={codes['module_units']} module_extra={codes['module_extra_ff']:.4g}f",
         *rest_state(setting.netlist.read_text(), [("xrxd.xfe", "qd", "qdb"), ("xrxs.xfe", "qs", "qsb")]),
         "* klu: the same solution as the default solver in 57 % of its time on this matrix. The looser",
         "* charge and convergence tolerances cut the time points and Newton steps by a third;",
@@ -547,6 +706,10 @@ def supply_vectors():
 NODES = ["v(clk200)", "v(cks)", "v(m8p)", "v(m8n)", "v(clk200r)"] + [f"v(w{bit})" for bit in range(WORD_BITS)]
 
 
+def piece_name(window):
+    return f"lane{window[0]:03d}"
+
+
 def run_piece(setting, codes, first_s, window):
     """One whole-lane run: the stream from LEAD_BITS before the window to the end of its last word."""
     start, stop = window
@@ -556,9 +719,10 @@ def run_piece(setting, codes, first_s, window):
     # word k is captured on clk200 edge k + 1, the first edge after reset being edges[1]
     edges = [first_s + WORD_S * k for k in range(-1, len(words) + 8)]
     stop_s = edges[len(words)] + LATENCY_S
-    name = f"lane{start:03d}"
+    name = piece_name(window)
     saves = NODES + supply_vectors()
-    log = run_ngspice(setting, name, lane_body(setting, codes, word_sources(words, edges, setting.vdd), stop_s, saves))
+    log = run_ngspice(setting, name, lane_body(setting, codes, word_sources(words, edges, setting.vdd), stop_s, saves),
+                      stop_s=stop_s)
     counts = solver_counts(log, name)
     names = [re.sub(r"\W", "_", vector) for vector in saves]
     data = measure.read_wrdata(setting.folder / name / "lane.txt", names)
@@ -589,108 +753,268 @@ def run_piece(setting, codes, first_s, window):
             "counted_ns": (stop - start) * UI_S * 1e9, "sent": sent, **counts}
 
 
+def run_pieces(setting, codes, first_s, windows, at_once, started):
+    """The whole-lane runs, at_once of them side by side; a failed run is told as soon as it ends."""
+    with concurrent.futures.ThreadPoolExecutor(at_once) as pool:
+        running = {pool.submit(run_piece, setting, codes, first_s, window): piece_name(window) for window in windows}
+        for done in concurrent.futures.as_completed(running):
+            name = running[done]
+            if done.exception() is not None:
+                pool.shutdown(wait=False, cancel_futures=True)
+                print(f"{name} failed after {clock.time() - started:.0f} s: {done.exception()}; "
+                      "the lane runs in flight end first", file=sys.stderr, flush=True)
+                raise done.exception()
+            print(f"{name} done after {clock.time() - started:.0f} s, {setting.cpu_s[name]:.0f} CPU s",
+                  file=sys.stderr, flush=True)
+        return [future.result() for future in running]
+
+
+def duration(seconds):
+    return f"{int(seconds) // 60} min {int(seconds) % 60:02d} s"
+
+
+def cpu_text(seconds):
+    return "ending" if seconds is None else f"{seconds:.0f} CPU s"
+
+
+class Reporter:
+    """A line on stderr every interval_s from a thread of its own while the with block runs: the
+    stage, the ngspice runs in flight, how far each whole-lane run has got, and the bench's CPU time
+    so far. The block's own error passes through; a failure of the report itself is printed when it
+    happens and raised after a block that succeeded."""
+
+    def __init__(self, setting, started, interval_s=PROGRESS_S, stream=None):
+        self.setting, self.started, self.interval_s = setting, started, interval_s
+        self.stream = stream or sys.stderr
+        self.stage, self.pieces, self.failure = "code searches", [], None
+        self._stop = threading.Event()
+        self._thread = threading.Thread(target=self._report, name="lane progress", daemon=True)
+
+    def __enter__(self):
+        self._thread.start()
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self._stop.set()
+        self._thread.join()
+        if kind is None and self.failure:
+            raise SimulationFailed(f"the progress report failed: {self.failure}")
+        return False
+
+    def _report(self):
+        while not self._stop.wait(self.interval_s):
+            try:
+                line = self.line()
+            except Exception as error:
+                self.failure = f"{type(error).__name__}: {error}"
+                self.stream.write(f"lane: the progress report failed: {self.failure}\n")
+                self.stream.flush()
+                return
+            # one write, so that a line from another thread can't split it
+            self.stream.write(line + "\n")
+            self.stream.flush()
+
+    def line(self):
+        runs = in_flight()
+        seconds = {run.folder: run.cpu_s() for run in runs}
+        so_far = bench_cpu_s() + sum(value for value in seconds.values() if value is not None)
+        if self.pieces:
+            done, parts = dict(self.setting.cpu_s), []
+            for name in self.pieces:
+                run = next((run for run in runs if run.folder == self.setting.folder / name), None)
+                if run:
+                    parts.append(f"{name} {run.simulated()}, {cpu_text(seconds[run.folder])}")
+                elif name in done:
+                    parts.append(f"{name} done, {done[name]:.0f} CPU s")
+                else:
+                    parts.append(f"{name} waiting for a slot")
+        else:
+            parts = [f"running {', '.join(f'{run.name} {cpu_text(seconds[run.folder])}' for run in runs)}" if runs
+                     else "no ngspice run in flight"]
+        return (f"lane at {self.setting.corner}, {self.stage}, {duration(clock.time() - self.started)}: "
+                f"{'; '.join(parts)}; {so_far:.0f} CPU s so far in all")
+
+
+# the locked rows on this bench
+
+def lane_rows(path=LIMITS, wanted=LANE_ROWS):
+    """The locked rows on this bench's figures (lane.*) with their limits and the corners each holds
+    at: its own list, else every corner of the file. A garbled file or a missing row fails."""
+    path = pathlib.Path(path)
+    try:
+        limits = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SimulationFailed(f"{path}: {error}") from error
+    every = [corner.get("name") if isinstance(corner, dict) else None for corner in limits.get("corner", [])]
+    specs = limits.get("spec")
+    if not every or not all(isinstance(name, str) for name in every) or not isinstance(specs, list):
+        raise SimulationFailed(f"{path}: no named [[corner]] or no [[spec]] rows")
+    rows = []
+    for spec in specs:
+        if not isinstance(spec, dict) or not isinstance(spec.get("name"), str) or not isinstance(spec.get("figure"), str):
+            raise SimulationFailed(f"{path}: a [[spec]] row without its name or figure")
+        if not spec["figure"].startswith("lane."):
+            continue
+        bounds = {key: spec[key] for key in ("min", "max") if key in spec}
+        corners = spec.get("corners", every)
+        if not bounds or any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in bounds.values()):
+            raise SimulationFailed(f"{path}: row {spec['name']} has no numeric limit")
+        if not isinstance(corners, list) or not corners or any(corner not in every for corner in corners):
+            raise SimulationFailed(f"{path}: row {spec['name']} names a corner that the file does not define")
+        rows.append({"name": spec["name"], "figure": spec["figure"], "min": bounds.get("min"), "max": bounds.get("max"),
+                     "corners": corners, "stretch": spec.get("stretch") is True, "about": str(spec.get("about", ""))})
+    missing = [name for name in wanted if name not in [row["name"] for row in rows]]
+    if missing:
+        raise SimulationFailed(f"{path}: no lane row {', '.join(missing)}")
+    return rows
+
+
+def verdict(row, value, corner):
+    """This run's word on one row: met or missed, at a corner that the row holds at."""
+    if corner not in row["corners"]:
+        return f"not held at {corner}"
+    met = (row["min"] is None or value >= row["min"]) and (row["max"] is None or value <= row["max"])
+    word = "met" if met else "missed"
+    if row["stretch"]:
+        return f"{word} (stretch, gates nothing)"
+    # this lane simulates the receiver's schematic
+    if "extracted" in row["about"]:
+        return f"{word} on the schematic (the row names the extracted receiver)"
+    return word
+
+
+def closing_table(rows, printed, corner):
+    """Lines of a table for a person: each row with this run's figure, its limit, the corners it
+    holds at and the verdict at this run's corner."""
+    table = [("row", "figure", "this run", "limit", "holds at", f"verdict at {corner}")]
+    for row in rows:
+        name = row["figure"].split(".", 1)[1]
+        if name not in printed:
+            raise SimulationFailed(f"row {row['name']}: the bench printed no {name}")
+        limit = ", ".join(f"{key} {row[key]:g}" for key in ("min", "max") if row[key] is not None)
+        table.append((row["name"], row["figure"], f"{printed[name]:g}", limit, " ".join(row["corners"]),
+                      verdict(row, printed[name], corner)))
+    widths = [max(len(line[column]) for line in table) for column in range(5)]
+    return ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)) + "  " + line[5] for line in table]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", help="write the eye at module 8's pad to this PNG")
-    parser.add_argument("--pieces", type=int, default=PIECES, help="whole-lane runs side by side")
+    parser.add_argument("--pieces", type=int, default=PIECES, help="whole-lane runs, side by side as the cap allows")
     parser.add_argument("--bits", type=int, default=PRBS_BITS, help="PRBS7 bits compared (a short look; the rows need 254)")
     parser.add_argument("--compare", action="store_true", default=bool(os.environ.get("LANE_COMPARE")),
                         help="also run the bench's own DAC and delay searches on the transistors and print their codes")
+    parser.add_argument("--folder", default="lane", help="run in build/FOLDER/CORNER (outside sign-off)")
     args = parser.parse_args()
+    if not re.fullmatch(r"\w[\w.-]*", args.folder):
+        parser.error("--folder takes one folder name")
     # zq and the model load this file as the module lane: one module, so one cap on ngspice runs
     sys.modules.setdefault("lane", sys.modules[__name__])
-    setting = Setting(args.corner)
+    setting = Setting(args.corner, name=args.folder)
+    # the rows first: a garbled limits file fails before the runs
+    rows = lane_rows()
     started = clock.time()
 
-    print(f"lane at {setting.corner}: code searches", file=sys.stderr, flush=True)
-    codes, first_s, figures_model = logic_codes(setting, args.compare)
-    trained = codes["trained"]
-    print("codes: driver and termination from the logic's ZQ search on the transistor replica (benches/zq.py); "
-          "DACs, strobe delay and gain bit from the logic's training on the model at this corner (tb/train.py): "
-          f"dac {trained['dac']} (the lane's data receiver takes bit 0's, its strobe receiver the strobe's), "
-          f"delay {trained['delay']}, cal {trained['cal']}, in {trained['cycles']} cycles; "
-          f"the model's own ZQ codes drv_pd {trained['drv_pd']}, term_pu {trained['term_pu']}")
-    print(f"modules 1-7: terminations of {codes['module_units']} kit rppd units of {codes['unit_ohm']:.4g} ohm, "
-          f"the calibrated {codes['rtt_ohm']:.4g} ohm; module 8 and the transmitters keep their transistor legs")
-    searched = clock.time()
-    search_cpu = sum(stage_costs(setting.cpu_s).values())
+    print(f"lane at {setting.corner}: code searches; at most {JOBS or 'any number of'} ngspice runs at once "
+          f"({JOBS_FROM}); progress every {PROGRESS_S} s", file=sys.stderr, flush=True)
+    with Reporter(setting, started) as reporter:
+        codes, first_s, figures_model = logic_codes(setting, args.compare)
+        trained = codes["trained"]
+        print("codes: driver and termination from the logic's ZQ search on the transistor replica (benches/zq.py); "
+              "DACs, strobe delay and gain bit from the logic's training on the model at this corner (tb/train.py): "
+              f"dac {trained['dac']} (the lane's data receiver takes bit 0's, its strobe receiver the strobe's), "
+              f"delay {trained['delay']}, cal {trained['cal']}, in {trained['cycles']} cycles; "
+              f"the model's own ZQ codes drv_pd {trained['drv_pd']}, term_pu {trained['term_pu']}")
+        print(f"modules 1-7: terminations of {codes['module_units']} kit rppd units of {codes['unit_ohm']:.4g} ohm, "
+              f"the calibrated {codes['rtt_ohm']:.4g} ohm, and {codes['module_extra_ff']:.4g} fF a pad for the "
+              "termination's and receiver's capacitance (the model's loads run); module 8 and the transmitters "
+              "keep their transistor legs")
+        searched = clock.time()
+        search_cpu = sum(stage_costs(setting.cpu_s).values())
 
-    windows = measure.counted_windows(args.bits, args.pieces)
-    print(f"codes found in {searched - started:.0f} s ({search_cpu:.0f} CPU s); {len(windows)} lane runs side by side",
-          file=sys.stderr, flush=True)
-    with concurrent.futures.ThreadPoolExecutor(len(windows)) as pool:
-        running = [pool.submit(run_piece, setting, codes, first_s, window) for window in windows]
-        for done in concurrent.futures.as_completed(running):
-            finished = done.result()
-            print(f"{finished['name']} done after {clock.time() - started:.0f} s, {setting.cpu_s[finished['name']]:.0f} CPU s",
-                  file=sys.stderr, flush=True)
-        pieces = [run.result() for run in running]
-    totals = measure.lane_totals([piece["piece"] for piece in pieces])
+        windows = measure.counted_windows(args.bits, args.pieces)
+        at_once = runs_at_once(len(windows), JOBS)
+        print(f"codes found in {searched - started:.0f} s ({search_cpu:.0f} CPU s); {len(windows)} whole-lane runs, "
+              f"{at_once} at once ({JOBS_FROM})", file=sys.stderr, flush=True)
+        reporter.stage, reporter.pieces = "whole-lane runs", [piece_name(window) for window in windows]
+        pieces = run_pieces(setting, codes, first_s, windows, at_once, started)
+        reporter.stage, reporter.pieces = "figures", []
+        totals = measure.lane_totals([piece["piece"] for piece in pieces])
 
-    for piece in pieces:
-        start, stop = piece["window"]
-        seconds = setting.cpu_s[piece["name"]]
-        print(f"{piece['name']}: counted bits {start}-{stop - 1} of the PRBS7 stream, sent from bit {start - LEAD_BITS}, "
-              f"{piece['simulated_ns']:.1f} ns of which {piece['counted_ns']:.1f} counted, {seconds:.0f} CPU s "
-              f"({seconds / piece['simulated_ns']:.3g} a ns), {piece['points']} time points "
-              f"({piece['points'] / piece['simulated_ns']:.0f} a ns, {piece['rejected']} rejected), "
-              f"{piece['iterations'] / piece['points']:.2f} Newton iterations a point, "
-              f"errors {piece['piece'].errors}, word shift {piece['shift']}, inverted {int(piece['inverted'])}")
-    lane_cpu = sum(setting.cpu_s[piece["name"]] for piece in pieces)
-    positive = max(float(piece["pad"][piece["time"] > piece["counted_from_s"]].max()) for piece in pieces)
-    negative = min(float(piece["pad"][piece["time"] > piece["counted_from_s"]].min()) for piece in pieces)
-    simulated_ns = sum(piece["simulated_ns"] for piece in pieces)
-    counted_ns = sum(piece["counted_ns"] for piece in pieces)
+        for piece in pieces:
+            start, stop = piece["window"]
+            seconds = setting.cpu_s[piece["name"]]
+            print(f"{piece['name']}: counted bits {start}-{stop - 1} of the PRBS7 stream, sent from bit {start - LEAD_BITS}, "
+                  f"{piece['simulated_ns']:.1f} ns of which {piece['counted_ns']:.1f} counted, {seconds:.0f} CPU s "
+                  f"({seconds / piece['simulated_ns']:.3g} a ns), {piece['points']} time points "
+                  f"({piece['points'] / piece['simulated_ns']:.0f} a ns, {piece['rejected']} rejected), "
+                  f"{piece['iterations'] / piece['points']:.2f} Newton iterations a point, "
+                  f"errors {piece['piece'].errors}, word shift {piece['shift']}, inverted {int(piece['inverted'])}")
+        lane_cpu = sum(setting.cpu_s[piece["name"]] for piece in pieces)
+        positive = max(float(piece["pad"][piece["time"] > piece["counted_from_s"]].max()) for piece in pieces)
+        negative = min(float(piece["pad"][piece["time"] > piece["counted_from_s"]].min()) for piece in pieces)
+        simulated_ns = sum(piece["simulated_ns"] for piece in pieces)
+        counted_ns = sum(piece["counted_ns"] for piece in pieces)
 
-    print(f"ron_code = {codes['ron_code']}")
-    print(f"ron_search_ohm = {codes['ron_ohm']:.4g}")
-    print(f"rtt_code = {codes['rtt_code']}")
-    print(f"rtt_search_ohm = {codes['rtt_ohm']:.4g}")
-    print(f"dac_code = {codes['dac_code']}")
-    print(f"dac_strobe_code = {codes['dac_strobe_code']}")
-    print(f"cal = {codes['cal']}")
-    print(f"delay_code = {codes['delay_code']}")
-    if args.compare:
-        print(f"dac_code_rx_trim = {codes['dac_code_rx_trim']}")
-        print(f"delay_code_skew_search = {codes['delay_code_skew_search']}")
-    print(f"pad_pulse_pos_mv = {positive * 1e3:.4g}")
-    print(f"pad_pulse_neg_mv = {negative * 1e3:.4g}")
-    print(f"errors = {totals['errors']}")
-    print(f"bits = {totals['bits']}")
-    print(f"rate_gbps = {totals['rate_gbps']:.5g}")
-    print(f"energy_pj_per_bit = {totals['energy_pj_per_bit']:.4g}")
-    for name in SUPPLIES:
-        share = sum(piece["energy"][name] for piece in pieces) / totals["bits"] * 1e12
-        print(f"energy_{name}_pj_per_bit = {share:.4g}")
-    from model import link
-    lane_margin = min(link.lane_pda_margin_mv(piece["time"], piece["pad"], figures_model["threshold_pulse_mv"],
-                                              piece["sent"], from_s=piece["counted_from_s"]) for piece in pieces)
-    print(f"pda_margin_lane_mv = {lane_margin:.4g}")
-    print(f"pda_margin_model_mv = {figures_model['pda_margin_mv']:.4g}")
-    print(f"pda_error_pct = {link.pda_error_pct(figures_model['pda_margin_mv'], lane_margin):.4g}")
-    print(f"pieces = {len(pieces)}")
-    print(f"simulated_ns = {simulated_ns:.4g}")
-    print(f"counted_share = {counted_ns / simulated_ns:.3g}")
-    print(f"points_per_ns = {sum(piece['points'] for piece in pieces) / simulated_ns:.4g}")
-    print(f"iterations_per_point = {sum(piece['iterations'] for piece in pieces) / sum(piece['points'] for piece in pieces):.3g}")
-    for stage, seconds in stage_costs(setting.cpu_s).items():
-        print(f"cpu_{stage}_s = {seconds:.4g}")
-    print(f"lane_cpu_s = {lane_cpu:.4g}")
-    print(f"lane_cpu_s_per_ns = {lane_cpu / simulated_ns:.4g}")
-    print(f"search_cpu_s = {search_cpu:.4g}")
-    total_cpu = bench_cpu_s()
-    print(f"other_cpu_s = {total_cpu - sum(stage_costs(setting.cpu_s).values()):.4g}")
-    print(f"bench_cpu_s = {total_cpu:.4g}")
-    print(f"cpu_s_per_bit = {cpu_per_bit(total_cpu, totals['bits']):.4g}")
-    print(f"search_wall_s = {searched - started:.4g}")
-    print(f"wall_s = {clock.time() - started:.4g}")
+        lines = [f"ron_code = {codes['ron_code']}",
+                 f"ron_search_ohm = {codes['ron_ohm']:.4g}",
+                 f"rtt_code = {codes['rtt_code']}",
+                 f"rtt_search_ohm = {codes['rtt_ohm']:.4g}",
+                 f"dac_code = {codes['dac_code']}",
+                 f"dac_strobe_code = {codes['dac_strobe_code']}",
+                 f"cal = {codes['cal']}",
+                 f"delay_code = {codes['delay_code']}"]
+        if args.compare:
+            lines += [f"dac_code_rx_trim = {codes['dac_code_rx_trim']}",
+                      f"delay_code_skew_search = {codes['delay_code_skew_search']}"]
+        lines += [f"pad_pulse_pos_mv = {positive * 1e3:.4g}",
+                  f"pad_pulse_neg_mv = {negative * 1e3:.4g}",
+                  f"errors = {totals['errors']}",
+                  f"bits = {totals['bits']}",
+                  f"rate_gbps = {totals['rate_gbps']:.5g}",
+                  f"energy_pj_per_bit = {totals['energy_pj_per_bit']:.4g}"]
+        for name in SUPPLIES:
+            share = sum(piece["energy"][name] for piece in pieces) / totals["bits"] * 1e12
+            lines.append(f"energy_{name}_pj_per_bit = {share:.4g}")
+        from model import link
+        lane_margin = min(link.lane_pda_margin_mv(piece["time"], piece["pad"], figures_model["threshold_pulse_mv"],
+                                                  piece["sent"], from_s=piece["counted_from_s"]) for piece in pieces)
+        lines += [f"pda_margin_lane_mv = {lane_margin:.4g}",
+                  f"pda_margin_model_mv = {figures_model['pda_margin_mv']:.4g}",
+                  f"pda_error_pct = {link.pda_error_pct(figures_model['pda_margin_mv'], lane_margin):.4g}",
+                  f"pieces = {len(pieces)}",
+                  f"simulated_ns = {simulated_ns:.4g}",
+                  f"counted_share = {counted_ns / simulated_ns:.3g}",
+                  f"points_per_ns = {sum(piece['points'] for piece in pieces) / simulated_ns:.4g}",
+                  f"iterations_per_point = {sum(piece['iterations'] for piece in pieces) / sum(piece['points'] for piece in pieces):.3g}"]
+        for stage, seconds in stage_costs(setting.cpu_s).items():
+            lines.append(f"cpu_{stage}_s = {seconds:.4g}")
+        total_cpu = bench_cpu_s()
+        lines += [f"lane_cpu_s = {lane_cpu:.4g}",
+                  f"lane_cpu_s_per_ns = {lane_cpu / simulated_ns:.4g}",
+                  f"search_cpu_s = {search_cpu:.4g}",
+                  f"other_cpu_s = {total_cpu - sum(stage_costs(setting.cpu_s).values()):.4g}",
+                  f"bench_cpu_s = {total_cpu:.4g}",
+                  f"cpu_s_per_bit = {cpu_per_bit(total_cpu, totals['bits']):.4g}",
+                  f"search_wall_s = {searched - started:.4g}",
+                  f"wall_s = {clock.time() - started:.4g}"]
+        print("\n".join(lines), flush=True)
 
-    if args.plot:
-        plot_pad_eye(args.plot, pieces, setting.corner, totals["bits"])
+        # under signoff the eye stays in the bench's run folder, where make plots finds it
+        plot = args.plot or (setting.folder / "eye_rx_pad.png" if os.environ.get("SIGNOFF_DIR") else None)
+        if plot:
+            run = "signoff run, lane bench" if os.environ.get("SIGNOFF_DIR") else "make lane"
+            plot_pad_eye(plot, pieces, setting.corner, totals["bits"], figures_model["threshold_pulse_mv"], run)
+            print(f"eye at module 8's pad: {plot}", file=sys.stderr, flush=True)
+        table = closing_table(rows, figures("\n".join(lines)), setting.corner)
+    print(f"\nthe lane's rows of {LIMITS.relative_to(ROOT)} at {setting.corner}, {totals['bits']} bits on the schematic "
+          "(for a person: signoff judges the rows in CI)")
+    print("\n".join(table))
 
 
-def plot_pad_eye(path, pieces, corner, bits):
+def plot_pad_eye(path, pieces, corner, bits, threshold_mv, run):
     phases, traces = [], []
     for piece in pieces:
         kept = piece["time"] >= piece["counted_from_s"]
@@ -698,7 +1022,10 @@ def plot_pad_eye(path, pieces, corner, bits):
         phases.append(phase)
         traces.append(folded)
     import numpy
-    measure.plot_eye(path, phases[0], numpy.concatenate(traces), f"module 8 pad, {corner}, schematic lane, {bits} bits")
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    measure.plot_eye(path, phases[0], numpy.concatenate(traces),
+                     f"module 8 pad at {corner}: schematic lane, {bits} PRBS7 bits ({run})",
+                     (threshold_mv, -threshold_mv), "pulse threshold, model")
 
 
 def check_word_timing(measured_s, planned_s):

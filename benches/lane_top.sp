@@ -31,7 +31,7 @@ xpadp padp vdd vss pad
 xpadn padn vdd vss pad
 xtermp padp vdd vss rppd w=0.5u l=7.36u b=0 m={module_units}
 xtermn padn vdd vss rppd w=0.5u l=7.36u b=0 m={module_units}
-* rx_fe input: 21.5 fF at 800 MHz (ac of rx_fe with rx_dac, tt), plus 100 um of wire, est.
-cinp padp vss 40f
-cinn padn vss 40f
+* termination legs and rx_fe input at 800 MHz, from the run's .ac of module 8's cells
+cinp padp vss {module_extra}
+cinn padn vss {module_extra}
 .ends

@@ -1,9 +1,17 @@
 #!/usr/bin/env python3
 """The logic bench: the Icarus reset test and the self-checking cocotb cases around the model's
-bit-level lane, both built from source in the run folder.
+bit-level lane, both built from source in the run folder, on figures that the same run simulates.
+
+The lane's figures come from the model's block runs (model.link.run, with the receivers' mismatch
+samples) at each locked corner on the cells' netlist the bench is given, the corners side by side, and
+from the quiet-line window at the top of the temperature range at the corners whose cases warm the lane.
+They are written into the run folder, which the cases find through LOGIC_FIGURES. The logic's rows stand
+at one corner while its cases need all three: under signoff the bench's own corner takes
+$SIGNOFF_HEADER and the others take headers that model/corners.py writes from the locked corner table;
+outside signoff every header and the netlist are written from spice/. The log names each header.
 
 Prints unknown_outputs, cases and failures, and each case with its result. A case that does not
-report counts as a failure; a tool that fails or a figure that is missing exits non-zero.
+report counts as a failure; a tool or simulation that fails or a figure that is missing exits non-zero.
 """
 
 import argparse
@@ -12,6 +20,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -20,9 +29,16 @@ import xml.etree.ElementTree as ElementTree
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT))
-from tb import build  # noqa: E402
+from model import corners  # noqa: E402
+from tb import build, figures as lane_figures  # noqa: E402
 
 CASES_MODULE = ROOT / "tb" / "test_couple.py"
+# ngspice runs at once over all corners (benches/lane.py's cap)
+JOBS = 3
+# the bench's own corner outside signoff, as the logic's rows stand
+OWN_CORNER = "tt"
+# corners whose cases warm the lane to the top of the range
+WARM_CORNERS = ("tt", "ff")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$", re.M)
 CHECKED = re.compile(r"^outputs_checked = (\d+)\s*$", re.M)
 
@@ -101,12 +117,14 @@ def run_reset_test(folder):
     return unknown_outputs(done.stdout)
 
 
-def run_cases(folder, groups, trace=None):
-    """The cases in `groups` parallel runs on one build."""
+def run_cases(folder, groups, figures_folder, trace=None):
+    """The cases in `groups` parallel runs on one build, on the figures in figures_folder."""
     names = case_names()
     runners = [build.cocotb_runner(folder / "sim", always=index == 0) for index in range(groups)]
     chunks = [names[index::groups] for index in range(groups)]
-    env = {"LOGIC_TRACE": str(trace)} if trace else {}
+    env = {lane_figures.FOLDER: str(figures_folder)}
+    if trace:
+        env["LOGIC_TRACE"] = str(trace)
 
     def one(index):
         try:
@@ -120,28 +138,145 @@ def run_cases(folder, groups, trace=None):
     return tally(names, [case_results(path) for path in files])
 
 
-def read_signoff_inputs():
-    """The RTL bench simulates no SPICE, but reads the corner's header and netlist as every
-    command bench does."""
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if key in os.environ:
-            pathlib.Path(os.environ[key]).read_text()
+def model_modules():
+    """benches/lane.py, with its cap on ngspice runs at once unless the caller set one, and the model."""
+    if int(os.environ.get("LANE_JOBS", "0") or 0) < 1:
+        os.environ["LANE_JOBS"] = str(JOBS)
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+    # loaded here once, since each corner's thread would load it on first use
+    import zq  # noqa: F401
+    from model import link
+    return lane, link
+
+
+def signoff_coupler(corner, locked):
+    """Under signoff the coupler's figures reach the model as SIGNOFF_KC and SIGNOFF_KL for the started
+    corner alone (model.link.corner_params); they must be that corner's in the locked table, from which
+    the other corners read theirs."""
+    params = locked[corner]["params"]
+    for key in ("kc", "kl"):
+        told = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if told is None or abs(float(told) - params[key]) > 1e-9:
+            raise BenchFailed(f"SIGNOFF_{key.upper()} is {told}, and the locked table gives {corner} {params[key]}")
+
+
+def corner_settings(lane, folder, cells):
+    """A setting for each locked corner on one cells' netlist, each in its own folder under the run
+    folder, and the words that say where its header came from."""
+    locked = corners.corners(crossed=False)
+    signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    base = lane.Setting(OWN_CORNER, cells, "logic")
+    if base.corner not in locked:
+        raise BenchFailed(f"started at {base.corner}, which is no locked corner ({', '.join(locked)})")
+    if signoff:
+        signoff_coupler(base.corner, locked)
+    settings, sources = {}, {}
+    for name, corner in locked.items():
+        where = folder / f"model_{name}"
+        if name == base.corner:
+            settings[name] = base.sibling(where)
+            given = "$SIGNOFF_HEADER" if signoff else "written by model/corners.py outside signoff"
+            sources[name] = f"{base.header} ({given}): the bench's own corner, with the netlist {base.netlist}"
+        else:
+            settings[name] = base.sibling(where, name, corners.header(name), corner["vdd"])
+            sources[name] = (f"{settings[name].header}: written by model/corners.py from the locked corner table, "
+                             f"since the logic's rows stand at {base.corner} and its cases need every locked corner")
+    return settings, sources
+
+
+def warm_setting(setting, temp_c):
+    """The corner's process, supply and passives at temp_c, on the same netlist in its own folder."""
+    name = f"{setting.corner}_{temp_c:g}c"
+    header = corners.header(setting.corner, temp=temp_c)
+    return setting.sibling(setting.folder.parent / f"model_{name}", name, header, setting.vdd)
+
+
+def window_middle_codes(down_code, up_code):
+    """The quiet-line window's middle between its two forcing codes."""
+    if not down_code < up_code:
+        raise BenchFailed(f"the quiet-line window's forcing codes {down_code} and {up_code} are not in order")
+    return (down_code + up_code) / 2
+
+
+def window_move_codes(figures, warm):
+    """The window's move from the corner's figures to the sweeps at the top of the range."""
+    down, up = figures["window_codes"]
+    return window_middle_codes(warm[-1]["forcing_code"], warm[1]["forcing_code"]) - window_middle_codes(down, up)
+
+
+def corner_figures(link, setting, warm=None, warm_c=None):
+    """The lane's figures at one corner from its block runs, and with warm (a setting at warm_c, the top
+    of the range) the quiet-line window's move up to there, at cal 0 as link.receiver_runs sweeps it."""
+    figures, runs = link.run(setting, cal=0, seeds=link.OFFSET_SEEDS)
+    lane = link.bitlane_figures(figures, setting.corner, "benches/logic.py: model.link.run at this corner")
+    if warm is not None:
+        pulses = runs["link"]
+        height, shape = pulses["height_v"], pulses["shape"]
+        with concurrent.futures.ThreadPoolExecutor(1) as side:
+            sweeps = link.quiet_window(warm, side, (shape[0], 2 * height * shape[1]), 0, pulses["front"])
+        lane["warm_window_codes"] = [sweeps[-1]["forcing_code"], sweeps[1]["forcing_code"]]
+        lane["warm_window_move_codes"] = window_move_codes(figures, sweeps)
+        lane["warm_temp_c"] = float(warm_c)
+    return lane
+
+
+def model_figures(folder, cells=None):
+    """Every locked corner's figures, written into folder/figures, with log lines that say how."""
+    lane, link = model_modules()
+    settings, sources = corner_settings(lane, folder, cells or list(dict.fromkeys(lane.CELLS + link.MODEL_CELLS)))
+    hottest = corners.hottest()
+    warm = {name: warm_setting(settings[name], hottest) for name in WARM_CORNERS}
+    for name, source in sources.items():
+        print(f"# corner {name}: header {source}", flush=True)
+    for name, setting in warm.items():
+        print(f"# corner {name} at {hottest:g} C: header {setting.header}, written by model/corners.py with the "
+              f"corner's process, supply and passives, and rx_fe's latches armed as in benches/rx_drift.sp", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(len(settings)) as pool:
+        jobs = {name: pool.submit(corner_figures, link, setting, warm.get(name), hottest)
+                for name, setting in settings.items()}
+        try:
+            found = {name: job.result() for name, job in jobs.items()}
+        except BaseException:
+            for job in jobs.values():
+                job.cancel()
+            raise
+    out = folder / "figures"
+    for name, figures in found.items():
+        written = lane_figures.write(out, name, figures)
+        cpu_s = sum(settings[name].cpu_s.values()) + (sum(warm[name].cpu_s.values()) if name in warm else 0.0)
+        line = f"# corner {name}: block runs {cpu_s:.0f} CPU s, figures {written}"
+        if name in warm:
+            line += (f"; quiet-line window {figures['window_codes']} at the corner, {figures['warm_window_codes']} "
+                     f"at {hottest:g} C: move {figures['warm_window_move_codes']:+.1f} codes")
+        print(line, flush=True)
+    return out, found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic bench")
-    parser.add_argument("--groups", type=int, default=2, help="parallel case runs")
+    parser.add_argument("--groups", type=int, default=JOBS, help="parallel case runs")
     parser.add_argument("--trace", type=pathlib.Path, help="write the tt case's training trace here")
     parser.add_argument("--plot", type=pathlib.Path, help="and plot it here")
+    parser.add_argument("--margin-plot", type=pathlib.Path, help="plot the model's margin scan at tt here")
     args = parser.parse_args(argv)
-    read_signoff_inputs()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    start, cpu = time.time(), time.process_time()
+    # under signoff the trace and both plots stay in the bench's run folder, where make plots finds them
+    run = "make logic"
+    if os.environ.get("SIGNOFF_DIR"):
+        run = "signoff run, logic bench"
+        args.trace = args.trace or folder / "training_trace.csv"
+        args.plot = args.plot or folder / "training_trace.png"
+        args.margin_plot = args.margin_plot or folder / "margin_scan.png"
+    start = time.time()
     try:
         unknown = run_reset_test(folder / "reset")
-        rows, failures = run_cases(folder, max(args.groups, 1), args.trace.resolve() if args.trace else None)
-    except (BenchFailed, RuntimeError, FileNotFoundError, subprocess.SubprocessError) as error:
+        figures_folder, found = model_figures(folder)
+        rows, failures = run_cases(folder, max(args.groups, 1), figures_folder,
+                                   args.trace.resolve() if args.trace else None)
+    except (BenchFailed, RuntimeError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
     for name, ok in rows:
@@ -149,12 +284,17 @@ def main(argv=None):
     print(f"unknown_outputs = {unknown}")
     print(f"cases = {len(rows)}")
     print(f"failures = {failures}")
-    children = os.times()
-    print(f"logic bench: {time.time() - start:.0f} s wall, "
-          f"{time.process_time() - cpu + children.children_user + children.children_system:.0f} CPU s")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"# logic bench: {time.time() - start:.0f} s wall, {cpu_s:.0f} CPU s (this process and every run it waited for)")
+    print(f"wall_s = {time.time() - start:.4g}")
+    print(f"cpu_s = {cpu_s:.4g}")
     if args.trace and args.plot:
         from tb.plot_trace import plot_trace
-        plot_trace(args.trace, args.plot)
+        plot_trace(args.trace, args.plot, f"training in case corner_tt on the model's tt figures ({run})")
+    if args.margin_plot:
+        from model import link
+        link.plot_margin_scan(args.margin_plot, found["tt"], "tt", run)
     return 0
 
 

@@ -2,9 +2,10 @@
 """The model bench: the corner's block runs, then the link model's figures.
 
 Every figure printed here comes from the link model, built from block runs at this corner (driver,
-legs, receiver at both gain settings, delay line, sampler, speed ring, the receivers' mismatch samples,
-the ZQ comparator's search) and the channel model. Under signoff it reads $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST and works in $SIGNOFF_DIR; outside sign-off it writes its own header for --corner.
+legs, the pads' and loads' .ac, receiver at both gain settings, delay line, sampler, speed ring, the
+receivers' mismatch samples, the ZQ comparator's search) and the channel model. Under signoff it reads
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; outside sign-off it writes its own header
+for --corner.
 """
 
 import argparse

@@ -1,21 +1,37 @@
 #!/usr/bin/env python3
-"""The strobe bench: strobe-to-data timing margin at module 8, from the delay-code search on transistors.
+"""The strobe bench: strobe-to-data timing margin at module 8, from the logic's delay-code search on transistors.
 
-The driver's pulses come from one run through the bus netlist (benches/strobe_channel.sp); the data
-and strobe pins then see them again by superposition, behind the flex's far-end resistance. Each
-probe of a delay code is one transient of both receivers, the match, the delay line, strobe_dist and
-the samplers of the nearest and the farthest of the eight bits, at strobe_dist's two ends
-(benches/strobe_rx.sp). A probe passes when both bits take every counted bit right, as the logic
-passes a code only when all eight do. The trained code comes from the logic's own search
-(rtl/strobe_centre.sv); each bit's margin is the distance from its strobe delay at that code to that
-of its own nearer last passing code whose neighbour fails; a side cut off by an end of the code range
-counts only when neither side has a failing neighbour. The row's margin is the worse bit's.
+The driver and termination codes come from the logic's ZQ search on the transistor replica, as the lane
+takes them (benches/zq.py: rtl/zq_ctrl.sv in Icarus on the replica's and comparator's runs). The driver's
+pulses come from one run through the bus netlist at those codes (benches/strobe_channel.sp); the data and
+strobe pins then see them again by superposition, behind the flex's far-end resistance.
+
+Both receivers take one DAC code, which is not the lane's: the lane takes its DACs from the logic's
+training on the model, whose pattern pass moves them inside the quiet-line window after the offset step,
+and this bench does not run it. The code here is the middle, as rtl/offset_train.sv takes it, of the
+quiet-line window that benches/rx_trim.sp finds on one transistor receiver with the logic's offset rule: a
+binary search from each end of the DAC, each probe after the opposite end's code. rx_trim holds a code
+2.2 ns and counts it forced when the latch leaves its state at any time in it, where the logic waits
+190 ns and reads the state at the end; its quiet line is a 50 ohm source and resistor termination. The
+gain bit is held at 0.
+
+Each probe of a delay code is one transient of both receivers, the match, the delay line, strobe_dist
+and the samplers of the nearest and the farthest of the eight bits, at strobe_dist's two ends
+(benches/strobe_rx.sp). A probe passes when both bits take every counted bit right, as the logic passes
+a code only when all eight do. The trained code comes from the logic's own search: rtl/strobe_centre.sv
+runs in Icarus (tb/strobe_centre_tb.sv) on the probes' results, again from reset each time it asks for a
+code not probed yet; the coarse scan's codes are probed ahead, side by side. Each bit's margin is the
+distance from its strobe delay at that code to that of its own nearer last passing code whose neighbour
+fails; a side cut off by an end of the code range counts only when neither side has a failing
+neighbour. The row's margin is the worse bit's.
 """
 
 import argparse
 import concurrent.futures
+import os
 import pathlib
 import re
+import subprocess
 import sys
 import time as clock
 
@@ -25,13 +41,17 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
+import zq  # noqa: E402
 from lane import SimulationFailed, figures, multiplied_cell, need, run_ngspice  # noqa: E402
 from model import measure  # noqa: E402
 
-CELLS = ["predrv", "drv", "term", "pad", "rx_fe", "rx_dac", "match", "dly_line", "strobe_dist", "sampler"]
+# zq_cmp for the logic's ZQ search on the replica
+CELLS = ["predrv", "drv", "term", "pad", "rx_fe", "rx_dac", "match", "dly_line", "strobe_dist", "sampler", "zq_cmp"]
 UI_S = 625e-12
 CODES = 64
-STRIDE = 2                  # rtl/strobe_centre.sv: 0.1 UI over the slowest delay step
+STRIDE = 2                  # rtl/couple_top.sv's CoarseStride: 0.1 UI over the slowest delay step
+CENTRE_RTL = ROOT / "rtl" / "strobe_centre.sv"
+CENTRE_HARNESS = ROOT / "tb" / "strobe_centre_tb.sv"
 RISE_AT_S = 2e-9            # the channel run's transitions
 FALL_AT_S = 12e-9
 PULSE_WINDOW_S = 10e-9
@@ -69,18 +89,28 @@ def deck_body(path, params=None):
     return text
 
 
-# codes from the lane's own searches
+# driver, termination and DAC codes
 
 def leg_codes(setting):
-    found = figures(run_ngspice(setting, "legs", deck_body(ROOT / "benches" / "legs.sp")))
-    ron_code, rtt_code = need(found, ["ron_code", "rtt_code"], "legs.sp")
-    return int(ron_code), int(rtt_code)
+    """Driver and termination codes and resistances from the logic's ZQ search on the transistor
+    replica, as the lane takes them."""
+    found = zq.calibrate(setting)
+    return {"ron": found["drv_pd"], "rtt": found["term_pu"], "ron_ohm": found["ron_ohm"], "rtt_ohm": found["rtt_ohm"]}
+
+
+def window_middle(first_free, last_free):
+    """The DAC code that rtl/offset_train.sv keeps, (last forced low + first forced high) >> 1, from a
+    window's first and last unforced codes; a window without an unforced code fails, as there."""
+    if last_free < first_free:
+        raise SimulationFailed(f"the quiet-line window {first_free}-{last_free} holds no unforced code")
+    return (first_free - 1 + last_free + 1) // 2
 
 
 def receiver_code(setting):
+    """The middle of rx_trim.sp's quiet-line window on one transistor receiver, and the window."""
     found = figures(run_ngspice(setting, "rx_trim", deck_body(ROOT / "benches" / "rx_trim.sp")))
-    code, = need(found, ["code"], "rx_trim.sp")
-    return int(code)
+    low, high = (int(code) for code in need(found, ["code_lo", "code_hi"], "rx_trim.sp"))
+    return {"dac": window_middle(low, high), "dac_low": low, "dac_high": high}
 
 
 # the channel's pulses
@@ -260,56 +290,96 @@ class Prober:
 
 # the logic's search, and the margin
 
-def centre_search(passes, stride=STRIDE, codes=CODES, ahead=None):
-    """rtl/strobe_centre.sv on a pass/fail function of the code: every code stride apart is probed,
-    the widest passing region is kept (the first of equals; a region cut off by an end of the range
-    counts its part inside), its edges are binary-searched within their last stride and the centre
-    is kept. Returns the code, the region's last passing codes and whether each edge holds a
-    failing code, or None when no code passes. ahead, if given, is told every scan code first."""
-    scan = list(range(0, codes, stride))
-    if ahead:
-        ahead(scan)
-    found, in_region, start, last = None, False, 0, 0
-    for code in scan:
-        ok = passes(code)
-        region_start = start if in_region else code
-        keep = None
-        if not ok and in_region:
-            if found is None or last - start > found["width"]:
-                keep = {"lo_pass": start, "hi_pass": last, "hi_fail": code, "right": True}
-        elif ok and code + stride > codes - 1:
-            if found is None or code - region_start > found["width"]:
-                keep = {"lo_pass": region_start, "hi_pass": code, "hi_fail": code, "right": False}
-        if keep:
-            keep.update(width=keep["hi_pass"] - keep["lo_pass"], lo_fail=keep["lo_pass"] - stride,
-                        left=keep["lo_pass"] != 0)
-            found = keep
-        if ok:
-            in_region, start, last = True, region_start, code
+HARNESS_FIGURES = ["fail", "trained_code", "window_low_code", "window_high_code", "left_edge", "right_edge", "cycles"]
+
+
+def harness_run(command, folder, cpu_s, key):
+    """One Icarus command in folder; its output. A missing tool, a non-zero exit or an error line fails."""
+    with open(folder / "run.err", "a") as log:
+        try:
+            process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=log,
+                                       stdin=subprocess.DEVNULL, text=True)
+        except FileNotFoundError as missing:
+            raise SimulationFailed(f"{command[0]} is not installed") from missing
+        text = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+    with open(folder / "run.log", "a") as log:
+        log.write(f"$ {' '.join(command)}\n{text}")
+    cpu_s[key] = cpu_s.get(key, 0.0) + usage.ru_utime + usage.ru_stime
+    if os.waitstatus_to_exitcode(status) or re.search(r"(?im)^\s*(error|fatal)", text):
+        raise SimulationFailed(f"the centring harness: {command[0]} failed; see {folder}/run.log and run.err")
+    return text
+
+
+def parse_harness(text):
+    """The harness's answer: the codes the logic probed in order, and either the code it needs next
+    or its figures. An unparsed, repeated or out-of-range line fails."""
+    probed, needed, found = [], None, {}
+    for line in text.split("\n"):
+        line = line.strip()
+        if not line:
+            continue
+        asked = re.fullmatch(r"(probe|need) (\d+)", line)
+        figure = re.fullmatch(r"(\w+) = (\d+)", line)
+        if needed is not None:
+            raise SimulationFailed(f"the centring harness went on after it needed code {needed}: '{line}'")
+        if asked and int(asked[2]) < CODES:
+            if asked[1] == "probe":
+                probed.append(int(asked[2]))
+            else:
+                needed = int(asked[2])
+        elif figure and figure[1] in HARNESS_FIGURES and figure[1] not in found:
+            found[figure[1]] = int(figure[2])
         else:
-            in_region = False
-    if found is None:
+            raise SimulationFailed(f"the centring harness printed an unparsed line: '{line}'")
+    if needed is not None:
+        if found or not probed or probed[-1] != needed:
+            raise SimulationFailed(f"the centring harness needed code {needed} out of turn")
+        return {"probed": probed, "need": needed}
+    missing = [name for name in HARNESS_FIGURES if name not in found]
+    if missing:
+        raise SimulationFailed(f"the centring harness printed no {', '.join(missing)}")
+    if any(found[name] > 1 for name in ("fail", "left_edge", "right_edge")):
+        raise SimulationFailed("the centring harness printed a flag that is not 0 or 1")
+    if max(found["trained_code"], found["window_low_code"], found["window_high_code"]) >= CODES:
+        raise SimulationFailed("the centring harness printed a code out of range")
+    return {"probed": probed, "need": None, **found}
+
+
+def logic_centre(passes, folder, cpu_s=None, ahead=None, stride=STRIDE):
+    """rtl/strobe_centre.sv in Icarus (tb/strobe_centre_tb.sv) on a pass/fail function of the code.
+    Each harness run stops at the first code the logic asks for that is not probed yet; that code is
+    probed and the harness runs again, until the logic is done. ahead, if given, is told the coarse
+    scan's codes first. Returns the code, the window's last passing codes, whether each of its edges
+    holds a failing code, the codes in the order the logic probed them and the harness runs; None
+    when the logic finds no passing code."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("run.log", "run.err"):
+        (folder / name).write_text("")
+    cpu_s = {} if cpu_s is None else cpu_s
+    harness_run(["iverilog", "-g2012", f"-Pstrobe_centre_tb.Stride={stride}", "-s", "strobe_centre_tb",
+                 "-o", "centre.vvp", str(CENTRE_HARNESS), str(CENTRE_RTL)], folder, cpu_s, "centre_iverilog")
+    known = {}
+    if ahead:
+        scan = list(range(0, CODES, stride))
+        ahead(scan)
+        known.update((code, passes(code)) for code in scan)
+    for runs in range(1, CODES + 2):
+        (folder / "table.hex").write_text("".join(f"{int(known[code]) if code in known else 2}\n" for code in range(CODES)))
+        answer = parse_harness(harness_run(["vvp", "-n", "centre.vvp", "+table=table.hex"], folder, cpu_s, "centre_vvp"))
+        if answer["need"] is None:
+            break
+        if answer["need"] in known:
+            raise SimulationFailed(f"the centring harness needed code {answer['need']}, which was given")
+        known[answer["need"]] = bool(passes(answer["need"]))
+    else:
+        raise SimulationFailed("the centring harness never finished")
+    if answer["fail"]:
         return None
-    if found["left"]:
-        low, high = found["lo_fail"], found["lo_pass"]
-        while high - low > 1:
-            middle = (low + high) // 2
-            if passes(middle):
-                high = middle
-            else:
-                low = middle
-        found["lo_pass"] = high
-    if found["right"]:
-        low, high = found["hi_pass"], found["hi_fail"]
-        while high - low > 1:
-            middle = (low + high) // 2
-            if passes(middle):
-                low = middle
-            else:
-                high = middle
-        found["hi_pass"] = low
-    found["code"] = (found["lo_pass"] + found["hi_pass"]) // 2
-    return found
+    return {"code": answer["trained_code"], "lo_pass": answer["window_low_code"], "hi_pass": answer["window_high_code"],
+            "left": bool(answer["left_edge"]), "right": bool(answer["right_edge"]), "probed": answer["probed"],
+            "runs": runs}
 
 
 def bit_window(passes, code, low, high, left, right, codes=CODES):
@@ -380,7 +450,7 @@ def bit_margins(prober, found):
     return per_bit
 
 
-def plot_scan(path, prober, found, corner):
+def plot_scan(path, prober, found, corner, run):
     """Errors at each probed code against its strobe delay from the trained code's."""
     import matplotlib
     matplotlib.use("Agg")
@@ -392,13 +462,15 @@ def plot_scan(path, prober, found, corner):
     for bit, marker in (("near", "o"), ("far", "x")):
         axes.plot([(near[code] - zero) / UI_S for code in codes], [prober(code)[bit]["errors"] for code in codes],
                   marker, markersize=4, label=f"{NAMES[bit]} bit", fillstyle="none" if bit == "near" else "full")
-    for code in (found["lo_pass"], found["hi_pass"]):
-        axes.axvline((near[code] - zero) / UI_S, color="grey", lw=0.8)
-    axes.legend(fontsize=8)
+    for index, code in enumerate((found["lo_pass"], found["hi_pass"])):
+        axes.axvline((near[code] - zero) / UI_S, color="grey", lw=0.8,
+                     label="last passing codes of the kept window" if index == 0 else None)
+    axes.axvline(0.0, color="tab:green", lw=0.8, linestyle="--", label=f"trained code {found['code']}")
+    axes.legend(fontsize=7)
     axes.set_xlabel("nearest bit's strobe delay from the trained code's (UI)")
     axes.set_ylabel(f"errors of {COUNTED_BITS} bits")
-    axes.set_title(f"delay codes probed, {corner}, schematic; trained code {found['code']}, "
-                   f"window {found['lo_pass']}-{found['hi_pass']}", fontsize=9)
+    axes.set_title(f"delay codes probed, {corner}, schematic ({run}); trained code {found['code']}, "
+                   f"window {found['lo_pass']}-{found['hi_pass']}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -414,15 +486,26 @@ def main():
     setting = setting_for(args.corner)
     started = clock.time()
 
+    # the zq search runs one simulation at a time, so beside rx_trim two at most
     with concurrent.futures.ThreadPoolExecutor(max(1, args.jobs)) as pool:
         legs = pool.submit(leg_codes, setting)
         trim = pool.submit(receiver_code, setting)
-        ron_code, rtt_code = legs.result()
-        dac_code = trim.result()
-    codes = {"ron": ron_code, "rtt": rtt_code, "dac": dac_code}
-    channel = channel_run(setting, ron_code, rtt_code)
+        codes = {**legs.result(), **trim.result()}
+    print(f"codes: driver {codes['ron']} ({codes['ron_ohm']:.4g} ohm) and termination {codes['rtt']} "
+          f"({codes['rtt_ohm']:.4g} ohm) from the logic's ZQ search (rtl/zq_ctrl.sv in Icarus) on the transistor "
+          "replica, as the lane takes them (benches/zq.py)")
+    print(f"codes: both receivers' DAC {codes['dac']}, the middle as rtl/offset_train.sv takes it of the quiet-line "
+          f"window {codes['dac_low']}-{codes['dac_high']} that benches/rx_trim.sp finds on one transistor receiver "
+          "with the logic's offset rule; not the lane's DAC codes, which come from the logic's training on the "
+          "model; gain bit held at 0")
+    print(f"ron_code = {codes['ron']}")
+    print(f"rtt_code = {codes['rtt']}")
+    print(f"ron_ohm = {codes['ron_ohm']:.4g}")
+    print(f"rtt_ohm = {codes['rtt_ohm']:.4g}")
+    print(f"dac_window_low_code = {codes['dac_low']}")
+    print(f"dac_window_high_code = {codes['dac_high']}")
+    channel = channel_run(setting, codes["ron"], codes["rtt"])
     prober = Prober(setting, codes, channel, args.jobs)
-    print(f"codes: driver {ron_code} and termination {rtt_code} from legs.sp, both receivers' DAC {dac_code} from rx_trim.sp")
     print(f"pulse_rise_mv = {channel['rise_mv']:.4g}")
     print(f"pulse_fall_mv = {channel['fall_mv']:.4g}")
     if args.code is not None:
@@ -431,9 +514,9 @@ def main():
         print(f"cpu_s = {sum(setting.cpu_s.values()):.4g}")
         return
 
-    found = centre_search(prober.passes, ahead=prober.ahead)
+    found = logic_centre(prober.passes, setting.folder / "centre", setting.cpu_s, ahead=prober.ahead)
     if found is None:
-        raise SimulationFailed("no delay code passes")
+        raise SimulationFailed("the logic's search (rtl/strobe_centre.sv) finds no passing delay code")
     code = found["code"]
     if not prober.passes(code):
         raise SimulationFailed(f"the trained code {code} fails")
@@ -443,6 +526,9 @@ def main():
     def mark(c):
         return "".join("+" if prober(c)[bit]["errors"] == 0 else "-" for bit in BITS)
     print(f"probed codes (nearest, farthest bit): {' '.join(f'{c}{mark(c)}' for c in sorted(prober.results))}")
+    print(f"delay code {code}: the logic's search, rtl/strobe_centre.sv in Icarus (tb/strobe_centre_tb.sv) on "
+          f"these transistor probes, in {found['runs']} harness runs; it probed {' '.join(map(str, found['probed']))}; "
+          "each bit's own window walks on from its edges")
     for bit, own in per_bit.items():
         if not own["left"]:
             print(f"note: code 0 cuts the {NAMES[bit]} bit's window, so its early margin is a lower bound, counted only without a late edge")
@@ -466,12 +552,15 @@ def main():
     delay = per_bit["near"]["delay"]
     span_s = delay[found["hi_pass"]] - delay[found["lo_pass"]]
     print(f"delay_step_ps = {span_s / max(1, found['hi_pass'] - found['lo_pass']) * 1e12:.4g}")
-    print(f"dac_code = {dac_code}")
+    print(f"dac_code = {codes['dac']}")
     print(f"probes = {len(prober.results)}")
     print(f"cpu_s = {sum(setting.cpu_s.values()):.4g}")
     print(f"wall_s = {clock.time() - started:.4g}")
-    if args.plot:
-        plot_scan(args.plot, prober, found, setting.corner)
+    # under signoff the scan stays in the bench's run folder, where make plots finds it
+    plot = args.plot or (setting.folder / "strobe_scan.png" if os.environ.get("SIGNOFF_DIR") else None)
+    if plot:
+        plot_scan(plot, prober, found, setting.corner,
+                  "signoff run, strobe bench" if os.environ.get("SIGNOFF_DIR") else "make strobe")
 
 
 if __name__ == "__main__":

@@ -391,9 +391,10 @@ def search(setting, unmet=False, full=False):
     return {"pull_up": pull_up, "pull_down": pull_down, "unmeetable": unmeetable, "logic": logic, "legs": legs}
 
 
-def calibrate(setting):
-    """The lane's driver and termination codes from the logic's ZQ search at the setting's corner."""
-    found = search(setting)
+def calibrate(setting, found=None):
+    """The lane's driver and termination codes from the logic's ZQ search at the setting's corner, or
+    from a search already made there (found)."""
+    found = search(setting) if found is None else found
     if found["logic"]["zq_err"]:
         raise SimulationFailed("the ZQ search ended at the end of a code's range against the bench's 240 ohm")
     return {"drv_pd": found["logic"]["pd_code"], "term_pu": found["logic"]["pu_code"],

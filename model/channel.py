@@ -270,16 +270,25 @@ def leg_nodes(freq_hz, kc, kl, term_ohm, lead_in_m=LEAD_IN_M):
 
 
 def module_load_admittance(freq_hz, term_ohm):
-    """Module pad: 200 fF of pad and ESD plus the calibrated 50 ohm termination."""
+    """Module pad in the channel model's own figures: 200 fF of pad and ESD plus the termination."""
     return 1 / term_ohm + 2j * np.pi * freq_hz * PAD_CAP_F
 
 
 def solve_leg(freq_hz, kc, kl, term_ohm=Z0_OHM, module_term_ohm=Z0_OHM, lead_in_m=LEAD_IN_M):
-    """Node voltages for 1 V at the controller pad, modules loaded as in the lane, and the bus's
-    input admittance there."""
+    """Node voltages for 1 V at the controller pad, modules loaded with 200 fF and module_term_ohm,
+    and the bus's input admittance there."""
+    return solve_loaded_leg(freq_hz, kc, kl, term_ohm, module_load_admittance(freq_hz, module_term_ohm), lead_in_m)
+
+
+def solve_loaded_leg(freq_hz, kc, kl, term_ohm, module_admittance_s, lead_in_m=LEAD_IN_M):
+    """Node voltages for 1 V at the controller pad with every module pad loaded by module_admittance_s
+    (siemens at each frequency), and the bus's input admittance there."""
+    loads = np.broadcast_to(np.asarray(module_admittance_s, dtype=complex), np.shape(freq_hz))
+    if not np.all(np.isfinite(loads)):
+        raise ValueError("module admittance: non-finite value")
     nodes = leg_nodes(freq_hz, kc, kl, term_ohm, lead_in_m)
     for module in range(1, MODULES + 1):
-        nodes.shunt(f"m{module}", module_load_admittance(freq_hz, module_term_ohm))
+        nodes.shunt(f"m{module}", loads)
     y = nodes.matrix()
     drive = nodes.index("tx")
     rest = [i for i in range(len(nodes.names)) if i != drive]
@@ -295,9 +304,14 @@ def node_voltages(freq_hz, kc, kl, term_ohm=Z0_OHM, module_term_ohm=Z0_OHM, lead
     return solve_leg(freq_hz, kc, kl, term_ohm, module_term_ohm, lead_in_m)[0]
 
 
+def launch_divider(source_ohm, load_s):
+    """V(controller pads) / open-circuit source voltage, for the load admittance at the pads."""
+    return 1 / (1 + source_ohm * load_s)
+
+
 def launch_transfer(freq_hz, admittance_s, source_ohm):
-    """V(controller pads) / open-circuit source voltage, from the bus's input admittance and the pads' 200 fF."""
-    return 1 / (1 + source_ohm * (admittance_s + 2j * np.pi * freq_hz * PAD_CAP_F))
+    """The launch divider with the bus's input admittance and the pads' 200 fF."""
+    return launch_divider(source_ohm, admittance_s + 2j * np.pi * freq_hz * PAD_CAP_F)
 
 
 def through_transfer(freq_hz, kc, kl, term_ohm=Z0_OHM, module_term_ohm=Z0_OHM):
@@ -613,8 +627,11 @@ def plot_loss(path):
         axis.plot(freq / 1e9, 20 * np.log10(np.abs(voltages[f"m{MODULES}"])), "C3" + style,
                   label=f"coupled to module 8, {name}")
     axis.axvline(LOSS_FREQ_HZ / 1e9, color="0.6", lw=0.8)
+    axis.annotate("800 MHz: the 4 dB loss row", (LOSS_FREQ_HZ / 1e9, -14), xytext=(4, 0), textcoords="offset points",
+                  fontsize=7, color="0.4")
     axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("V / V at controller pad (dB)")
+    axis.set_ylabel("gain from the controller's pads (dB)")
+    axis.set_title("channel model, 200 fF pads, rppd terminations (python -m model.channel)", fontsize=8)
     axis.set_ylim(-45, 2)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=6, ncol=2, loc="lower left")

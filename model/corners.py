@@ -54,8 +54,16 @@ def model_folder():
     return folder
 
 
-def header(name, seed=None):
+def hottest(path=LIMITS):
+    """The top of the specified temperature range: the hottest locked corner's temperature."""
+    return max(corner["temp"] for corner in corners(path, crossed=False).values())
+
+
+def header(name, seed=None, temp=None):
+    """The kit at the corner; with temp, the corner's process, supply and passives at that temperature."""
     corner = corners()[name]
+    if temp is not None:
+        corner = dict(corner, temp=float(temp))
     folder = model_folder()
     mismatch = "_mismatch" if seed is not None else ""
     process = corner["process"]

@@ -8,6 +8,16 @@ both gain settings, the receivers' raw offset from mismatch samples of the offse
 circuit, and the ZQ comparator's offset from the zq bench's search, likewise. Every voltage is
 referred to module 8's pads as the peak of a pulse of module 8's shape: the receiver's amplifier
 output is divided by its gain for that pulse.
+
+The loads on the bus are small-signal admittances from an .ac of their cells at their DC levels, on
+the model's own grid: at a module's pads, at vdd, the pad, the calibrated termination at the code the
+model uses and the receiver's input (rx_fe with rx_dac); at the controller's pads, one leg at 2/3 vdd
+and the other at vdd, the pad, termination and driver cells, less the DC conductance that the source's
+resistance already holds. Modules 1 to 7 carry module 8's load, since the product has the same pad,
+termination and receiver at every module; the lane's stand-in for them (kit rppd trimmed to the
+calibrated resistance, and 40 fF for the receiver and its wire) is not followed. The receiver's runs
+have the same pad and termination cells, fed through 50 ohm, the bus seen from the pads; each drive is
+made from the pad waveform wanted through the module's measured admittance, so the pads carry it.
 """
 
 import argparse
@@ -122,12 +132,140 @@ def edge_spectrum(time_s, volts, freq_hz, at_s):
     return np.exp(-2j * np.pi * np.outer(np.asarray(freq_hz), centre)) @ slope
 
 
-def module_transfer(freq_hz, through, admittance, source):
+def module_transfer(through, bus_admittance_s, source, controller_admittance_s):
     """From the edge at the pads of a matched 50 ohm fixture to a module's pads: the fixture's launch
-    divider is undone and the bus's own one put in its place."""
-    capacitance = 2j * np.pi * freq_hz * channel.PAD_CAP_F
-    fixture = 1 / (1 + source * (1 / channel.Z0_OHM + capacitance))
-    return channel.launch_transfer(freq_hz, admittance, source) / fixture * through
+    divider is undone and the bus's own one put in its place. controller_admittance_s is what the
+    controller's cells add at the pads beyond the source's resistance, in both dividers."""
+    fixture = channel.launch_divider(source, 1 / channel.Z0_OHM + controller_admittance_s)
+    return channel.launch_divider(source, bus_admittance_s + controller_admittance_s) / fixture * through
+
+
+# pads and loads
+
+LOAD_AT_HZ = 800e6
+PROBE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+def admittance_lines(probes, name):
+    """Sources and control lines of an .ac on the model's grid that writes each probe's admittance
+    into the cells, real and imaginary columns. probes maps a name to [(node, DC level)] for one node,
+    driven with 1 V, or to two, driven in opposite phase with 0.5 V each: their current difference
+    is then the per-leg admittance of the odd mode, the mean of the legs' own when they do not couple."""
+    sources, control, columns = [], [], []
+    for probe, legs in probes.items():
+        if not PROBE_NAME.match(probe):
+            raise ValueError(f"probe name {probe!r}")
+        if len(legs) == 1:
+            (node, level), = legs
+            sources.append(f"v{probe} {node} 0 dc {level} ac 1")
+            current = f"-i(v{probe})"
+        elif len(legs) == 2:
+            (plus, plus_level), (minus, minus_level) = legs
+            sources += [f"v{probe}p {plus} 0 dc {plus_level} ac 0.5", f"v{probe}n {minus} 0 dc {minus_level} ac 0.5 180"]
+            current = f"i(v{probe}n) - i(v{probe}p)"
+        else:
+            raise ValueError(f"probe {probe}: one node or two")
+        control += [f"let {probe}_re = real({current})", f"let {probe}_im = imag({current})"]
+        columns += [f"{probe}_re", f"{probe}_im"]
+    return sources + [".control", "set num_threads=1", "set wr_singlescale", "op",
+                      f"ac lin {FREQ_HZ.size} {FREQ_HZ[0]:g} {FREQ_HZ[-1]:g}", *control,
+                      f"wrdata {name}.txt {' '.join(columns)}", ".endc"]
+
+
+def read_admittances(path, probes, freq_hz=FREQ_HZ):
+    """Each probe's admittance (siemens) on the model's grid from an .ac run's wrdata file."""
+    names = [f"{probe}_{part}" for probe in probes for part in ("re", "im")]
+    try:
+        data = measure.read_wrdata(path, names)
+    except ValueError as error:
+        raise ModelError(f"the admittances' .ac run: {error}") from None
+    if data["time"].size != freq_hz.size or not np.allclose(data["time"], freq_hz, rtol=1e-6):
+        raise ModelError(f"{path}: not the model's frequency grid")
+    return {probe: data[f"{probe}_re"] + 1j * data[f"{probe}_im"] for probe in probes}
+
+
+def run_admittances(setting, name, circuit, probes):
+    lane = _lane()
+    lane.run_ngspice(setting, name, "\n".join(list(circuit) + admittance_lines(probes, name)))
+    return read_admittances(setting.folder / name / f"{name}.txt", probes)
+
+
+def code_sources(prefix, code, width, on="{vdd}", off="0"):
+    """Static code lines: bit k of the code puts on, else off, on net prefix k."""
+    return [f"v{prefix}{bit} {prefix}{bit} 0 {on if (code >> bit) & 1 else off}" for bit in range(width)]
+
+
+def load_circuit(netlist_text, ron_code, rtt_code):
+    """The cells whose admittances the model takes, each set on its own nodes: module 8's front end
+    (two pads, two terminations at rtt_code, rx_fe with rx_dac at code 64 and cal 0), the controller's
+    (the driver at ron_code with padp's pull-down on, two terminations, two pads), and a pad alone at
+    each level and a termination alone at vdd. Returns the lines and the probes."""
+    ground = {"vss": "0"}
+    term = {f"pub{bit}": f"pu{bit}" for bit in range(6)} | {"enb": "0"} | ground
+    lines = ["vdd vdd 0 {vdd}", *code_sources("pu", rtt_code, 6, on="0", off="{vdd}"),
+             *code_sources("pd", ron_code, 6), *code_sources("c", OFFSET_CODE, 7)]
+    for leg in ("mp", "mn", "cp", "cn", "th"):
+        lines.append(instance(f"xterm{leg}", "term", term | {"pad": leg}, netlist_text))
+    for leg in ("mp", "mn", "cp", "cn", "ph", "pl"):
+        lines.append(instance(f"xpad{leg}", "pad", ground | {"pad": leg}, netlist_text))
+    lines += [instance("xfe", "rx_fe", ground | {"inp": "mp", "inn": "mn", "cal": "0"}, netlist_text),
+              instance("xdac", "rx_dac", ground, netlist_text),
+              instance("xdrv", "drv", ground | {"padp": "cp", "padn": "cn", "gp": "vdd", "gn": "0"}, netlist_text),
+              "* next stage: about two inverter inputs", "cq q 0 5f", "cqb qb 0 5f"]
+    low = "{2*vdd/3}"
+    probes = {"module": [("mp", "{vdd}"), ("mn", "{vdd}")], "controller": [("cp", low), ("cn", "{vdd}")],
+              "pad_high": [("ph", "{vdd}")], "pad_low": [("pl", low)], "term_high": [("th", "{vdd}")]}
+    return lines, probes
+
+
+def run_loads(setting, ron_code, rtt_code):
+    """The loads' admittances at the corner, from one .ac of their cells (load_circuit)."""
+    lines, probes = load_circuit(setting.netlist.read_text(), ron_code, rtt_code)
+    return run_admittances(setting, "model_loads", lines, probes)
+
+
+def excess_admittance(admittance_s):
+    """An admittance less its conductance at the grid's lowest frequency, where the model counts that
+    conductance elsewhere."""
+    admittance_s = np.asarray(admittance_s, dtype=complex)
+    return admittance_s - admittance_s[0].real
+
+
+def capacitance_f(admittance_s, freq_hz=FREQ_HZ, at_hz=LOAD_AT_HZ):
+    """The susceptance over omega at at_hz."""
+    return float(np.interp(at_hz, freq_hz, np.asarray(admittance_s).imag) / (2 * np.pi * at_hz))
+
+
+def load_figures(loads):
+    """Capacitances at 800 MHz and the module's small-signal termination at vdd, for the record."""
+    return {"pad_cap_ff": capacitance_f(loads["pad_high"]) * 1e15,
+            "pad_cap_low_ff": capacitance_f(loads["pad_low"]) * 1e15,
+            "module_cap_ff": capacitance_f(loads["module"]) * 1e15,
+            "rx_input_cap_ff": capacitance_f(loads["module"] - loads["pad_high"] - loads["term_high"]) * 1e15,
+            "module_term_ohm": float(1 / loads["module"][0].real),
+            "controller_cap_ff": capacitance_f(excess_admittance(loads["controller"])) * 1e15}
+
+
+def source_leg_volts(time_s, pad_leg_v, admittance_s, source_ohm=channel.Z0_OHM, freq_hz=FREQ_HZ):
+    """The source behind source_ohm that puts pad_leg_v on a pad loaded by admittance_s (on freq_hz):
+    v + R i, with i the load's current for v. By FFT over twice the record, which must be evenly
+    sampled and start and end at zero; the admittance is held at its grid's ends beyond them."""
+    time_s, volts = _trace(time_s, pad_leg_v)
+    step = time_s[1] - time_s[0]
+    if not np.allclose(np.diff(time_s), step, rtol=1e-6, atol=0):
+        raise ValueError("the pad waveform is not evenly sampled")
+    if max(abs(volts[0]), abs(volts[-1])) > 1e-6 * np.max(np.abs(volts)) + 1e-12:
+        raise ValueError("the pad waveform does not start and end at zero")
+    admittance_s = np.asarray(admittance_s, dtype=complex)
+    freq_hz = _vector(freq_hz, "frequency")
+    if admittance_s.shape != freq_hz.shape or not np.all(np.isfinite(admittance_s)):
+        raise ValueError("the admittance is not one finite value a frequency")
+    points = 2 * volts.size
+    freq = np.fft.rfftfreq(points, step)
+    load = np.interp(freq, freq_hz, admittance_s.real) + 1j * np.interp(freq, freq_hz, admittance_s.imag)
+    load[0] = admittance_s[0].real
+    current = np.fft.irfft(np.fft.rfft(volts, points) * load, points)[:volts.size]
+    return volts + source_ohm * current
 
 
 # peak distortion under the alternating-edge rule
@@ -443,6 +581,9 @@ def subckt_ports(netlist_text, cell):
 def instance(name, cell, nets, netlist_text):
     """An instance line that connects each port to nets[port], or to a net of the port's own name."""
     ports = subckt_ports(netlist_text, cell)
+    unknown = [port for port in nets if port not in ports]
+    if unknown:
+        raise ModelError(f"the cells' subcircuit {cell} has no port {', '.join(unknown)}")
     return f"{name} " + " ".join(nets.get(port, port) for port in ports) + f" {cell}"
 
 
@@ -467,21 +608,31 @@ def wave_pwl(time_s, volts):
     return f"pwl({pairs})"
 
 
-def receiver_lines(netlist_text, code_of_time, drive=None, cal=0, lead=None):
-    """rx_fe and rx_dac at module 8's pads: 50 ohm sources and 50 ohm terminations to vdd, 200 fF a
-    pad, so a source swing of 2 dv puts dv across the pads; code lines through 1 kohm."""
+def receiver_lines(netlist_text, code_of_time, front, drive=None, cal=0, lead=None):
+    """rx_fe and rx_dac at module 8's pads, with the module's pad cells and its terminations at
+    front's rtt_code, fed from vdd through 50 ohm a leg, the bus seen from the pads. drive is the
+    differential pad waveform wanted (time, volts), which each leg's source makes through front's
+    measured admittance (source_leg_volts); code lines through 1 kohm."""
     lines = ["vdd vdd 0 {vdd}"]
     if drive is None:
         lines += ["vsp sp 0 dc {vdd} ac 1", "vsn sn 0 dc {vdd} ac 1 180"]
     else:
-        lines += [f"vsp sp 0 {wave_pwl(*drive)}", f"vsn sn 0 {wave_pwl(drive[0], -drive[1])}"]
-    lines += ["rsp sp inp 50", "rsn sn inn 50", "rtp inp vdd 50", "rtn inn vdd 50", "cpp inp 0 200f", "cpn inn 0 200f"]
+        source = source_leg_volts(drive[0], np.asarray(drive[1]) / 2, front["admittance_s"])
+        lines += [f"vsp sp 0 {wave_pwl(drive[0], source)}", f"vsn sn 0 {wave_pwl(drive[0], -source)}"]
+    lines += ["rsp sp inp 50", "rsn sn inn 50", *code_sources("pu", front["rtt_code"], 6, on="0", off="{vdd}")]
+    term = {f"pub{bit}": f"pu{bit}" for bit in range(6)} | {"enb": "0", "vss": "0"}
+    for leg in ("inp", "inn"):
+        lines += [instance(f"xpad{leg}", "pad", {"pad": leg, "vss": "0"}, netlist_text),
+                  instance(f"xterm{leg}", "term", term | {"pad": leg}, netlist_text)]
     for bit in range(7):
         lines += [f"vc{bit} c{bit}s 0 {code_pwl(code_of_time, bit, lead=lead)}", f"rc{bit} c{bit}s c{bit} 1k"]
     lines += [f"vcal cal 0 {'{vdd}' if cal else '0'}"]
     lines.append(instance("x1", "rx_fe", {"vss": "0"}, netlist_text))
     lines.append(instance("x2", "rx_dac", {"vss": "0"}, netlist_text))
     lines += ["* next stage: about two inverter inputs", "cq q 0 5f", "cqb qb 0 5f"]
+    # a transient's operating point with the latches left free has no DC solution once one is
+    # forced, and at 100 C it fails outright: hold them armed and q low, as the lane does
+    lines += _lane().rest_state(netlist_text, [("x1", "q", "qb")])
     return lines
 
 
@@ -510,12 +661,12 @@ def run_tx(setting, ron_code, rtt_code):
     return data["time"], data["v(padp)"] - data["v(padn)"]
 
 
-def run_rx_small_signal(setting, cal):
+def run_rx_small_signal(setting, cal, front):
     """Gain from the pads to the amplifier's output over the channel's grid, and its output noise."""
     lane = _lane()
     name = "model_rx_ac" + cal_tag(cal)
     text = setting.netlist.read_text()
-    lines = receiver_lines(text, [(0, 64)], cal=cal)
+    lines = receiver_lines(text, [(0, 64)], front, cal=cal)
     lines += [".control", "set num_threads=1", "op",
               f"ac lin {FREQ_HZ.size} {FREQ_HZ[0]:g} {FREQ_HZ[-1]:g}",
               "let gain = (v(ofp) - v(ofn)) / (v(inp) - v(inn))",
@@ -545,17 +696,19 @@ def sweep_codes(direction, first):
     return list(range(first, last + direction, direction))[:SWEEP_SPAN + 1]
 
 
-def run_rx_sweep(setting, direction, first, set_pulse, cal):
+def run_rx_sweep(setting, direction, first, set_pulse, cal, front):
     """Quiet line from code first: one pulse sets q against the sweep's side, then the code steps
     every 0.5 ns until q is forced to that side; the run stops there. The operating point is taken at
     the first code, which must not force q: a latch that keeps firing has none."""
     lane = _lane()
     codes = sweep_codes(direction, first)
     plan = [(0.0, codes[0])] + [(SWEEP_START_S + k * SWEEP_STEP_S, code) for k, code in enumerate(codes) if k]
-    time = np.arange(0, 2.5e-9, 10e-12)
+    # the drive ends at zero before the codes step: a held tail of the pulse would be a step on the
+    # quiet line
+    time = np.arange(0, SWEEP_START_S - 0.2e-9, 10e-12)
     volts = -direction * np.interp(time - 1e-9, *set_pulse, left=0, right=0)
     # a carry glitch must fire only the latch that already holds q
-    lines = receiver_lines(setting.netlist.read_text(), plan, drive=(time, volts), cal=cal,
+    lines = receiver_lines(setting.netlist.read_text(), plan, front, drive=(time, volts), cal=cal,
                            lead="off" if direction > 0 else "on")
     name = f"model_rx_sweep_{'up' if direction > 0 else 'down'}_{first}{cal_tag(cal)}"
     stop = SWEEP_START_S + len(codes) * SWEEP_STEP_S
@@ -593,18 +746,18 @@ def carry_code(before, after, direction):
     return before & after if direction > 0 else before | after
 
 
-def quiet_window(setting, side, set_pulse, cal):
+def quiet_window(setting, side, set_pulse, cal, front):
     """Both forcing codes of the quiet-line window: sweeps out from the middle code, and a sweep from
     inside the window where the middle code already forces q."""
-    down = side.submit(run_rx_sweep, setting, -1, 64, set_pulse, cal)
-    up = run_rx_sweep(setting, 1, 64, set_pulse, cal)
+    down = side.submit(run_rx_sweep, setting, -1, 64, set_pulse, cal, front)
+    up = run_rx_sweep(setting, 1, 64, set_pulse, cal, front)
     down = down.result()
     if up["forced"] and down["forced"]:
         raise ModelError("code 64 forces q both ways on a quiet line")
     if up["forced"]:
-        up = run_rx_sweep(setting, 1, down["forcing_code"] + 1, set_pulse, cal)
+        up = run_rx_sweep(setting, 1, down["forcing_code"] + 1, set_pulse, cal, front)
     elif down["forced"]:
-        down = run_rx_sweep(setting, -1, up["forcing_code"] - 1, set_pulse, cal)
+        down = run_rx_sweep(setting, -1, up["forcing_code"] - 1, set_pulse, cal, front)
     return {1: up, -1: down}
 
 
@@ -626,11 +779,11 @@ def pulse_events(sequence, shape_time, shape_volts, ui_s=UI_S, start_s=1.5e-9, s
     return time, volts, np.array(peaks), stop
 
 
-def run_rx_pulses(setting, name, sequence, shape, code, cal):
+def run_rx_pulses(setting, name, sequence, shape, code, cal, front):
     lane = _lane()
     name += cal_tag(cal)
     time, volts, peaks, stop = pulse_events(sequence, *shape)
-    lines = receiver_lines(setting.netlist.read_text(), [(0.0, code)], drive=(time, volts), cal=cal)
+    lines = receiver_lines(setting.netlist.read_text(), [(0.0, code)], front, drive=(time, volts), cal=cal)
     lines += [".control", "set num_threads=1", "set wr_singlescale", f"tran 10p {stop:.4e} 0 10p",
               f"wrdata {name}.txt v(q) v(vdd)", ".endc"]
     lane.run_ngspice(setting, name, "\n".join(lines))
@@ -1033,7 +1186,8 @@ def ring_count(time_s, volts, vdd, window_s=SPEED_WINDOW_S, settle_s=3e-9):
 # the model
 
 def corner_params(setting):
-    if os.environ.get("SIGNOFF_KC"):
+    """The coupler's kc and kl: signoff's for the corner it started the bench at, else the locked table's."""
+    if os.environ.get("SIGNOFF_KC") and os.environ.get("SIGNOFF_CORNER") == setting.corner:
         return float(os.environ["SIGNOFF_KC"]), float(os.environ["SIGNOFF_KL"])
     params = corners.corners()[setting.corner]["params"]
     return params["kc"], params["kl"]
@@ -1065,32 +1219,37 @@ def edge_time(time_s, volts, window):
     return float(abs(last[0] - first[0]))
 
 
-def block_runs(setting, kc, kl, cal=0, seeds=OFFSET_SEEDS):
-    """Every block run at the setting's corner, two ngspice processes at most. The pulse tests run at
-    the middle of the quiet-line window, so they need the sweeps and the driver's pulse first."""
+def block_runs(setting, kc, kl, cal=0, seeds=OFFSET_SEEDS, zq_search=None):
+    """Every block run at the setting's corner, two ngspice processes at most. The loads need the legs'
+    codes, and the channel and the receiver's runs need the loads; the pulse tests run at the middle
+    of the quiet-line window, so they need the sweeps and the driver's pulse first. zq_search is a
+    future of the zq bench's search made elsewhere in the same run, whose trips give the ZQ
+    comparator's offset; without it the model runs that search itself."""
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(1) as side:
-        small = side.submit(run_rx_small_signal, setting, cal)
         strobe = [side.submit(run_strobe_timing, setting, STROBE_CODES[0])]
         legs = run_legs(setting)
+        loads = run_loads(setting, legs["ron_code"], legs["rtt_code"])
         tx_time, tx_diff = run_tx(setting, legs["ron_code"], legs["rtt_code"])
-        link = channel_pulses(legs, tx_time, tx_diff, kc, kl)
+        link = channel_pulses(legs, loads, tx_time, tx_diff, kc, kl)
+        small = side.submit(run_rx_small_signal, setting, cal, link["front"])
         height, shape = link["height_v"], link["shape"]
-        sweeps = quiet_window(setting, side, (shape[0], 2 * height * shape[1]), cal)
+        sweeps = quiet_window(setting, side, (shape[0], 2 * height * shape[1]), cal, link["front"])
         strobe.append(side.submit(run_strobe_timing, setting, STROBE_CODES[1]))
         ring = side.submit(run_speed_ring, setting)
         aperture = side.submit(run_sampler_aperture, setting)
         code = window_middle(sweeps)
-        pulses = receiver_pulse_runs(setting, shape, height, code, cal, dead=True)
+        pulses = receiver_pulse_runs(setting, shape, height, code, cal, True, link["front"])
         runs["gain"], runs["onoise_v"] = small.result()
         runs["skews"] = {code: skew for future in strobe for code, skew in future.result().items()}
         runs["speed_count"] = ring.result()
         runs["aperture_s"] = aperture.result()
-    runs.update(legs=legs, link=link, pulses=pulses, tx=(tx_time, tx_diff), sweeps=sweeps, pulse_code=code)
+    runs.update(legs=legs, loads=loads, link=link, pulses=pulses, tx=(tx_time, tx_diff), sweeps=sweeps,
+                pulse_code=code)
 
     # the mismatch samples, the ZQ comparator and, at cal 0, the receiver with its gain bit set
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        jobs = {"zq_offset_mv": pool.submit(run_zq_offset, setting)}
+        jobs = {"zq_offset_mv": pool.submit(run_zq_offset, setting, zq_search)}
         if cal == 0:
             jobs["cal1"] = pool.submit(receiver_runs, setting, link, 1)
         samples = [pool.submit(run_offset_sample, setting, seed) for seed in seeds]
@@ -1120,11 +1279,12 @@ def window_middle(sweeps):
     return int(round((sweeps[1]["forcing_code"] + sweeps[-1]["forcing_code"]) / 2))
 
 
-def receiver_pulse_runs(setting, shape, height, code, cal, dead):
+def receiver_pulse_runs(setting, shape, height, code, cal, dead, front):
     """Test pulses at the code: a coarse run that brackets each polarity's threshold, a fine run
     inside the brackets, with the dead-time triples when dead."""
     big = 1.5 * height
-    coarse = run_rx_pulses(setting, "model_rx_coarse", test_sequence(height * COARSE_FRACTIONS, big), shape, code, cal)
+    coarse = run_rx_pulses(setting, "model_rx_coarse", test_sequence(height * COARSE_FRACTIONS, big), shape, code, cal,
+                           front)
     bracket = receiver_thresholds(coarse, height)
     sequence = [(1, big, 0, "set")]
     for polarity in (1, -1):
@@ -1135,7 +1295,7 @@ def receiver_pulse_runs(setting, shape, height, code, cal, dead):
             sequence.append((-1, big, 2, "set"))
     if dead:
         sequence += dead_time_sequence(height)
-    return coarse + run_rx_pulses(setting, "model_rx_fine", sequence, shape, code, cal)
+    return coarse + run_rx_pulses(setting, "model_rx_fine", sequence, shape, code, cal, front)
 
 
 class _Inline:
@@ -1155,10 +1315,10 @@ def receiver_runs(setting, link, cal):
     """The receiver's runs at one gain setting, one after another: .ac and .noise, the quiet-line
     window, and the test pulses at its middle (no dead-time triples)."""
     height, shape = link["height_v"], link["shape"]
-    gain, onoise = run_rx_small_signal(setting, cal)
-    sweeps = quiet_window(setting, _Inline(), (shape[0], 2 * height * shape[1]), cal)
+    gain, onoise = run_rx_small_signal(setting, cal, link["front"])
+    sweeps = quiet_window(setting, _Inline(), (shape[0], 2 * height * shape[1]), cal, link["front"])
     code = window_middle(sweeps)
-    pulses = receiver_pulse_runs(setting, shape, height, code, cal, dead=False)
+    pulses = receiver_pulse_runs(setting, shape, height, code, cal, False, link["front"])
     return {"gain": gain, "onoise_v": onoise, "sweeps": sweeps, "pulses": pulses, "pulse_code": code}
 
 
@@ -1173,9 +1333,10 @@ def _zq():
     return sys.modules["zq"]
 
 
-def run_zq_offset(setting):
-    """The ZQ comparator's offset from the zq bench's own search at the corner (one ngspice at a time)."""
-    found = _zq().search(setting)
+def run_zq_offset(setting, search=None):
+    """The ZQ comparator's offset from the zq bench's search at the corner: search, a future of one
+    made elsewhere in the same run, or the model's own (one ngspice at a time)."""
+    found = _zq().search(setting) if search is None else search.result()
     return zq_offset_mv(found["pull_up"], found["pull_down"])
 
 
@@ -1189,11 +1350,13 @@ def zq_offset_mv(pull_up, pull_down):
         raise ModelError(f"the ZQ comparator's offset: {error}") from None
 
 
-def channel_pulses(legs, tx_time, tx_diff, kc, kl):
-    """Module 8's differential pad response to the driver's rising and falling edges."""
+def channel_pulses(legs, loads, tx_time, tx_diff, kc, kl):
+    """Module 8's differential pad response to the driver's rising and falling edges, every module
+    loaded with the module's measured admittance and the controller's pads with their cells'."""
     source = source_ohm(legs["drv_ohm"][legs["ron_code"]], legs["term_ohm"][legs["rtt_code"]])
-    voltages, admittance = channel.solve_leg(FREQ_HZ, kc, kl, legs["far_ohm"], legs["term_ohm"][legs["rtt_code"]])
-    transfer = module_transfer(FREQ_HZ, voltages[f"m{channel.MODULES}"], admittance, source)
+    voltages, admittance = channel.solve_loaded_leg(FREQ_HZ, kc, kl, legs["far_ohm"], loads["module"])
+    transfer = module_transfer(voltages[f"m{channel.MODULES}"], admittance, source,
+                               excess_admittance(loads["controller"]))
     spectra, pads = {}, {}
     for label, (low, high) in (("rise", TX_RISE_S), ("fall", TX_FALL_S)):
         inside = (tx_time >= low) & (tx_time <= high)
@@ -1208,8 +1371,8 @@ def channel_pulses(legs, tx_time, tx_diff, kc, kl):
     swing = float(np.median(tx_diff[(tx_time > 2.5e-9) & (tx_time < 3.6e-9)])
                   - np.median(tx_diff[tx_time < 1.4e-9]))
     return {"spectra": spectra, "pads": pads, "height_v": height, "shape": shape, "source_ohm": source,
-            "swing_v": swing, "rise_s": edge_time(tx_time, tx_diff, TX_RISE_S),
-            "fall_s": edge_time(tx_time, tx_diff, TX_FALL_S)}
+            "front": {"rtt_code": legs["rtt_code"], "admittance_s": loads["module"]}, "swing_v": swing,
+            "rise_s": edge_time(tx_time, tx_diff, TX_RISE_S), "fall_s": edge_time(tx_time, tx_diff, TX_FALL_S)}
 
 
 def receiver_figures(rx, link):
@@ -1294,7 +1457,7 @@ def model_figures(setting, runs, kc, kl, cal=0):
         "term_ohm": legs["term_ohm"], "drv_ohm": legs["drv_ohm"], "far_ohm": legs["far_ohm"],
         "ron_code": legs["ron_code"], "rtt_code": legs["rtt_code"], "zq_units": 4.8, "rzq_ohm": 240.0,
         "tx_swing_v": link["swing_v"], "tx_rise_s": link["rise_s"], "tx_fall_s": link["fall_s"],
-        "source_ohm": link["source_ohm"],
+        "source_ohm": link["source_ohm"], **load_figures(runs["loads"]),
     }
     estimates = {key: value for key, value in ESTIMATES.items() if key != "aperture_s"}
     figures["aperture_s"] = runs["aperture_s"]
@@ -1419,6 +1582,10 @@ PRINTED = [
     ("aperture_s", "sampler aperture: offsets where its capture is late by a tenth or lost, 5 ps grid"),
     ("amp_dead_s", "shortest alternating pulse spacing recovered (grid)"),
     ("dead_time_s", "shortest same-polarity spacing re-armed (grid)"),
+    ("pad_cap_ff", "pad cell's capacitance at 800 MHz at vdd, from its .ac"),
+    ("module_cap_ff", "a module pad's load at 800 MHz at vdd: pad, termination and receiver input, from their .ac"),
+    ("module_term_ohm", "a module pad's small-signal termination at vdd, from the same .ac"),
+    ("controller_cap_ff", "the controller's pad, termination and driver cells at 800 MHz beyond their DC conductance"),
     ("tx_swing_v", "driver's differential swing into 50 ohm"),
     ("tx_rise_s", "driver's differential 20-80 rise"),
 ]
@@ -1442,11 +1609,12 @@ def bitlane_figures(figures, corner, command):
     return dict(sorted(kept.items()))
 
 
-def run(setting, cal=0, seeds=OFFSET_SEEDS):
+def run(setting, cal=0, seeds=OFFSET_SEEDS, zq_search=None):
     """The corner's figures and block runs; seeds are the mismatch samples of the receivers' raw
-    offset (none: the figures carry no offset_sigma_mv)."""
+    offset (none: the figures carry no offset_sigma_mv); zq_search, a future of the zq bench's search
+    made elsewhere in the same run, else the model runs its own."""
     kc, kl = corner_params(setting)
-    runs = block_runs(setting, kc, kl, cal, seeds)
+    runs = block_runs(setting, kc, kl, cal, seeds, zq_search)
     return model_figures(setting, runs, kc, kl, cal), runs
 
 
@@ -1523,7 +1691,7 @@ def margin_scan(figures):
     return voltage, timing
 
 
-def plot_margin_scan(path, figures, corner):
+def plot_margin_scan(path, figures, corner, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -1533,8 +1701,8 @@ def plot_margin_scan(path, figures, corner):
     codes = np.arange(middle - 20, middle + 21)
     fig, (left, right) = plt.subplots(1, 2, figsize=(7.0, 2.8), dpi=90)
     left.plot(codes, voltage[codes], "C0")
-    trained = middle - figures["pulse_offset_mv"] / figures["dac_step_mv"]
-    left.axvline(trained, color="C1", lw=0.8, ls="--", label="centred on the pulses")
+    trained = sum(figures["window_codes"]) / 2
+    left.axvline(trained, color="C1", lw=0.8, ls="--", label="quiet-line window's middle (training)")
     left.legend(fontsize=7, loc="lower center")
     left.set_xlabel("DAC code")
     left.set_ylabel("voltage margin (mV, pad)")
@@ -1544,7 +1712,7 @@ def plot_margin_scan(path, figures, corner):
     for axis in (left, right):
         axis.axhline(0, color="0.5", lw=0.8)
         axis.grid(alpha=0.3)
-    fig.suptitle(f"link model at module 8, {corner}: noise and jitter not subtracted", fontsize=9)
+    fig.suptitle(f"link model at module 8, {corner} ({run}): noise and jitter not subtracted", fontsize=9)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
@@ -1592,9 +1760,10 @@ def table_markdown(by_corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--figures", action="store_true", help="write tests/cases/lane_figures_CORNER.json")
+    parser.add_argument("--figures", action="store_true",
+                        help="also write the bit-level lane's figures to build/model/CORNER/lane_figures.json")
     parser.add_argument("--plot", help="write the margin scan to this PNG")
-    parser.add_argument("--from-json", help="plot from figures written earlier instead of running the block runs")
+    parser.add_argument("--from-json", help="plot from a figures file that a run wrote under build/, without block runs")
     parser.add_argument("--table", nargs="+", metavar=("OUT", "CORNER"),
                         help="write a markdown table of the figures that hand runs left at these corners")
     args = parser.parse_args()
@@ -1613,7 +1782,7 @@ def main():
         figures = json.loads(pathlib.Path(args.from_json).read_text())
         if not args.plot:
             raise ModelError("--from-json only plots: give --plot")
-        plot_margin_scan(args.plot, figures, figures["corner"])
+        plot_margin_scan(args.plot, figures, figures["corner"], f"from {pathlib.Path(args.from_json).name}")
         return
     setting = hand_setting(args.corner)
     figures, _ = run(setting)
@@ -1625,11 +1794,11 @@ def main():
     (setting.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     if args.figures:
         command = f"python -m model.link --figures --corner {args.corner}"
-        path = ROOT / "tests" / "cases" / f"lane_figures_{args.corner}.json"
+        path = setting.folder / "lane_figures.json"
         path.write_text(json.dumps(bitlane_figures(figures, args.corner, command), indent=1) + "\n")
         print(f"wrote {path.relative_to(ROOT)}", file=sys.stderr)
     if args.plot:
-        plot_margin_scan(args.plot, figures, args.corner)
+        plot_margin_scan(args.plot, figures, args.corner, "python -m model.link")
 
 
 if __name__ == "__main__":

@@ -326,8 +326,8 @@ def eye_opening(phase_s, traces, threshold_v=0.0):
     return 2.0 * float(margin[best]), float(t_right - t_left)
 
 
-def plot_eye(path, phase_s, traces, title):
-    """A small PNG of the eye, in ps and mV."""
+def plot_eye(path, phase_s, traces, title, levels_mv=(), level_label=""):
+    """A small PNG of the eye, in ps and mV, with dashed lines at levels_mv."""
     from matplotlib.figure import Figure
 
     phase_s = _vector(phase_s, "phase", 2)
@@ -337,6 +337,11 @@ def plot_eye(path, phase_s, traces, title):
     figure = Figure(figsize=(4.0, 3.0), dpi=100)
     axes = figure.add_subplot()
     axes.plot(phase_s * 1e12, traces.T * 1e3, color="tab:blue", linewidth=0.5, alpha=0.3)
+    for index, level in enumerate(levels_mv):
+        axes.axhline(float(level), color="tab:red", linestyle="--", linewidth=0.8,
+                     label=level_label if index == 0 and level_label else None)
+    if level_label and len(levels_mv):
+        axes.legend(fontsize=7, loc="upper right")
     axes.set_xlabel("phase (ps)")
     axes.set_ylabel("differential (mV)")
     axes.set_title(str(title), fontsize=9)

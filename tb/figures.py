@@ -1,50 +1,52 @@
-"""Lane figures for the logic bench: the model's per-corner files in tests/cases, or, for a corner
-whose file the model has not written yet, a stand-in made from the typical file."""
+"""Lane figures for the logic's cases: the files that the logic bench wrote in its own run folder from
+that run's block runs, one a locked corner, in the folder that LOGIC_FIGURES names."""
 
 import copy
 import json
+import math
+import os
 import pathlib
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-
-# stand-ins: slow silicon with the specification's largest delay step (26 ps), fast with the
-# smallest (range 1.06 UI over 63 codes); latencies and ring counts move with speed, the counts
-# as the speed ring's runs give them (116 and 225 in the logic's window against 164 at tt)
-STAND_IN = {
-    "ss": {"delay_step_s": 26e-12, "latency_scale": 1.4, "cursor_scale": 0.93, "speed_scale": 0.7},
-    "ff": {"delay_step_s": 10.5e-12, "latency_scale": 0.8, "cursor_scale": 1.06, "speed_scale": 1.4},
-}
+FOLDER = "LOGIC_FIGURES"
+WARM_KEYS = ("warm_window_move_codes", "warm_temp_c")
 
 
-def path(corner):
-    return CASES / f"lane_figures_{corner}.json"
+def path(corner, folder=None):
+    if folder is None:
+        folder = os.environ.get(FOLDER)
+        if not folder:
+            raise FileNotFoundError(f"{FOLDER} names no folder of figures (the logic bench sets it)")
+    return pathlib.Path(folder) / f"lane_figures_{corner}.json"
 
 
-def stand_in(typical, corner):
-    """Figures for `corner` scaled from the typical ones."""
-    change = STAND_IN[corner]
-    figures = copy.deepcopy(typical)
-    figures["corner"] = corner
-    figures["source"] = f"logic bench stand-in scaled from {typical.get('corner', 'tt')}"
-    figures["delay_s"] = [code * change["delay_step_s"] for code in range(64)]
-    figures["latency_table"] = [[over, late * change["latency_scale"]] for over, late in typical["latency_table"]]
-    figures["cursors_mv"] = [value * change["cursor_scale"] for value in typical["cursors_mv"]]
-    figures["speed_count"] = int(round(typical["speed_count"] * change["speed_scale"]))
-    return figures
+def write(folder, corner, figures):
+    found = path(corner, folder)
+    found.parent.mkdir(parents=True, exist_ok=True)
+    found.write_text(json.dumps(figures, indent=1) + "\n")
+    return found
 
 
-def load(corner):
-    """The corner's figures and where they came from."""
-    found = path(corner)
-    if found.exists():
-        return json.loads(found.read_text()), str(found.relative_to(ROOT))
-    if corner not in STAND_IN:
+def load(corner, folder=None):
+    """The corner's figures and the file they came from."""
+    found = path(corner, folder)
+    if not found.is_file():
         raise FileNotFoundError(f"no figures for corner {corner}: {found} is missing")
-    typical = path("tt")
-    if not typical.exists():
-        raise FileNotFoundError(f"no typical figures to scale: {typical} is missing")
-    return stand_in(json.loads(typical.read_text()), corner), f"stand-in from {typical.name}"
+    figures = json.loads(found.read_text())
+    if not isinstance(figures, dict) or figures.get("corner") != corner:
+        raise ValueError(f"{found} does not hold the figures of corner {corner}")
+    return figures, str(found)
+
+
+def window_move_codes(figures):
+    """The quiet-line window's move from the corner's temperature to the top of the range, in DAC
+    codes at cal 0, and that temperature."""
+    missing = [key for key in WARM_KEYS if key not in figures]
+    if missing:
+        raise KeyError(f"the {figures.get('corner')} figures hold no {', '.join(missing)}")
+    move, temp = figures["warm_window_move_codes"], figures["warm_temp_c"]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in (move, temp)):
+        raise ValueError(f"the {figures.get('corner')} figures' window move is not a number")
+    return float(move), float(temp)
 
 
 def with_delay_step(figures, step_s):

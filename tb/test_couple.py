@@ -10,6 +10,7 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model.bitlane import BitLane  # noqa: E402
 from tb import figures as lane_figures  # noqa: E402
+from tb import zq_codes  # noqa: E402
 from tb.lane_glue import Apb, LaneLoop, join, split  # noqa: E402
 from tb.prbs import SEEDS, best_latency, prbs7_words  # noqa: E402
 
@@ -21,6 +22,10 @@ MAINT_LIMIT_CYCLES = 10_240
 MAX_STEP = 2               # pattern_pass MaxStep: codes a retrain may move
 TRAFFIC_WORDS = 160
 MAX_LATENCY = 40
+CORNERS = ("tt", "ss", "ff")
+ZQ_RESET_CODE = 32
+# below the strongest pull-up pair at every corner: no code meets it
+UNMET_OHM = 20.0
 
 
 def corner_figures(corner):
@@ -96,6 +101,20 @@ async def codes(apb):
     return dac, await apb.read(ADDR_DELAY)
 
 
+def check_zq(dut, lane, state):
+    """The calibrated codes against the model's replica: the pull-up within one code of the crossing of
+    2/3 vdd, the pull-down within one code of its crossing at the pull-up found, and zq_err low."""
+    pull_up, pull_down = int(dut.term_pu.value), int(dut.drv_pd.value)
+    wanted_up = zq_codes.pull_up_code(lane)
+    wanted_down = zq_codes.pull_down_code(lane, pull_up)
+    dut._log.info("zq: term_pu %d against the replica's %d, drv_pd %d against %d at that pull-up, zq_err %d",
+                  pull_up, wanted_up, pull_down, wanted_down, state["zq_err"])
+    assert state["zq_err"] == 0, "zq_err against the bench's resistor"
+    assert abs(pull_up - wanted_up) <= 1, f"term_pu {pull_up}, the replica crosses 2/3 vdd at {wanted_up}"
+    assert abs(pull_down - wanted_down) <= 1, f"drv_pd {pull_down}, the replica crosses 2/3 vdd at {wanted_down}"
+    return pull_up, pull_down
+
+
 def outside_windows(lane, dac):
     """Receivers whose code forces their latch on a quiet line, with the code and the model's window."""
     windows = [lane.quiet_window(r) for r in range(9)]
@@ -111,6 +130,7 @@ async def trains_and_passes(dut, figures, seed=1, base_ps=6800, offsets=None, tr
     cycles = await train(dut, apb)
     assert cycles is not None, f"training still busy after {TRAIN_LIMIT_CYCLES} cycles"
     state = await flags(dut)
+    check_zq(dut, lane, state)
     dac, delay = await codes(apb)
     step_err = await apb.read(ADDR_STEP_ERR)
     dut._log.info("trained in %d cycles, flags %s, step errors %04x, dac %s, delay %d, raw offsets %s mV",
@@ -167,15 +187,33 @@ async def corner_ff(dut):
 
 @cocotb.test()
 async def zq_unmeetable(dut):
-    """A calibration resistor that no code meets: zq_err, a code short of the end kept."""
-    lane, loop, apb = await bring_up(dut, corner_figures("tt"))
-    lane.set_rzq(20.0)
+    """Calibrated against the bench's 240 ohm, then against a resistor that no code meets: zq_err, the
+    first calibration's pull-up code kept exactly and the pull-down trimmed again at it. The figures are
+    the corner's whose pull-up crossing lies farthest from the reset code, so that a kept code and a
+    reset one differ wherever the figures allow."""
+    by_corner = {corner: corner_figures(corner) for corner in CORNERS}
+    distance = {corner: abs(zq_codes.pull_up_code(BitLane(figures)) - ZQ_RESET_CODE)
+                for corner, figures in by_corner.items()}
+    corner = max(CORNERS, key=distance.get)
+    lane, loop, apb = await bring_up(dut, by_corner[corner])
     cycles = await train(dut, apb)
     state = await flags(dut)
-    pu, pd = int(dut.term_pu.value), int(dut.drv_pd.value)
-    dut._log.info("after %s cycles: flags %s, term_pu %d, drv_pd %d", cycles, state, pu, pd)
-    assert cycles is not None and state["zq_err"] == 1
-    assert 0 < pu < 63 and 0 < pd < 63
+    assert cycles is not None, f"training still busy after {TRAIN_LIMIT_CYCLES} cycles"
+    kept, _ = check_zq(dut, lane, state)
+
+    lane.set_rzq(UNMET_OHM)
+    target = zq_codes.target_v(lane)
+    levels = [lane.replica_v(0, code, 0) for code in range(zq_codes.CODES)]
+    assert max(levels) < target or min(levels) > target, f"a pull-up code meets {UNMET_OHM} ohm at {corner}"
+    cycles = await train(dut, apb)
+    state = await flags(dut)
+    pull_up, pull_down = int(dut.term_pu.value), int(dut.drv_pd.value)
+    wanted_down = zq_codes.pull_down_code(lane, kept)
+    dut._log.info("%s figures, %g ohm, after %s cycles: flags %s, term_pu %d (kept %d), drv_pd %d against %d",
+                  corner, UNMET_OHM, cycles, state, pull_up, kept, pull_down, wanted_down)
+    assert cycles is not None and state["zq_err"] == 1, "no zq_err against a resistor that no code meets"
+    assert pull_up == kept, f"term_pu {pull_up}, not the kept {kept}"
+    assert abs(pull_down - wanted_down) <= 1, f"drv_pd {pull_down}, the replica crosses 2/3 vdd at {wanted_down}"
 
 
 @cocotb.test()
@@ -185,6 +223,7 @@ async def no_strobe(dut):
     loop.strobe_cut = True
     cycles = await train(dut, apb)
     state = await flags(dut)
+    check_zq(dut, lane, state)
     step_err = await apb.read(ADDR_STEP_ERR)
     dut._log.info("after %s cycles: flags %s, step errors %04x", cycles, state, step_err)
     assert cycles is not None and cycles < 2000
@@ -239,13 +278,17 @@ async def drift_retrain(dut):
     assert min(moved, ui_codes - moved) <= max(4.0, ui_codes / 8), "the delay code did not follow the drift"
 
 
-async def warms_and_retrains(dut, corner, seed, shift_codes):
-    """Every receiver's offset drifts in three equal steps by the quiet-line window's move from 25 to
-    100 C; after each step the periodic retrain moves each DAC code at most MAX_STEP codes, and every
-    code ends inside its window with the PRBS check passing."""
+async def warms_and_retrains(dut, corner, seed):
+    """Every receiver's offset drifts in three equal steps by the quiet-line window's move from the
+    corner's temperature to the top of the range, as the model's sweeps in this run give it; after each
+    step the periodic retrain moves each DAC code at most MAX_STEP codes, and every code ends inside its
+    window with the PRBS check passing."""
     figures = corner_figures(corner)
+    shift_codes, warm_c = lane_figures.window_move_codes(figures)
     step = figures["dac_step_mv"][0] if isinstance(figures["dac_step_mv"], list) else figures["dac_step_mv"]
     lane, loop, apb, dac, delay = await trains_and_passes(dut, figures, seed=seed)
+    dut._log.info("%s: the quiet-line window moves %+.1f codes up to %g C", corner, shift_codes, warm_c)
+    assert lane.cal == 0, "the logic set the gain bit, and the window's move was run at cal 0 only"
     trained = dac
     # a window moving down by n codes is an offset rising by n DAC steps
     drift_mv = -shift_codes * step
@@ -268,21 +311,22 @@ async def warms_and_retrains(dut, corner, seed, shift_codes):
         assert errors == 0 and invalid == 0, f"{errors} bit errors, {invalid} invalid words"
         dac = moved
     stale = outside_windows(lane, trained)
-    dut._log.info("at 100 C the codes trained at 25 C would leave %d receivers forced: %s", len(stale), stale)
+    dut._log.info("at %g C the codes trained at the corner's temperature would leave %d receivers forced: %s",
+                  warm_c, len(stale), stale)
     followed = [b - a for a, b in zip(trained, dac)]
     assert all(abs(move - shift_codes) <= 1.5 for move in followed), f"codes moved {followed}, windows {shift_codes}"
 
 
 @cocotb.test()
 async def warm_retrain_tt(dut):
-    """tt: the quiet-line window moves 2 codes down from 25 to 100 C (benches/rx_drift.sp)."""
-    await warms_and_retrains(dut, "tt", 9, -2.0)
+    """tt: the quiet-line window's move from 25 C to the top of the range."""
+    await warms_and_retrains(dut, "tt", 9)
 
 
 @cocotb.test()
 async def warm_retrain_ff(dut):
-    """ff: the window moves 2.5 codes down from 25 to 100 C (benches/rx_drift.sp)."""
-    await warms_and_retrains(dut, "ff", 10, -2.5)
+    """ff: the quiet-line window's move from 0 C to the top of the range."""
+    await warms_and_retrains(dut, "ff", 10)
 
 
 @cocotb.test()

@@ -263,10 +263,15 @@ def test_garbled_words_fail():
         lane.rx_words([256] + [0] * 7)
 
 
-def test_from_json_reads_the_committed_corners():
-    for path in sorted(CASES.glob("lane_figures_*.json")):
-        lane = BitLane.from_json(path)
-        assert "generator" in lane.figures and lane.speed_count() > 0
+def test_from_json_reads_a_figures_file(tmp_path):
+    lane = BitLane.from_json(FIGURES)
+    assert lane.figures == figures() and lane.speed_count() == figures()["speed_count"]
+    with pytest.raises(FileNotFoundError):
+        BitLane.from_json(tmp_path / "none.json")
+    path = tmp_path / "garbled.json"
+    path.write_text(FIGURES.read_text()[:200])
+    with pytest.raises(json.JSONDecodeError):
+        BitLane.from_json(path)
 
 
 # the gain bit's own figures (cal1)
@@ -314,7 +319,7 @@ def test_cal1_forces_the_held_state_past_its_own_window():
 
 
 def test_figures_without_cal1_read_the_same_at_both_settings():
-    found = json.loads((CASES / "lane_figures_tt.json").read_text())
+    found = figures()
     found.pop("cal1", None)
     lane = BitLane(found)
     at_zero = (lane._by_cal("threshold_pulse_mv"), lane.latency_s(5.0, -1), lane.shift_mv(0))

@@ -185,6 +185,49 @@ def test_committed_netlist_is_current():
     assert count < 3500
 
 
+def test_loaded_leg_with_the_old_pad_gives_the_old_answer():
+    kc, kl, term = channel.corner_terms("tt")
+    freq = np.array([10e6, 800e6, 1.6e9, 3e9, 8e9])
+    old, old_admittance = channel.solve_leg(freq, kc, kl, term, 50.0)
+    pad = 1 / 50.0 + 2j * np.pi * freq * 200e-15
+    new, new_admittance = channel.solve_loaded_leg(freq, kc, kl, term, pad)
+    for node in ("c8", "m1", "m8", "far"):
+        assert np.allclose(new[node], old[node], rtol=1e-12, atol=0)
+    assert np.allclose(new_admittance, old_admittance, rtol=1e-12, atol=0)
+
+
+def test_loaded_leg_follows_the_pads_capacitance():
+    kc, kl, term = channel.corner_terms("tt")
+    freq = np.array([10e6, 1.6e9])
+    pads = {cap: channel.solve_loaded_leg(freq, kc, kl, term, 1 / 50.0 + 2j * np.pi * freq * cap)[0]["m8"]
+            for cap in (200e-15, 400e-15)}
+    # twice the capacitance at every module: the same at 10 MHz, module 8's coupling moves at 1.6 GHz
+    assert pads[400e-15][0] == pytest.approx(pads[200e-15][0], rel=2e-3)
+    assert abs(pads[400e-15][1] / pads[200e-15][1] - 1) > 0.004
+    # the conductance is the termination's: 40 ohm at every module as in the old solve
+    forty = channel.solve_loaded_leg(freq, kc, kl, term, 1 / 40.0 + 2j * np.pi * freq * 200e-15)[0]["m8"]
+    assert np.allclose(forty, channel.solve_leg(freq, kc, kl, term, 40.0)[0]["m8"], rtol=1e-12, atol=0)
+    assert not np.allclose(forty, pads[200e-15], rtol=1e-2)
+
+
+def test_loaded_leg_refuses_a_bad_admittance():
+    kc, kl, term = channel.corner_terms("tt")
+    freq = np.array([10e6, 3e9])
+    with pytest.raises(ValueError):
+        channel.solve_loaded_leg(freq, kc, kl, term, np.array([0.02, np.nan]))
+    with pytest.raises(ValueError):
+        channel.solve_loaded_leg(freq, kc, kl, term, np.full(3, 0.02))
+
+
+def test_launch_divider_known_answer_and_the_benchs_pads():
+    assert channel.launch_divider(25.0, 1 / 25.0) == pytest.approx(0.5)
+    assert channel.launch_divider(25.0, 1 / 75.0) == pytest.approx(0.75)
+    freq = np.array([1e9])
+    bus = np.array([0.02 + 0.001j])
+    expected = 1 / (1 + 25.0 * (bus + 2j * np.pi * 1e9 * 200e-15))
+    assert np.allclose(channel.launch_transfer(freq, bus, 25.0), expected, rtol=1e-12)
+
+
 def test_sections_stay_under_seven_ps():
     for length in (channel.LEAD_IN_M, channel.DIMM_PITCH_M - channel.COUPLER_M, channel.TAIL_M):
         delay = channel.bus_delay_s_per_m() * length

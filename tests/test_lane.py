@@ -147,6 +147,62 @@ def test_stage_costs_join_the_skew_zq_and_model_runs_and_keep_every_other_run():
     assert lane.stage_costs({"skewed": 1.0, "zqx": 2.0}) == {"skewed": 1.0, "zqx": 2.0}
 
 
+def test_logic_codes_search_zq_once_for_the_codes_and_the_model(monkeypatch, tmp_path):
+    import sys
+    import types
+    from model import link
+    searches, calibrated, model_searches = [], [], []
+    found = {"logic": {"pu_code": 30, "pd_code": 34, "zq_err": 0}, "legs": {"ron_ohm": 49.0, "rtt_ohm": 51.0}}
+
+    def search(setting):
+        searches.append(setting)
+        return found
+
+    def calibrate(setting, given=None):
+        calibrated.append(given)
+        return {"drv_pd": given["logic"]["pd_code"], "term_pu": given["logic"]["pu_code"],
+                "ron_ohm": given["legs"]["ron_ohm"], "rtt_ohm": given["legs"]["rtt_ohm"]}
+
+    def model_run(setting, cal=0, seeds=(), zq_search=None):
+        model_searches.append(zq_search.result())
+        return {"pda_margin_mv": 40.0, "module_cap_ff": 530.0, "pad_cap_ff": 230.0}, {}
+
+    monkeypatch.setitem(sys.modules, "zq", types.SimpleNamespace(search=search, calibrate=calibrate))
+    monkeypatch.setattr(link, "run", model_run)
+    monkeypatch.setattr(link, "trained_codes", lambda setting, folder, figures: {"dac": [64] * 8 + [62], "delay": 13,
+                                                                                 "cal": 0})
+    monkeypatch.setattr(lane, "rppd_unit_ohm", lambda setting: 3900.0)
+    monkeypatch.setattr(lane, "clk200_first_edge_s", lambda setting: 4e-9)
+    setting = types.SimpleNamespace(folder=tmp_path, cpu_s={})
+    codes, first, figures = lane.logic_codes(setting)
+    assert len(searches) == 1
+    assert calibrated == [found] and model_searches == [found]
+    assert (codes["ron_code"], codes["rtt_code"], codes["rtt_ohm"]) == (34, 30, 51.0)
+    assert codes["module_units"] == round(3900.0 / 51.0) and first == 4e-9 and figures["pda_margin_mv"] == 40.0
+    assert codes["module_extra_ff"] == pytest.approx(300.0)
+
+
+def test_module_stand_in_adds_the_load_beyond_its_pad_and_refuses_less():
+    assert lane.module_extra_ff({"module_cap_ff": 528.7, "pad_cap_ff": 226.5}) == pytest.approx(302.2)
+    with pytest.raises(lane.SimulationFailed):
+        lane.module_extra_ff({"module_cap_ff": 200.0, "pad_cap_ff": 226.5})
+    with pytest.raises(KeyError):
+        lane.module_extra_ff({"pad_cap_ff": 226.5})
+
+
+def test_module_stand_in_takes_the_extra_capacitance_as_a_parameter(tmp_path):
+    import types
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "spice" / "sampler.sp").read_text() + (ROOT / "spice" / "rx_fe.sp").read_text())
+    setting = types.SimpleNamespace(netlist=netlist)
+    codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 64, "dac_strobe_code": 62, "delay_code": 13, "cal": 0,
+             "module_units": 78, "module_extra_ff": 302.2}
+    lines = lane.lane_body(setting, codes, [], 20e-9, ["v(cks)"]).split("\n")
+    assert ".param module_units=78 module_extra=302.2f" in lines
+    top = (ROOT / "benches" / "lane_top.sp").read_text()
+    assert top.count("vss {module_extra}") == 2
+
+
 def test_stage_costs_refuse_a_negative_time():
     with pytest.raises(lane.SimulationFailed):
         lane.stage_costs({"legs": 2.5, "lane000": -1.0})
@@ -183,7 +239,7 @@ def test_lane_deck_asks_ngspice_for_its_solver_counts_after_the_transient(tmp_pa
     netlist.write_text((ROOT / "spice" / "sampler.sp").read_text() + (ROOT / "spice" / "rx_fe.sp").read_text())
     setting = types.SimpleNamespace(netlist=netlist)
     codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 64, "dac_strobe_code": 62, "delay_code": 13, "cal": 0,
-             "module_units": 78}
+             "module_units": 78, "module_extra_ff": 302.2}
     lines = lane.lane_body(setting, codes, [], 20e-9, ["v(cks)"]).split("\n")
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
     assert lines[tran + 1] == "rusage all"
@@ -196,7 +252,7 @@ def test_lane_deck_gives_each_receiver_its_own_dac_code(tmp_path):
     netlist.write_text((ROOT / "spice" / "sampler.sp").read_text() + (ROOT / "spice" / "rx_fe.sp").read_text())
     setting = types.SimpleNamespace(netlist=netlist)
     codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 65, "dac_strobe_code": 48, "delay_code": 13, "cal": 1,
-             "module_units": 78}
+             "module_units": 78, "module_extra_ff": 302.2}
     lines = lane.lane_body(setting, codes, [], 20e-9, ["v(cks)"]).split("\n")
     data = next(line for line in lines if line.startswith("xrxd ")).split()
     strobe = next(line for line in lines if line.startswith("xrxs ")).split()

@@ -68,7 +68,154 @@ def test_edge_spectrum_refuses_a_flat_record():
 def test_module_transfer_is_one_into_a_matched_bus():
     freq = np.array([1e8, 1e9])
     matched = 1 / link.channel.Z0_OHM * np.ones(2)
-    assert np.allclose(link.module_transfer(freq, np.ones(2), matched, 35.0), 1.0)
+    for controller in (np.zeros(2), 2j * np.pi * freq * 224e-15):
+        assert np.allclose(link.module_transfer(np.ones(2), matched, 35.0, controller), 1.0)
+
+
+def test_module_transfer_with_the_old_pad_gives_the_old_answer():
+    freq = np.array([1e8, 1e9, 3e9])
+    bus = np.array([0.021 - 0.002j, 0.018 + 0.004j, 0.025 + 0.001j])
+    through = np.array([0.9, 0.5 - 0.2j, 0.1j])
+    pad = 2j * np.pi * freq * 200e-15
+    fixture = 1 / (1 + 35.0 * (1 / 50.0 + pad))
+    old = link.channel.launch_transfer(freq, bus, 35.0) / fixture * through
+    assert np.allclose(link.module_transfer(through, bus, 35.0, pad), old, rtol=1e-12)
+    assert not np.allclose(link.module_transfer(through, bus, 35.0, 2 * pad), old, rtol=1e-3)
+
+
+# pads and loads
+
+def fake_setting(folder):
+    import os
+    import types
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text("* no cells\n")
+    return types.SimpleNamespace(folder=folder, corner="tt", header=header, netlist=netlist, env=dict(os.environ),
+                                 cpu_s={}, vdd=1.2)
+
+
+RC = ["r1 a 0 50", "c1 a 0 200f", "r2 p 0 100", "c2 p 0 300f", "r3 n 0 25", "c3 n 0 100f"]
+RC_PROBES = {"single": [("a", "0.8")], "pair": [("p", "{vdd}"), ("n", "{2*vdd/3}")]}
+
+
+@pytest.fixture(scope="module")
+def rc_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("admittance")
+    setting = fake_setting(folder)
+    return link.run_admittances(setting, "rc", RC, RC_PROBES), folder / "rc" / "rc.txt"
+
+
+def test_admittances_of_a_known_rc(rc_run):
+    found, _ = rc_run
+    omega = 2 * np.pi * link.FREQ_HZ
+    assert np.allclose(found["single"], 1 / 50 + 1j * omega * 200e-15, rtol=1e-6, atol=0)
+    # a pair in opposite phase gives the mean of its legs
+    assert np.allclose(found["pair"], (1 / 100 + 1 / 25) / 2 + 1j * omega * 200e-15, rtol=1e-6, atol=0)
+    assert link.capacitance_f(found["single"]) == pytest.approx(200e-15, rel=1e-6)
+    assert link.excess_admittance(found["single"]) == pytest.approx(1j * omega * 200e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["missing", "text", "row", "column", "grid"])
+def test_admittances_refuse_a_garbled_or_missing_file(rc_run, tmp_path, garble):
+    _, good = rc_run
+    rows = good.read_text().splitlines()
+    path = tmp_path / "rc.txt"
+    if garble == "text":
+        rows[7] = rows[7].replace("e", "x", 1)
+    elif garble == "row":
+        del rows[100]
+    elif garble == "column":
+        rows = [" ".join(row.split()[:-1]) for row in rows]
+    elif garble == "grid":
+        rows = [" ".join([f"{2 * float(row.split()[0]):.8e}"] + row.split()[1:]) for row in rows]
+    if garble != "missing":
+        path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(link.ModelError):
+        link.read_admittances(path, RC_PROBES)
+
+
+def test_admittance_lines_refuse_a_bad_probe():
+    with pytest.raises(ValueError):
+        link.admittance_lines({"three": [("a", "1"), ("b", "1"), ("c", "1")]}, "x")
+    with pytest.raises(ValueError):
+        link.admittance_lines({"no good": [("a", "1")]}, "x")
+
+
+def cells_text():
+    return "".join((link.ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("pad", "term", "drv", "rx_fe", "rx_dac"))
+
+
+def test_load_circuit_sets_each_cell_at_its_level():
+    lines, probes = link.load_circuit(cells_text(), ron_code=37, rtt_code=41)
+    assert probes["module"] == [("mp", "{vdd}"), ("mn", "{vdd}")]
+    assert probes["controller"] == [("cp", "{2*vdd/3}"), ("cn", "{vdd}")]
+    assert probes["pad_low"] == [("pl", "{2*vdd/3}")] and probes["pad_high"] == [("ph", "{vdd}")]
+    assert "xfe q qb mp mn 0 ofp ofn vdd 0 rx_fe" in lines
+    assert "xdrv cp cn vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 vdd 0 drv" in lines
+    assert "xtermmp mp pu0 pu1 pu2 pu3 pu4 pu5 0 vdd 0 term" in lines
+    # 41 = 101001: the termination's legs are on where the code's bits are, active low
+    assert [line.split()[3] for line in lines if line.startswith("vpu")] == ["0", "{vdd}", "{vdd}", "0", "{vdd}", "0"]
+    assert [line.split()[3] for line in lines if line.startswith("vpd")] == ["{vdd}", "0", "{vdd}", "0", "0", "{vdd}"]
+    assert [line.split()[3] for line in lines if line.startswith("vc")] == ["0"] * 6 + ["{vdd}"]
+
+
+def test_instance_refuses_a_port_the_cell_lacks():
+    with pytest.raises(link.ModelError):
+        link.instance("x1", "pad", {"padd": "a"}, cells_text())
+
+
+def test_receiver_lines_use_the_modules_cells():
+    front = {"rtt_code": 41, "admittance_s": np.full(link.FREQ_HZ.size, 1 / 50 + 0j)}
+    time = np.arange(0, 4e-9, 25e-12)
+    pad = gaussian(time, 2e-9, 0.03)
+    lines = link.receiver_lines(cells_text(), [(0.0, 64)], front, drive=(time, pad))
+    assert "xpadinp inp vdd 0 pad" in lines and "xterminn inn pu0 pu1 pu2 pu3 pu4 pu5 0 vdd 0 term" in lines
+    assert "rsp sp inp 50" in lines
+    assert not [line for line in lines if line.startswith(("rt", "cp"))]
+    assert [line.split()[3] for line in lines if line.startswith("vpu")] == ["0", "{vdd}", "{vdd}", "0", "{vdd}", "0"]
+    # a 50 ohm load on each leg: each source swings the whole differential pad waveform
+    vsp = next(line for line in lines if line.startswith("vsp "))
+    levels = [float(part.strip("{}").replace("vdd+", "")) for part in vsp[vsp.index("(") + 1:-1].split()[1::2]]
+    assert np.allclose(levels, pad, atol=1e-6)
+
+
+def test_receiver_lines_hold_the_latches_armed_and_q_low_for_the_operating_point():
+    front = {"rtt_code": 41, "admittance_s": np.full(link.FREQ_HZ.size, 1 / 50 + 0j)}
+    lines = link.receiver_lines(cells_text(), [(0.0, 64)], front)
+    held = [line for line in lines if line.startswith(".ic ")]
+    assert len(held) == 1
+    assert "v(x1.xp)={vdd}" in held[0] and "v(x1.xn)=0" in held[0]
+    assert "v(q)=0" in held[0] and "v(qb)={vdd}" in held[0]
+
+
+def test_source_leg_volts_known_answer():
+    # an RC load behind 50 ohm: v (2 + 50 C d/dt), a pulse's peak doubled and its lead added
+    time = np.arange(0, 4e-9, 2.5e-12)
+    sigma, cap = 90e-12, 250e-15
+    pad = gaussian(time, 2e-9, 0.03, sigma)
+    slope = -(time - 2e-9) / sigma ** 2 * pad
+    load = 1 / 50 + 2j * np.pi * link.FREQ_HZ * cap
+    source = link.source_leg_volts(time, pad, load)
+    assert np.max(np.abs(source - (2 * pad + 50 * cap * slope))) < 0.002 * 0.03
+    # 25 ps samples as the pulse runs make them
+    coarse = time[::10]
+    assert np.max(np.abs(link.source_leg_volts(coarse, pad[::10], load) - (2 * pad + 50 * cap * slope)[::10])) < 0.01 * 0.03
+
+
+@pytest.mark.parametrize("case", ["tail", "uneven", "short_admittance"])
+def test_source_leg_volts_refuses_what_it_cannot_make(case):
+    time = np.arange(0, 4e-9, 25e-12)
+    pad = gaussian(time, 2e-9, 0.03)
+    load = np.full(link.FREQ_HZ.size, 1 / 50 + 0j)
+    if case == "tail":
+        pad = pad + 0.001
+    elif case == "uneven":
+        time = time + 1e-12 * (np.arange(time.size) % 2)
+    else:
+        load = load[:-1]
+    with pytest.raises(ValueError):
+        link.source_leg_volts(time, pad, load)
 
 
 # peak distortion
@@ -704,6 +851,15 @@ def zq_phase(trips_mv):
 def test_zq_offset_known_answer(sign):
     # shifts of 4 and 2 mV between swap high and swap low: a quarter of their sum
     assert link.zq_offset_mv(zq_phase([0.0, sign * 4.0]), zq_phase([1.0, 1.0 + sign * 2.0])) == pytest.approx(sign * 1.5)
+
+
+def test_zq_offset_takes_a_search_made_elsewhere_and_does_not_search(monkeypatch):
+    import concurrent.futures
+    zq = link._zq()
+    monkeypatch.setattr(zq, "search", lambda setting: pytest.fail("the model searched again"))
+    search = concurrent.futures.Future()
+    search.set_result({"pull_up": zq_phase([0.0, 4.0]), "pull_down": zq_phase([1.0, 3.0])})
+    assert link.run_zq_offset(object(), search) == pytest.approx(1.5)
 
 
 def test_zq_offset_fails_when_a_decision_never_turns():

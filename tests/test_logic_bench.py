@@ -1,7 +1,8 @@
 """The logic bench's own measurements: PRBS7 words, latency search, results and reset-log parsing,
-the training trace and the figures stand-ins."""
+the training trace, the figures' loader, the replica's crossing codes and the corners' settings."""
 
 import json
+import os
 import pathlib
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -13,8 +14,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic as bench  # noqa: E402
-from tb import figures, prbs  # noqa: E402
+from model import corners  # noqa: E402
+from model.bitlane import BitLane  # noqa: E402
+from tb import figures, prbs, zq_codes  # noqa: E402
 from tb.plot_trace import read_trace  # noqa: E402
+
+FIGURES = ROOT / "tests" / "cases" / "link_bitlane_figures.json"
 
 RESULTS = """<testsuites name="results">
   <testsuite name="all" package="all">
@@ -181,17 +186,150 @@ def test_trace_missing_columns_or_rows(tmp_path):
 
 # figures
 
-def test_stand_in_delay_step_and_speed():
-    typical = json.loads(figures.path("tt").read_text())
-    slow = figures.stand_in(typical, "ss")
-    assert slow["delay_s"][0] == 0 and slow["delay_s"][63] == pytest.approx(63 * 26e-12)
-    assert slow["speed_count"] < typical["speed_count"] < figures.stand_in(typical, "ff")["speed_count"]
-    assert figures.with_delay_step(typical, 13e-12)["delay_s"][2] == pytest.approx(26e-12)
+def corner_file(folder, corner, **changes):
+    found = json.loads(FIGURES.read_text())
+    found.update(corner=corner, **changes)
+    return figures.write(folder, corner, found)
 
 
-def test_unknown_corner_fails():
+def test_figures_read_from_the_named_folder(tmp_path, monkeypatch):
+    for corner in ("tt", "ss"):
+        corner_file(tmp_path, corner, warm_window_move_codes=-2.5, warm_temp_c=100.0)
+    monkeypatch.setenv(figures.FOLDER, str(tmp_path))
+    found, source = figures.load("ss")
+    assert found["corner"] == "ss" and source == str(tmp_path / "lane_figures_ss.json")
+    assert figures.window_move_codes(found) == (-2.5, 100.0)
+    assert figures.with_delay_step(found, 13e-12)["delay_s"][2] == pytest.approx(26e-12)
+
+
+def test_figures_missing_corner_file_or_folder_fail(tmp_path, monkeypatch):
+    corner_file(tmp_path, "tt")
+    monkeypatch.setenv(figures.FOLDER, str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        figures.load("ff")
     with pytest.raises(FileNotFoundError):
         figures.load("nokit_corner")
+    monkeypatch.setenv(figures.FOLDER, str(tmp_path / "none"))
+    with pytest.raises(FileNotFoundError):
+        figures.load("tt")
+    monkeypatch.delenv(figures.FOLDER)
+    with pytest.raises(FileNotFoundError):
+        figures.load("tt")
+
+
+def test_figures_of_another_corner_or_without_the_window_move_fail(tmp_path):
+    path = corner_file(tmp_path, "tt")
+    path.rename(tmp_path / "lane_figures_ff.json")
+    with pytest.raises(ValueError):
+        figures.load("ff", tmp_path)
+    corner_file(tmp_path, "tt")
+    found, _ = figures.load("tt", tmp_path)
+    with pytest.raises(KeyError):
+        figures.window_move_codes(found)
+    with pytest.raises(ValueError):
+        figures.window_move_codes(dict(found, warm_window_move_codes=float("nan"), warm_temp_c=100.0))
+
+
+# the replica's codes
+
+def test_crossing_code_rising_and_falling():
+    rising = [0.1 * code for code in range(10)]
+    assert zq_codes.crossing_code(rising, 0.43) == 4
+    assert zq_codes.crossing_code(rising, 0.47) == 5
+    assert zq_codes.crossing_code(rising[::-1], 0.43) == 5
+    assert zq_codes.crossing_code(rising[::-1], 0.47) == 4
+    assert zq_codes.crossing_code(rising, 0.4) == 4
+
+
+@pytest.mark.parametrize("levels", [[0.1, 0.2, 0.3], [0.9, 0.8, 0.7], [0.1, 0.9, 0.1], [0.1, float("nan"), 0.9], [0.1]])
+def test_crossing_code_fails_without_one_crossing(levels):
+    with pytest.raises(ValueError):
+        zq_codes.crossing_code(levels, 0.5)
+
+
+def test_replica_codes_known_answer():
+    # 50 ohm a termination unit puts two pull-up units against 240 ohm at 2/3 vdd (4.8 units a
+    # group); a pull-down unit equal to the pull-up's puts mid there too
+    found = json.loads(FIGURES.read_text())
+    found.update(term_ohm=[70.0 - code for code in range(64)], drv_ohm=[80.0 - code for code in range(64)],
+                 zq_units=4.8, rzq_ohm=240.0)
+    lane = BitLane(found)
+    assert zq_codes.pull_up_code(lane) == 20
+    assert zq_codes.pull_down_code(lane, 20) == 30
+    assert zq_codes.pull_down_code(lane, 10) == 20
+    lane.set_rzq(120.0)
+    assert zq_codes.pull_up_code(lane) == 45
+    lane.set_rzq(20.0)
+    with pytest.raises(ValueError):
+        zq_codes.pull_up_code(lane)
+
+
+# the corners' settings
+
+def test_window_middle_and_move():
+    assert bench.window_middle_codes(61, 66) == 63.5
+    with pytest.raises(bench.BenchFailed):
+        bench.window_middle_codes(66, 61)
+    warm = {-1: {"forcing_code": 58}, 1: {"forcing_code": 64}}
+    assert bench.window_move_codes({"window_codes": [61, 66]}, warm) == -2.5
+    assert bench.window_move_codes({"window_codes": [55, 62]}, warm) == 2.5
+
+
+def test_hottest_corner_and_its_header():
+    assert corners.hottest() == 100.0
+    hot = corners.header("ff", temp=100.0)
+    assert ".temp 100" in hot and "mos_ff" in hot and "res_bcs" in hot and ".param vdd=1.26" in hot
+    assert ".temp 0" in corners.header("ff")
+
+
+def signoff_environment(monkeypatch, folder, corner="tt", kc="0.305"):
+    for name in ("header", "netlist"):
+        (folder / f"{name}.spice").write_text(f"* {name}\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_KC", kc)
+    monkeypatch.setenv("SIGNOFF_KL", "0.165")
+    monkeypatch.setenv("LANE_JOBS", "3")
+
+
+def test_corner_settings_under_signoff(tmp_path, monkeypatch):
+    signoff_environment(monkeypatch, tmp_path)
+    lane, _ = bench.model_modules()
+    settings, sources = bench.corner_settings(lane, tmp_path, [])
+    assert sorted(settings) == ["ff", "ss", "tt"]
+    assert settings["tt"].header == tmp_path / "header.spice" and "$SIGNOFF_HEADER" in sources["tt"]
+    assert all(setting.netlist == tmp_path / "netlist.spice" for setting in settings.values())
+    assert settings["ss"].folder == tmp_path / "model_ss" and settings["ss"].vdd == 1.14
+    assert "mos_ss" in settings["ss"].header.read_text() and "corners.py" in sources["ss"]
+    _, link = bench.model_modules()
+    assert link.corner_params(settings["tt"]) == (0.305, 0.165)
+    assert link.corner_params(settings["ss"]) == (0.27, 0.14) and link.corner_params(settings["ff"]) == (0.34, 0.19)
+    settings["ss"].cpu_s["run"] = 1.0
+    assert settings["tt"].cpu_s == {}
+    hot = bench.warm_setting(settings["ff"], 100.0)
+    assert hot.folder == tmp_path / "model_ff_100c" and hot.vdd == 1.26
+    assert ".temp 100" in hot.header.read_text() and ".ic" not in hot.header.read_text()
+
+
+@pytest.mark.parametrize("corner, kc", [("nokit_corner", "0.305"), ("tt", "0.34")])
+def test_corner_settings_refuse_an_unknown_corner_or_another_coupler(tmp_path, monkeypatch, corner, kc):
+    signoff_environment(monkeypatch, tmp_path, corner, kc)
+    lane, _ = bench.model_modules()
+    with pytest.raises(bench.BenchFailed):
+        bench.corner_settings(lane, tmp_path, [])
+
+
+def test_sibling_needs_a_header_and_supply_with_its_corner(tmp_path, monkeypatch):
+    signoff_environment(monkeypatch, tmp_path)
+    lane, _ = bench.model_modules()
+    setting = lane.Setting("tt")
+    with pytest.raises(ValueError):
+        setting.sibling(tmp_path / "a", "ss")
+    with pytest.raises(ValueError):
+        setting.sibling(tmp_path / "b", header_text="* ss\n")
 
 
 # training driver

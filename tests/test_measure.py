@@ -392,7 +392,7 @@ def test_eye_rejects_bad_ui_or_start(ui, t0):
 def test_plot_eye_is_a_small_png(tmp_path):
     t, v = nrz(BITS, 0.03, -0.03, 150e-12)
     path = tmp_path / "eye.png"
-    measure.plot_eye(path, *measure.eye(t, v, UI, 0.5 * UI), "eye, tt")
+    measure.plot_eye(path, *measure.eye(t, v, UI, 0.5 * UI), "eye, tt", (9.4, -9.4), "pulse threshold")
     data = path.read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n"
     assert 1000 < len(data) < 100_000

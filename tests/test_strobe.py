@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -25,50 +26,115 @@ class Counting:
         return self.passes(code)
 
 
-# the logic's search
+# the logic's search, rtl/strobe_centre.sv in Icarus
 
-def test_search_centres_a_window_and_finds_its_edges_to_one_code():
-    found = strobe.centre_search(banded(7, 30))
+def centred(passes, folder, **options):
+    return strobe.logic_centre(passes, folder, **options)
+
+
+def test_search_centres_a_window_and_finds_its_edges_to_one_code(tmp_path):
+    found = centred(banded(7, 30), tmp_path)
     assert (found["lo_pass"], found["hi_pass"], found["code"]) == (7, 30, 18)
     assert found["left"] and found["right"]
 
 
-def test_search_scans_the_whole_range_then_binary_searches_inside_the_stride():
+def test_search_scans_the_whole_range_then_binary_searches_inside_the_stride(tmp_path):
     probe = Counting(banded(7, 30))
-    strobe.centre_search(probe, stride=2)
-    assert probe.probed == list(range(0, 63, 2)) + [7, 31]
+    found = centred(probe, tmp_path)
+    assert found["probed"] == list(range(0, 63, 2)) + [7, 31]
+    assert probe.probed == found["probed"]
+    assert found["runs"] == len(found["probed"]) + 1
 
 
-def test_search_tells_ahead_every_scan_code_first():
+def test_search_tells_ahead_every_scan_code_first_and_then_needs_only_the_edges(tmp_path):
     told = []
-    strobe.centre_search(banded(7, 30), ahead=told.append)
+    probe = Counting(banded(7, 30))
+    found = centred(probe, tmp_path, ahead=told.append)
     assert told == [list(range(0, 63, 2))]
+    assert probe.probed == list(range(0, 63, 2)) + [7, 31]
+    assert found["runs"] == 3
 
 
 @pytest.mark.parametrize("passes, kept", [(lambda c: c <= 42 or c >= 51, (0, 42, 21)),
                                            (lambda c: c <= 9 or c >= 21, (21, 62, 41)),
-                                           (lambda c: 4 <= c <= 20 or 36 <= c <= 52, (4, 20, 12))])
-def test_search_keeps_the_widest_region_and_the_first_of_equals(passes, kept):
-    found = strobe.centre_search(passes)
+                                           (lambda c: 4 <= c <= 20 or 36 <= c <= 52, (4, 20, 12)),
+                                           (lambda c: 4 <= c <= 20 or 34 <= c <= 52, (34, 52, 43))])
+def test_search_keeps_the_widest_region_and_the_first_of_equals(passes, kept, tmp_path):
+    found = centred(passes, tmp_path)
     assert (found["lo_pass"], found["hi_pass"], found["code"]) == kept
 
 
-def test_search_counts_only_the_part_of_a_cut_region_inside_the_range():
-    found = strobe.centre_search(lambda c: c <= 11 or 30 <= c <= 40)
+def test_search_counts_only_the_part_of_a_cut_region_inside_the_range(tmp_path):
+    found = centred(lambda c: c <= 11 or 30 <= c <= 40, tmp_path)
     assert (found["lo_pass"], found["hi_pass"]) == (0, 11)
     assert not found["left"] and found["right"]
-    found = strobe.centre_search(lambda c: c <= 9 or 30 <= c <= 40)
+    found = centred(lambda c: c <= 9 or 30 <= c <= 40, tmp_path)
     assert (found["lo_pass"], found["hi_pass"]) == (30, 40)
 
 
-def test_search_ends_a_region_open_at_the_top_at_the_last_scan_code():
-    found = strobe.centre_search(banded(41, 63))
-    assert (found["lo_pass"], found["hi_pass"]) == (41, 62)
+def test_search_ends_a_region_open_at_the_top_at_the_last_scan_code(tmp_path):
+    found = centred(banded(41, 63), tmp_path)
+    assert (found["lo_pass"], found["hi_pass"], found["code"]) == (41, 62, 51)
     assert found["left"] and not found["right"]
 
 
-def test_search_without_a_passing_code_finds_nothing():
-    assert strobe.centre_search(lambda code: False) is None
+def test_search_without_a_passing_code_finds_nothing(tmp_path):
+    assert centred(lambda code: False, tmp_path) is None
+
+
+def test_search_stride_is_the_logics():
+    top = (ROOT / "rtl" / "couple_top.sv").read_text()
+    assert int(re.search(r"parameter\s+int\s+CoarseStride\s*=\s*(\d+)", top)[1]) == strobe.STRIDE
+
+
+def test_harness_output_garbled_fails():
+    with pytest.raises(strobe.SimulationFailed, match="unparsed"):
+        strobe.parse_harness((CASES / "strobe_centre_garbled.txt").read_text())
+
+
+@pytest.mark.parametrize("text", ["probe 0\nprobe 2\nneed 2\nprobe 4\n",
+                                  "probe 0\nneed 2\n",
+                                  "probe 0\nprobe 64\n",
+                                  "probe 0\nfail = 0\ntrained_code = 18\n",
+                                  "fail = 0\nfail = 0\ntrained_code = 18\nwindow_low_code = 7\nwindow_high_code = 30\n"
+                                  "left_edge = 1\nright_edge = 1\ncycles = 210\n",
+                                  "fail = 0\ntrained_code = 18\nwindow_low_code = 7\nwindow_high_code = 30\n"
+                                  "left_edge = 2\nright_edge = 1\ncycles = 210\n",
+                                  ""])
+def test_harness_output_out_of_turn_or_short_fails(text):
+    with pytest.raises(strobe.SimulationFailed):
+        strobe.parse_harness(text)
+
+
+def test_harness_refuses_a_table_entry_that_is_not_a_result(tmp_path):
+    strobe.logic_centre(banded(7, 30), tmp_path)
+    (tmp_path / "table.hex").write_text("1\n" * 10 + "3\n" + "0\n" * 53)
+    with pytest.raises(strobe.SimulationFailed, match="vvp failed"):
+        strobe.harness_run(["vvp", "-n", "centre.vvp", "+table=table.hex"], tmp_path, {}, "centre_vvp")
+    assert "table entry 10" in (tmp_path / "run.log").read_text()
+
+
+def test_harness_without_its_tool_fails(tmp_path):
+    with pytest.raises(strobe.SimulationFailed, match="not installed"):
+        strobe.harness_run(["nokit_vvp", "-n", "centre.vvp"], tmp_path, {}, "centre_vvp")
+
+
+def test_harness_records_its_cpu_time(tmp_path):
+    cpu = {}
+    strobe.logic_centre(banded(7, 30), tmp_path, cpu, ahead=lambda codes: None)
+    assert set(cpu) == {"centre_iverilog", "centre_vvp"} and all(seconds > 0 for seconds in cpu.values())
+
+
+# the receivers' dac code
+
+@pytest.mark.parametrize("low, high, code", [(60, 67, 63), (60, 68, 64), (61, 68, 64), (64, 64, 64)])
+def test_dac_code_is_the_window_middle_rounded_down_as_the_logic_takes_it(low, high, code):
+    assert strobe.window_middle(low, high) == code
+
+
+def test_dac_window_without_an_unforced_code_fails():
+    with pytest.raises(strobe.SimulationFailed):
+        strobe.window_middle(65, 64)
 
 
 # phases and margins
@@ -374,9 +440,9 @@ class TwoBitProber(strobe.Prober):
 
 @pytest.mark.parametrize("near, far, worse, worse_codes, other_codes", [((7, 29), (5, 31), "near", 11, 13),
                                                                       ((5, 31), (7, 29), "far", 11, 13)])
-def test_bit_margins_take_each_bits_own_edges_and_pick_the_worse(near, far, worse, worse_codes, other_codes):
+def test_bit_margins_take_each_bits_own_edges_and_pick_the_worse(near, far, worse, worse_codes, other_codes, tmp_path):
     prober = TwoBitProber(near, far)
-    found = strobe.centre_search(prober.passes, ahead=prober.ahead)
+    found = strobe.logic_centre(prober.passes, tmp_path, ahead=prober.ahead)
     assert (found["lo_pass"], found["hi_pass"], found["code"]) == (7, 29, 18)
     per_bit = strobe.bit_margins(prober, found)
     assert (per_bit["near"]["low"], per_bit["near"]["high"]) == near
@@ -390,9 +456,9 @@ def test_bit_margins_take_each_bits_own_edges_and_pick_the_worse(near, far, wors
     assert sorted(set(prober.runs) - set(range(0, 63, 2)) - {7, 29}) == sorted({near[0], near[1], far[0], far[1]} - {7, 29})
 
 
-def test_bit_margins_measure_the_far_bit_on_its_own_strobe_delay():
+def test_bit_margins_measure_the_far_bit_on_its_own_strobe_delay(tmp_path):
     prober = TwoBitProber((7, 29), (7, 29))
-    found = strobe.centre_search(prober.passes, ahead=prober.ahead)
+    found = strobe.logic_centre(prober.passes, tmp_path, ahead=prober.ahead)
     per_bit = strobe.bit_margins(prober, found)
     assert per_bit["far"]["delay"][18] - per_bit["far"]["delay"][0] == pytest.approx(18 * 15e-12, abs=1e-15)
     assert per_bit["near"]["early_s"] == pytest.approx(per_bit["far"]["early_s"], abs=1e-15)
@@ -410,9 +476,9 @@ class FakeProber(strobe.Prober):
 
 
 @pytest.mark.parametrize("jobs", [1, 2])
-def test_prober_runs_each_code_once_side_by_side_or_not(jobs):
+def test_prober_runs_each_code_once_side_by_side_or_not(jobs, tmp_path):
     prober = FakeProber(jobs)
-    found = strobe.centre_search(prober.passes, ahead=prober.ahead)
+    found = strobe.logic_centre(prober.passes, tmp_path, ahead=prober.ahead)
     assert found["code"] == 18
     assert len(prober.runs) == len(set(prober.runs))
     assert sorted(prober.runs) == sorted(list(range(0, 63, 2)) + [7, 31])
