@@ -114,7 +114,8 @@ end
 
 let code_lo = found[0]
 let code_hi = found[1]
-let code = floor((code_lo + code_hi) / 2 + 0.5)
+* the window's middle rounded down, as rtl/offset_train.sv keeps it
+let code = floor((code_lo + code_hi) / 2)
 
 
 * pulses: half-sine, 300 ps at the base, peak a at the pads, both polarities at one height; the
@@ -347,6 +348,7 @@ if unread > 0
   echo "error: the state was not read at $&unread times"
 else
   echo "code = $&code"
+  echo "trim_unset_probes = $&bad"
   echo "pulses = $&count"
   echo "errors = $&errors"
   echo "missed_pos = $&missed_pos"

@@ -3,12 +3,11 @@
 bit-level lane, both built from source in the run folder, on figures that the same run simulates.
 
 The lane's figures come from the model's block runs (model.link.run, with the receivers' mismatch
-samples) at each locked corner on the cells' netlist the bench is given, the corners side by side, and
-from the quiet-line window at the top of the temperature range at the corners whose cases warm the lane.
-They are written into the run folder, which the cases find through LOGIC_FIGURES. The logic's rows stand
-at one corner while its cases need all three: under signoff the bench's own corner takes
-$SIGNOFF_HEADER and the others take headers that model/corners.py writes from the locked corner table;
-outside signoff every header and the netlist are written from spice/. The log names each header.
+samples) at the bench's own corner on the cells' netlist and header it is given ($SIGNOFF_HEADER under
+signoff; outside signoff both are written from spice/ and model/corners.py), and from the quiet-line
+window at the top of the temperature range. They are written into the run folder, which the cases find
+through LOGIC_FIGURES. Training at the other locked corners is checked where the lane trains the logic
+on that corner's model (tb/train.py, run by benches/lane.py at every corner).
 
 Prints unknown_outputs, cases and failures, and each case with its result. A case that does not
 report counts as a failure; a tool or simulation that fails or a figure that is missing exits non-zero.
@@ -33,12 +32,10 @@ from model import corners  # noqa: E402
 from tb import build, figures as lane_figures  # noqa: E402
 
 CASES_MODULE = ROOT / "tb" / "test_couple.py"
-# ngspice runs at once over all corners (benches/lane.py's cap)
+# ngspice runs at once (model/spice.py's cap)
 JOBS = 3
 # the bench's own corner outside signoff, as the logic's rows stand
 OWN_CORNER = "tt"
-# corners whose cases warm the lane to the top of the range
-WARM_CORNERS = ("tt", "ff")
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)\s*$", re.M)
 CHECKED = re.compile(r"^outputs_checked = (\d+)\s*$", re.M)
 
@@ -139,16 +136,16 @@ def run_cases(folder, groups, figures_folder, trace=None):
 
 
 def model_modules():
-    """benches/lane.py, with its cap on ngspice runs at once unless the caller set one, and the model."""
+    """The ngspice runner (model/spice.py), with its cap on ngspice runs at once unless the caller set
+    one, the model, and the zq bench, whose search the model takes."""
     if int(os.environ.get("LANE_JOBS", "0") or 0) < 1:
         os.environ["LANE_JOBS"] = str(JOBS)
     if str(ROOT / "benches") not in sys.path:
         sys.path.insert(0, str(ROOT / "benches"))
-    import lane
-    # loaded here once, since each corner's thread would load it on first use
-    import zq  # noqa: F401
-    from model import link
-    return lane, link
+    # model/spice.py reads LANE_JOBS once, when it is first imported
+    from model import link, spice
+    import zq
+    return spice, link, zq
 
 
 def signoff_coupler(corner, locked):
@@ -162,28 +159,18 @@ def signoff_coupler(corner, locked):
             raise BenchFailed(f"SIGNOFF_{key.upper()} is {told}, and the locked table gives {corner} {params[key]}")
 
 
-def corner_settings(lane, folder, cells):
-    """A setting for each locked corner on one cells' netlist, each in its own folder under the run
-    folder, and the words that say where its header came from."""
+def corner_setting(spice, folder, cells):
+    """The bench's own corner on the cells' netlist, in its own folder under the run folder, and the
+    words that say where its header came from."""
     locked = corners.corners(crossed=False)
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
-    base = lane.Setting(OWN_CORNER, cells, "logic")
+    base = spice.Setting(OWN_CORNER, cells, "logic")
     if base.corner not in locked:
         raise BenchFailed(f"started at {base.corner}, which is no locked corner ({', '.join(locked)})")
     if signoff:
         signoff_coupler(base.corner, locked)
-    settings, sources = {}, {}
-    for name, corner in locked.items():
-        where = folder / f"model_{name}"
-        if name == base.corner:
-            settings[name] = base.sibling(where)
-            given = "$SIGNOFF_HEADER" if signoff else "written by model/corners.py outside signoff"
-            sources[name] = f"{base.header} ({given}): the bench's own corner, with the netlist {base.netlist}"
-        else:
-            settings[name] = base.sibling(where, name, corners.header(name), corner["vdd"])
-            sources[name] = (f"{settings[name].header}: written by model/corners.py from the locked corner table, "
-                             f"since the logic's rows stand at {base.corner} and its cases need every locked corner")
-    return settings, sources
+    given = "$SIGNOFF_HEADER" if signoff else "written by model/corners.py outside signoff"
+    return base.sibling(folder / f"model_{base.corner}"), f"{base.header} ({given}), with the netlist {base.netlist}"
 
 
 def warm_setting(setting, temp_c):
@@ -206,10 +193,11 @@ def window_move_codes(figures, warm):
     return window_middle_codes(warm[-1]["forcing_code"], warm[1]["forcing_code"]) - window_middle_codes(down, up)
 
 
-def corner_figures(link, setting, warm=None, warm_c=None):
+def corner_figures(link, setting, warm=None, warm_c=None, *, zq_search):
     """The lane's figures at one corner from its block runs, and with warm (a setting at warm_c, the top
-    of the range) the quiet-line window's move up to there, at cal 0 as link.receiver_runs sweeps it."""
-    figures, runs = link.run(setting, cal=0, seeds=link.OFFSET_SEEDS)
+    of the range) the quiet-line window's move up to there, at cal 0 as link.receiver_runs sweeps it;
+    zq_search is the zq bench's search, which the model runs."""
+    figures, runs = link.run(setting, cal=0, seeds=link.OFFSET_SEEDS, zq_search=zq_search)
     lane = link.bitlane_figures(figures, setting.corner, "benches/logic.py: model.link.run at this corner")
     if warm is not None:
         pulses = runs["link"]
@@ -223,35 +211,21 @@ def corner_figures(link, setting, warm=None, warm_c=None):
 
 
 def model_figures(folder, cells=None):
-    """Every locked corner's figures, written into folder/figures, with log lines that say how."""
-    lane, link = model_modules()
-    settings, sources = corner_settings(lane, folder, cells or list(dict.fromkeys(lane.CELLS + link.MODEL_CELLS)))
+    """The bench's corner's figures, written into folder/figures, with log lines that say how."""
+    spice, link, zq = model_modules()
+    setting, source = corner_setting(spice, folder, cells or list(dict.fromkeys(spice.CELLS + link.MODEL_CELLS)))
     hottest = corners.hottest()
-    warm = {name: warm_setting(settings[name], hottest) for name in WARM_CORNERS}
-    for name, source in sources.items():
-        print(f"# corner {name}: header {source}", flush=True)
-    for name, setting in warm.items():
-        print(f"# corner {name} at {hottest:g} C: header {setting.header}, written by model/corners.py with the "
-              f"corner's process, supply and passives, and rx_fe's latches armed as in benches/rx_drift.sp", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(len(settings)) as pool:
-        jobs = {name: pool.submit(corner_figures, link, setting, warm.get(name), hottest)
-                for name, setting in settings.items()}
-        try:
-            found = {name: job.result() for name, job in jobs.items()}
-        except BaseException:
-            for job in jobs.values():
-                job.cancel()
-            raise
-    out = folder / "figures"
-    for name, figures in found.items():
-        written = lane_figures.write(out, name, figures)
-        cpu_s = sum(settings[name].cpu_s.values()) + (sum(warm[name].cpu_s.values()) if name in warm else 0.0)
-        line = f"# corner {name}: block runs {cpu_s:.0f} CPU s, figures {written}"
-        if name in warm:
-            line += (f"; quiet-line window {figures['window_codes']} at the corner, {figures['warm_window_codes']} "
-                     f"at {hottest:g} C: move {figures['warm_window_move_codes']:+.1f} codes")
-        print(line, flush=True)
-    return out, found
+    warm = warm_setting(setting, hottest)
+    print(f"# corner {setting.corner}: header {source}", flush=True)
+    print(f"# corner {setting.corner} at {hottest:g} C: header {warm.header}, written by model/corners.py with the "
+          "corner's process, supply and passives", flush=True)
+    figures = corner_figures(link, setting, warm, hottest, zq_search=zq.search)
+    written = lane_figures.write(folder / "figures", setting.corner, figures)
+    cpu_s = sum(setting.cpu_s.values()) + sum(warm.cpu_s.values())
+    print(f"# corner {setting.corner}: block runs {cpu_s:.0f} CPU s, figures {written}; quiet-line window "
+          f"{figures['window_codes']} at the corner, {figures['warm_window_codes']} at {hottest:g} C: move "
+          f"{figures['warm_window_move_codes']:+.1f} codes", flush=True)
+    return folder / "figures", {setting.corner: figures}
 
 
 def main(argv=None):
@@ -271,6 +245,8 @@ def main(argv=None):
         args.plot = args.plot or folder / "training_trace.png"
         args.margin_plot = args.margin_plot or folder / "margin_scan.png"
     start = time.time()
+    if args.trace:
+        args.trace.unlink(missing_ok=True)
     try:
         unknown = run_reset_test(folder / "reset")
         figures_folder, found = model_figures(folder)
@@ -289,12 +265,20 @@ def main(argv=None):
     print(f"# logic bench: {time.time() - start:.0f} s wall, {cpu_s:.0f} CPU s (this process and every run it waited for)")
     print(f"wall_s = {time.time() - start:.4g}")
     print(f"cpu_s = {cpu_s:.4g}")
+    (corner, figures), = found.items()
     if args.trace and args.plot:
-        from tb.plot_trace import plot_trace
-        plot_trace(args.trace, args.plot, f"training in case corner_tt on the model's tt figures ({run})")
+        # corner_tt writes the trace once it has trained; a failed case leaves none, and its failure is counted
+        if args.trace.is_file():
+            from tb.plot_trace import plot_trace
+            plot_trace(args.trace, args.plot, f"training in case corner_tt on the model's {corner} figures ({run})")
+        elif failures:
+            print(f"# no training trace to plot: {args.trace} was not written, a case failed")
+        else:
+            print(f"logic bench failed: every case passed but corner_tt wrote no trace {args.trace}", file=sys.stderr)
+            return 1
     if args.margin_plot:
         from model import link
-        link.plot_margin_scan(args.margin_plot, found["tt"], "tt", run)
+        link.plot_margin_scan(args.margin_plot, figures, corner, run)
     return 0
 
 

@@ -17,8 +17,9 @@ import time as clock
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import lane  # noqa: E402
+import zq  # noqa: E402
 from model import link  # noqa: E402
+from model.spice import SimulationFailed  # noqa: E402
 
 
 def main():
@@ -28,7 +29,7 @@ def main():
     args = parser.parse_args()
     started = clock.time()
     setting = link.hand_setting(args.corner)
-    figures, _ = link.run(setting)
+    figures, _ = link.run(setting, zq_search=zq.search)
     print(f"model at {setting.corner}: every figure below is the link model's, from this corner's block runs")
     for key, meaning in link.PRINTED:
         print(f"# {key}: {meaning}")
@@ -50,6 +51,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (lane.SimulationFailed, link.ModelError, ValueError, OSError) as error:
+    except (SimulationFailed, link.ModelError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

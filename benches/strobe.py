@@ -40,10 +40,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-import lane  # noqa: E402
 import zq  # noqa: E402
-from lane import SimulationFailed, figures, multiplied_cell, need, run_ngspice  # noqa: E402
-from model import measure  # noqa: E402
+from model import measure, spice  # noqa: E402
+from model.spice import SimulationFailed, figures, multiplied_cell, need, run_ngspice  # noqa: E402
 
 # zq_cmp for the logic's ZQ search on the replica
 CELLS = ["predrv", "drv", "term", "pad", "rx_fe", "rx_dac", "match", "dly_line", "strobe_dist", "sampler", "zq_cmp"]
@@ -74,14 +73,14 @@ STAND_INS = 8 - len(BITS)
 
 
 def setting_for(corner):
-    """The lane's setting with the strobe bench's cells; outside sign-off in build/strobe."""
-    return lane.Setting(corner, CELLS, "strobe")
+    """A setting with the strobe bench's cells; outside sign-off in build/strobe."""
+    return spice.Setting(corner, CELLS, "strobe")
 
 
 def deck_body(path, params=None):
-    """A deck's body for this corner (lane.reused_deck), each .param named in params taking the value
+    """A deck's body for this corner (spice.reused_deck), each .param named in params taking the value
     given."""
-    text = lane.reused_deck(path)
+    text = spice.reused_deck(path)
     for name, value in (params or {}).items():
         text, count = re.subn(rf"(?im)^(\.param\b.*?\b{name}=)\S+", rf"\g<1>{value}", text)
         if count != 1:

@@ -19,9 +19,10 @@ import sys
 import time as clock
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import lane  # noqa: E402
-from lane import SimulationFailed  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from model import spice  # noqa: E402
+from model.link import cmp_offset_mv, comparator_trips  # noqa: E402
+from model.spice import SimulationFailed  # noqa: E402
 
 # leaf cells from the cells' netlist; zq_rep, built on drv's and term's legs, is a level above
 # them and comes from its file
@@ -43,8 +44,8 @@ WINDOWS = (4, 12)
 
 
 def setting_for(corner):
-    """The lane's setting with the cells the zq bench names; outside sign-off in build/zq."""
-    return lane.Setting(corner, CELLS, "zq")
+    """A setting with the cells the zq bench names; outside sign-off in build/zq."""
+    return spice.Setting(corner, CELLS, "zq")
 
 
 class Model:
@@ -111,7 +112,7 @@ def probe_body(setting, phase, pucode, rzq, codes):
     vdd = setting.vdd
     lines = [
         replica_include(setting),
-        f".include {lane.stdcells()}",
+        f".include {spice.stdcells()}",
         f"vdd vdd 0 {{vdd}}",
         "* the logic's clock: 50 ps edges through a kit buffer, high (latch precharged) for the",
         "* operating point, one warm-up decision, then rising at the start of every slot",
@@ -119,14 +120,14 @@ def probe_body(setting, phase, pucode, rzq, codes):
         "xbck clk ck0 vdd 0 sg13g2_buf_2",
         "* swap and code lines leave the logic's flops a clock-to-output after a rising edge, through",
         "* 1 kohm, a small cell's output",
-        f"vsw sw0 0 {lane.pwl([(0.0, 0)] + [(time, swap) for time, (code, swap) in zip(changes, slots)], vdd, EDGE_S)}",
+        f"vsw sw0 0 {spice.pwl([(0.0, 0)] + [(time, swap) for time, (code, swap) in zip(changes, slots)], vdd, EDGE_S)}",
         "rsw sw0 swap 1k",
     ]
     swept, held = ("pu", "pd") if phase == 0 else ("pd", "pu")
     for bit in range(6):
         points = [(0.0, code_levels(slots[0][0])[bit])]
         points += [(time, code_levels(code)[bit]) for time, (code, swap) in zip(changes, slots)]
-        lines += [f"v{swept}{bit} {swept}s{bit} 0 {lane.pwl(points, vdd, EDGE_S)}",
+        lines += [f"v{swept}{bit} {swept}s{bit} 0 {spice.pwl(points, vdd, EDGE_S)}",
                   f"r{swept}{bit} {swept}s{bit} {swept}{bit} 1k"]
         level = code_levels(pucode)[bit] if phase == 1 else 0
         lines += [f"v{held}{bit} {held}s{bit} 0 {level * vdd:g}", f"r{held}{bit} {held}s{bit} {held}{bit} 1k"]
@@ -162,9 +163,6 @@ def probe_body(setting, phase, pucode, rzq, codes):
 
 def dc_body(setting, phase, pucode, rzq):
     return with_params(deck_body(setting, ROOT / "benches" / "zq_dc.sp"), phase=phase, pucode=pucode, rzq=rzq)
-
-
-run_ngspice = lane.run_ngspice
 
 
 # parsing and the model
@@ -256,24 +254,6 @@ def model_table(decisions, phase, codes):
     return table
 
 
-def comparator_trips(pull_up, pull_down):
-    """Each phase's trip in each swap setting, from its Model; a decision that never turns fails."""
-    trips = {}
-    for tag, model in (("pu", pull_up), ("pd", pull_down)):
-        for swap in (0, 1):
-            trips[tag, swap] = model.trip_mv(swap)
-            if trips[tag, swap] is None or trips[tag, swap] != trips[tag, swap]:
-                raise SimulationFailed(f"{tag}: the comparator's decision never turns with swap {swap}")
-    return trips
-
-
-def cmp_offset_mv(trips):
-    """The comparator says above when its input is above -offset with swap low and above +offset with
-    swap high (the bit-level model's sense): a quarter of the two phases' trip shifts between the swap
-    settings; each trip is known to half a code's step."""
-    return sum(trips[tag, 1] - trips[tag, 0] for tag in ("pu", "pd")) / 4
-
-
 def trip_mv(decisions, codes, swap):
     """Midway between the comparator inputs of the last weak and first strong probed codes; None
     when the decision never turns."""
@@ -316,12 +296,12 @@ def parse_trace(text):
 # runs
 
 def phase_model(setting, tag, phase, pucode, rzq, full=False):
-    dv = parse_dc(run_ngspice(setting, f"zq_dc_{tag}", dc_body(setting, phase, pucode, rzq)))
+    dv = parse_dc(spice.run_ngspice(setting, f"zq_dc_{tag}", dc_body(setting, phase, pucode, rzq)))
     trip = dc_trip(dv, phase)
     for half in ((CODES // 2,) if full else WINDOWS):
         codes = window(trip, half)
         slots = [(code, swap) for swap in (0, 1) for code in codes]
-        text = run_ngspice(setting, f"zq_probe_{tag}_{2 * half}", probe_body(setting, phase, pucode, rzq, codes))
+        text = spice.run_ngspice(setting, f"zq_probe_{tag}_{2 * half}", probe_body(setting, phase, pucode, rzq, codes))
         decisions = parse_decisions(text, setting.vdd, slots)
         table = model_table(decisions, phase, codes)
         if table:
@@ -350,9 +330,9 @@ def run_logic(setting, name, cases):
         if os.waitstatus_to_exitcode(status) or re.search(r"(?im)^\s*(error|fatal)", text):
             raise SimulationFailed(f"{name}: {command[0]} failed; see {folder}/run.log")
         output.append(text)
-    found = lane.figures(output[-1])
+    found = spice.figures(output[-1])
     wanted = ["pu_code", "pd_code", "zq_err", "cycles"] + (["err_pu_code", "err_pd_code", "err_zq_err"] if len(cases) > 1 else [])
-    values = dict(zip(wanted, (int(value) for value in lane.need(found, wanted, "the logic run"))))
+    values = dict(zip(wanted, (int(value) for value in spice.need(found, wanted, "the logic run"))))
     values["trace"] = parse_trace(output[-1])
     return values
 
@@ -362,8 +342,8 @@ LEG_FIGURES = ["ron_ohm", "rtt_ohm", "ron_at_06", "ron_at_08", "ron_at_10", "rtt
 
 def leg_figures(setting, drv_pd, term_pu):
     body = with_params(deck_body(setting, ROOT / "benches" / "zq_legs.sp"), drv_pd=drv_pd, term_pu=term_pu)
-    found = lane.figures(run_ngspice(setting, "zq_legs", body))
-    return dict(zip(LEG_FIGURES, lane.need(found, LEG_FIGURES, "zq_legs.sp")))
+    found = spice.figures(spice.run_ngspice(setting, "zq_legs", body))
+    return dict(zip(LEG_FIGURES, spice.need(found, LEG_FIGURES, "zq_legs.sp")))
 
 
 BLANK = {0: [0] * CODES, 1: [0] * CODES}

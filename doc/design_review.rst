@@ -176,18 +176,22 @@ Review of the first lane
    * - T2
      - The trained code leaves its quiet-line window as the die warms from 25 to 100 C.
      - fixed by retraining in use; threshold open
-     - Measured: the window moves 2-2.5 codes at tt and ff and leaves the code trained at 25 C. Every
-       known burst now finds the quiet-line windows again on a parked line, and the pattern pass moves
-       each code at most two codes, inside its window. The static threshold stays at 2.2-5.7 mV against
+     - Measured: the window moves 2-2.5 codes from 25 to 100 C at tt and ff (``benches/rx_drift.sp``)
+       and leaves the code trained at 25 C; the logic bench's own sweeps in a hand run of
+       ``signoff sim`` gave −1.0 codes at tt (25 to 100 C) and −3.5 at ff (0 to 100 C). Every known
+       burst now finds the quiet-line windows again on a parked line, and the pattern pass moves each
+       code at most two codes, inside its window. The static threshold stays at 2.2-5.7 mV against
        the 9-11 mV design point (with T1).
      - ``benches/rx_drift.sp`` (the retrained code at 100 C holds its window at tt and ff);
-       ``benches/logic.py`` cases ``warm_retrain_tt`` and ``warm_retrain_ff``; ``rx_drift`` in
+       ``benches/logic.py`` case ``warm_retrain_tt``, which takes the move from sweeps at 100 C made
+       in the same run (the ff case went with the bench's ss and ff block runs); ``rx_drift`` in
        ``signoff/pending``.
    * - T3
      - The detect bench steps the code at the pulse phase and kicks the AC-coupled gates.
      - fixed
      - The bench holds the trained code from the operating point, starts with q low by ``.ic``, and
-       counts every firing beyond one a pulse (``detect.extra_firings``).
+       counts every firing beyond one a pulse and every firing of the other latch
+       (``detect.added``).
      - ``benches/detect.sp``.
    * - T4
      - Near the controller at ff each latch fires twice per edge.
@@ -257,3 +261,115 @@ Review of the first lane
        its preamble.
      - ``benches/lane.py`` prints each run's window; ``tests/test_measure.py`` and
        ``tests/test_lane.py`` check the tiling and the lead.
+
+Review of the trained lane at three corners
+-------------------------------------------
+
+The receiver was run node by node at ss and ss_cold, and the benches, logic and model were read for
+where each figure comes from. U1-U6 and the five findings against the changed receiver plan (V1-V5)
+are the receiver's decision chain, to be rebuilt around regeneration; they stand open in
+``signoff/pending`` (``rx_regeneration``, with ``detect``, ``rx_bias`` and ``gain_bit_speed``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Status
+     - Fix
+     - Covered by
+   * - U1
+     - At ss and ss_cold a 300 ps pulse loses most of its height over three slow poles (amplifier
+       output, gain stage, threshold inverters) before it reaches the latches.
+     - open
+     - Fewer and faster poles ahead of the decision, in the regenerative rebuild.
+     - ``benches/detect.sp`` at ss: 300 ps threshold 33.7 mV, resolved to 0.4 mV, with each
+       polarity's own threshold; ``rx_regeneration`` in ``signoff/pending``.
+   * - U2
+     - A linear chain of inverter gain stages cannot reach the 17 mV row at 1.14 V: each stage keeps
+       a gain of only 1.1-1.6 for a 300 ps pulse.
+     - open
+     - Gain from a cross-coupled pair's regeneration, fed by an amplifier of twice today's gm/C.
+     - ``rx_regeneration`` and ``detect`` in ``signoff/pending``.
+   * - U3
+     - The threshold skew sits behind the slowest node and changes sign with temperature: negative
+       pulses are lost at ss, positive ones at ss_cold.
+     - open
+     - The static threshold as an input-referred held offset; the last stage biased from a replica.
+     - ``benches/detect.sp`` prints misses per polarity: at ss all six negative pulses are missed at
+       17 mV and positive ones pass down to 12.5 mV.
+   * - U4
+     - The amplifier does not integrate: tau at its output is 150-224 ps against a 300 ps pulse.
+     - open
+     - Cut the output's load and hold gm at ss_cold, in the rebuild.
+     - ``rx_regeneration`` in ``signoff/pending``.
+   * - U5
+     - Re-arm is not gated by the threshold inverter's input returning, so the gain bit's extra
+       strobe firings at ff remain.
+     - open
+     - Gate the re-arm on the latch inputs having returned.
+     - ``gain_bit_speed`` in ``signoff/pending``.
+   * - U6
+     - The model's voltage margin is negative at ff because the static threshold is 2.2-5.7 mV against
+       the 9-11 mV design point.
+     - open
+     - The 9-11 mV static threshold, with U2 and U3.
+     - ``model_margin`` and ``model_ber`` at every corner (``benches/model.py``).
+   * - U7
+     - The logic bench did not check ZQ: a ZQ state machine that keeps its first code passed all 14
+       cases, and the unmeetable case took any code.
+     - fixed
+     - Every case that trains checks both codes within one code of the model replica's crossing of
+       2/3 vdd and ``zq_err`` low; the unmeetable case calibrates at 240 ohm first, then needs
+       ``zq_err``, the pull-up code kept exactly and the pull-down trimmed again at it; its first
+       calibration is against 200 or 300 ohm, whichever puts the code farther from the reset code.
+     - ``tests/test_logic_faults.py`` applies ``tests/faults/zq_stuck_code.patch`` to a copy of the
+       logic and runs the bench's case ``zq_unmeetable`` on it: the case fails, and passes on the
+       logic as it is. The whole bench on the stuck copy reported 5 failures (hand run).
+   * - U8
+     - The logic bench ran on committed figures of an earlier run and on stand-ins scaled from tt, so
+       a change to a block left the logic rows judged on the old blocks.
+     - fixed
+     - ``benches/logic.py`` makes the model's block runs at its own corner (tt) in its own run, on the
+       cells' netlist and header that signoff gives it; the warm case takes the quiet-line window's
+       move from sweeps at 100 C in the same run. The training at ss and ff moved into the lane bench,
+       which already trains the logic on the model of its corner: ``tb/train.py`` there now checks the
+       ZQ codes against the replica, every DAC code against its quiet-line window and 20 480 bits of
+       PRBS7 core traffic after training, and the lane fails when any of them fails. A missing figure
+       fails the bench.
+     - ``tests/test_logic_bench.py`` (loader and settings); ``tests/test_logic_faults.py`` (the case
+       fails without its figures); the bench's log names each corner's header and run folder.
+   * - U9
+     - The model typed in 200 fF for every pad, ideal 50 ohm terminations in its receiver runs, and
+       left out the modules' input load.
+     - fixed
+     - One ``.ac`` of the cells at the corner in every model run gives each module pad's load (pad,
+       termination legs at the trained code and receiver input: 529 fF at 800 MHz at tt), the
+       controller's and the pad's; the channel solve, the fixture divider and the receiver runs use
+       them, and modules 1-7 carry module 8's load. The lane's passive stand-in for modules 1-7 takes
+       the same capacitance from its run.
+     - ``tests/test_link.py`` and ``tests/test_channel.py`` (admittance reader on a known RC, the
+       loaded solve against the old answer); ``model_pda`` at every corner.
+   * - U10
+     - The strobe bench took its codes from its own decks and its centring search from a Python copy
+       of ``strobe_centre.sv``, while it said it used the logic's.
+     - fixed in part
+     - Driver and termination from the logic's ZQ search on the transistor replica, as the lane; the
+       delay code from ``rtl/strobe_centre.sv`` itself in Icarus (``tb/strobe_centre_tb.sv``) on the
+       transistor probes. The DAC code is still the bench's own: the middle of the quiet-line window
+       that ``benches/rx_trim.sp`` finds with the logic's offset rule, not the lane's trained codes;
+       the bench's docstring and log say so.
+     - ``tests/test_strobe.py`` runs the RTL through the harness on known pass and fail maps; the
+       strobe bench's log names each code's source.
+   * - U11
+     - The lane ran the ZQ search twice into the same run folders.
+     - fixed
+     - One search a run gives both the lane's codes and the model's comparator offset.
+     - ``tests/test_lane.py`` (one search, handed to both); the lane's log names the search's folders.
+
+The changed receiver plan's own findings (V1: a quiet-line threshold four to six times below the
+pulse threshold in an integrator; V2: an equaliser that cannot empty an integrating output in 150 ps;
+V3: a gain bit that switches integration off; V4: Miller feedback into the AC-coupled gate; V5: both
+polarities' trips on one single-ended node) apply to the rebuilt receiver, which is not built yet, and
+stand with U1-U6 in ``rx_regeneration``.

@@ -23,7 +23,6 @@ made from the pad waveform wanted through the module's measured admittance, so t
 import argparse
 import concurrent.futures
 import copy
-import importlib.util
 import json
 import math
 import os
@@ -35,7 +34,7 @@ import sys
 import numpy as np
 from scipy import special
 
-from model import channel, corners, measure
+from model import channel, corners, measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI_S = 625e-12
@@ -57,17 +56,6 @@ ESTIMATES = {
 
 class ModelError(RuntimeError):
     pass
-
-
-def _lane():
-    """benches/lane.py, whose Setting and run_ngspice run every deck here."""
-    if "lane" in sys.modules:
-        return sys.modules["lane"]
-    spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
-    module = importlib.util.module_from_spec(spec)
-    sys.modules["lane"] = module
-    spec.loader.exec_module(module)
-    return module
 
 
 def _vector(values, what, minimum=2):
@@ -185,8 +173,7 @@ def read_admittances(path, probes, freq_hz=FREQ_HZ):
 
 
 def run_admittances(setting, name, circuit, probes):
-    lane = _lane()
-    lane.run_ngspice(setting, name, "\n".join(list(circuit) + admittance_lines(probes, name)))
+    spice.run_ngspice(setting, name, "\n".join(list(circuit) + admittance_lines(probes, name)))
     return read_admittances(setting.folder / name / f"{name}.txt", probes)
 
 
@@ -632,7 +619,7 @@ def receiver_lines(netlist_text, code_of_time, front, drive=None, cal=0, lead=No
     lines += ["* next stage: about two inverter inputs", "cq q 0 5f", "cqb qb 0 5f"]
     # a transient's operating point with the latches left free has no DC solution once one is
     # forced, and at 100 C it fails outright: hold them armed and q low, as the lane does
-    lines += _lane().rest_state(netlist_text, [("x1", "q", "qb")])
+    lines += spice.rest_state(netlist_text, [("x1", "q", "qb")])
     return lines
 
 
@@ -643,27 +630,24 @@ def _wrdata(setting, name, vectors):
 
 
 def run_legs(setting):
-    lane = _lane()
-    found = lane.figures(lane.run_ngspice(setting, "model_legs", lane.reused_deck(ROOT / "benches" / "model_legs.sp")))
-    ron = lane.need(found, [f"ron_ohm_{code}" for code in range(64)], "model_legs.sp")
-    rtt = lane.need(found, [f"rtt_ohm_{code}" for code in range(64)], "model_legs.sp")
-    far, = lane.need(found, ["far_ohm"], "model_legs.sp")
+    found = spice.figures(spice.run_ngspice(setting, "model_legs", spice.reused_deck(ROOT / "benches" / "model_legs.sp")))
+    ron = spice.need(found, [f"ron_ohm_{code}" for code in range(64)], "model_legs.sp")
+    rtt = spice.need(found, [f"rtt_ohm_{code}" for code in range(64)], "model_legs.sp")
+    far, = spice.need(found, ["far_ohm"], "model_legs.sp")
     return {"drv_ohm": ron, "term_ohm": rtt, "far_ohm": far,
             "ron_code": int(np.argmin(np.abs(np.array(ron) - 50))), "rtt_code": int(np.argmin(np.abs(np.array(rtt) - 50)))}
 
 
 def run_tx(setting, ron_code, rtt_code):
-    lane = _lane()
-    body = lane.reused_deck(ROOT / "benches" / "model_tx.sp")
+    body = spice.reused_deck(ROOT / "benches" / "model_tx.sp")
     body = re.sub(r"(?m)^\.param ron_code=\d+ rtt_code=\d+", f".param ron_code={ron_code} rtt_code={rtt_code}", body)
-    lane.run_ngspice(setting, "model_tx", body)
+    spice.run_ngspice(setting, "model_tx", body)
     data = _wrdata(setting, "model_tx", ["v(padp)", "v(padn)"])
     return data["time"], data["v(padp)"] - data["v(padn)"]
 
 
 def run_rx_small_signal(setting, cal, front):
     """Gain from the pads to the amplifier's output over the channel's grid, and its output noise."""
-    lane = _lane()
     name = "model_rx_ac" + cal_tag(cal)
     text = setting.netlist.read_text()
     lines = receiver_lines(text, [(0, 64)], front, cal=cal)
@@ -674,8 +658,8 @@ def run_rx_small_signal(setting, cal, front):
               "noise v(ofp,ofn) vsp dec 40 1meg 20g",
               "setplot noise2",
               "echo \"onoise_v = $&onoise_total\"", ".endc"]
-    found = lane.figures(lane.run_ngspice(setting, name, "\n".join(lines)))
-    onoise, = lane.need(found, ["onoise_v"], "the receiver's noise run")
+    found = spice.figures(spice.run_ngspice(setting, name, "\n".join(lines)))
+    onoise, = spice.need(found, ["onoise_v"], "the receiver's noise run")
     rows = np.loadtxt(setting.folder / name / f"{name}.txt")
     if rows.ndim != 2 or rows.shape[0] != FREQ_HZ.size:
         raise ModelError("the receiver's .ac run wrote the wrong number of points")
@@ -700,7 +684,6 @@ def run_rx_sweep(setting, direction, first, set_pulse, cal, front):
     """Quiet line from code first: one pulse sets q against the sweep's side, then the code steps
     every 0.5 ns until q is forced to that side; the run stops there. The operating point is taken at
     the first code, which must not force q: a latch that keeps firing has none."""
-    lane = _lane()
     codes = sweep_codes(direction, first)
     plan = [(0.0, codes[0])] + [(SWEEP_START_S + k * SWEEP_STEP_S, code) for k, code in enumerate(codes) if k]
     # the drive ends at zero before the codes step: a held tail of the pulse would be a step on the
@@ -715,7 +698,7 @@ def run_rx_sweep(setting, direction, first, set_pulse, cal, front):
     trip = f"v(q) > {0.8 * setting.vdd:.4g}" if direction > 0 else f"v(q) < {0.2 * setting.vdd:.4g}"
     lines += [".control", "set num_threads=1", "set wr_singlescale", f"stop when time > {SWEEP_START_S:.4e} when {trip}",
               f"tran 10p {stop:.4e} 0 20p", f"wrdata {name}.txt v(q) v(ofp) v(ofn) v(vdd)", ".endc"]
-    lane.run_ngspice(setting, name, "\n".join(lines))
+    spice.run_ngspice(setting, name, "\n".join(lines))
     return sweep_result(_wrdata(setting, name, ["v(q)", "v(ofp)", "v(ofn)", "v(vdd)"]), direction, codes)
 
 
@@ -780,13 +763,12 @@ def pulse_events(sequence, shape_time, shape_volts, ui_s=UI_S, start_s=1.5e-9, s
 
 
 def run_rx_pulses(setting, name, sequence, shape, code, cal, front):
-    lane = _lane()
     name += cal_tag(cal)
     time, volts, peaks, stop = pulse_events(sequence, *shape)
     lines = receiver_lines(setting.netlist.read_text(), [(0.0, code)], front, drive=(time, volts), cal=cal)
     lines += [".control", "set num_threads=1", "set wr_singlescale", f"tran 10p {stop:.4e} 0 10p",
               f"wrdata {name}.txt v(q) v(vdd)", ".endc"]
-    lane.run_ngspice(setting, name, "\n".join(lines))
+    spice.run_ngspice(setting, name, "\n".join(lines))
     data = _wrdata(setting, name, ["v(q)", "v(vdd)"])
     return pulse_results(data["time"], data["v(q)"], float(np.median(data["v(vdd)"])), sequence, peaks)
 
@@ -872,10 +854,9 @@ def receiver_thresholds(results, height):
 def run_strobe_timing(setting, codes):
     """Strobe edge at the samplers against the data at the sampler's input, the delay code stepped
     inside one run; each code holds for three clock periods."""
-    lane = _lane()
     plan = [(k * STROBE_SEGMENT_S, code) for k, code in enumerate(codes)]
-    lines = [f".include {lane.stdcells()}",
-             lane.multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
+    lines = [f".include {spice.stdcells()}",
+             spice.multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
              "vdd vdd 0 {vdd}",
              "* the receivers' last stage: kit inverters with real edges at 800 MHz",
              f"vck a 0 pulse(0 {{vdd}} 200p 40p 40p {STROBE_PERIOD_S / 2 - 40e-12:.4e} {STROBE_PERIOD_S:.4e})",
@@ -887,7 +868,7 @@ def run_strobe_timing(setting, codes):
               "xmatch dm in vdd 0 match", "xsamp qr qf dm cks vdd 0 sampler", "xother or of 0 cksf vdd 0 sampler_x7",
               ".control", "set num_threads=1", "set wr_singlescale",
               f"tran 5p {len(codes) * STROBE_SEGMENT_S:.4e} 0 10p", f"wrdata {name}.txt v(dm) v(cks) v(vdd)", ".endc"]
-    lane.run_ngspice(setting, name, "\n".join(lines))
+    spice.run_ngspice(setting, name, "\n".join(lines))
     return strobe_skews(_wrdata(setting, name, ["v(dm)", "v(cks)", "v(vdd)"]), codes)
 
 
@@ -947,9 +928,8 @@ APERTURE_PUSH = 0.1
 def sampler_lines(setting, data_pwl, stop_s):
     """One sampler with the other seven bits' load on its clock, the clock from strobe_dist and kit
     inverters at 800 MHz, data from a kit inverter; the next stage loads qr."""
-    lane = _lane()
-    return [f".include {lane.stdcells()}",
-            lane.multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
+    return [f".include {spice.stdcells()}",
+            spice.multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
             "vdd vdd 0 {vdd}",
             f"vck a 0 pulse(0 {{vdd}} 200p 40p 40p {STROBE_PERIOD_S / 2 - 40e-12:.4e} {STROBE_PERIOD_S:.4e})",
             "xa b a vdd 0 sg13g2_inv_1", "xb sd b vdd 0 sg13g2_inv_1", "xdist ck ckf sd vdd 0 strobe_dist",
@@ -963,10 +943,9 @@ def run_sampler_aperture(setting):
     """Width of the data-to-clock offsets at which the sampler's clock-to-output grows by more than a
     tenth over its own far from the edge: a first run finds where the clock reaches the sampler,
     the second moves a data edge across it 5 ps a period, from 40 ps before to 110 ps after."""
-    lane = _lane()
     name = "model_aperture_clock"
     lines = sampler_lines(setting, "0", 3e-9) + ["wrdata model_aperture_clock.txt v(ck) v(a) v(vdd)", ".endc"]
-    lane.run_ngspice(setting, name, "\n".join(lines))
+    spice.run_ngspice(setting, name, "\n".join(lines))
     data = _wrdata(setting, name, ["v(ck)", "v(a)", "v(vdd)"])
     half = float(np.median(data["v(vdd)"])) / 2
     source = measure.crossings(data["time"], data["v(a)"], half, "rise")
@@ -987,7 +966,7 @@ def run_sampler_aperture(setting):
     name = "model_aperture"
     lines = sampler_lines(setting, "pwl(" + " ".join(points) + ")", stop) + [
         "wrdata model_aperture.txt v(ck) v(d) v(qr) v(vdd)", ".endc"]
-    lane.run_ngspice(setting, name, "\n".join(lines))
+    spice.run_ngspice(setting, name, "\n".join(lines))
     data = _wrdata(setting, name, ["v(ck)", "v(d)", "v(qr)", "v(vdd)"])
     return aperture_width(data, first, len(offsets))
 
@@ -1079,8 +1058,7 @@ def offset_plan(swing_v=OFFSET_SWING_V, ramp_s=OFFSET_RAMP_S, hold_s=OFFSET_HOLD
 def offset_body(setting, name, plan):
     """offset.sp's circuit (pins, pads, termination, receiver and DAC at code 64, its .ic) with the
     ramp on its sources and the code's step on its code lines; so a seed draws the same devices."""
-    lane = _lane()
-    body = lane.reused_deck(ROOT / "benches" / "offset.sp")
+    body = spice.reused_deck(ROOT / "benches" / "offset.sp")
     circuit, control = body.split("\n.control", 1) if "\n.control" in body else (body, None)
     if control is None:
         raise ModelError("benches/offset.sp has no control section to replace")
@@ -1134,13 +1112,12 @@ def ramp_offset(data, plan, codes=OFFSET_STEP_CODES):
 
 def run_offset_sample(setting, seed):
     """One mismatch sample of the offset bench's circuit at the corner: its raw offset at code 64."""
-    lane = _lane()
     sample = copy.copy(setting)
     sample.header = setting.folder / f"header_seed{seed}.spice"
     sample.header.write_text(mismatch_header(setting.header.read_text(), seed))
     name = f"model_offset_{seed}"
     plan = offset_plan()
-    lane.run_ngspice(sample, name, offset_body(setting, name, plan))
+    spice.run_ngspice(sample, name, offset_body(setting, name, plan))
     return ramp_offset(_wrdata(setting, name, ["v(q)", "v(x1.gp)", "v(x1.gn)", "v(vdd)"]), plan)
 
 
@@ -1159,16 +1136,15 @@ SPEED_WINDOW_S = 64 * 10e-9
 def run_speed_ring(setting):
     """Rising edges of the speed ring's output (the ring divided by 8) in the logic's window of 64
     clk100 cycles, or None when the cells' netlist holds no ring yet."""
-    lane = _lane()
     text = setting.netlist.read_text()
     if not re.search(r"(?im)^\.subckt\s+speed_ring\b", text):
         return None
-    lines = [f".include {lane.stdcells()}", "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+    lines = [f".include {spice.stdcells()}", "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.55n {vdd})",
              instance("xring", "speed_ring", {"vss": "0"}, text),
              "* the logic's counter input", "xload osb osc vdd 0 sg13g2_inv_1",
              ".control", "set num_threads=1", "set wr_singlescale", "tran 5p 34n 0 10p",
              "wrdata model_ring.txt v(osc) v(vdd)", ".endc"]
-    lane.run_ngspice(setting, "model_ring", "\n".join(lines))
+    spice.run_ngspice(setting, "model_ring", "\n".join(lines))
     data = _wrdata(setting, "model_ring", ["v(osc)", "v(vdd)"])
     return ring_count(data["time"], data["v(osc)"], float(np.median(data["v(vdd)"])))
 
@@ -1198,9 +1174,8 @@ MODEL_CELLS = ["speed_ring"]
 
 def hand_setting(corner):
     """Header and cells' netlist for a run at the corner, in the model's own run folder outside sign-off."""
-    lane = _lane()
-    cells = list(lane.CELLS) + [cell for cell in MODEL_CELLS if cell not in lane.CELLS]
-    return lane.Setting(corner, cells, "model")
+    cells = list(spice.CELLS) + [cell for cell in MODEL_CELLS if cell not in spice.CELLS]
+    return spice.Setting(corner, cells, "model")
 
 
 TX_RISE_S = (1.0e-9, 3.7e-9)
@@ -1219,12 +1194,12 @@ def edge_time(time_s, volts, window):
     return float(abs(last[0] - first[0]))
 
 
-def block_runs(setting, kc, kl, cal=0, seeds=OFFSET_SEEDS, zq_search=None):
+def block_runs(setting, kc, kl, cal=0, seeds=OFFSET_SEEDS, *, zq_search):
     """Every block run at the setting's corner, two ngspice processes at most. The loads need the legs'
     codes, and the channel and the receiver's runs need the loads; the pulse tests run at the middle
-    of the quiet-line window, so they need the sweeps and the driver's pulse first. zq_search is a
-    future of the zq bench's search made elsewhere in the same run, whose trips give the ZQ
-    comparator's offset; without it the model runs that search itself."""
+    of the quiet-line window, so they need the sweeps and the driver's pulse first. zq_search gives
+    the zq bench's search, whose trips give the ZQ comparator's offset: a future of one made elsewhere
+    in the same run, or the bench's search function, which the model runs among its own."""
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(1) as side:
         strobe = [side.submit(run_strobe_timing, setting, STROBE_CODES[0])]
@@ -1322,31 +1297,39 @@ def receiver_runs(setting, link, cal):
     return {"gain": gain, "onoise_v": onoise, "sweeps": sweeps, "pulses": pulses, "pulse_code": code}
 
 
-def _zq():
-    """benches/zq.py, whose search gives the ZQ comparator's trips."""
-    _lane()
-    if "zq" not in sys.modules:
-        spec = importlib.util.spec_from_file_location("zq", ROOT / "benches" / "zq.py")
-        module = importlib.util.module_from_spec(spec)
-        sys.modules["zq"] = module
-        spec.loader.exec_module(module)
-    return sys.modules["zq"]
-
-
-def run_zq_offset(setting, search=None):
-    """The ZQ comparator's offset from the zq bench's search at the corner: search, a future of one
-    made elsewhere in the same run, or the model's own (one ngspice at a time)."""
-    found = _zq().search(setting) if search is None else search.result()
+def run_zq_offset(setting, search):
+    """The ZQ comparator's offset from the zq bench's search at the corner: search is a future of one
+    made elsewhere in the same run, or the bench's search itself (benches/zq.py's search), which runs
+    here one ngspice at a time."""
+    found = search.result() if isinstance(search, concurrent.futures.Future) else search(setting)
     return zq_offset_mv(found["pull_up"], found["pull_down"])
 
 
+def comparator_trips(pull_up, pull_down):
+    """Each phase's trip in each swap setting, from its model in the zq bench's search; a decision
+    that never turns fails."""
+    trips = {}
+    for tag, model in (("pu", pull_up), ("pd", pull_down)):
+        for swap in (0, 1):
+            trips[tag, swap] = model.trip_mv(swap)
+            if trips[tag, swap] is None or trips[tag, swap] != trips[tag, swap]:
+                raise spice.SimulationFailed(f"{tag}: the comparator's decision never turns with swap {swap}")
+    return trips
+
+
+def cmp_offset_mv(trips):
+    """The comparator says above when its input is above -offset with swap low and above +offset with
+    swap high (the bit-level model's sense): a quarter of the two phases' trip shifts between the swap
+    settings; each trip is known to half a code's step."""
+    return sum(trips[tag, 1] - trips[tag, 0] for tag in ("pu", "pd")) / 4
+
+
 def zq_offset_mv(pull_up, pull_down):
-    """The comparator's offset in BitLane.zq_cmp's sense, from the zq bench's own reading of the two
-    phases' trips (zq.comparator_trips, zq.cmp_offset_mv)."""
-    zq = _zq()
+    """The comparator's offset in BitLane.zq_cmp's sense from the two phases' trips, the figure that the
+    zq bench prints."""
     try:
-        return zq.cmp_offset_mv(zq.comparator_trips(pull_up, pull_down))
-    except zq.SimulationFailed as error:
+        return cmp_offset_mv(comparator_trips(pull_up, pull_down))
+    except spice.SimulationFailed as error:
         raise ModelError(f"the ZQ comparator's offset: {error}") from None
 
 
@@ -1609,20 +1592,22 @@ def bitlane_figures(figures, corner, command):
     return dict(sorted(kept.items()))
 
 
-def run(setting, cal=0, seeds=OFFSET_SEEDS, zq_search=None):
+def run(setting, cal=0, seeds=OFFSET_SEEDS, *, zq_search):
     """The corner's figures and block runs; seeds are the mismatch samples of the receivers' raw
-    offset (none: the figures carry no offset_sigma_mv); zq_search, a future of the zq bench's search
-    made elsewhere in the same run, else the model runs its own."""
+    offset (none: the figures carry no offset_sigma_mv); zq_search, the zq bench's search: a future of
+    one made elsewhere in the same run, or benches/zq.py's search function, which the model runs."""
     kc, kl = corner_params(setting)
-    runs = block_runs(setting, kc, kl, cal, seeds, zq_search)
+    runs = block_runs(setting, kc, kl, cal, seeds, zq_search=zq_search)
     return model_figures(setting, runs, kc, kl, cal), runs
 
 
-TRAINED_KEYS = ("drv_pd", "term_pu", "dac", "delay", "cal", "zq_err", "strobe_err", "train_err", "cycles")
+TRAINED_KEYS = ("drv_pd", "term_pu", "dac", "delay", "cal", "zq_err", "strobe_err", "train_err", "cycles",
+                "traffic_bits", "traffic_errors")
 
 
 def read_trained_codes(path):
-    """The codes tb/train.py wrote; a missing key, a code out of range or a raised error flag fails."""
+    """The codes tb/train.py wrote, with its PRBS7 traffic check after training; a missing key, a code
+    out of range, a raised error flag, or traffic with an error or without a bit fails."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: the training wrote no codes")
@@ -1641,6 +1626,8 @@ def read_trained_codes(path):
     raised = [flag for flag in ("zq_err", "strobe_err", "train_err") if codes[flag]]
     if raised:
         raise ModelError(f"{path}: the training ended with {', '.join(raised)}")
+    if codes["traffic_errors"] != 0 or not codes["traffic_bits"] > 0:
+        raise ModelError(f"{path}: {codes['traffic_errors']} errors in {codes['traffic_bits']} bits of traffic after training")
     return codes
 
 
@@ -1785,7 +1772,9 @@ def main():
         plot_margin_scan(args.plot, figures, figures["corner"], f"from {pathlib.Path(args.from_json).name}")
         return
     setting = hand_setting(args.corner)
-    figures, _ = run(setting)
+    # the model takes the ZQ search from its caller: here the zq bench's, as benches/model.py does
+    from benches import zq
+    figures, _ = run(setting, zq_search=zq.search)
     print(f"model at {args.corner}: every figure below is the link model's, from this corner's block runs")
     for line in figure_lines(figures):
         print(line)

@@ -107,10 +107,10 @@ module couple_top #(
   /* verilator lint_on UNUSEDSIGNAL */
   logic [5:0] zq_pu, zq_pd;
 
-  zq_ctrl #(.STEP_CYCLES(8)) u_zq (
-    .clk(clk100_i), .rst_n(rst_ni), .start(zq_start), .cmp(zq_cmp_i),
-    .cmp_swap(zq_swap_o), .phase_pd(zq_phase_pd_o), .pu_code(zq_pu), .pd_code(zq_pd),
-    .busy(zq_busy), .done(zq_done), .zq_err(zq_err_o)
+  zq_ctrl #(.StepCycles(8)) u_zq (
+    .clk_i(clk100_i), .rst_ni(rst_ni), .start_i(zq_start), .cmp_i(zq_cmp_i),
+    .cmp_swap_o(zq_swap_o), .phase_pd_o(zq_phase_pd_o), .pu_code_o(zq_pu), .pd_code_o(zq_pd),
+    .busy_o(zq_busy), .done_o(zq_done), .zq_err_o(zq_err_o)
   );
 
   assign term_pu_o = force_zq ? force_pu : zq_pu;

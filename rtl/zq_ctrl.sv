@@ -1,56 +1,35 @@
-// ZQ calibration state machine.
-//
-// On a start pulse it trims the pull-up (termination) code against the off-chip resistor, then
-// the pull-down (driver) code against two pull-up copies at the code just found; both replicas
-// sit at 2/3 vdd when trimmed. Each code is a 6-step binary search, run twice: first with the
-// comparator's inputs straight (cmp_swap = 0), then crossed (cmp_swap = 1); the kept code is the
-// rounded mean of the two, which cancels the comparator's own offset.
-//
-//   cmp       zq_cmp's decision: 1 when the replica node selected by phase_pd is above 2/3 vdd,
-//             in both swap settings (the comparator uncrosses its own output). It is taken
-//             STEP_CYCLES-1 cycles after the code changes, through one flop.
-//   phase_pd  0: pull-up units against the resistor (node zq); 1: pull-down unit against the
-//             pull-up copies (node mid).
-//   pu_code, pd_code
-//             binary, larger = more legs on = lower resistance. While busy they carry the code
-//             under trial in the running phase; otherwise the last good codes (32 after reset).
-//   zq_err    set when a search of the last calibration ended at code 0 or 63: no code meets
-//             the resistor, and the last good code is kept (after a pull-up failure the pull-down
-//             is still trimmed, against copies at the kept code). Cleared when a calibration starts.
-//   done      one-cycle pulse, 4 * 6 * STEP_CYCLES cycles after the edge that takes start (two
-//             phases, two searches each, six steps a search); start is ignored while busy.
-//
-// A pull-up code trial: more legs raise zq, so cmp = 1 means too strong and the bit is cleared.
-// A pull-down code trial: more legs lower mid, so cmp = 1 means too weak and the bit is kept.
+// ZQ calibration: the pull-up code against the off-chip resistor, then the pull-down code against two
+// pull-up copies at that code, both at 2/3 vdd. Each code is a binary search run twice, with the
+// comparator's inputs straight and crossed, and the rounded mean is kept, which cancels the
+// comparator's own offset. A search that ends at code 0 or 63 sets zq_err_o and keeps the last good code.
 
 module zq_ctrl #(
-  parameter int STEP_CYCLES = 8
+  parameter int StepCycles = 8   // cycles a trial: the code settles, the comparator decides, one flop
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       start,
-  input  logic       cmp,
-  output logic       cmp_swap,
-  output logic       phase_pd,
-  output logic [5:0] pu_code,
-  output logic [5:0] pd_code,
-  output logic       busy,
-  output logic       done,
-  output logic       zq_err
+  input  logic       clk_i,
+  input  logic       rst_ni,
+  input  logic       start_i,      // ignored while busy
+  input  logic       cmp_i,        // 1: the selected replica node is above 2/3 vdd, in either swap
+  output logic       cmp_swap_o,
+  output logic       phase_pd_o,   // 0: pull-up against the resistor, 1: pull-down against the copies
+  output logic [5:0] pu_code_o,    // the trial code while searching, else the last good one
+  output logic [5:0] pd_code_o,
+  output logic       busy_o,
+  output logic       done_o,       // one cycle, 4 * 6 * StepCycles cycles after start
+  output logic       zq_err_o
 );
 
   localparam int Bits = 6;
   localparam logic [5:0] ResetCode = 6'd32;
   localparam logic [5:0] FirstTrial = 6'd32;
   localparam logic [5:0] TopCode = 6'd63;
-  localparam int CountWidth = $clog2(STEP_CYCLES);
+  localparam int CountWidth = $clog2(StepCycles);
 
   // a step must leave the comparator a decision after the code settles, and the flop
-  if (STEP_CYCLES < 3) begin : gen_step_too_short
-    $error("zq_ctrl: STEP_CYCLES must be at least 3");
+  if (StepCycles < 3) begin : gen_step_too_short
+    $error("zq_ctrl: StepCycles must be at least 3");
   end
 
-  // ------------------------------------------------------------------------------------------
   // registers
 
   logic                  busy_d, busy_q;
@@ -68,8 +47,8 @@ module zq_ctrl #(
   logic                  cmp_q;
 
   // synchronous reset, as every clk100 flop of the top
-  always_ff @(posedge clk) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk_i) begin
+    if (!rst_ni) begin
       busy_q    <= 1'b0;
       done_q    <= 1'b0;
       phase_q   <= 1'b0;
@@ -96,11 +75,10 @@ module zq_ctrl #(
       pu_good_q <= pu_good_d;
       pd_good_q <= pd_good_d;
       err_q     <= err_d;
-      cmp_q     <= cmp;
+      cmp_q     <= cmp_i;
     end
   end
 
-  // ------------------------------------------------------------------------------------------
   // search
 
   logic       keep;
@@ -130,7 +108,7 @@ module zq_ctrl #(
     err_d     = err_q;
 
     if (!busy_q) begin
-      if (start) begin
+      if (start_i) begin
         busy_d    = 1'b1;
         phase_d   = 1'b0;
         swap_d    = 1'b0;
@@ -140,7 +118,7 @@ module zq_ctrl #(
         end_hit_d = 1'b0;
         err_d     = 1'b0;
       end
-    end else if (count_q != CountWidth'(STEP_CYCLES - 1)) begin
+    end else if (count_q != CountWidth'(StepCycles - 1)) begin
       count_d = count_q + 1'b1;
     end else begin
       count_d = '0;
@@ -179,15 +157,14 @@ module zq_ctrl #(
     end
   end
 
-  // ------------------------------------------------------------------------------------------
   // outputs
 
-  assign busy     = busy_q;
-  assign done     = done_q;
-  assign zq_err   = err_q;
-  assign cmp_swap = swap_q;
-  assign phase_pd = phase_q;
-  assign pu_code  = (busy_q && !phase_q) ? trial_q : pu_good_q;
-  assign pd_code  = (busy_q && phase_q) ? trial_q : pd_good_q;
+  assign busy_o     = busy_q;
+  assign done_o     = done_q;
+  assign zq_err_o   = err_q;
+  assign cmp_swap_o = swap_q;
+  assign phase_pd_o = phase_q;
+  assign pu_code_o  = (busy_q && !phase_q) ? trial_q : pu_good_q;
+  assign pd_code_o  = (busy_q && phase_q) ? trial_q : pd_good_q;
 
 endmodule

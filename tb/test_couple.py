@@ -22,8 +22,9 @@ MAINT_LIMIT_CYCLES = 10_240
 MAX_STEP = 2               # pattern_pass MaxStep: codes a retrain may move
 TRAFFIC_WORDS = 160
 MAX_LATENCY = 40
-CORNERS = ("tt", "ss", "ff")
 ZQ_RESET_CODE = 32
+# meetable resistors 17-25 % either side of the bench's 240 ohm, whose codes lie well off the reset code
+MEETABLE_OHM = (200.0, 300.0)
 # below the strongest pull-up pair at every corner: no code meets it
 UNMET_OHM = 20.0
 
@@ -174,32 +175,30 @@ async def corner_tt(dut):
 
 
 @cocotb.test()
-async def corner_ss(dut):
-    """ss figures: trains and passes PRBS7."""
-    await trains_and_passes(dut, corner_figures("ss"), seed=2)
-
-
-@cocotb.test()
-async def corner_ff(dut):
-    """ff figures: trains and passes PRBS7."""
-    await trains_and_passes(dut, corner_figures("ff"), seed=3)
-
-
-@cocotb.test()
 async def zq_unmeetable(dut):
-    """Calibrated against the bench's 240 ohm, then against a resistor that no code meets: zq_err, the
-    first calibration's pull-up code kept exactly and the pull-down trimmed again at it. The figures are
-    the corner's whose pull-up crossing lies farthest from the reset code, so that a kept code and a
-    reset one differ wherever the figures allow."""
-    by_corner = {corner: corner_figures(corner) for corner in CORNERS}
-    distance = {corner: abs(zq_codes.pull_up_code(BitLane(figures)) - ZQ_RESET_CODE)
-                for corner, figures in by_corner.items()}
-    corner = max(CORNERS, key=distance.get)
-    lane, loop, apb = await bring_up(dut, by_corner[corner])
+    """Calibrated against a meetable resistor, then against one that no code meets: zq_err, the first
+    calibration's pull-up code kept exactly and the pull-down trimmed again at it. Of the meetable
+    resistors the one whose pull-up code lies farthest from the reset code is taken, so that a kept code
+    and a reset one differ."""
+    figures = corner_figures("tt")
+    lane, loop, apb = await bring_up(dut, figures)
+    distance = {}
+    for ohm in MEETABLE_OHM:
+        lane.set_rzq(ohm)
+        try:
+            code = zq_codes.pull_up_code(lane)
+        except ValueError:
+            continue
+        if 0 < code < zq_codes.CODES - 1:
+            distance[ohm] = abs(code - ZQ_RESET_CODE)
+    assert distance, f"none of {MEETABLE_OHM} ohm is met by a pull-up code inside the range"
+    meetable = max(distance, key=distance.get)
+    lane.set_rzq(meetable)
     cycles = await train(dut, apb)
     state = await flags(dut)
     assert cycles is not None, f"training still busy after {TRAIN_LIMIT_CYCLES} cycles"
     kept, _ = check_zq(dut, lane, state)
+    corner = f"tt, {meetable:g} ohm first,"
 
     lane.set_rzq(UNMET_OHM)
     target = zq_codes.target_v(lane)
@@ -324,15 +323,10 @@ async def warm_retrain_tt(dut):
 
 
 @cocotb.test()
-async def warm_retrain_ff(dut):
-    """ff: the quiet-line window's move from 0 C to the top of the range."""
-    await warms_and_retrains(dut, "ff", 10)
-
-
-@cocotb.test()
 async def slow_delay_steps(dut):
-    """The specification's largest delay step, 26 ps at ss: the coarse scan still finds the window."""
-    figures = lane_figures.with_delay_step(corner_figures("ss"), 26e-12)
+    """The specification's largest delay step, 26 ps (the slow corner's), on the tt receiver: the coarse
+    scan still finds the window."""
+    figures = lane_figures.with_delay_step(corner_figures("tt"), 26e-12)
     await trains_and_passes(dut, figures, seed=5)
 
 

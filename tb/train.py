@@ -25,10 +25,13 @@ if cocotb is not None:
 
     @cocotb.test()
     async def train_once(dut):
-        """One training from reset at the figures in TRAIN_FIGURES; codes to TRAIN_OUT."""
+        """One training from reset at the figures in TRAIN_FIGURES; codes to TRAIN_OUT. The training
+        must then hold as the logic bench's cases hold it: ZQ codes at the model replica's crossing,
+        every DAC code inside its quiet-line window, and PRBS7 core traffic without error."""
         sys.path.insert(0, str(ROOT))
         from model.bitlane import BitLane
         from tb.lane_glue import Apb, LaneLoop, split
+        from tb.test_couple import check_zq, flags, outside_windows, traffic
 
         lane = BitLane.from_json(os.environ["TRAIN_FIGURES"], seed=int(os.environ.get("TRAIN_SEED", "1")))
         dut.rst_n.value = 0
@@ -60,8 +63,19 @@ if cocotb is not None:
             "train_err": int(dut.train_err.value) if cycles is not None else 1,
             "cycles": cycles if cycles is not None else TRAIN_LIMIT_CYCLES,
         }
-        pathlib.Path(os.environ["TRAIN_OUT"]).write_text(json.dumps(codes, indent=1) + "\n")
+        out = pathlib.Path(os.environ["TRAIN_OUT"])
+        out.write_text(json.dumps(codes, indent=1) + "\n")
         assert cycles is not None, f"training still busy after {TRAIN_LIMIT_CYCLES} cycles"
+
+        # the training's own checks, on the same lane
+        check_zq(dut, lane, await flags(dut))
+        stale = outside_windows(lane, codes["dac"])
+        assert not stale, f"codes outside their quiet-line windows: {stale}"
+        errors, bits, invalid, _ = await traffic(dut)
+        dut._log.info("traffic after training: %d errors in %d bits, %d invalid words", errors, bits, invalid)
+        assert errors == 0 and invalid == 0, f"{errors} bit errors, {invalid} invalid words after training"
+        codes.update(traffic_bits=bits, traffic_errors=errors)
+        out.write_text(json.dumps(codes, indent=1) + "\n")
 
 
 def passed(results):

@@ -25,7 +25,10 @@ module zq_tb;
   int         took;
   string      path;
 
-  zq_ctrl #(.STEP_CYCLES(StepCycles)) dut (.*);
+  zq_ctrl #(.StepCycles(StepCycles)) dut (
+    .clk_i(clk), .rst_ni(rst_n), .start_i(start), .cmp_i(cmp), .cmp_swap_o(cmp_swap), .phase_pd_o(phase_pd),
+    .pu_code_o(pu_code), .pd_code_o(pd_code), .busy_o(busy), .done_o(done), .zq_err_o(zq_err)
+  );
 
   always #5 clk = ~clk;
   always @(posedge clk) cycle <= cycle + 1;

@@ -3,6 +3,8 @@ import pathlib
 
 import pytest
 
+from model import spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
 lane = importlib.util.module_from_spec(spec)
@@ -11,12 +13,12 @@ spec.loader.exec_module(lane)
 
 def test_figures_reads_names_and_numbers():
     text = "codes: set by searches\nerrors = 0\nrate_gbps = 1.6002\nbad = \nx = 1e-3 extra\nmv = -2.5e+01\n"
-    assert lane.figures(text) == {"errors": 0.0, "rate_gbps": 1.6002, "mv": -25.0}
+    assert spice.figures(text) == {"errors": 0.0, "rate_gbps": 1.6002, "mv": -25.0}
 
 
 def test_need_fails_on_a_missing_figure():
-    with pytest.raises(lane.SimulationFailed):
-        lane.need({"code": 64}, ["code", "code_lo"], "rx_trim.sp")
+    with pytest.raises(spice.SimulationFailed):
+        spice.need({"code": 64}, ["code", "code_lo"], "rx_trim.sp")
 
 
 @pytest.mark.parametrize("slope_s", [14e-12, 26e-12])
@@ -45,7 +47,7 @@ def test_code_bits_are_binary_lsb_first():
 
 
 def test_pwl_holds_levels_and_adds_real_edges():
-    text = lane.pwl([(0.0, 1), (1e-9, 1), (2e-9, 0), (3e-9, 1)], 1.2, edge_s=80e-12)
+    text = spice.pwl([(0.0, 1), (1e-9, 1), (2e-9, 0), (3e-9, 1)], 1.2, edge_s=80e-12)
     assert text == "pwl(0 1.2 2.0000e-09 1.2 2.0800e-09 0 3.0000e-09 0 3.0800e-09 1.2)"
 
 
@@ -85,7 +87,7 @@ X1 y a vdd vss leaf
 
 
 def test_multiplied_cell_scales_every_device_and_wire_load():
-    text = lane.multiplied_cell(CELL, "top", 7, "_x7")
+    text = spice.multiplied_cell(CELL, "top", 7, "_x7")
     assert ".subckt top_x7 y a vdd vss" in text and ".subckt leaf_x7 q a vdd vss" in text
     assert "X1 y a vdd vss leaf_x7" in text
     assert "XN0 q a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=14" in text
@@ -95,10 +97,10 @@ def test_multiplied_cell_scales_every_device_and_wire_load():
 
 
 def test_multiplied_cell_refuses_a_missing_cell_or_a_line_it_cannot_scale():
-    with pytest.raises(lane.SimulationFailed):
-        lane.multiplied_cell(CELL, "nothere", 7, "_x7")
-    with pytest.raises(lane.SimulationFailed):
-        lane.multiplied_cell(CELL.replace("C0 q vss 4f", "R0 q vss 1k"), "top", 7, "_x7")
+    with pytest.raises(spice.SimulationFailed):
+        spice.multiplied_cell(CELL, "nothere", 7, "_x7")
+    with pytest.raises(spice.SimulationFailed):
+        spice.multiplied_cell(CELL.replace("C0 q vss 4f", "R0 q vss 1k"), "top", 7, "_x7")
 
 
 def test_lead_covers_the_pattern_memory_and_the_bus_echo_in_whole_words():
@@ -148,7 +150,6 @@ def test_stage_costs_join_the_skew_zq_and_model_runs_and_keep_every_other_run():
 
 
 def test_logic_codes_search_zq_once_for_the_codes_and_the_model(monkeypatch, tmp_path):
-    import sys
     import types
     from model import link
     searches, calibrated, model_searches = [], [], []
@@ -167,7 +168,7 @@ def test_logic_codes_search_zq_once_for_the_codes_and_the_model(monkeypatch, tmp
         model_searches.append(zq_search.result())
         return {"pda_margin_mv": 40.0, "module_cap_ff": 530.0, "pad_cap_ff": 230.0}, {}
 
-    monkeypatch.setitem(sys.modules, "zq", types.SimpleNamespace(search=search, calibrate=calibrate))
+    monkeypatch.setattr(lane, "zq", types.SimpleNamespace(search=search, calibrate=calibrate))
     monkeypatch.setattr(link, "run", model_run)
     monkeypatch.setattr(link, "trained_codes", lambda setting, folder, figures: {"dac": [64] * 8 + [62], "delay": 13,
                                                                                  "cal": 0})
@@ -273,32 +274,32 @@ XN36 snb xn sn1 vss sg13_lv_nmos w=0.8u l=0.13u
 
 
 def test_rest_state_holds_the_armed_latches_and_low_q():
-    lines = lane.rest_state(RX_STUB, [("xrxd.xfe", "qd", "qdb")])
+    lines = spice.rest_state(RX_STUB, [("xrxd.xfe", "qd", "qdb")])
     assert lines == [".ic v(xrxd.xfe.xp)={vdd} v(xrxd.xfe.rpb)={vdd} v(xrxd.xfe.snb)={vdd} "
                      "v(xrxd.xfe.fp)=0 v(xrxd.xfe.xn)=0 v(xrxd.xfe.rn)=0 v(qd)=0 v(qdb)={vdd}"]
 
 
 def test_rest_state_covers_the_real_receiver_and_each_instance():
     text = (ROOT / "spice" / "rx_fe.sp").read_text()
-    lines = lane.rest_state(text, [("xrxd.xfe", "qd", "qdb"), ("xrxs.xfe", "qs", "qsb")])
+    lines = spice.rest_state(text, [("xrxd.xfe", "qd", "qdb"), ("xrxs.xfe", "qs", "qsb")])
     assert len(lines) == 2
-    assert lines[1].count("xrxs.xfe.") == len(lane.REST_HIGH) + len(lane.REST_LOW)
+    assert lines[1].count("xrxs.xfe.") == len(spice.REST_HIGH) + len(spice.REST_LOW)
     assert "v(xrxs.xfe.sp)=0" in lines[1] and "v(xrxs.xfe.snb)={vdd}" in lines[1] and "v(qsb)={vdd}" in lines[1]
 
 
 def test_rest_state_needs_the_receiver():
-    with pytest.raises(lane.SimulationFailed):
-        lane.rest_state(RX_STUB.replace("rx_fe", "rx_old"), [("xrxd.xfe", "qd", "qdb")])
+    with pytest.raises(spice.SimulationFailed):
+        spice.rest_state(RX_STUB.replace("rx_fe", "rx_old"), [("xrxd.xfe", "qd", "qdb")])
 
 
 @pytest.mark.parametrize("line", ["Syntax error parsing breakpoint specification", "Error: no such vector v(x)",
                                   "OSDI(debug) n.x1: WARNING: ... Error: Transient op failed, timestep too small",
                                   "fatal: out of memory", "doAnalyses: TRAN:  Timestep too small"])
 def test_error_pattern_catches_every_ngspice_error_line(line):
-    assert lane.ERROR.search(f"Note: starting\n{line}\nerrors = 0\n")
+    assert spice.ERROR.search(f"Note: starting\n{line}\nerrors = 0\n")
 
 
 @pytest.mark.parametrize("line", ["errors = 0", "match_error_ps = 3.1", "pda_error_pct = 1.9",
                                   "OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax"])
 def test_error_pattern_passes_figures_and_warnings(line):
-    assert not lane.ERROR.search(f"Note: starting\n{line}\n")
+    assert not spice.ERROR.search(f"Note: starting\n{line}\n")

@@ -11,6 +11,8 @@ import types
 
 import pytest
 
+from model import spice
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = (ROOT / "signoff" / "couple.limits.toml").read_text()
 # the head of a whole-lane run's log at tt, its node table cut short, and its first 40 progress records
@@ -20,6 +22,15 @@ SAMPLE = (ROOT / "tests" / "cases" / "lane_progress_run.log").read_bytes()
 
 def load_lane():
     spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def load_spice():
+    """A fresh copy of model/spice.py, which reads the cores and LANE_JOBS as it is imported; the
+    shared module stays as it was."""
+    spec = importlib.util.spec_from_file_location("spice_fresh", ROOT / "model" / "spice.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -38,14 +49,14 @@ def test_recorded_run_gives_its_last_record():
     text = SAMPLE.decode("latin-1")
     values = records(text)
     assert len(values) == 40 and values == sorted(values)
-    assert lane.latest_time_s(text) == values[-1]
+    assert spice.latest_time_s(text) == values[-1]
     assert 1e-9 < values[-1] < 100e-9
 
 
 def test_reader_follows_a_growing_log_and_waits_for_a_cut_record(tmp_path):
     log = tmp_path / "run.log"
     log.write_bytes(b"")
-    reader = lane.ProgressReader(log)
+    reader = spice.ProgressReader(log)
     assert reader.read() is None
     values, seen = records(SAMPLE.decode("latin-1")), []
     # 23-byte writes cut records in every place, digits and exponent included
@@ -61,36 +72,36 @@ def test_reader_follows_a_growing_log_and_waits_for_a_cut_record(tmp_path):
 
 
 def test_no_record_yet_reads_none():
-    assert lane.latest_time_s("") is None
+    assert spice.latest_time_s("") is None
     head = SAMPLE.decode("latin-1").split("Reference value")[0]
-    assert head.strip() and lane.latest_time_s(head) is None
+    assert head.strip() and spice.latest_time_s(head) is None
     # a record with no return after it may be half written
-    assert lane.latest_time_s(head + " Reference value :  3.21203e-08") is None
-    assert lane.latest_time_s(" Reference value :  3.21203e-08\r Reference value :  6.7") == pytest.approx(3.21203e-08)
+    assert spice.latest_time_s(head + " Reference value :  3.21203e-08") is None
+    assert spice.latest_time_s(" Reference value :  3.21203e-08\r Reference value :  6.7") == pytest.approx(3.21203e-08)
 
 
 def test_empty_log_reads_none(tmp_path):
     log = tmp_path / "run.log"
     log.write_bytes(b"")
-    assert lane.ProgressReader(log).read() is None
+    assert spice.ProgressReader(log).read() is None
 
 
 @pytest.mark.parametrize("record", [" Reference value :  3.2x1e-08\r", " Reference value : \r",
                                     " Reference value :  nan\r", " Reference value :  1.5e-08 ns\r"])
 def test_garbled_record_fails(record):
-    with pytest.raises(lane.ProgressUnreadable):
-        lane.latest_time_s(" Reference value :  1.00000e-09\r" + record)
+    with pytest.raises(spice.ProgressUnreadable):
+        spice.latest_time_s(" Reference value :  1.00000e-09\r" + record)
 
 
 def test_garbled_record_is_told_in_the_report_line(tmp_path):
     (tmp_path / "run.log").write_text(" Reference value :  1.00000e-09\r Reference value :  1.0e-0x\r")
-    run = lane.Running("lane000", tmp_path, os.getpid(), 60e-9)
+    run = spice.Running("lane000", tmp_path, os.getpid(), 60e-9)
     assert run.simulated().startswith("simulated time unreadable")
 
 
 def test_running_run_tells_its_simulated_ns_of_the_total(tmp_path):
     (tmp_path / "run.log").write_bytes(SAMPLE)
-    run = lane.Running("lane000", tmp_path, os.getpid(), 60e-9)
+    run = spice.Running("lane000", tmp_path, os.getpid(), 60e-9)
     assert run.simulated() == f"{records(SAMPLE.decode('latin-1'))[-1] * 1e9:.1f} of 60.0 ns simulated"
 
 
@@ -98,29 +109,29 @@ def test_running_run_tells_its_simulated_ns_of_the_total(tmp_path):
 
 def test_stat_line_gives_user_and_system_time():
     stat = "4242 (ng spice) x) R 1 4242 4242 0 -1 4194304 900 0 0 0 250 50 0 0 20 0 1 0 100 1000 10"
-    assert lane.stat_cpu_s(stat, 100) == pytest.approx(3.0)
-    assert lane.stat_cpu_s(stat.replace(" 250 50 ", " 50 250 "), 100) == pytest.approx(3.0)
-    assert lane.stat_cpu_s(stat, 50) == pytest.approx(6.0)
+    assert spice.stat_cpu_s(stat, 100) == pytest.approx(3.0)
+    assert spice.stat_cpu_s(stat.replace(" 250 50 ", " 50 250 "), 100) == pytest.approx(3.0)
+    assert spice.stat_cpu_s(stat, 50) == pytest.approx(6.0)
 
 
 @pytest.mark.parametrize("stat", ["", "4242 (ngspice) R 1 2", "4242 (ngspice) R 1 4242 4242 0 -1 4194304 900 0 0 0 x 50 0"])
 def test_garbled_stat_line_fails(stat):
     with pytest.raises(ValueError):
-        lane.stat_cpu_s(stat, 100)
+        spice.stat_cpu_s(stat, 100)
 
 
 def test_process_cpu_of_a_busy_child_then_none_once_reaped():
     child = subprocess.Popen([sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.8: pass"])
     name = pathlib.Path(f"/proc/{child.pid}/comm").read_text().strip()
     for _ in range(100):
-        seconds = lane.process_cpu_s(child.pid, command=name)
+        seconds = spice.process_cpu_s(child.pid, command=name)
         if seconds > 0.2:
             break
         time.sleep(0.05)
     assert 0.2 < seconds < 0.8
-    assert lane.process_cpu_s(child.pid) is None  # not ngspice
+    assert spice.process_cpu_s(child.pid) is None  # not ngspice
     os.wait4(child.pid, 0)
-    assert lane.process_cpu_s(child.pid, command=name) is None
+    assert spice.process_cpu_s(child.pid, command=name) is None
 
 
 def test_run_ngspice_lists_a_run_while_it_runs(tmp_path):
@@ -132,14 +143,14 @@ def test_run_ngspice_lists_a_run_while_it_runs(tmp_path):
                                     netlist=folder / "cells.spice", env=dict(os.environ), cpu_s={})
     body = "v1 a 0 sin(0 1 1e9)\nr1 a b 1k\nc1 b 0 1p\n.control\nset num_threads=1\ntran 1p 300n\n.endc"
     seen = []
-    work = threading.Thread(target=lambda: seen.append(lane.run_ngspice(setting, "rc", body, stop_s=300e-9)))
+    work = threading.Thread(target=lambda: seen.append(spice.run_ngspice(setting, "rc", body, stop_s=300e-9)))
     work.start()
     watched = []
     while work.is_alive():
-        watched += [(run.name, run.stop_s, run.cpu_s(), run.progress.read()) for run in lane.in_flight()]
+        watched += [(run.name, run.stop_s, run.cpu_s(), run.progress.read()) for run in spice.in_flight()]
         time.sleep(0.2)
     work.join()
-    assert seen and not lane.in_flight()
+    assert seen and not spice.in_flight()
     assert setting.cpu_s["rc"] > 0
     assert {name for name, *_ in watched} == {"rc"} and all(stop == 300e-9 for _, stop, *_ in watched)
     assert any(cpu for _, _, cpu, _ in watched)
@@ -152,20 +163,20 @@ def test_run_ngspice_lists_a_run_while_it_runs(tmp_path):
 @pytest.mark.parametrize("cores, override, jobs", [(2, None, 2), (8, None, 8), (1, None, 1), (2, "", 2), (2, " ", 2),
                                                    (2, "3", 3), (8, "1", 1), (2, "0", 0)])
 def test_job_cap_from_the_cores_or_lane_jobs(cores, override, jobs):
-    assert lane.job_cap(cores, override) == jobs
+    assert spice.job_cap(cores, override) == jobs
 
 
 @pytest.mark.parametrize("override", ["x", "-1", "1.5", "2 3"])
 def test_job_cap_refuses_a_garbled_lane_jobs(override):
     with pytest.raises(ValueError):
-        lane.job_cap(2, override)
+        spice.job_cap(2, override)
 
 
 def test_whole_lane_runs_at_once_under_the_cap():
-    assert lane.runs_at_once(2, 1) == 1
-    assert lane.runs_at_once(2, 2) == 2
-    assert lane.runs_at_once(2, 8) == 2
-    assert lane.runs_at_once(2, 0) == 2
+    assert spice.runs_at_once(2, 1) == 1
+    assert spice.runs_at_once(2, 2) == 2
+    assert spice.runs_at_once(2, 8) == 2
+    assert spice.runs_at_once(2, 0) == 2
 
 
 @pytest.mark.parametrize("cores, override, jobs", [({0, 1}, None, 2), ({3}, None, 1), ({0, 1}, "5", 5)])
@@ -175,7 +186,7 @@ def test_module_cap_comes_from_the_cores_this_process_may_use(monkeypatch, cores
         monkeypatch.delenv("LANE_JOBS", raising=False)
     else:
         monkeypatch.setenv("LANE_JOBS", override)
-    module = load_lane()
+    module = load_spice()
     assert module.CORES == len(cores) and module.JOBS == jobs
     for _ in range(jobs):
         assert module._slots.acquire(blocking=False)
@@ -321,8 +332,8 @@ def test_reporter_line_for_the_whole_lane_runs(tmp_path, monkeypatch):
     (tmp_path / "lane000" / "run.log").write_bytes(SAMPLE)
     setting = setting_for(tmp_path)
     setting.cpu_s = {"lane128": 40.4}
-    monkeypatch.setattr(lane, "process_cpu_s", lambda pid: 12.2)
-    monkeypatch.setitem(lane.RUNNING, tmp_path / "lane000", lane.Running("lane000", tmp_path / "lane000", 1, 60e-9))
+    monkeypatch.setattr(spice, "process_cpu_s", lambda pid: 12.2)
+    monkeypatch.setitem(spice.RUNNING, tmp_path / "lane000", spice.Running("lane000", tmp_path / "lane000", 1, 60e-9))
     reporter = lane.Reporter(setting, time.time() - 125)
     reporter.stage, reporter.pieces = "whole-lane runs", ["lane000", "lane128", "lane256"]
     last = records(SAMPLE.decode("latin-1"))[-1]

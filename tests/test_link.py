@@ -1,11 +1,17 @@
+import importlib.util
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
-from model import link, measure
+from model import link, measure, spice
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI = link.UI_S
+spec = importlib.util.spec_from_file_location("zq", ROOT / "benches" / "zq.py")
+zq = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(zq)
 
 
 def gaussian(time_s, centre_s, height_v, sigma_s=90e-12):
@@ -838,7 +844,6 @@ def test_offset_sigma_refuses_garbled_input(codes, step):
 
 def zq_phase(trips_mv):
     """A zq.Model whose decision turns between codes 11 and 12, the inputs there set by each swap's trip."""
-    zq = link._zq()
     codes = [10, 11, 12, 13]
     decisions = {}
     for swap, trip in enumerate(trips_mv):
@@ -853,13 +858,23 @@ def test_zq_offset_known_answer(sign):
     assert link.zq_offset_mv(zq_phase([0.0, sign * 4.0]), zq_phase([1.0, 1.0 + sign * 2.0])) == pytest.approx(sign * 1.5)
 
 
-def test_zq_offset_takes_a_search_made_elsewhere_and_does_not_search(monkeypatch):
+def test_zq_offset_takes_a_search_made_elsewhere_and_does_not_search():
     import concurrent.futures
-    zq = link._zq()
-    monkeypatch.setattr(zq, "search", lambda setting: pytest.fail("the model searched again"))
     search = concurrent.futures.Future()
     search.set_result({"pull_up": zq_phase([0.0, 4.0]), "pull_down": zq_phase([1.0, 3.0])})
     assert link.run_zq_offset(object(), search) == pytest.approx(1.5)
+
+
+def test_zq_offset_runs_the_search_it_is_given_and_the_model_needs_one():
+    setting, calls = object(), []
+
+    def search(given):
+        calls.append(given)
+        return {"pull_up": zq_phase([0.0, -4.0]), "pull_down": zq_phase([1.0, -1.0])}
+
+    assert link.run_zq_offset(setting, search) == pytest.approx(-1.5) and calls == [setting]
+    with pytest.raises(TypeError):
+        link.run(setting)
 
 
 def test_zq_offset_fails_when_a_decision_never_turns():
@@ -912,12 +927,11 @@ def test_offset_body_ramps_the_offset_benchs_sources():
 
 
 def test_offset_body_fails_when_the_bench_lacks_a_source(monkeypatch):
-    lane = link._lane()
-    text = lane.reused_deck(link.ROOT / "benches" / "offset.sp")
-    monkeypatch.setattr(lane, "reused_deck", lambda path: text.replace("vsn srcn", "* vsn srcn"))
+    text = spice.reused_deck(link.ROOT / "benches" / "offset.sp")
+    monkeypatch.setattr(spice, "reused_deck", lambda path: text.replace("vsn srcn", "* vsn srcn"))
     with pytest.raises(link.ModelError):
         link.offset_body(_Vdd(), "model_offset_1", link.offset_plan())
-    monkeypatch.setattr(lane, "reused_deck", lambda path: text.split("\n.control")[0])
+    monkeypatch.setattr(spice, "reused_deck", lambda path: text.split("\n.control")[0])
     with pytest.raises(link.ModelError):
         link.offset_body(_Vdd(), "model_offset_1", link.offset_plan())
 

@@ -149,9 +149,8 @@ def test_case_names_are_the_decorated_coroutines(tmp_path):
 def test_bench_module_holds_the_required_cases():
     names = bench.case_names()
     assert len(names) >= 6
-    for needed in ("corner_tt", "corner_ss", "corner_ff", "zq_unmeetable", "no_strobe", "strobe_slip",
-                   "drift_retrain", "slow_delay_steps", "offset_near_end", "exact_2x_clocks",
-                   "offsets_beyond_threshold", "warm_retrain_tt", "warm_retrain_ff"):
+    for needed in ("corner_tt", "zq_unmeetable", "no_strobe", "strobe_slip", "drift_retrain", "slow_delay_steps",
+                   "offset_near_end", "exact_2x_clocks", "offsets_beyond_threshold", "warm_retrain_tt"):
         assert needed in names
 
 
@@ -295,37 +294,33 @@ def signoff_environment(monkeypatch, folder, corner="tt", kc="0.305"):
     monkeypatch.setenv("LANE_JOBS", "3")
 
 
-def test_corner_settings_under_signoff(tmp_path, monkeypatch):
+def test_corner_setting_under_signoff(tmp_path, monkeypatch):
     signoff_environment(monkeypatch, tmp_path)
-    lane, _ = bench.model_modules()
-    settings, sources = bench.corner_settings(lane, tmp_path, [])
-    assert sorted(settings) == ["ff", "ss", "tt"]
-    assert settings["tt"].header == tmp_path / "header.spice" and "$SIGNOFF_HEADER" in sources["tt"]
-    assert all(setting.netlist == tmp_path / "netlist.spice" for setting in settings.values())
-    assert settings["ss"].folder == tmp_path / "model_ss" and settings["ss"].vdd == 1.14
-    assert "mos_ss" in settings["ss"].header.read_text() and "corners.py" in sources["ss"]
-    _, link = bench.model_modules()
-    assert link.corner_params(settings["tt"]) == (0.305, 0.165)
-    assert link.corner_params(settings["ss"]) == (0.27, 0.14) and link.corner_params(settings["ff"]) == (0.34, 0.19)
-    settings["ss"].cpu_s["run"] = 1.0
-    assert settings["tt"].cpu_s == {}
-    hot = bench.warm_setting(settings["ff"], 100.0)
-    assert hot.folder == tmp_path / "model_ff_100c" and hot.vdd == 1.26
-    assert ".temp 100" in hot.header.read_text() and ".ic" not in hot.header.read_text()
+    spice, link, _ = bench.model_modules()
+    setting, source = bench.corner_setting(spice, tmp_path, [])
+    assert setting.corner == "tt" and setting.header == tmp_path / "header.spice" and "$SIGNOFF_HEADER" in source
+    assert setting.netlist == tmp_path / "netlist.spice" and setting.folder == tmp_path / "model_tt"
+    assert link.corner_params(setting) == (0.305, 0.165)
+    hot = bench.warm_setting(setting, 100.0)
+    assert hot.folder == tmp_path / "model_tt_100c" and hot.vdd == 1.2
+    assert ".temp 100" in hot.header.read_text() and "mos_tt" in hot.header.read_text()
+    assert ".ic" not in hot.header.read_text()
+    hot.cpu_s["run"] = 1.0
+    assert setting.cpu_s == {}
 
 
 @pytest.mark.parametrize("corner, kc", [("nokit_corner", "0.305"), ("tt", "0.34")])
 def test_corner_settings_refuse_an_unknown_corner_or_another_coupler(tmp_path, monkeypatch, corner, kc):
     signoff_environment(monkeypatch, tmp_path, corner, kc)
-    lane, _ = bench.model_modules()
+    spice, _, _ = bench.model_modules()
     with pytest.raises(bench.BenchFailed):
-        bench.corner_settings(lane, tmp_path, [])
+        bench.corner_setting(spice, tmp_path, [])
 
 
 def test_sibling_needs_a_header_and_supply_with_its_corner(tmp_path, monkeypatch):
     signoff_environment(monkeypatch, tmp_path)
-    lane, _ = bench.model_modules()
-    setting = lane.Setting("tt")
+    spice, _, _ = bench.model_modules()
+    setting = spice.Setting("tt")
     with pytest.raises(ValueError):
         setting.sibling(tmp_path / "a", "ss")
     with pytest.raises(ValueError):
@@ -352,7 +347,8 @@ def test_training_run_must_hold_one_passing_case(tmp_path):
 
 
 GOOD_CODES = {"drv_pd": 31, "term_pu": 30, "dac": [62, 63, 62, 62, 63, 62, 62, 62, 61], "delay": 13, "cal": 1,
-              "zq_err": 0, "strobe_err": 0, "train_err": 0, "cycles": 4514}
+              "zq_err": 0, "strobe_err": 0, "train_err": 0, "cycles": 4514, "traffic_bits": 20480,
+              "traffic_errors": 0}
 
 
 def test_trained_codes_read_back(tmp_path):
@@ -366,7 +362,7 @@ def test_trained_codes_read_back(tmp_path):
 
 @pytest.mark.parametrize("change", [{"train_err": 1}, {"strobe_err": 1}, {"zq_err": 1}, {"dac": [62] * 8},
                                     {"dac": [62] * 8 + [128]}, {"delay": 64}, {"cal": 2}, {"drv_pd": -1},
-                                    {"delay": 13.0}])
+                                    {"delay": 13.0}, {"traffic_errors": 3}, {"traffic_bits": 0}])
 def test_trained_codes_refuse_a_failed_training_or_a_bad_code(tmp_path, change):
     from model import link
 

@@ -103,16 +103,19 @@ among them, are pinned in `requirements.txt` and installed into `build/venv`):
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): the ZQ search on the transistor replica, the model's block runs and the logic's training on the model, then two whole-lane runs side by side at the logic's codes, and writes `doc/plots/eye_rx_pad_tt.png` (or `_ss`, `_ff`); about 16 minutes and 32 CPU minutes at tt on this machine |
+| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): the ZQ search on the transistor replica, the model's block runs and the logic's training on the model, then two whole-lane runs at the logic's codes. It prints its progress every 30 s, the figures, and a closing table of the lane's rows against the locked limits; its run folders and the eye at module 8's pad (`build/lane/tt/eye_rx_pad.png`) stay under `build/`. It runs as many ngspice processes at once as the process has cores, or `LANE_JOBS` if set. One run at tt with `LANE_JOBS=3`, on this machine while other runs shared it, took 25 minutes and 45 CPU minutes (10.7 CPU s a bit) |
 | `make test` | builds everything from source, runs the project's tests, runs `signoff run signoff/couple.toml` whole and prints `signoff/pending`; `.ci/run` calls it |
 
 The sign-off tool `signoff` is a tool the project needs; it is installed on the machine, not in this
 repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed stands in `signoff/pending`, which CI prints.
 
-Other make targets run one part at `CORNER=tt` (or ss, ff): `make zq`, `make strobe`, `make dly_sweep`,
-`make logic` (the logic bench and its training-trace plot), `make figures` (the model's figures files
-for the logic bench, at every corner) and `make plots`.
+Other make targets run one part at `CORNER=tt` (or ss, ff) and keep their outputs under `build/`:
+`make zq`, `make strobe`, `make dly_sweep`, `make logic` (the logic bench, with the model's block runs at
+tt, ss and ff, its training trace and the model's margin scan) and `make figures` (the model's figures at
+every corner). `make plots` draws the channel loss and copies into `doc/plots` the eyes, strobe scan,
+training trace and margin scan that the benches of the last `make test` left in their run folders under
+`build/signoff/couple/spec`; each plot's title names that run.
 
 ## Repository
 
@@ -120,7 +123,7 @@ for the logic bench, at every corner) and `make plots`.
 |---|---|
 | `spice/` | one hand-written subcircuit a block |
 | `benches/` | plain ngspice decks, the lane script, the channel netlist written by the model |
-| `model/` | the channel model, the link model and bit-level lane, corners and measurements (Python, NumPy, SciPy, scikit-rf) |
+| `model/` | the channel model, the link model and bit-level lane, corners, measurements and the ngspice runner (Python, NumPy, SciPy, scikit-rf) |
 | `rtl/` | the logic, one SystemVerilog module a file |
 | `tb/` | the logic's cocotb bench, reset test and training driver |
 | `signoff/` | the sign-off configuration, the locked limits' copy and the pending list |

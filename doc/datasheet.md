@@ -206,27 +206,36 @@ must give the slice known bursts:
 
 ### Logic bench
 
-`benches/logic.py` (signoff bench `logic`, no corners) runs the cocotb bench `tb/test_couple.py` in
-Icarus 13 with the loops closed around the model's bit-level lane (`model/bitlane.py`) at each corner's
-figures (`tests/cases/lane_figures_*.json`), and the reset test `tb/reset_test.sv`, which drives X on
-every input but the clocks and the reset until reset ends and counts unknown outputs after it.
+`benches/logic.py` (signoff bench `logic`, no corners) first makes the model's figures itself: the
+link model's block runs at tt on the cells' netlist and header that signoff gives the bench, and the
+receiver's quiet-line sweeps at 100 °C for the warm case. It then runs the cocotb bench
+`tb/test_couple.py` in Icarus 13 with the loops closed around the model's bit-level lane
+(`model/bitlane.py`) at those figures, and the reset test `tb/reset_test.sv`, which drives X on every
+input but the clocks and the reset until reset ends and counts unknown outputs after it. No figure
+comes from a committed file; a missing one fails the bench. Every case that trains checks the ZQ codes
+against the model replica's crossing of 2/3 vdd (within one code) and `zq_err` low. The training at ss
+and ff is checked in the lane bench, which trains the logic on the model of its own corner
+(`tb/train.py`): the same ZQ check, every DAC code inside its quiet-line window, and 20 480 bits of PRBS7
+core traffic without error, or the lane fails.
 
 | case | result |
 |---|---|
-| corner_tt, corner_ss, corner_ff | trains in 4494-4754 cycles, every code inside the model's quiet-line window, 0 errors in 20 480 PRBS7 bits each |
-| zq_unmeetable (20 ohm resistor) | `zq_err`, reset codes 32 / 32 kept |
+| corner_tt | trains in 4514 cycles, every code inside the model's quiet-line window, 0 errors in 20 480 PRBS7 bits |
+| zq_unmeetable (200 or 300 ohm, then 20 ohm) | calibrated against the meetable resistor whose code lies farther from the reset code, then `zq_err`, the pull-up code kept and the pull-down trimmed again at it |
 | no_strobe | `strobe_err` after 1154 cycles, no other error |
 | strobe_slip (one strobe pulse dropped) | suspicion, burst, two-bit shift confirmed, realigned, 0 errors after |
 | drift_retrain (150 ps after training) | the maintenance retrain moves the delay code from 12 to 41, 0 errors after |
-| warm_retrain_tt, warm_retrain_ff (offsets drift by the 25 to 100 C shift of `benches/rx_drift.sp`, in three steps) | each retrain moves every DAC code by at most one, every code stays in its window, 0 errors in 20 480 bits after each |
-| slow_delay_steps (26 ps a code) | trains, 0 errors |
+| warm_retrain_tt (offsets drift in three steps by the quiet-line window's move from 25 to 100 °C, from the bench's own sweeps) | each retrain moves every DAC code by at most one, every code stays in its window, 0 errors in 20 480 bits after each |
+| slow_delay_steps (26 ps a code, the slow corner's largest step, on the tt receiver) | trains, 0 errors |
 | offset_near_end (−107 mV) | that bit trains at code 119, 0 errors |
 | exact_2x_clocks | trains, 0 errors |
 | offsets_beyond_threshold (data and strobe) | trains, 0 errors |
 | register_force | every reset value, every code forced and released |
 
 The 100 ms maintenance timer itself is not simulated (10^7 cycles); the suspicion path that raises
-`burst_req` is.
+`burst_req` is. `tests/test_logic_faults.py` applies `tests/faults/zq_stuck_code.patch`, a ZQ state
+machine that keeps its first code, to a copy of the logic and runs the case `zq_unmeetable` on test
+figures (`tests/cases/logic_figures`): the case fails there and passes on the logic as it is.
 
 ## Link model
 
@@ -239,7 +248,12 @@ input noise from an ngspice `.noise` run. From these it gives module 8's pulse r
 peak-distortion margin under the rule that consecutive edges alternate, the voltage and timing budget, a
 BER estimate, and the figures of the bit-level lane (`model/bitlane.py`) on which the logic's bench
 trains. It also runs the receiver with the gain bit set (cal 1), 20 mismatch samples of the receiver
-for its raw offset, and the ZQ comparator's search for its offset, so that no figure is typed in. Every
+for its raw offset, and the ZQ comparator's search for its offset, so that no figure is typed in. The
+pads and module loads come from one `.ac` of the cells at the corner: a module pad carries its pad
+cell, its termination legs at the trained code and the receiver's input, and every module is loaded
+as module 8; the controller's pads carry their pad, termination and driver cells. The receiver's own
+runs drive the real pad and termination cells through 50 ohm, with each source shaped so that the pads
+carry the wanted pulse. Every
 figure below is the model's, from `signoff sim signoff/couple.toml model --corner C` on the committed
 netlists (the same command bench as the CI run, schematic block runs); the block runs cost 273-335 CPU s
 a corner.
@@ -265,12 +279,13 @@ a corner.
 The voltage margins subtract half a DAC step and 7 sigma of the stated noise; the BER estimate counts a
 missed strobe pulse as a burst of 16 000 bits until the logic realigns. The logic's pattern pass keeps
 each code inside its quiet-line window and takes its middle, and the model's margin and BER follow that
-rule; the code centred between the pulse thresholds (the first plan's rule) lies 3-4 mV from the window's
-middle at tt and ff, outside that narrow window, where the estimate is a BER of 0.5. The raw offset comes
+rule; a code centred between the pulse thresholds instead lies 3-4 mV from the window's middle at tt and
+ff, outside that narrow window, where the estimate is a BER of 0.5. The raw offset comes
 from the offset bench's circuit on the kit's mismatch models, seeds 1-20, read by one ramp a sample; on the
 same seeds at tt it agrees with `benches/offset.sp` to 1.6 % in its standard deviation (4.55 against 4.48
-DAC codes). The margin scan at tt is `doc/plots/margin_scan.png` (`make plots`), and a training trace of
-the logic on the tt figures is `doc/plots/training_trace.png` (`make logic`).
+DAC codes). The margin scan at tt (`doc/plots/margin_scan.png`) and a training trace of the logic on the
+tt figures (`doc/plots/training_trace.png`) are the logic bench's, from its own block runs in the CI run
+named in their titles; `make plots` copies them.
 
 The model was also run once at the crossed corners, outside sign-off (`python -m model.link --corner C`,
 schematic block runs, before `strobe_dist` became a ladder and the logic's pattern pass moved inside the
@@ -309,15 +324,22 @@ The tt samples are seeds 1 to 20 of the kit's mismatch libraries, run outside si
 `model/corners.py` (the same seeds that sign-off uses, whose first three samples gave the same figures);
 ss and ff are the schematic without mismatch.
 
-`benches/strobe.py` runs the driver once through the bus netlist, then drives the data and strobe
-receivers at module 8 with those pulses by superposition, through `match`, `dly_line`, `strobe_dist` and
-the samplers of the nearest and the farthest of the eight bits, at the two ends of `strobe_dist`'s wire
-(the other six samplers as one six-fold copy on the far tap). One data receiver and match feed both
-samplers, since the bits' data paths are identical copies; the match then drives two samplers, which
-delays the data by 7-9 ps, on the pessimistic side for the early edge. Each probe of a delay code is one
-transient counting 22 PRBS7 bits that hold the pattern's densest toggling and its longest runs, and it
-passes only when both bits take every counted bit right, as the logic passes a code only when all eight
-do. The trained code comes from the logic's own search (`rtl/strobe_centre.sv`, mirrored), and each
+`benches/strobe.py` takes the driver and termination codes from the logic's ZQ search on the transistor
+replica (`benches/zq.py`), as the lane does, runs the driver once through the bus netlist at those codes,
+then drives the data and strobe receivers at module 8 with those pulses by superposition, through
+`match`, `dly_line`, `strobe_dist` and the samplers of the nearest and the farthest of the eight bits, at
+the two ends of `strobe_dist`'s wire (the other six samplers as one six-fold copy on the far tap). One
+data receiver and match feed both samplers, since the bits' data paths are identical copies; the match
+then drives two samplers, which delays the data by 7-9 ps, on the pessimistic side for the early edge.
+Both receivers take one DAC code, which is not the lane's: the middle, rounded down as the logic rounds
+it, of the quiet-line window that `benches/rx_trim.sp` finds on one transistor receiver with the logic's
+offset rule (a binary search from each end of the DAC, each probe after the opposite end's code; it holds
+a code 2.2 ns where the logic waits 190 ns, on a 50 ohm source and resistor termination, with the gain
+bit at 0). Each probe of a delay code is one transient counting 22 PRBS7 bits that hold the pattern's
+densest toggling and its longest runs, and it passes only when both bits take every counted bit right, as
+the logic passes a code only when all eight do. The trained code comes from the logic itself:
+`rtl/strobe_centre.sv` runs in Icarus (`tb/strobe_centre_tb.sv`) on the probes' results, started again
+each time it asks for a code not probed yet, with the coarse scan's codes probed ahead side by side. Each
 bit's margin is the distance from its strobe delay to the nearer edge of its own passing window; a window
 cut off by an end of the code range counts that side only when the other side has no failing edge. The
 row's margin is the worse bit's.
@@ -388,8 +410,9 @@ both pairs on transistors through pads, the bus model's netlist and eight loaded
 logic's own codes: the driver and termination codes from the logic's ZQ search on the transistor replica
 (`benches/zq.py`), the nine DAC codes, the strobe delay code and the gain bit from the logic's training
 (`tb/train.py`: the RTL in Icarus on the model's bit-level lane, with the model's figures from this
-corner's block runs). Modules 1-7 are terminated by kit rppd trimmed to the calibrated resistance;
-module 8 and the transmitters keep their transistor legs. The 254 bits of two PRBS7 periods run as two
+corner's block runs). Modules 1-7 are terminated by kit rppd trimmed to the calibrated resistance, with
+a capacitor a pad for their termination legs' and receiver's capacitance at 800 MHz from the model's
+loads run in the same lane run; module 8 and the transmitters keep their transistor legs. The 254 bits of two PRBS7 periods run as two
 whole-lane transients side by side. Each is sent from 16 bits inside the sequence before its counted
 window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo), and the counted windows are bits 0-127 and
 128-253. The bench compares the model's pulse-peak margin at module 8 with the one measured on the lane
@@ -412,8 +435,10 @@ window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo), and the counted win
 The energy at tt divides into the data transmitter with its clock buffers and near-end termination
 (6.73 pJ/bit), the data pair's board termination (5.83), the data receive path at module 8 (1.02), and
 one eighth of the strobe's transmitter, board termination and receive path (14.3). A transient carries
-no device noise, so 254 bits without error prove no error rate. The eyes of the differential pad voltage
-are `doc/plots/eye_rx_pad_tt.png`, `_ss.png` and `_ff.png`, written by `make lane CORNER=...`.
+no device noise, so 254 bits without error prove no error rate. The eyes of the differential pad voltage,
+with the model's pulse threshold marked, are `doc/plots/eye_rx_pad_tt.png`, `_ss.png` and `_ff.png`, from
+the lane bench's runs in the CI run named in their titles (`make plots` copies them; `make lane` writes its
+own under `build/`).
 
 The lane runs with KLU and with charge and convergence tolerances looser than ngspice's defaults
 (`chgtol=1e-13 abstol=1e-10 vntol=1e-5`), and holds the receivers' latches in their rest state for the

@@ -274,6 +274,17 @@ receiver's state changing 87 times against 81 at cal 0, and the data receiver's 
 firings on the strobe's pulse train one UI apart: the state flips back 100-220 ps after a transition,
 every 2.5 ns, so on one of the transmitter's four mux phases. It stays open (`gain_bit_speed`).
 
+**The logic bench crashed under its planted fault.** Under signoff the bench plots the training trace
+that case corner_tt writes once it has trained; with the aliasing strobe-present count planted, that
+case fails first, the trace was never written, and the plot's missing file made the bench exit with an
+error, so signoff read no figure and the fault counted as not caught. A failed case now leaves the plot
+out with a note, and only a run whose cases all passed without a trace fails.
+
+**The logic bench's three corners cost a CI run about 45 CPU minutes.** The bench made the model's block
+runs at tt, ss and ff, and its planted fault ran them all again. It now makes them at its own corner, and
+the lane, which trains the logic on the model of every corner anyway, checks that training's ZQ codes,
+quiet-line windows and traffic.
+
 ## Model
 
 **Noise 25 times too high.** The square root of `onoise_total` was taken, which ngspice already gives in
@@ -291,6 +302,19 @@ detected, because the positive threshold lies at 8 %. They start at 4 %.
 
 **Pulse runs at twice the cost.** A PWL sample every 10 ps made every sample a breakpoint; samples every
 25 ps halved the run.
+
+**Pads and module loads typed in.** The model took 200 fF for every pad, ideal 50 ohm terminations and
+200 fF in its receiver runs, and no receiver input at the modules; the measured load of a module pad at
+800 MHz and tt is 529 fF (pad 227, termination legs 210, receiver input 92). One `.ac` of the cells at the
+corner in every model run now gives the module, controller and pad admittances, and the receiver runs use
+the pad and termination cells. model_pda at tt moved from +1.5 % to −0.97 % (hand runs of the model and
+the lane).
+
+**Receiver sweeps lost their operating point at 100 C.** With the latches left free, a forced latch's
+re-arm chain has no DC solution; at 100 C at tt and ff the sweeps stopped on "timestep too small" or
+hung for minutes in the transient's first operating point. Every model receiver run now holds both
+latches armed and q low by `.ic` while the operating point is found, as the lane does; the figures at tt
+came out the same to the last digit printed.
 
 **Model passed a forced receiver.** A latch forced by its code fired only at the start of a UI, and a
 strobe has no quiet UIs, so a strobe receiver outside its window lost no edge in the bit-level lane. A
@@ -359,6 +383,12 @@ as the first guess of its operating point.
 `benches/drv_edge.sp` still tied the enable to vdd, so every termination was off and its search ran off
 the end of the range at every corner. It now drives them as `benches/legs.sp` does.
 
+**Modules 1-7 loaded too lightly.** Their passive stand-in carried the pad, the rppd termination and
+40 fF for the receiver's input (21.5 fF taken from one `.ac`, and a wire estimate), about 270 fF a pad,
+where module 8's own cells load a pad with 529 fF at tt: the termination legs alone carry 210 fF and the
+receiver's differential input 92 fF. The stand-in now adds the termination's and the receiver's
+capacitance at 800 MHz from the model's loads run made in the same lane run.
+
 ## Benches
 
 **Trim search hung on some mismatch samples.** A sample whose offset passes the threshold at the
@@ -405,6 +435,11 @@ saved a fifth more but moved the code-63 delay by 12 ps, so it was not kept.
 strobe took 337 CPU s at tt. The samplers and deserialiser move the line's output edge by under 0.01 ps, so
 the range and step bench loads the line with `strobe_dist` alone (55-79 CPU s a corner), and the match
 error and the strobe edges at the samplers moved to `benches/dly_load.sp` with the full load at code 0.
+
+**The detect bench counted a missed pulse twice.** Its count of added pulses was a wrong state before the
+next pulse, which every miss leaves, so six missed pulses at ss printed as 11 errors; three bisections
+left the threshold at the top of a 6.4 mV bracket (36.1 mV for 33.7). Misses are now counted per latch,
+false firings and wrong states apart, and the search resolves 0.5 mV or better.
 
 **A delay bench passed on zeros.** After a failed transient `dly_load.sp` printed zero delays that met its
 checks; both decks now fail on a delay of zero or less.
