@@ -284,8 +284,8 @@ are the receiver's decision chain, to be rebuilt around regeneration; they stand
        output, gain stage, threshold inverters) before it reaches the latches.
      - open
      - Fewer and faster poles ahead of the decision, in the regenerative rebuild.
-     - ``benches/detect.sp`` at ss: 300 ps threshold 33.7 mV, resolved to 0.4 mV, with each
-       polarity's own threshold; ``rx_regeneration`` in ``signoff/pending``.
+     - ``benches/detect.sp`` at ss: 300 ps threshold 28.2 mV at the trained code, resolved to 0.4 mV,
+       with each polarity's own threshold; ``rx_regeneration`` in ``signoff/pending``.
    * - U2
      - A linear chain of inverter gain stages cannot reach the 17 mV row at 1.14 V: each stage keeps
        a gain of only 1.1-1.6 for a 300 ps pulse.
@@ -297,8 +297,10 @@ are the receiver's decision chain, to be rebuilt around regeneration; they stand
        pulses are lost at ss, positive ones at ss_cold.
      - open
      - The static threshold as an input-referred held offset; the last stage biased from a replica.
-     - ``benches/detect.sp`` prints misses per polarity: at ss all six negative pulses are missed at
-       17 mV and positive ones pass down to 12.5 mV.
+     - ``benches/detect.sp`` prints misses per polarity: at ss, at the trained code 63, four positive
+       and four negative 17 mV pulses are missed, and the thresholds are 18.2 mV (positive) and 28.2 mV
+       (negative); one code higher, in a run that rounded the window's middle up, every negative pulse
+       was missed and positive ones passed down to 12.5 mV.
    * - U4
      - The amplifier does not integrate: tau at its output is 150-224 ps against a 300 ps pulse.
      - open

@@ -1498,7 +1498,7 @@ def link_figures(figures, decision, pads):
     pda = peak_distortion(rising, falling, figures["precursors_mv"], figures["precursors_neg_mv"])
     residual = figures["dac_step_mv"] / 2
     # the logic's pattern pass keeps each code inside its quiet-line window, whose middle it takes;
-    # the code centred between the pulse thresholds (the first plan's rule) is given beside it
+    # the code centred between the pulse thresholds is given beside it
     gap = abs(figures["pulse_offset_mv"] - figures["static_offset_mv"])
     sides = voltage_sides(figures, pda, "quiet")
     deterministic = min(sides.values())

@@ -6,6 +6,7 @@ figure it could not measure.
 
 import dataclasses
 import pathlib
+import textwrap
 
 import numpy as np
 
@@ -344,7 +345,7 @@ def plot_eye(path, phase_s, traces, title, levels_mv=(), level_label=""):
         axes.legend(fontsize=7, loc="upper right")
     axes.set_xlabel("phase (ps)")
     axes.set_ylabel("differential (mV)")
-    axes.set_title(str(title), fontsize=9)
+    axes.set_title(textwrap.fill(str(title), 48), fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, format="png")

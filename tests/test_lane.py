@@ -191,14 +191,19 @@ def test_module_stand_in_adds_the_load_beyond_its_pad_and_refuses_less():
         lane.module_extra_ff({"pad_cap_ff": 226.5})
 
 
-def test_module_stand_in_takes_the_extra_capacitance_as_a_parameter(tmp_path):
+def lane_deck_lines(tmp_path, **change):
+    """The lane deck's lines for a small cells' netlist and the codes given over a default set."""
     import types
     netlist = tmp_path / "cells.spice"
     netlist.write_text((ROOT / "spice" / "sampler.sp").read_text() + (ROOT / "spice" / "rx_fe.sp").read_text())
     setting = types.SimpleNamespace(netlist=netlist)
     codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 64, "dac_strobe_code": 62, "delay_code": 13, "cal": 0,
-             "module_units": 78, "module_extra_ff": 302.2}
-    lines = lane.lane_body(setting, codes, [], 20e-9, ["v(cks)"]).split("\n")
+             "module_units": 78, "module_extra_ff": 302.2, **change}
+    return lane.lane_body(setting, codes, [], 20e-9, ["v(cks)"]).split("\n")
+
+
+def test_module_stand_in_takes_the_extra_capacitance_as_a_parameter(tmp_path):
+    lines = lane_deck_lines(tmp_path)
     assert ".param module_units=78 module_extra=302.2f" in lines
     top = (ROOT / "benches" / "lane_top.sp").read_text()
     assert top.count("vss {module_extra}") == 2
@@ -235,26 +240,14 @@ def test_two_pieces_tile_both_periods_with_one_lead_each():
 
 
 def test_lane_deck_asks_ngspice_for_its_solver_counts_after_the_transient(tmp_path):
-    import types
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((ROOT / "spice" / "sampler.sp").read_text() + (ROOT / "spice" / "rx_fe.sp").read_text())
-    setting = types.SimpleNamespace(netlist=netlist)
-    codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 64, "dac_strobe_code": 62, "delay_code": 13, "cal": 0,
-             "module_units": 78, "module_extra_ff": 302.2}
-    lines = lane.lane_body(setting, codes, [], 20e-9, ["v(cks)"]).split("\n")
+    lines = lane_deck_lines(tmp_path)
     tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
     assert lines[tran + 1] == "rusage all"
     assert lines[tran + 2].startswith("wrdata ")
 
 
 def test_lane_deck_gives_each_receiver_its_own_dac_code(tmp_path):
-    import types
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text((ROOT / "spice" / "sampler.sp").read_text() + (ROOT / "spice" / "rx_fe.sp").read_text())
-    setting = types.SimpleNamespace(netlist=netlist)
-    codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 65, "dac_strobe_code": 48, "delay_code": 13, "cal": 1,
-             "module_units": 78, "module_extra_ff": 302.2}
-    lines = lane.lane_body(setting, codes, [], 20e-9, ["v(cks)"]).split("\n")
+    lines = lane_deck_lines(tmp_path, dac_code=65, dac_strobe_code=48, cal=1)
     data = next(line for line in lines if line.startswith("xrxd ")).split()
     strobe = next(line for line in lines if line.startswith("xrxs ")).split()
     # rxfront: q qb padp padn cal c0..c6 pu0..pu5 vdd vss, codes lsb first

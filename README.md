@@ -31,17 +31,18 @@ and what covers them; `doc/failures.md` the designs that failed and why.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME (`signoff run
-signoff/couple.toml`, verdict SIGNOFF OPEN: 18 of 23 items passed, both planted faults caught, every
-failure listed in `signoff/pending`), from the bench named. All are from schematic simulations or, where
-the row says so, from the model or the logic's RTL; no block is drawn yet, so nothing comes from an
-extracted layout. The lane bench runs every block of the data and strobe paths on transistors through
-pads, the bus model's netlist and eight loaded modules, at the logic's own codes: the driver and
-termination codes from the logic's ZQ state machine on the transistor replica, the nine DAC codes, the
-strobe delay and the gain bit from the logic's training (`rtl/`, in Icarus) on the model's bit-level lane
-at the same corner. It compares the 254 bits of two PRBS7 periods as two whole-lane runs side by side,
-each sent from 16 bits inside the sequence before its counted window, and the windows tile both periods
-once. The transients carry no device noise, so 254 bits without error prove no error rate.
+Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME on this 8-core
+machine (`signoff run signoff/couple.toml`, verdict SIGNOFF OPEN: 18 of 23 rows passed, both planted faults caught, every failure listed
+in `signoff/pending`), from the bench named. All are from schematic simulations or, where the row says
+so, from the model or the logic's RTL; no block is drawn yet, so nothing comes from an extracted layout.
+The lane bench runs every block of the data and strobe paths on transistors through pads, the bus
+model's netlist and eight loaded modules, at the logic's own codes: the driver and termination codes
+from the logic's ZQ state machine on the transistor replica, the nine DAC codes, the strobe delay and
+the gain bit from the logic's training (`rtl/`, in Icarus) on the model's bit-level lane at the same
+corner, which must also leave 20 480 bits of PRBS7 core traffic on the model without error. It
+compares the 254 bits of two PRBS7 periods as two whole-lane runs side by side, each sent from 16 bits
+inside the sequence before its counted window, and the windows tile both periods once. The transients
+carry no device noise, so 254 bits without error prove no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -49,51 +50,61 @@ once. The transients carry no device noise, so 254 bits without error prove no e
 | prbs_bits: bits compared | >= 254 | 254 | 254 | 254 | `benches/lane.py`, schematic |
 | rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | 1.600 | 1.600 | `benches/lane.py`, schematic |
 | energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.37 | 13.43 | 18.14 | `benches/lane.py`, schematic |
-| model_pda: model's PRBS7 pulse-peak margin at module 8 against the lane's | ±20 % | +1.54 | +1.34 | +3.00 | `benches/lane.py`, model against schematic |
+| model_pda: model's PRBS7 pulse-peak margin at module 8 against the lane's | ±20 % | −1.86 | −1.35 | −0.61 | `benches/lane.py`, model against schematic |
 | ron: driver after ZQ, at 2/3 vdd | 45-55 ohm | 50.65 | 50.15 | 50.51 | `benches/zq.py`, schematic and RTL |
 | rtt: termination after ZQ, at 2/3 vdd | 45-55 ohm | 50.44 | 50.08 | 50.29 | `benches/zq.py`, schematic and RTL |
 | offset: residual after training, 20 mismatch samples at tt, one schematic sample at ss and ff | ±8 mV | −1.93 to +0.56 | −0.76 | +0.12 | `benches/offset.sp`, schematic |
-| offset_raw: before training (stretch, reported) | | −0.09 | +0.19 | +1.04 | `benches/offset.sp`, schematic |
-| detect: 17 mV, 300 ps pulses missed of 12 (row at ss) | 0 | | 11 | | `benches/detect.sp`, schematic |
+| offset_raw: before training (stretch, reported) | | −0.09 (the 20 samples −11.6 to +24.3) | +0.19 | +1.04 | `benches/offset.sp`, schematic |
+| detect: 17 mV, 300 ps pulses missed or added, of 12 (row at ss) | 0 | | 9 | | `benches/detect.sp`, schematic |
 | detect_pulses: pulses sent | >= 8 | | 12 | | `benches/detect.sp`, schematic |
 | dac_step: largest DAC step, input-referred | <= 4 mV | 1.50 | 1.55 | 1.65 | `benches/dac.sp`, schematic |
 | delay_range: strobe delay line range | >= 1 UI | 1.540 | 2.318 | 1.048 | `benches/delay.sp`, schematic |
-| strobe_margin: strobe-to-data, delay-code search, worse of the nearest and farthest bit | >= 0.25 UI | 0.369 | 0.292 | 0.322 | `benches/strobe.py`, schematic |
+| strobe_margin: strobe-to-data, the logic's delay-code search on transistor probes, worse of the nearest and farthest bit | >= 0.25 UI | 0.390 | 0.397 | 0.324 | `benches/strobe.py`, schematic and RTL |
 | channel_loss: through loss at 800 MHz to coupler 8 | >= 4 dB | 4.26 | 4.37 | 4.17 | `benches/channel.sp` on the model's netlist |
 | pad_cap: pad and ESD capacitance at 800 MHz | >= 200 fF | 224 | 240 | 209 | `benches/pad.sp`, schematic |
 | ibis: IBIS pulse peak against transistors | ±15 % | not built | | | |
-| model_margin: voltage margin at the decision (stretch) | | +1.20 | +5.69 | −0.67 | `benches/model.py`, model |
-| model_timing: timing margin (stretch) | | 0.381 | 0.368 | 0.405 | `benches/model.py`, model |
-| model_ber: log10 BER estimate (stretch) | | −38.0 | −105.1 | −10.9 | `benches/model.py`, model |
+| model_margin: voltage margin at the decision (stretch) | | +1.10 | +5.69 | −0.82 | `benches/model.py`, model |
+| model_timing: timing margin (stretch) | | 0.383 | 0.370 | 0.403 | `benches/model.py`, model |
+| model_ber: log10 BER estimate (stretch) | | −37.6 | −104.8 | −9.9 | `benches/model.py`, model |
 | logic_bench: failed checks | 0 | 0 | | | `benches/logic.py`, RTL in Icarus on the model |
-| logic_cases: cases run | >= 6 | 14 | | | `benches/logic.py`, RTL in Icarus on the model |
+| logic_cases: cases run | >= 6 | 11 | | | `benches/logic.py`, RTL in Icarus on the model |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | `benches/logic.py`, RTL in Icarus |
 | flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | not built | | | |
 
-Energy and the logic rows are judged at tt only, and detect at ss only. The model's margin and BER
-estimate take the code where the logic's training puts it, the middle of the receiver's quiet-line window,
-with 0.25-0.38 mV rms of receiver noise from `.noise` and 1.4-2.1 ps rms of jitter; the margin subtracts
-half a DAC step and 7 sigma of noise. A code centred between the pulse thresholds instead, the first
-plan's rule, would leave −2.2 mV at tt and ff (printed beside as `margin_pulse_centre_mv`). The receivers'
-raw offset in the model, 8.7-9.7 mV rms, comes from 20 mismatch samples of the receiver at each corner.
-The lane costs 7.0 CPU s a bit at tt, 6.2 at ss and 8.3 at ff, the model's block runs and the logic's
-training included. The whole of `.ci/run` took 28 minutes on 8 cores, the lane and the strobe bench
-(21-30 CPU minutes a corner) the largest.
+Energy and the logic rows are judged at tt only, and detect at ss only. The model is lower than the
+lane by 0.6-1.9 % in model_pda; its pads and module loads come from an `.ac` of the cells at each corner
+(a module pad carries 487-546 fF at 800 MHz). The model's margin and BER estimate take the code where
+the logic's training puts it, the middle of the receiver's quiet-line window, with 0.25-0.39 mV rms of
+receiver noise from `.noise` and 1.6-2.2 ps rms of jitter; the margin subtracts half a DAC step and 7
+sigma of noise. The receivers' raw offset in the model, 8.7-9.7 mV rms, comes from 20 mismatch samples of
+the receiver at each corner. At ss the detect bench's trained code, 63, misses four positive and four
+negative 17 mV pulses and adds one; its 300 ps threshold there is 28.2 mV (positive 18.2), resolved to
+0.4 mV. CPU time of the benches in that run: the lane 2444, 2218 and 2785 CPU s at tt, ss and ff (9.6,
+8.7 and 11.0 CPU s a bit, searches, the model's block runs and the logic's training included), the strobe
+bench 1894, 1739 and 2112, the model bench 532, 527 and 527 (block runs), the logic bench 769. The whole
+of `.ci/run` took 48 minutes and 314 CPU minutes (2873 s wall, 18 856 CPU s), over the 30-minute aim. It
+was not run under `taskset -c 0,1`; on two cores its CPU time alone would take it past CI's 120-minute
+limit (`ci_cpu` in `signoff/pending`).
 
 ## Open
 
 Not built yet, and listed in `signoff/pending`: the receiver's layout and its extraction (rows prbs and
 detect name the extracted receiver), the logic's OpenROAD flow, the IBIS file, and two of the four
 planted faults (the circuit fault that moves a row of the model, and the layout fault). The two built
-faults, a wrong leg in the ZQ replica and an aliasing strobe-present count in the logic, are caught.
+faults, a wrong leg in the ZQ replica and an aliasing strobe-present count in the logic, are caught; a
+third, a ZQ state machine that keeps its first code, is applied to a copy of the logic by
+`tests/test_logic_faults.py`, where the logic bench's ZQ case fails on it.
 
-Unmet: the receiver misses 17 mV, 300 ps pulses at ss and at ss_cold, and its bias still follows the
-supply and the devices' speed (review findings T1, T10-T12); five recorded attempts at a held bias are in
-`doc/failures.md`. Its static threshold is 2.2-5.7 mV against the 9-11 mV design point; the logic
-therefore re-finds every receiver's quiet-line window on each known burst, since the windows move 2-2.5
-codes as the die warms (T2). The gain bit is sized but held at 0 at every specified corner, because the
-receiver at cal 1 misses pulses one UI apart at ff. The other open items are in `signoff/pending` with
-their reasons.
+Unmet: the receiver misses 17 mV, 300 ps pulses at ss and at ss_cold, and its bias
+still follows the supply and the devices' speed (review findings T1, T10-T12); five recorded attempts at
+a held bias are in `doc/failures.md`, and its decision chain is to be rebuilt around regeneration
+(findings U1-U6 and V1-V5, `rx_regeneration`). Its static threshold is 2.2-5.7 mV against the 9-11 mV
+design point, so the logic re-finds every receiver's quiet-line window on each known burst (T2). The
+gain bit is sized but held at 0 at every specified corner. The strobe bench still takes its DAC codes
+from its own quiet-line search, not from the logic's training, and at tt the logic's training on the
+model puts the lane's strobe delay in a narrower passing window than the one the strobe bench's own
+search keeps. CI's benches add up to more CPU time than a 2-core machine can run within CI's 120
+minutes. These and the other open items are in `signoff/pending` with their reasons.
 
 ## Set-up and use
 

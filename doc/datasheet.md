@@ -51,11 +51,11 @@ lane.
 | transmit digital energy (pJ/bit) | 0.42 | 0.37 | 0.48 | `benches/tx.sp` |
 | DAC largest step (mV) | 1.50 | 1.55 | 1.65 | `benches/dac.sp` |
 | DAC range at codes 127 / 0 (mV) | +82 / −84 | +77 / −79 | +87 / −89 | `benches/dac.sp` |
-| receiver trained code | 64 | 64 | 63 | `benches/rx_trim.sp` |
+| receiver trained code, window's middle rounded down as the logic does | 63 | 63 | 63 | `benches/strobe.py` (`benches/rx_trim.sp`) |
 | receiver static threshold, half window (mV) | 2.74 | 3.84 | 2.24 | `benches/rx_trim.sp` |
-| receiver 300 ps pulse threshold (mV) | 17 | 36.1 | 8.5 | `benches/detect.sp` |
-| 17 mV, 300 ps pulses missed, of 12 | 0 | 11 | 0 | `benches/detect.sp` |
-| receiver latency, pulse peak to q (ps) | 328 | not measured | 132 | `benches/detect.sp` |
+| receiver 300 ps pulse threshold (mV) | 15.4 | 28.2 | 8.5 | `benches/detect.sp` |
+| 17 mV, 300 ps pulses missed / added, of 12 | 0 / 0 | 8 / 1 | 0 / 0 | `benches/detect.sp` |
+| receiver latency, pulse peak to q (ps) | 343 | not measured | 132 | `benches/detect.sp` |
 | receiver and DAC supply current at code 64 (uA) | 1169 | 646 | 2261 | `benches/rx_op.sp` |
 | smallest saturation margin in the amplifier (mV) | 31 | 24 | 13 | `benches/rx_op.sp` |
 | speed ring, divided rising edges in 640 ns (ring MHz) | 164 (2054) | 116 (1456) | 225 (2816) | `benches/speed_ring.sp` |
@@ -68,8 +68,14 @@ lane.
 
 The receiver misses the specification's 17 mV, 300 ps pulse at ss, and its static threshold is under
 the 9-11 mV design point at every corner; both stand in `signoff/pending` with the detect row. The
-delay, DAC, pad and channel figures are those of the CI configuration's run; the rest come from the
-decks run with `benches/sim` at each corner outside sign-off.
+delay, DAC, pad and channel figures, the trained codes and the detect figures at ss are those of the CI
+run named in the README; the rest come from the decks run with `benches/sim` at each corner outside
+sign-off. The detect bench's threshold search resolves 0.4 mV at ss and tt (each polarity's threshold
+too: 18.2 / 28.2 mV at ss, 6.6 / 15.4 mV at tt); the tt figures are from a hand run before its trained
+code was rounded down as the logic rounds it, and the ff threshold is from the earlier three-step search.
+The channel's through and coupled gain against frequency at the three corners is
+`doc/plots/channel_loss.png`, drawn by `make plots` from the channel model alone (`python -m
+model.channel --plot`, with 200 fF pads and rppd terminations).
 
 ## Calibration
 
@@ -221,7 +227,7 @@ core traffic without error, or the lane fails.
 | case | result |
 |---|---|
 | corner_tt | trains in 4514 cycles, every code inside the model's quiet-line window, 0 errors in 20 480 PRBS7 bits |
-| zq_unmeetable (200 or 300 ohm, then 20 ohm) | calibrated against the meetable resistor whose code lies farther from the reset code, then `zq_err`, the pull-up code kept and the pull-down trimmed again at it |
+| zq_unmeetable (200 or 300 ohm, then 20 ohm) | calibrated against the meetable resistor whose code lies farther from the reset code (300 ohm, pull-up code 17), then `zq_err`, the pull-up code 17 kept and the pull-down trimmed again at it |
 | no_strobe | `strobe_err` after 1154 cycles, no other error |
 | strobe_slip (one strobe pulse dropped) | suspicion, burst, two-bit shift confirmed, realigned, 0 errors after |
 | drift_retrain (150 ps after training) | the maintenance retrain moves the delay code from 12 to 41, 0 errors after |
@@ -254,27 +260,28 @@ cell, its termination legs at the trained code and the receiver's input, and eve
 as module 8; the controller's pads carry their pad, termination and driver cells. The receiver's own
 runs drive the real pad and termination cells through 50 ohm, with each source shaped so that the pads
 carry the wanted pulse. Every
-figure below is the model's, from `signoff sim signoff/couple.toml model --corner C` on the committed
-netlists (the same command bench as the CI run, schematic block runs); the block runs cost 273-335 CPU s
-a corner.
+figure below is the model's, from the model bench of the CI run named in the README (schematic block
+runs).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pulse peak at module 8's pad (mV) | 52.1 | 44.2 | 60.2 |
-| worst PRBS7 pulse peak after peak distortion (mV) | 48.1 | 38.5 | 56.8 |
-| PRBS7 pulse-peak margin over the pulse threshold, `pda_margin_mv` (mV) | 40.2 | 29.0 | 51.0 |
-| ripple between pulses (mV) | 1.26 | 1.10 | 1.40 |
-| receiver pulse / quiet-line threshold, pad-referred (mV) | 9.38 / 4.79 | 12.8 / 9.59 | 6.47 / 3.57 |
-| the same with the gain bit set, cal 1 (mV) | 10.7 / 6.02 | 18.3 / 7.98 | 6.59 / 4.24 |
-| DAC step, pad-referred, cal 0 / cal 1 (mV) | 1.92 / 1.72 | 2.40 / 1.77 | 1.78 / 1.70 |
-| receivers' raw offset, 20 mismatch samples (mV rms) | 8.71 | 9.68 | 9.59 |
+| pulse peak at module 8's pad (mV) | 51.3 | 43.6 | 59.1 |
+| worst PRBS7 pulse peak after peak distortion (mV) | 47.0 | 38.3 | 55.5 |
+| PRBS7 pulse-peak margin over the pulse threshold, `pda_margin_mv` (mV) | 39.4 | 28.6 | 49.9 |
+| ripple between pulses (mV) | 1.47 | 1.24 | 1.65 |
+| receiver pulse / quiet-line threshold, pad-referred (mV) | 9.23 / 4.76 | 12.6 / 9.60 | 6.35 / 3.56 |
+| the same with the gain bit set, cal 1 (mV) | 10.5 / 6.03 | 18.1 / 7.99 | 6.47 / 4.19 |
+| DAC step, pad-referred, cal 0 / cal 1 (mV) | 1.91 / 1.72 | 2.40 / 1.78 | 1.78 / 1.68 |
+| receivers' raw offset, 20 mismatch samples (mV rms) | 8.66 | 9.68 | 9.56 |
 | ZQ comparator's offset (mV) | −0.07 | +1.50 | −0.08 |
-| input noise (mV rms) / jitter (ps rms) | 0.29 / 1.4 | 0.38 / 2.1 | 0.25 / 1.4 |
+| input noise (mV rms) / jitter (ps rms) | 0.29 / 1.6 | 0.39 / 2.2 | 0.25 / 1.6 |
 | sampler aperture (ps) | 33.8 | 44.7 | 24.6 |
 | amplifier dead time, alternating pulses / latch re-arm, same polarity (ps) | 469 / 938 | 625 / 1250 | 313 / 625 |
-| voltage margin, code at the quiet-line middle / between the pulse thresholds (mV) | +1.20 / −2.21 | +5.69 / +5.02 | −0.67 / −2.22 |
-| log10 BER estimate, quiet-line middle / between the pulse thresholds | −38.0 / −0.30 | −105.1 / −89.4 | −10.9 / −0.30 |
-| timing margin (UI) | 0.381 | 0.368 | 0.405 |
+| pad cell / module pad's whole load at 800 MHz (fF) | 227 / 529 | 244 / 487 | 212 / 546 |
+| voltage margin, code at the quiet-line middle / between the pulse thresholds (mV) | +1.10 / −2.14 | +5.69 / +5.03 | −0.82 / −2.16 |
+| log10 BER estimate, quiet-line middle | −37.6 | −104.8 | −9.9 |
+| timing margin (UI) | 0.383 | 0.370 | 0.403 |
+| block runs (CPU s) | 532 | 527 | 527 |
 
 The voltage margins subtract half a DAC step and 7 sigma of the stated noise; the BER estimate counts a
 missed strobe pulse as a burst of 16 000 bits until the logic realigns. The logic's pattern pass keeps
@@ -346,21 +353,22 @@ row's margin is the worse bit's.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| trained delay code | 47 | 27 | 20 |
-| passing window, nearest / farthest bit (codes) | 32-62 / 32-62 | 19-37 / 19-36 | 0-40 / 0-40 |
-| early / late margin, nearest bit (UI) | 0.369 / 0.363 | 0.292 / 0.351 | 0.328 / 0.322 |
-| early / late margin, farthest bit (UI) | 0.369 / 0.363 | 0.292 / 0.315 | 0.328 / 0.322 |
-| strobe-to-data margin, worse bit (UI) | 0.369 | 0.292 | 0.322 |
-| far tap behind the near tap (ps) | 2.2 | 2.7 | 2.1 |
-| probes / CPU s | 34 / 1287 | 35 / 1284 | 33 / 1796 |
+| driver / termination code, from the logic's ZQ search | 31 / 31 | 41 / 41 | 24 / 23 |
+| DAC code (window of unforced codes) | 63 (62-65) | 63 (61-66) | 63 (62-64) |
+| trained delay code, `rtl/strobe_centre.sv` on the probes | 46 | 28 | 20 |
+| passing window, nearest / farthest bit (codes) | 30-62 / 30-62 | 17-39 / 17-39 | 0-40 / 0-40 |
+| early / late margin, nearest bit (UI) | 0.390 / 0.387 | 0.402 / 0.397 | 0.326 / 0.324 |
+| early / late margin, farthest bit (UI) | 0.390 / 0.387 | 0.402 / 0.397 | 0.326 / 0.324 |
+| strobe-to-data margin, worse bit (UI) | 0.390 | 0.397 | 0.324 |
+| far tap behind the near tap (ps) | 2.4 | 2.7 | 2.0 |
+| probes / CPU s | 33 / 1894 | 34 / 1739 | 33 / 2112 |
 
-The far tap lags the near one by 2-3 ps against a delay step of 10-25 ps, so the two bits' margins differ
-only where a window's edge falls within that lag of a code boundary, as the late edge does at ss. Code 0
-already samples inside the eye at ff, because `match` carries neither `strobe_dist`'s delay nor the strobe
-receiver's share of latency, so the window is cut by code 0 there. The scan at tt is
-`doc/plots/strobe_scan_tt.png` (`make strobe CORNER=tt`). The margins are the `strobe` bench's in the CI
-run (schematic); the windows, early and late margins and costs were printed by the same command bench
-under `signoff sim` at each corner, which gave the same trained codes and margins.
+The far tap lags the near one by 2-3 ps against a delay step of 10-23 ps, so the two bits' margins differ
+by less than 0.001 UI. Code 0 already samples inside the eye at ff, because `match` carries neither
+`strobe_dist`'s delay nor the strobe receiver's share of latency, so the window is cut by code 0 there;
+at tt codes 0-20 pass too, one UI before the kept window. The scan at tt is
+`doc/plots/strobe_scan_tt.png`. Every figure in this section is the `strobe` bench's in the CI run named
+in the README (schematic and RTL).
 
 ## Crossed corners
 
@@ -423,14 +431,15 @@ window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo), and the counted win
 | driver and termination code | 31 / 31 | 41 / 41 | 24 / 23 |
 | DAC code (data / strobe receiver), gain bit | 63 / 63, low | 63 / 63, low | 63 / 63, low |
 | strobe delay code | 12 | 31 | 21 |
+| training on the model: cycles, then PRBS7 core traffic errors / bits | 4514, 0 / 20 480 | 4704, 0 / 20 480 | 4414, 0 / 20 480 |
 | PRBS7 bits compared / errors | 254 / 0 | 254 / 0 | 254 / 0 |
 | rate from the recovered strobe's period (Gb/s) | 1.600 | 1.600 | 1.600 |
-| coupled pulse peaks at module 8's pad (mV) | +52.5 / −52.5 | +44.7 / −44.7 | +60.0 / −60.2 |
+| coupled pulse peaks at module 8's pad (mV) | +52.8 / −52.9 | +44.8 / −44.9 | +60.5 / −60.8 |
 | lane energy, (E_data + E_strobe / 8) / bits (pJ/bit) | 15.37 | 13.43 | 18.14 |
-| model's pulse-peak margin against the lane's (%) | +1.54 | +1.34 | +3.00 |
-| time points a simulated ns / Newton iterations a point | 101 / 4.16 | 92 / 3.99 | 116 / 4.27 |
-| CPU s a simulated ns, lane runs | 7.26 | 6.19 | 8.56 |
-| CPU s a bit, searches, model and training included | 7.03 | 6.17 | 8.27 |
+| model's pulse-peak margin against the lane's (%) | −1.86 | −1.35 | −0.61 |
+| time points a simulated ns / Newton iterations a point | 101 / 4.18 | 92 / 3.99 | 116 / 4.27 |
+| CPU s a simulated ns, lane runs | 9.76 | 8.63 | 11.05 |
+| CPU s a bit, searches, model and training included | 9.62 | 8.73 | 10.96 |
 
 The energy at tt divides into the data transmitter with its clock buffers and near-end termination
 (6.73 pJ/bit), the data pair's board termination (5.83), the data receive path at module 8 (1.02), and
