@@ -32,8 +32,8 @@ and what covers them; `doc/failures.md` the designs that failed and why.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME on this 8-core
-machine (`signoff run signoff/couple.toml`, verdict SIGNOFF OPEN: 18 of 23 rows passed, both planted faults caught, every failure listed
-in `signoff/pending`), from the bench named. All are from schematic simulations or, where the row says
+machine (`signoff run signoff/couple.toml`, verdict SIGNOFF OPEN: 18 of 23 rows passed, both planted
+faults caught, every failure listed in `signoff/pending`), from the bench named. All are from schematic simulations or, where the row says
 so, from the model or the logic's RTL; no block is drawn yet, so nothing comes from an extracted layout.
 The lane bench runs every block of the data and strobe paths on transistors through pads, the bus
 model's netlist and eight loaded modules, at the logic's own codes: the driver and termination codes
@@ -123,7 +123,7 @@ everything that failed stands in `signoff/pending`, which CI prints.
 
 Other make targets run one part at `CORNER=tt` (or ss, ff) and keep their outputs under `build/`:
 `make zq`, `make strobe`, `make dly_sweep`, `make logic` (the logic bench, with the model's block runs at
-tt, ss and ff, its training trace and the model's margin scan) and `make figures` (the model's figures at
+tt, its training trace and the model's margin scan) and `make figures` (the model's figures at
 every corner). `make plots` draws the channel loss and copies into `doc/plots` the eyes, strobe scan,
 training trace and margin scan that the benches of the last `make test` left in their run folders under
 `build/signoff/couple/spec`; each plot's title names that run.
