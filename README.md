@@ -82,7 +82,9 @@ negative 17 mV pulses and adds one; its 300 ps threshold there is 28.2 mV (posit
 0.4 mV. CPU time of the benches in that run: the lane 2444, 2218 and 2785 CPU s at tt, ss and ff (9.6,
 8.7 and 11.0 CPU s a bit, searches, the model's block runs and the logic's training included), the strobe
 bench 1894, 1739 and 2112, the model bench 532, 527 and 527 (block runs), the logic bench 769. The whole
-of `.ci/run` took 48 minutes and 314 CPU minutes (2873 s wall, 18 856 CPU s), over the 30-minute aim. It
+of `.ci/run` took 48 minutes and 314 CPU minutes (2873 s wall, 18 856 CPU s), over the 30-minute aim; a
+second run on a clean clone of the tree as committed gave the same figures in 51 minutes and 330 CPU
+minutes, and its eyes are the plots in `doc/plots`. It
 was not run under `taskset -c 0,1`; on two cores its CPU time alone would take it past CI's 120-minute
 limit (`ci_cpu` in `signoff/pending`).
 
