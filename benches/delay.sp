@@ -34,6 +34,7 @@ let vh = vv/2
 let dr = vector(count)*0
 let df = vector(count)*0
 let dprev = 0
+let lead = 0
 let i = 0
 while i lt count
   let c = codes[i]
@@ -49,19 +50,23 @@ while i lt count
   alter vs4 dc = vv*(k%2)
   let k = floor(k/2)
   alter vs5 dc = vv*(k%2)
-* room for the jump to the next measured code
-  let tstop = 5n + dprev
+* the second rising and falling edges, a whole cycle behind the first: at code 63 the first
+* rising edge leaves 7.9 ps late at ss (0.6 at tt) and the first falling one 0.16 ps, while
+* the second ones match the third to fifth within 0.02 ps (ss, codes 47 and 63)
+* room for the search window below: the falling edge's window ends 950 ps after the last
+* code's delay, 50 ps before the run ends
+  let tstop = lead + dprev
   if i = 0
-    let tstop = 6n
+    let tstop = 4.75n
   end
   tran 5p $&tstop
   let tr = -1
   let tf = -1
-  meas tran tin when v(in)=vh rise=3
-  meas tran tinf when v(in)=vh fall=3
+  meas tran tin when v(in)=vh rise=2
+  meas tran tinf when v(in)=vh fall=2
   if i = 0
-    meas tran tr trig v(in) val=vh rise=3 targ v(out) val=vh rise=3
-    meas tran tf trig v(in) val=vh fall=3 targ v(out) val=vh fall=3
+    meas tran tr trig v(in) val=vh rise=2 targ v(out) val=vh rise=2
+    meas tran tf trig v(in) val=vh fall=2 targ v(out) val=vh fall=2
   else
 * the edge that leaves within 300 ps before and 950 ps after the last code's delay
     let t1 = tin + dprev - 300p
@@ -82,6 +87,7 @@ while i lt count
   let dr[i] = tr
   let df[i] = tf
   let dprev = (tr + tf)/2
+  let lead = tinf + 1n
   destroy all
   let i = i + 1
 end

@@ -55,7 +55,9 @@ let vs = $keep
 
 * trained code: the search of rx_trim.sp
 * forced: q leaves the state set by the opposite end within the probe; searched from the
-* bottom (forced low) and from the top (forced high)
+* bottom (forced low) and from the top (forced high). The bench finds the same two codes from
+* the middle outward: from a guess, steps of 1, 2, 4 ... until the answer changes, then
+* halving; the low edge is guessed at 62, the high one 3 codes above it.
 let side = 0
 let found = vector(2)
 let probes = 0
@@ -66,13 +68,21 @@ while side < 2
     let pre = 127
     let yes = 0
     let no = 127
+    let guess = 62
   else
     let pre = 0
     let yes = 127
     let no = 0
+    let guess = found[0] + 3
   end
+  let leap = 1
+  let leaping = (guess le yes) ne (guess le no)
+  let first = 1
   while abs(yes - no) > 1
     let code = floor((yes + no) / 2)
+    if leaping
+      let code = guess
+    end
     let bit = 0
     foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
       let b0 = vs * (floor(64 / 2^bit) - 2 * floor(64 / 2^(bit + 1)))
@@ -107,6 +117,22 @@ while side < 2
     else
       let no = code
     end
+    * leaps: away from the forced end if forced, else toward it, until the answer changes
+    if leaping
+      if first
+        let was = moved
+        let ahead = (2 * (yes gt no) - 1) * (1 - 2 * moved)
+        let first = 0
+      end
+      if moved ne was
+        let leaping = 0
+      end
+      let guess = code + ahead * leap
+      let leap = 2 * leap
+      if (guess le yes) eq (guess le no)
+        let leaping = 0
+      end
+    end
   end
   let found[side] = no
   let side = side + 1
@@ -120,10 +146,12 @@ let code = floor((code_lo + code_hi) / 2)
 
 * pulses: half-sine, 300 ps at the base, peak a at the pads, both polarities at one height; the
 * trained code from the operating point on, so no code step kicks the coupled gates, and the
-* state starts low from its initial condition; the first pulse is positive
+* state starts low from its initial condition; the first pulse is positive. The first starts
+* at 1.5 ns: released from its initial condition, the quiet latch node x1.xn rests within
+* 52 uV at 1 ns and 10 uV at 2 ns (ss); every figure matched the 3 ns start at ss
 let ui = 625p
 let width = 300p
-let start = 3n
+let start = 1.5n
 let count = 12
 let peaks = vector(count)
 let k = 0

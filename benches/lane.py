@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """The lane bench: one bit and its strobe on transistors, PRBS7 through pads and channel to module 8.
 
-The 254 compared bits run as a few whole-lane transients side by side, one thread each. Each run has
-its own reset and sends a slice of the endless PRBS7 stream that starts LEAD_BITS before its counted
-window, so every counted bit has its real history; the windows tile both periods once.
+The 254 compared bits run as one whole-lane transient, or as two side by side where the cap on
+ngspice runs allows (pieces_for, --pieces), one thread each. Each run has its own reset and sends a slice of the endless PRBS7 stream that starts
+LEAD_BITS before its counted window, so every counted bit has its real history; the windows tile
+both periods once.
 """
 
 import argparse
@@ -33,10 +34,22 @@ TX_RESET_S = 3.0e-9
 RX_RESET_S = 8.0e-9
 STROBE_WORD = [1, 0, 1, 0, 1, 0, 1, 0]
 PRBS_BITS = 2 * 127
-# two runs, not three: every run repeats about 30 ns of start, lead and latency tail, so two
-# cost 12 % less CPU than three, and the three corners' six runs still fit CI's eight cores
-PIECES = 2
+
+
+def pieces_for(jobs):
+    """Whole-lane runs: every run repeats about 26 ns of start, lead and latency tail, so one costs
+    12 % less CPU than two (185 simulated ns for 254 bits against 211), and two side by side take
+    45 % less wall time. Two where the cap lets four or more ngspice runs go at once (a lane beside
+    the other corners' benches), else one."""
+    return 2 if jobs == 0 or jobs >= 4 else 1
+
+
+PIECES = pieces_for(JOBS)
 CLOCK_TO_OUTPUT_S = 150e-12
+# the serialiser run measures over two words from 6 ns, past reset and clk200's first edge
+STAND_IN_FROM_S = 6e-9
+STAND_IN_WORDS = 2
+CLOCK_SKEW_WITHIN_S = 0.5e-12
 
 
 def lead_bits():
@@ -53,6 +66,8 @@ LEAD_BITS = lead_bits()
 # (serialiser, bus, receiver, deserialiser), with room for the slow corner
 LATENCY_S = 16.5e-9
 SUPPLIES = ["vtxd", "vtxs", "vbd", "vbs", "vrxd", "vrxs", "vmd", "vms"]
+DATA_SUPPLIES = ("vtxd", "vbd", "vrxd", "vmd")
+STROBE_SUPPLIES = ("vtxs", "vbs", "vrxs", "vms")
 PROGRESS_S = 30
 LIMITS = ROOT / "signoff" / "couple.limits.toml"
 LANE_ROWS = ("prbs_tt", "prbs", "prbs_bits", "rate", "energy", "energy_stretch", "model_pda")
@@ -258,6 +273,103 @@ def logic_codes(setting, compare=False):
     return codes, first.result(), figures_model
 
 
+# the strobe transmitter's serialiser
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def subcircuit(netlist_text, cell):
+    """A cell's ports and its element lines, continuations joined, comments left out."""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b(.*?)^\.ends\b", netlist_text)
+    if not found:
+        raise SimulationFailed(f"the cells' netlist has no subcircuit {cell}")
+    lines = []
+    for line in found[1].split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return [port for port in lines[0].split() if "=" not in port], lines[1:]
+
+
+def serializer_stand_in(netlist_text, word, name="ser84_strobe"):
+    """ser84 under a word that repeats every four bits: q0-q3 then carry its first four bits for
+    ever, so they are tied to their rails. Of ser84's own devices only those whose gate takes ck0 or
+    ck2 stay, with the wire capacitors on the nets they drive: the load that clkbuf sees. Returns
+    the subcircuit's text and the elements kept."""
+    if len(word) != WORD_BITS or list(word[:4]) != list(word[4:]):
+        raise SimulationFailed(f"the word {word} does not repeat every four bits, so ser84's outputs are not constant")
+    ports, lines = subcircuit(netlist_text, "ser84")
+    outputs = [f"q{bit}" for bit in range(4)]
+    missing = [port for port in outputs + ["ck0", "ck2", "vdd", "vss"] if port not in ports]
+    if missing:
+        raise SimulationFailed(f"ser84 has no port {', '.join(missing)}")
+    kept, driven = [], set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0] in "xX" and words[-1].lower() in MOS and len(words) == 6 and words[2] in ("ck0", "ck2"):
+            kept.append(line)
+            driven.update({words[1], words[3]} - {"vdd", "vss"})
+    if not kept:
+        raise SimulationFailed("ser84: no device takes ck0 or ck2 at its gate")
+    kept += [line for line in lines if line[0] in "cC" and {line.split()[1], line.split()[2]} <= driven | {"vdd", "vss"}]
+    ties = [f"vtie{port} {port} {'vdd' if level else 'vss'} 0" for port, level in zip(outputs, word)]
+    text = "\n".join([f".subckt {name} {' '.join(outputs)} ck0 ck2 vdd vss", *kept, *ties, f".ends {name}"])
+    return text, [line.split()[0] for line in kept]
+
+
+def serializer_check(setting):
+    """The strobe transmitter's clock buffer with ser84 whole and with ser84_strobe, side by side
+    from the lane's own phase and reset sources and the strobe word, each on supplies of its own:
+    ck0's edges must agree, and the serialiser's left-out power is the difference of the two
+    serialisers' supplies over two words of clk200."""
+    text, kept = serializer_stand_in(setting.netlist.read_text(), STROBE_WORD)
+    word = " ".join("vcode" if level else "0" for level in STROBE_WORD)
+    start, stop, half = STAND_IN_FROM_S, STAND_IN_FROM_S + STAND_IN_WORDS * WORD_S, setting.vdd / 2
+    lines = [f".include {stdcells()}", text, ".options klu", "vbench vbench 0 {vdd}", "vcode vcode 0 {vdd}",
+             *phase_sources(), *reset_sources(),
+             "xclkw ck0w ck1w ck2w ck3w ph0 ph1 ph2 ph3 supclkw 0 clkbuf", "vsupclkw supclkw 0 {vdd}",
+             f"xserw q0w q1w q2w q3w clk200w {word} ck0w ck2w rstn supserw 0 ser84", "vsupserw supserw 0 {vdd}",
+             "xclks ck0s ck1s ck2s ck3s ph0 ph1 ph2 ph3 supclks 0 clkbuf", "vsupclks supclks 0 {vdd}",
+             "xsers q0s q1s q2s q3s ck0s ck2s supsers 0 ser84_strobe", "vsupsers supsers 0 {vdd}",
+             ".control", "set num_threads=1", f"tran 10p {stop:.4e} 0 10p"]
+    lines += [f"meas tran charge_{part} integ i(vsup{part}) from={start:.4e} to={stop:.4e}"
+              for part in ("clkw", "clks", "serw", "sers")]
+    for form in "ws":
+        lines += [f"meas tran rise_{form} when v(ck0{form})={half} rise=4",
+                  f"meas tran fall_{form} when v(ck0{form})={half} fall=4"]
+    power = f"{setting.vdd} / {stop - start:.4e}"
+    lines += ["let skew = max(abs(rise_s - rise_w), abs(fall_s - fall_w))", "echo \"clock_skew_s = $&skew\"",
+              f"let left = (charge_sers - charge_serw) * {power}", "echo \"left_out_w = $&left\"",
+              f"let load = (charge_clks - charge_clkw) * {power}", "echo \"clock_load_w = $&load\"",
+              f"let whole = -charge_serw * {power}", "echo \"whole_w = $&whole\"", ".endc"]
+    found = figures(run_ngspice(setting, "serializer", "\n".join(lines)))
+    skew, left, load, whole = need(found, ["clock_skew_s", "left_out_w", "clock_load_w", "whole_w"],
+                                   "the serialiser run")
+    if skew > CLOCK_SKEW_WITHIN_S:
+        raise SimulationFailed(f"ser84_strobe moves ck0's edges by {skew * 1e12:.3g} ps from those of the whole ser84")
+    if not 0 <= left <= whole:
+        raise SimulationFailed(f"the serialiser run left out {left * 1e6:.3g} uW of the whole ser84's {whole * 1e6:.3g} uW")
+    return {"kept": kept, "clock_skew_s": skew, "left_out_w": left, "clock_load_w": load, "whole_w": whole}
+
+
+def with_left_out(piece, left_out_w):
+    """A piece with power that its deck leaves out, by supply, added back over its counted span."""
+    span_s = (piece["window"][1] - piece["window"][0]) * UI_S
+    energy = {name: piece["energy"][name] + left_out_w.get(name, 0.0) * span_s for name in SUPPLIES}
+    old = piece["piece"]
+    return dict(piece, energy=energy, piece=measure.Piece(old.errors, old.bits, old.rate_gbps,
+                                                          sum(energy[part] for part in DATA_SUPPLIES),
+                                                          sum(energy[part] for part in STROBE_SUPPLIES)))
+
+
+def left_out_pj_per_bit(left_out_w, strobe_share=1 / 8):
+    """What power left out of the deck adds to the lane's energy a bit."""
+    data = sum(left_out_w.get(name, 0.0) for name in DATA_SUPPLIES)
+    strobe = sum(left_out_w.get(name, 0.0) for name in STROBE_SUPPLIES)
+    return (data + strobe * strobe_share) * UI_S * 1e12
+
+
 # the deck
 
 def bits_of(value, width):
@@ -282,10 +394,19 @@ def word_sources(words, clk200_edges_s, vdd):
 
 
 def phase_sources():
-    lines = ["* four 400 MHz phases through kit buffers"]
+    """Four 400 MHz phases through kit buffers, phase k rising at PHASE_START_S + k UI and every 4 UI
+    before and after: they run from t = 0. Started all low, both transmitters' multiplexers hold dp
+    and dn low together in the operating point, and their first edges out of that state ended a
+    lane run at 1.85 ns (timestep too small at the data pad's ESD diode, tt, hand run)."""
+    lines = ["* four 400 MHz phases through kit buffers, running from t = 0"]
+    period = 4 * UI_S
     for phase in range(4):
-        start = PHASE_START_S + phase * UI_S
-        lines += [f"vph{phase} pp{phase} 0 pulse(0 {{vdd}} {start:.4e} 50p 50p {2 * UI_S - 50e-12:.4e} {4 * UI_S:.4e})",
+        rise = (PHASE_START_S + phase * UI_S) % period
+        if rise <= period / 2:
+            wave = f"0 {{vdd}} {rise:.4e}"
+        else:
+            wave = f"{{vdd}} 0 {rise - period / 2:.4e}"
+        lines += [f"vph{phase} pp{phase} 0 pulse({wave} 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
                   f"xphb{phase} ph{phase} pp{phase} vbench 0 sg13g2_buf_4"]
     return lines
 
@@ -318,6 +439,7 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
         f".include {ROOT}/benches/lane_top.sp",
         f".include {stdcells()}",
         multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
+        serializer_stand_in(setting.netlist.read_text(), STROBE_WORD)[0],
         f".param module_units={codes['module_units']} module_extra={codes['module_extra_ff']:.4g}f",
         *rest_state(setting.netlist.read_text(), [("xrxd.xfe", "qd", "qdb"), ("xrxs.xfe", "qs", "qsb")]),
         "* klu: the same solution as the default solver in 57 % of its time on this matrix. The looser",
@@ -338,14 +460,12 @@ def lane_body(setting, codes, tx_words, stop_s, saves):
     ]
     lines += tx_words
     lines += [f"xword{bit} d{bit} wd{bit} vbench 0 sg13g2_inv_1" for bit in range(WORD_BITS)]
-    lines += ["xstrobehi strobehi vbench 0 sg13g2_tiehi", "xstrobelo strobelo vbench 0 sg13g2_tielo"]
-    strobe_bits = " ".join("strobehi" if level else "strobelo" for level in STROBE_WORD)
     lines += [
-        "* transmitters",
+        "* transmitters; the strobe transmitter sends 10101010 through ser84_strobe, ser84 under that",
+        "* word (lane.py, serializer_stand_in), whose left-out power the run serializer measures",
         "xtxd padp padn clk200 d0 d1 d2 d3 d4 d5 d6 d7 ph0 ph1 ph2 ph3 rstn "
         f"{pd_nodes} {pu_nodes} vtxd 0 txbit",
-        f"xtxs spadp spadn sclk200 {strobe_bits} ph0 ph1 ph2 ph3 rstn "
-        f"{pd_nodes} {pu_nodes} vtxs 0 txbit",
+        f"xtxs spadp spadn ph0 ph1 ph2 ph3 {pd_nodes} {pu_nodes} vtxs 0 txstrobe",
         "* the bus, data and strobe pairs",
         "xbusd padp padn " + " ".join(f"m{k}p m{k}n" for k in range(1, 9)) + " vbd 0 bus",
         "xbuss spadp spadn " + " ".join(f"sm{k}p sm{k}n" for k in range(1, 9)) + " vbs 0 bus",
@@ -428,8 +548,8 @@ def run_piece(setting, codes, first_s, window):
     energy = {name: measure.energy_j(time, -data[key[f"i({name})"]], setting.vdd, *span) for name in SUPPLIES}
     pad = data[key["v(m8p)"]] - data[key["v(m8n)"]]
     return {"window": window, "piece": measure.Piece(errors, stop - start, rate,
-                                                     sum(energy[part] for part in ("vtxd", "vbd", "vrxd", "vmd")),
-                                                     sum(energy[part] for part in ("vtxs", "vbs", "vrxs", "vms"))),
+                                                     sum(energy[part] for part in DATA_SUPPLIES),
+                                                     sum(energy[part] for part in STROBE_SUPPLIES)),
             "energy": energy, "shift": found.shift, "inverted": found.inverted,
             "time": time, "pad": pad, "counted_from_s": span[0], "simulated_ns": stop_s * 1e9, "name": name,
             "counted_ns": (stop - start) * UI_S * 1e9, "sent": sent, **counts}
@@ -584,7 +704,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--plot", help="write the eye at module 8's pad to this PNG")
-    parser.add_argument("--pieces", type=int, default=PIECES, help="whole-lane runs, side by side as the cap allows")
+    parser.add_argument("--pieces", type=int, default=PIECES,
+                        help=f"whole-lane runs, side by side as the cap allows (default {PIECES} from the cap)")
     parser.add_argument("--bits", type=int, default=PRBS_BITS, help="PRBS7 bits compared (a short look; the rows need 254)")
     parser.add_argument("--compare", action="store_true", default=bool(os.environ.get("LANE_COMPARE")),
                         help="also run the bench's own DAC and delay searches on the transistors and print their codes")
@@ -623,9 +744,22 @@ def main():
         print(f"codes found in {searched - started:.0f} s ({search_cpu:.0f} CPU s); {len(windows)} whole-lane runs, "
               f"{at_once} at once ({JOBS_FROM})", file=sys.stderr, flush=True)
         reporter.stage, reporter.pieces = "whole-lane runs", [piece_name(window) for window in windows]
-        pieces = run_pieces(setting, codes, first_s, windows, at_once, started)
+        # the serialiser's check runs beside the lane runs, under the same cap
+        with concurrent.futures.ThreadPoolExecutor(1) as side:
+            check = side.submit(serializer_check, setting)
+            pieces = run_pieces(setting, codes, first_s, windows, at_once, started)
+            serializer = check.result()
         reporter.stage, reporter.pieces = "figures", []
+        left_out_w = {"vtxs": serializer["left_out_w"]}
+        pieces = [with_left_out(piece, left_out_w) for piece in pieces]
         totals = measure.lane_totals([piece["piece"] for piece in pieces])
+        tied = "".join(str(level) for level in STROBE_WORD[:4])
+        print(f"the strobe transmitter's serialiser: ser84_strobe ties q0-q3 to {tied} and keeps "
+              f"{', '.join(serializer['kept'])} of ser84 (its local clock inverters and their wire); in the run "
+              f"serializer its ck0 edges are {serializer['clock_skew_s'] * 1e12:.2g} ps from those of the whole ser84 "
+              f"and the clock buffer's power {serializer['clock_load_w'] * 1e6:.2g} uW apart; the "
+              f"{serializer['left_out_w'] * 1e6:.3g} uW that it leaves out of the whole ser84's "
+              f"{serializer['whole_w'] * 1e6:.3g} uW is added back to vtxs over the counted bits")
 
         for piece in pieces:
             start, stop = piece["window"]
@@ -658,7 +792,9 @@ def main():
                   f"errors = {totals['errors']}",
                   f"bits = {totals['bits']}",
                   f"rate_gbps = {totals['rate_gbps']:.5g}",
-                  f"energy_pj_per_bit = {totals['energy_pj_per_bit']:.4g}"]
+                  f"energy_pj_per_bit = {totals['energy_pj_per_bit']:.4g}",
+                  f"energy_left_out_pj_per_bit = {left_out_pj_per_bit(left_out_w):.4g}",
+                  f"strobe_clock_skew_ps = {serializer['clock_skew_s'] * 1e12:.3g}"]
         for name in SUPPLIES:
             share = sum(piece["energy"][name] for piece in pieces) / totals["bits"] * 1e12
             lines.append(f"energy_{name}_pj_per_bit = {share:.4g}")

@@ -13,6 +13,21 @@ xpadp padp vdd vss pad
 xpadn padn vdd vss pad
 .ends
 
+* the strobe transmitter: txbit sending 10101010 for ever. ser84's outputs are then constant, so
+* ser84_strobe (lane.py, serializer_stand_in) ties them to their rails and keeps only ser84's
+* local clock inverters and their wire, the load that clkbuf sees
+.subckt txstrobe padp padn ph0 ph1 ph2 ph3 pd0 pd1 pd2 pd3 pd4 pd5 pu0 pu1 pu2 pu3 pu4 pu5 vdd vss
+xclk ck0 ck1 ck2 ck3 ph0 ph1 ph2 ph3 vdd vss clkbuf
+xser q0 q1 q2 q3 ck0 ck2 vdd vss ser84_strobe
+xmux dp dn q0 q1 q2 q3 ck0 ck1 ck2 ck3 vdd vss mux41
+xpre gp gn dp dn vdd vss predrv
+xdrv padp padn gp gn pd0 pd1 pd2 pd3 pd4 pd5 vdd vss drv
+xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
+xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
+xpadp padp vdd vss pad
+xpadn padn vdd vss pad
+.ends
+
 .subckt rxfront q qb padp padn cal c0 c1 c2 c3 c4 c5 c6 pu0 pu1 pu2 pu3 pu4 pu5 vdd vss
 xpadp padp vdd vss pad
 xpadn padn vdd vss pad

@@ -29,7 +29,7 @@ def main():
     args = parser.parse_args()
     started = clock.time()
     setting = link.hand_setting(args.corner)
-    figures, _ = link.run(setting, zq_search=zq.search)
+    figures, _ = link.run(setting, zq_search=zq.search, cal1=True)
     print(f"model at {setting.corner}: every figure below is the link model's, from this corner's block runs")
     for key, meaning in link.PRINTED:
         print(f"# {key}: {meaning}")

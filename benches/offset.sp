@@ -52,13 +52,19 @@ cqb qb 0 5f
 
 .control
 set num_threads=1
+* with the .ic nodes held the plain newton start never converged (tt, 20 samples): straight to
+* gmin stepping, which moved two samples' figures by at most 3e-5 mV; set here, where
+* model/link.py's copy of the circuit does not take it
+option noopiter
 let vs = @vdd[dc]
 let probes = 0
 let bad = 0
 
 * trim, the logic's search on a quiet line with no strobe: from each end of the range, the
 * first code whose held state is no longer forced. Each probe starts at code 64, holds the
-* opposite end for 0.8 ns to set the state, then the probed code for 2.2 ns.
+* opposite end for 0.8 ns to set the state, then the probed code for 2.2 ns. The bench finds
+* the same two codes from the middle outward: from a guess, steps of 1, 2, 4 ... until the
+* answer changes, then halving; the low edge is guessed at 62, the high one 3 codes above it.
 let side = 0
 let found = vector(2)
 while side < 2
@@ -66,13 +72,21 @@ while side < 2
     let pre = 127
     let yes = 0
     let no = 127
+    let guess = 62
   else
     let pre = 0
     let yes = 127
     let no = 0
+    let guess = found[0] + 3
   end
+  let leap = 1
+  let leaping = (guess le yes) ne (guess le no)
+  let first = 1
   while abs(yes - no) > 1
     let code = floor((yes + no) / 2)
+    if leaping
+      let code = guess
+    end
     let bit = 0
     foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
       let b0 = vs * (floor(64 / 2^bit) - 2 * floor(64 / 2^(bit + 1)))
@@ -105,6 +119,22 @@ while side < 2
     else
       let no = code
     end
+    * leaps: away from the forced end if forced, else toward it, until the answer changes
+    if leaping
+      if first
+        let was = moved
+        let ahead = (2 * (yes gt no) - 1) * (1 - 2 * moved)
+        let first = 0
+      end
+      if moved ne was
+        let leaping = 0
+      end
+      let guess = code + ahead * leap
+      let leap = 2 * leap
+      if (guess le yes) eq (guess le no)
+        let leaping = 0
+      end
+    end
   end
   let found[side] = no
   let side = side + 1
@@ -131,6 +161,7 @@ let codes = vector(2)
 let codes[0] = trained
 let codes[1] = other
 let edge = vector(4)
+let lo_hi = vector(4)
 let ratio = 0
 let job = 0
 while job < 4
@@ -142,13 +173,50 @@ while job < 4
     alter @{$src}[pwl] = [ 0 $&lev 1n $&lev ]
     let bit = bit + 1
   end
-  * x at each far-end source; the pins see about x differentially
+  * x at each far-end source, a whole number of 0.125 mV steps from 0 to 32 mV; the pins see
+  * about x differentially. The bisection of that range lands on the same two neighbours when
+  * probed from a guess outward: leaps of 0.5, 1, 2 mV ... until the answer changes, then
+  * halving. The guesses: 3 and 2 mV at the trained code; at the other, the same edge moved
+  * by one dac step of 1.75 mV (tt) in leaps from 0.25 mV.
   let lo = 0
-  let hi = 32m
+  let hi = 256
+  let guess = 24 - 8 * job
+  let leap = 4
+  if job ge 2
+    let guess = floor(lo_hi[job - 2] + 1 - (other - trained) * (5 - 2 * job) * 14)
+    let leap = 2
+  end
+  let leaping = 1
+  let first = 1
+  if (guess le lo) or (guess ge hi)
+    let leaping = 0
+  end
   let flipped = 0
-  let trial = 0
-  while trial < 8
-    let x = (lo + hi) / 2
+  let ratio_lo = 0
+  let ratio_hi = 0
+  let x_lo = 0
+  let x_hi = 32m
+  while hi - lo > 1
+    let k = floor((lo + hi) / 2)
+    if leaping
+      let k = guess
+    end
+    * x as the bisection computes it, halving down the path to k
+    let na = 0
+    let nb = 256
+    let xa = 0
+    let xb = 32m
+    let x = (xa + xb) / 2
+    while floor((na + nb) / 2) ne k
+      if k lt floor((na + nb) / 2)
+        let nb = floor((na + nb) / 2)
+        let xb = x
+      else
+        let na = floor((na + nb) / 2)
+        let xa = x
+      end
+      let x = (xa + xb) / 2
+    end
     let pre = sign * 40m
     let hp = vs - pre
     let hm = vs + pre
@@ -183,17 +251,44 @@ while job < 4
     let bad = bad + 1 - ready
     let probes = probes + 1
     if moved
-      let hi = x
+      let hi = k
+      let x_hi = x
+      let ratio_hi = ratio
       let flipped = 1
     else
-      let lo = x
+      let lo = k
+      let x_lo = x
+      let ratio_lo = ratio
     end
-    let trial = trial + 1
+    * leaps: down if it moved, else up, until the answer changes
+    if leaping
+      if first
+        let was = moved
+        let ahead = 1 - 2 * moved
+        let first = 0
+      end
+      if moved ne was
+        let leaping = 0
+      end
+      let guess = k + ahead * leap
+      let leap = 2 * leap
+      if (guess le lo) or (guess ge hi)
+        let leaping = 0
+      end
+    end
   end
   if flipped = 0
     echo "error: code $&c: no step up to 32 mV at the source moved the state"
     let bad = bad + 1
   end
+  * the pins' ratio as the bisection last saw it: at the odd one of the two neighbours
+  let ratio = ratio_hi
+  if lo - 2 * floor(lo / 2) = 1
+    let ratio = ratio_lo
+  end
+  let lo_hi[job] = lo
+  let lo = x_lo
+  let hi = x_hi
   let edge[job] = ratio * (lo + hi)
   let job = job + 1
 end

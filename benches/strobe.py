@@ -15,15 +15,21 @@ binary search from each end of the DAC, each probe after the opposite end's code
 190 ns and reads the state at the end; its quiet line is a 50 ohm source and resistor termination. The
 gain bit is held at 0.
 
-Each probe of a delay code is one transient of both receivers, the match, the delay line, strobe_dist
-and the samplers of the nearest and the farthest of the eight bits, at strobe_dist's two ends
-(benches/strobe_rx.sp). A probe passes when both bits take every counted bit right, as the logic passes
-a code only when all eight do. The trained code comes from the logic's own search: rtl/strobe_centre.sv
-runs in Icarus (tb/strobe_centre_tb.sv) on the probes' results, again from reset each time it asks for a
-code not probed yet; the coarse scan's codes are probed ahead, side by side. Each bit's margin is the
-distance from its strobe delay at that code to that of its own nearer last passing code whose neighbour
-fails; a side cut off by an end of the code range counts only when neither side has a failing
-neighbour. The row's margin is the worse bit's.
+Each probe of a delay code is a transient of both receivers, the match, the delay line, strobe_dist and
+the samplers of the nearest and the farthest of the eight bits, at strobe_dist's two ends
+(benches/strobe_rx.sp). Several codes share one transient: the first code's delay line and samplers hang
+on the strobe receiver and the match themselves, each other code's on ideal copies of their outputs,
+which carry one path's load. At tt (hand run) each of the 33 codes that one-code probes took passed or
+failed alike in shared transients of 16 and 2 codes; in those of 16 every code's strobe phase came
+3.7-7.5 ps earlier, the first code's as much as the copies', as their many edges take the time step
+finer. A code passes when both bits take every counted bit right, as the logic passes a code only when
+all eight do. The trained code comes from the logic's own search: rtl/strobe_centre.sv runs in Icarus
+(tb/strobe_centre_tb.sv) on the probes' results, again from reset each time it asks for a code not
+probed yet; the coarse scan's codes are probed ahead, in one transient a job, and then the codes beside
+the scan's edges, which the logic's binary search and the bits' own windows ask for next, in one more.
+Each bit's margin is the distance from its strobe delay at that code to that of its own nearer last
+passing code whose neighbour fails; a side cut off by an end of the code range counts only when neither
+side has a failing neighbour. The row's margin is the worse bit's.
 """
 
 import argparse
@@ -64,7 +70,9 @@ COUNTED_BITS = 22
 LEAD_BITS = 8
 EXTRA_BITS = 2
 TAIL_S = 3.5e-9
-PROBE_VECTORS = ["qd", "qs", "dm", "ck", "qr", "qf", "ckf", "qrf", "qff"]
+SHARED_VECTORS = ["qd", "qs", "dm"]
+# a strobe path's vectors in the order of its subcircuit's ports
+PATH_VECTORS = ["ck", "qr", "qf", "ckf", "qrf", "qff"]
 # each bit's strobe tap and the flops of its rising and falling edges
 BITS = {"near": ("ck", "qr", "qf"), "far": ("ckf", "qrf", "qff")}
 NAMES = {"near": "nearest", "far": "farthest"}
@@ -201,6 +209,35 @@ def channel_run(setting, ron_code, rtt_code):
 
 # one probe
 
+def probe_vectors(count):
+    """The vectors a probe of count codes writes: the receivers' and the match's, then each code's taps
+    and flops, numbered from 0."""
+    return SHARED_VECTORS + [f"{name}{path}" for path in range(count) for name in PATH_VECTORS]
+
+
+def strobe_paths(codes):
+    """The include of strobe_rx.sp for a probe of these codes: the first code's strobe path on qs and
+    dm, each other's on ideal copies of them, and the vectors written."""
+    codes = [int(code) for code in codes]
+    if not codes or len(set(codes)) != len(codes) or not all(0 <= code < CODES for code in codes):
+        raise ValueError(f"a probe needs distinct delay codes from 0 to {CODES - 1}, not {codes}")
+    lines = [f"* delay codes {' '.join(map(str, codes))}"]
+    if len(codes) > 1:
+        lines += ["eqs qsc 0 qs 0 1", "edm dmc 0 dm 0 1"]
+    for path, code in enumerate(codes):
+        inputs = "qs dm" if path == 0 else "qsc dmc"
+        lines.append(f"xpath{path} {' '.join(f'{name}{path}' for name in PATH_VECTORS)} {inputs} vdd strobe_path "
+                     f"delay_code={code}")
+    vectors = " ".join(f"v({name})" for name in probe_vectors(len(codes)))
+    lines += [f".save {vectors}", ".control", f"wrdata probe.txt {vectors}", ".endc", ""]
+    return "\n".join(lines)
+
+
+def path_record(data, path):
+    """One code's taps and flops from a probe's record, under the names of BITS."""
+    return {"time": data["time"], **{name: data[f"{name}{path}"] for name in PATH_VECTORS}}
+
+
 def sampled_bits(time_s, clock_v, rising_q, falling_q, vdd, from_s, to_s):
     """Bits taken by a sampler: at each strobe edge from from_s to to_s, the flop of that edge's
     polarity, read one UI later. Returns (edge times, bits)."""
@@ -243,8 +280,25 @@ def judge_probe(data, vdd):
     return result
 
 
+def codes_beside_edges(results, codes=CODES):
+    """The codes that the logic's binary search and each bit's walk out of the window ask for next,
+    from scanned codes' results: the code between two neighbouring scanned codes of which one passes
+    and the other fails, and the code beyond the failing one when a bit passes there alone."""
+    scanned = sorted(results)
+    wanted = set()
+    for low, high in zip(scanned, scanned[1:]):
+        low_passes, high_passes = results[low]["errors"] == 0, results[high]["errors"] == 0
+        if high - low != 2 or low_passes == high_passes:
+            continue
+        wanted.add(low + 1)
+        failing, beyond = (low, low - 1) if high_passes else (high, high + 1)
+        if 0 <= beyond < codes and any(results[failing][bit]["errors"] == 0 for bit in BITS):
+            wanted.add(beyond)
+    return sorted(wanted - set(results))
+
+
 class Prober:
-    """Probes delay codes on transistors, each code once."""
+    """Probes delay codes on transistors, each code once, several in one transient."""
 
     def __init__(self, setting, codes, channel, jobs=2):
         self.setting, self.codes, self.channel, self.jobs = setting, codes, channel, jobs
@@ -262,20 +316,30 @@ class Prober:
 
     def __call__(self, code):
         if code not in self.results:
-            params = {"delay_code": code, "data_dac": self.codes["dac"], "strobe_dac": self.codes["dac"],
-                      "rtt_code": self.codes["rtt"]}
-            body = self.quiet + "\n" + deck_body(ROOT / "benches" / "strobe_rx.sp", params)
-            name = f"probe{code:02d}"
-            run_ngspice(self.setting, name, body, {"strobe_sources.sp": self.sources})
-            data = measure.read_wrdata(self.setting.folder / name / "probe.txt", PROBE_VECTORS)
-            self.results[code] = judge_probe(data, self.setting.vdd)
+            self.run([code])
         return self.results[code]
 
+    def run(self, codes):
+        """One transient of these codes; each code's errors and sampling instants."""
+        codes = [int(code) for code in codes]
+        params = {"data_dac": self.codes["dac"], "strobe_dac": self.codes["dac"], "rtt_code": self.codes["rtt"]}
+        body = self.quiet + "\n" + deck_body(ROOT / "benches" / "strobe_rx.sp", params)
+        name = f"probe{codes[0]:02d}" + (f"x{len(codes)}" if len(codes) > 1 else "")
+        run_ngspice(self.setting, name, body, {"strobe_sources.sp": self.sources, "strobe_paths.sp": strobe_paths(codes)})
+        data = measure.read_wrdata(self.setting.folder / name / "probe.txt", probe_vectors(len(codes)))
+        self.results.update({code: judge_probe(path_record(data, path), self.setting.vdd)
+                             for path, code in enumerate(codes)})
+
     def ahead(self, codes):
-        """Run the codes not probed yet, jobs at a time."""
-        missing = [code for code in codes if code not in self.results]
-        with concurrent.futures.ThreadPoolExecutor(max(1, self.jobs)) as pool:
-            list(pool.map(self, missing))
+        """Run the codes not probed yet, one transient a job side by side, then the codes beside their
+        edges in one more."""
+        missing = [int(code) for code in codes if code not in self.results]
+        groups = [list(group) for group in np.array_split(missing, max(1, self.jobs)) if len(group)]
+        with concurrent.futures.ThreadPoolExecutor(max(1, len(groups))) as pool:
+            list(pool.map(self.run, groups))
+        beside = codes_beside_edges({code: self(code) for code in codes})
+        if beside:
+            self.run(beside)
 
     def passes(self, code):
         return self(code)["errors"] == 0
@@ -478,7 +542,7 @@ def plot_scan(path, prober, found, corner, run):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner of a hand run; under signoff its own")
-    parser.add_argument("--code", type=int, help="run one probe at this code and stop")
+    parser.add_argument("--code", type=int, nargs="+", help="run one probe of these codes and stop")
     parser.add_argument("--plot", help="write the probed codes' errors to this PNG")
     parser.add_argument("--jobs", type=int, default=2, help="simulations side by side")
     args = parser.parse_args()
@@ -508,8 +572,10 @@ def main():
     print(f"pulse_rise_mv = {channel['rise_mv']:.4g}")
     print(f"pulse_fall_mv = {channel['fall_mv']:.4g}")
     if args.code is not None:
-        print(prober(args.code))
-        print(f"probe_cpu_s = {setting.cpu_s[f'probe{args.code:02d}']:.4g}")
+        prober.run(args.code)
+        for code in args.code:
+            print(f"code {code}: {prober(code)}")
+        print(f"probe_cpu_s = {sum(seconds for name, seconds in setting.cpu_s.items() if name.startswith('probe')):.4g}")
         print(f"cpu_s = {sum(setting.cpu_s.values()):.4g}")
         return
 
@@ -553,6 +619,9 @@ def main():
     print(f"delay_step_ps = {span_s / max(1, found['hi_pass'] - found['lo_pass']) * 1e12:.4g}")
     print(f"dac_code = {codes['dac']}")
     print(f"probes = {len(prober.results)}")
+    print("probe runs, CPU s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in setting.cpu_s.items()
+                                            if name.startswith("probe")))
+    print(f"probe_cpu_s = {sum(s for name, s in setting.cpu_s.items() if name.startswith('probe')):.4g}")
     print(f"cpu_s = {sum(setting.cpu_s.values()):.4g}")
     print(f"wall_s = {clock.time() - started:.4g}")
     # under signoff the scan stays in the bench's run folder, where make plots finds it

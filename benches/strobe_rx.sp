@@ -1,4 +1,4 @@
-strobe bench: data and strobe receivers at module 8 through to the nearest and farthest bits' samplers, at one delay code
+strobe bench: data and strobe receivers at module 8 through to the nearest and farthest bits' samplers, at several delay codes side by side
 .include $ROOT/spice/rx_fe.sp
 .include $ROOT/spice/rx_dac.sp
 .include $ROOT/spice/pad.sp
@@ -11,17 +11,11 @@ strobe bench: data and strobe receivers at module 8 through to the nearest and f
 * the pins' far-end sources (srcdp srcdn srcsp srcsn, one filesource) and the run's length stop_s (a
 * .csparam), written by benches/strobe.py
 .include strobe_sources.sp
-.param delay_code=16 data_dac=64 strobe_dac=64 rtt_code=32
+.param data_dac=64 strobe_dac=64 rtt_code=32
 
 vdd vdd 0 {vdd}
 
 * codes, static levels from the logic; the termination's are active low
-vs0 s0 0 {vdd*(delay_code-2*floor(delay_code/2))}
-vs1 s1 0 {vdd*(floor(delay_code/2)-2*floor(delay_code/4))}
-vs2 s2 0 {vdd*(floor(delay_code/4)-2*floor(delay_code/8))}
-vs3 s3 0 {vdd*(floor(delay_code/8)-2*floor(delay_code/16))}
-vs4 s4 0 {vdd*(floor(delay_code/16)-2*floor(delay_code/32))}
-vs5 s5 0 {vdd*floor(delay_code/32)}
 vdc0 dc0 0 {vdd*(data_dac-2*floor(data_dac/2))}
 vdc1 dc1 0 {vdd*(floor(data_dac/2)-2*floor(data_dac/4))}
 vdc2 dc2 0 {vdd*(floor(data_dac/4)-2*floor(data_dac/8))}
@@ -64,20 +58,28 @@ xdacd ofpd ofnd dc0 dc1 dc2 dc3 dc4 dc5 dc6 vdd 0 rx_dac
 xfes qs qsb sp sn cal ofps ofns vdd 0 rx_fe
 xdacs ofps ofns sc0 sc1 sc2 sc3 sc4 sc5 sc6 vdd 0 rx_dac
 
-* data path, strobe path at the code. Every bit's receiver, DAC and match are the same circuit on the
-* same pins' waves at the same code, so one data path stands for each bit's and feeds both samplers.
-* Its match drives one sampler more than in the circuit, which errs on the safe side: at ss a match
-* per bit passed code 18, which this deck fails, for 16 % more CPU a probe (hand run)
+* data path. Every bit's receiver, DAC and match are the same circuit on the same pins' waves, so
+* one data path stands for each bit's and feeds both samplers. Its match drives one sampler more than
+* in the circuit, which errs on the safe side: at ss a match per bit passed code 18, which this deck
+* fails, for 16 % more CPU a probe (hand run)
 xmatch dm qd vdd 0 match
-xdly sd qs s0 s1 s2 s3 s4 s5 vdd 0 dly_line
-xdist ck ckf sd vdd 0 strobe_dist
 
-* the nearest bit's sampler at ck, the farthest's at ckf, and the six between as one stand-in at ckf,
-* inputs quiet (sampler_x6: every device m x6, written by benches/strobe.py), since strobe_dist
-* reaches their taps only through its wire
-xsamp qr qf dm ck vdd 0 sampler
-xsampf qrf qff dm ckf vdd 0 sampler
+* one delay code's strobe path: delay line at the code, strobe_dist, the nearest bit's sampler at ck,
+* the farthest's at ckf, and the six between as one stand-in at ckf, inputs quiet (sampler_x6: every
+* device m x6, written by benches/strobe.py), since strobe_dist reaches their taps only through its wire
+.subckt strobe_path ck qr qf ckf qrf qff in d vdd delay_code=16
+vs0 s0 0 {vdd*(delay_code-2*floor(delay_code/2))}
+vs1 s1 0 {vdd*(floor(delay_code/2)-2*floor(delay_code/4))}
+vs2 s2 0 {vdd*(floor(delay_code/4)-2*floor(delay_code/8))}
+vs3 s3 0 {vdd*(floor(delay_code/8)-2*floor(delay_code/16))}
+vs4 s4 0 {vdd*(floor(delay_code/16)-2*floor(delay_code/32))}
+vs5 s5 0 {vdd*floor(delay_code/32)}
+xdly sd in s0 s1 s2 s3 s4 s5 vdd 0 dly_line
+xdist ck ckf sd vdd 0 strobe_dist
+xsamp qr qf d ck vdd 0 sampler
+xsampf qrf qff d ckf vdd 0 sampler
 xquiet qrq qfq 0 ckf vdd 0 sampler_x6
+.ends
 
 * both receivers' latches armed and their state low, held while the operating point is found
 .ic v(xfed.xp)={vdd} v(xfed.fp)=0 v(xfed.p2)={vdd} v(xfed.pd)=0 v(xfed.p4)={vdd} v(xfed.p5)=0 v(xfed.rpb)={vdd}
@@ -93,8 +95,11 @@ xquiet qrq qfq 0 ckf vdd 0 sampler_x6
 .control
 set num_threads=1
 set wr_singlescale
-save v(qd) v(qs) v(dm) v(ck) v(qr) v(qf) v(ckf) v(qrf) v(qff)
 tran 10p $&stop_s 0 20p
-wrdata probe.txt v(qd) v(qs) v(dm) v(ck) v(qr) v(qf) v(ckf) v(qrf) v(qff)
 .endc
+
+* the probe's delay codes: the first code's strobe path on qs and dm themselves, each other code's
+* on ideal copies of them, which carry one path's load; then the vectors written to probe.txt
+* (written by benches/strobe.py)
+.include strobe_paths.sp
 .end

@@ -38,7 +38,7 @@ pair [cal 0, cal 1], or one number for both):
 | rzq_ohm | the bench's calibration resistor |
 | zq_offset_mv | the ZQ comparator's input offset |
 | speed_count | ring edges counted in the logic's window at this corner |
-| cal1 | optional: the receiver's figures with the gain bit set (thresholds, offsets, DAC step, noise, latency tables), read in place of the top-level ones while cal is 1; a key it lacks keeps its top-level value |
+| cal1 | optional: the receiver's figures with the gain bit set (thresholds, offsets, DAC step, noise, latency tables), read in place of the top-level ones while cal is 1; a key it lacks keeps its top-level value; without it a lane at cal 1 fails |
 
 A quiet bit fires a latch when its echoes and shift pass the pulse threshold or its shift alone passes
 the quiet-line one. A latch forced that way (a code outside the receiver's quiet-line window) fires again
@@ -180,19 +180,26 @@ class BitLane:
         list.__init__(self._dac, codes)
         self._settle()
 
+    def _cal1(self):
+        """The figures at cal 1; a lane whose gain bit is set without them fails, since the cal-0
+        receiver would stand in for the one the logic chose."""
+        if "cal1" not in self.figures:
+            raise ValueError("the logic set the gain bit, and the figures hold no cal-1 receiver runs")
+        return self.figures["cal1"]
+
     def _by_cal(self, key, default=None):
         """A figure at the current gain bit: while cal is 1 the cal1 entry if there is one, else the
         top-level one, a pair [cal 0, cal 1] or one number for both."""
         value = self.figures.get(key, default)
-        if self.cal & 1:
-            value = self.figures.get("cal1", {}).get(key, value)
+        if self.cal & 1 and not isinstance(value, list):
+            value = self._cal1().get(key, value)
         if value is None:
             raise KeyError(key)
         return float(value[self.cal & 1] if isinstance(value, list) else value)
 
     def _table(self, key):
         """A latency table at the current gain bit; a missing negative table is the positive one."""
-        source = self.figures.get("cal1", {}) if self.cal & 1 else {}
+        source = self._cal1() if self.cal & 1 else {}
         source = source if "latency_table" in source else self.figures
         return source.get(key, source["latency_table"])
 

@@ -3,8 +3,8 @@
 The driver's edge comes from a transistor run into a matched fixture; the channel model carries it to
 module 8's pads; the receiver's small-signal response (.ac), its noise (.noise), its thresholds,
 latency and dead time (transients on module 8's own pulse shape), the DAC's step, the strobe delay
-line's steps and the sampler's aperture come from short block runs; the receiver's figures at
-both gain settings, the receivers' raw offset from mismatch samples of the offset bench's own
+line's steps and the sampler's aperture come from short block runs; the receiver's figures with
+the gain bit set (when asked), the receivers' raw offset from mismatch samples of the offset bench's own
 circuit, and the ZQ comparator's offset from the zq bench's search, likewise. Every voltage is
 referred to module 8's pads as the peak of a pulse of module 8's shape: the receiver's amplifier
 output is divided by its gain for that pulse.
@@ -590,9 +590,15 @@ def code_pwl(code_of_time, bit, vdd_text="{vdd}", edge_s=20e-12, lead=None, lag_
     return "pwl(" + " ".join(points) + ")"
 
 
-def wave_pwl(time_s, volts):
-    pairs = " ".join(f"{t:.5e} {{vdd+{v:.6g}}}" for t, v in zip(time_s, volts))
-    return f"pwl({pairs})"
+def wave_source(name, node, time_s, volts):
+    """A source of vdd plus volts at node, held at its last value after the record. It is a B source:
+    its pwl() of time sets no breakpoints, where each corner of a V source's PWL cuts the time step
+    (at 25 ps samples, half the pulse runs' time points); a max step under the samples' spacing still
+    visits every one."""
+    time_s, volts = _trace(time_s, volts)
+    # pwl() extrapolates its last segment: a point a second on holds the last value
+    pairs = ",".join(f"{t:.5e},{v:.6g}" for t, v in zip([*time_s, time_s[-1] + 1.0], [*volts, volts[-1]]))
+    return f"{name} {node} 0 v = {{vdd}} + pwl(time,{pairs})"
 
 
 def receiver_lines(netlist_text, code_of_time, front, drive=None, cal=0, lead=None):
@@ -605,7 +611,7 @@ def receiver_lines(netlist_text, code_of_time, front, drive=None, cal=0, lead=No
         lines += ["vsp sp 0 dc {vdd} ac 1", "vsn sn 0 dc {vdd} ac 1 180"]
     else:
         source = source_leg_volts(drive[0], np.asarray(drive[1]) / 2, front["admittance_s"])
-        lines += [f"vsp sp 0 {wave_pwl(drive[0], source)}", f"vsn sn 0 {wave_pwl(drive[0], -source)}"]
+        lines += [wave_source("bsp", "sp", drive[0], source), wave_source("bsn", "sn", drive[0], -source)]
     lines += ["rsp sp inp 50", "rsn sn inn 50", *code_sources("pu", front["rtt_code"], 6, on="0", off="{vdd}")]
     term = {f"pub{bit}": f"pu{bit}" for bit in range(6)} | {"enb": "0", "vss": "0"}
     for leg in ("inp", "inn"):
@@ -746,9 +752,8 @@ def quiet_window(setting, side, set_pulse, cal, front):
 
 def pulse_events(sequence, shape_time, shape_volts, ui_s=UI_S, start_s=1.5e-9, step_s=25e-12):
     """Samples of a pulse train, and each pulse's peak time. sequence holds (polarity, amplitude in V,
-    UI after the previous pulse, role); the shape has a unit peak. Every PWL corner is a breakpoint
-    for ngspice, so the samples are 25 ps apart: linear between them, the shape's peak moves by
-    under 1 %."""
+    UI after the previous pulse, role); the shape has a unit peak. The samples are 25 ps apart:
+    linear between them, the shape's peak moves by under 1 %."""
     peak_at = shape_time[int(np.argmax(shape_volts))]
     peaks, at = [], start_s
     for item in sequence:
@@ -766,7 +771,8 @@ def run_rx_pulses(setting, name, sequence, shape, code, cal, front):
     name += cal_tag(cal)
     time, volts, peaks, stop = pulse_events(sequence, *shape)
     lines = receiver_lines(setting.netlist.read_text(), [(0.0, code)], front, drive=(time, volts), cal=cal)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", f"tran 10p {stop:.4e} 0 10p",
+    # a 20 ps cap moved the latencies under 2 ps from a 10 ps one at tt, with half the points
+    lines += [".control", "set num_threads=1", "set wr_singlescale", f"tran 10p {stop:.4e} 0 20p",
               f"wrdata {name}.txt v(q) v(vdd)", ".endc"]
     spice.run_ngspice(setting, name, "\n".join(lines))
     data = _wrdata(setting, name, ["v(q)", "v(vdd)"])
@@ -855,6 +861,7 @@ def run_strobe_timing(setting, codes):
     """Strobe edge at the samplers against the data at the sampler's input, the delay code stepped
     inside one run; each code holds for three clock periods."""
     plan = [(k * STROBE_SEGMENT_S, code) for k, code in enumerate(codes)]
+    # a 15 ps cap moved the skews under 1 ps from a 10 ps one at tt
     lines = [f".include {spice.stdcells()}",
              spice.multiplied_cell(setting.netlist.read_text(), "sampler", 7, "_x7"),
              "vdd vdd 0 {vdd}",
@@ -867,7 +874,7 @@ def run_strobe_timing(setting, codes):
     lines += ["xdly sd in s0 s1 s2 s3 s4 s5 vdd 0 dly_line", "xdist cks cksf sd vdd 0 strobe_dist",
               "xmatch dm in vdd 0 match", "xsamp qr qf dm cks vdd 0 sampler", "xother or of 0 cksf vdd 0 sampler_x7",
               ".control", "set num_threads=1", "set wr_singlescale",
-              f"tran 5p {len(codes) * STROBE_SEGMENT_S:.4e} 0 10p", f"wrdata {name}.txt v(dm) v(cks) v(vdd)", ".endc"]
+              f"tran 5p {len(codes) * STROBE_SEGMENT_S:.4e} 0 15p", f"wrdata {name}.txt v(dm) v(cks) v(vdd)", ".endc"]
     spice.run_ngspice(setting, name, "\n".join(lines))
     return strobe_skews(_wrdata(setting, name, ["v(dm)", "v(cks)", "v(vdd)"]), codes)
 
@@ -925,7 +932,7 @@ APERTURE_OFFSETS_S = (-40e-12, 110e-12)
 APERTURE_PUSH = 0.1
 
 
-def sampler_lines(setting, data_pwl, stop_s):
+def sampler_lines(setting, data_pwl, stop_s, max_step="10p"):
     """One sampler with the other seven bits' load on its clock, the clock from strobe_dist and kit
     inverters at 800 MHz, data from a kit inverter; the next stage loads qr."""
     return [f".include {spice.stdcells()}",
@@ -936,7 +943,7 @@ def sampler_lines(setting, data_pwl, stop_s):
             f"vdata dd 0 {data_pwl}", "xd d dd vdd 0 sg13g2_inv_1",
             "xs qr qf d ck vdd 0 sampler", "xother or of 0 ckf vdd 0 sampler_x7",
             "xqr qrb qr vdd 0 sg13g2_inv_1",
-            ".control", "set num_threads=1", "set wr_singlescale", f"tran 5p {stop_s:.4e} 0 5p"]
+            ".control", "set num_threads=1", "set wr_singlescale", f"tran 5p {stop_s:.4e} 0 {max_step}"]
 
 
 def run_sampler_aperture(setting):
@@ -944,7 +951,7 @@ def run_sampler_aperture(setting):
     tenth over its own far from the edge: a first run finds where the clock reaches the sampler,
     the second moves a data edge across it 5 ps a period, from 40 ps before to 110 ps after."""
     name = "model_aperture_clock"
-    lines = sampler_lines(setting, "0", 3e-9) + ["wrdata model_aperture_clock.txt v(ck) v(a) v(vdd)", ".endc"]
+    lines = sampler_lines(setting, "0", 3e-9, "5p") + ["wrdata model_aperture_clock.txt v(ck) v(a) v(vdd)", ".endc"]
     spice.run_ngspice(setting, name, "\n".join(lines))
     data = _wrdata(setting, name, ["v(ck)", "v(a)", "v(vdd)"])
     half = float(np.median(data["v(vdd)"])) / 2
@@ -964,6 +971,7 @@ def run_sampler_aperture(setting):
         level = 1 - level
     stop = 200e-12 + (first + len(offsets) + 1) * STROBE_PERIOD_S
     name = "model_aperture"
+    # a 10 ps cap gave the 5 ps cap's aperture within 0.1 ps at tt, in half the time
     lines = sampler_lines(setting, "pwl(" + " ".join(points) + ")", stop) + [
         "wrdata model_aperture.txt v(ck) v(d) v(qr) v(vdd)", ".endc"]
     spice.run_ngspice(setting, name, "\n".join(lines))
@@ -1131,6 +1139,8 @@ def offset_sigma_mv(offset_codes, dac_step_mv):
 
 
 SPEED_WINDOW_S = 64 * 10e-9
+# three whole periods of the divided ring after its 3 ns start at up to 7 ns a period (ss: 5.5 ns)
+RING_STOP_S = 24e-9
 
 
 def run_speed_ring(setting):
@@ -1142,7 +1152,7 @@ def run_speed_ring(setting):
     lines = [f".include {spice.stdcells()}", "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.5n 0 0.55n {vdd})",
              instance("xring", "speed_ring", {"vss": "0"}, text),
              "* the logic's counter input", "xload osb osc vdd 0 sg13g2_inv_1",
-             ".control", "set num_threads=1", "set wr_singlescale", "tran 5p 34n 0 10p",
+             ".control", "set num_threads=1", "set wr_singlescale", f"tran 5p {RING_STOP_S:.4g} 0 10p",
              "wrdata model_ring.txt v(osc) v(vdd)", ".endc"]
     spice.run_ngspice(setting, "model_ring", "\n".join(lines))
     data = _wrdata(setting, "model_ring", ["v(osc)", "v(vdd)"])
@@ -1194,12 +1204,15 @@ def edge_time(time_s, volts, window):
     return float(abs(last[0] - first[0]))
 
 
-def block_runs(setting, kc, kl, cal=0, seeds=OFFSET_SEEDS, *, zq_search):
+def block_runs(setting, kc, kl, cal=0, seeds=OFFSET_SEEDS, *, zq_search, cal1=False):
     """Every block run at the setting's corner, two ngspice processes at most. The loads need the legs'
     codes, and the channel and the receiver's runs need the loads; the pulse tests run at the middle
     of the quiet-line window, so they need the sweeps and the driver's pulse first. zq_search gives
     the zq bench's search, whose trips give the ZQ comparator's offset: a future of one made elsewhere
-    in the same run, or the bench's search function, which the model runs among its own."""
+    in the same run, or the bench's search function, which the model runs among its own. cal1 adds
+    the receiver's runs with its gain bit set, beside cal 0's."""
+    if cal1 and cal != 0:
+        raise ValueError("cal1 adds the gain bit's runs to cal 0's")
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(1) as side:
         strobe = [side.submit(run_strobe_timing, setting, STROBE_CODES[0])]
@@ -1222,10 +1235,10 @@ def block_runs(setting, kc, kl, cal=0, seeds=OFFSET_SEEDS, *, zq_search):
     runs.update(legs=legs, loads=loads, link=link, pulses=pulses, tx=(tx_time, tx_diff), sweeps=sweeps,
                 pulse_code=code)
 
-    # the mismatch samples, the ZQ comparator and, at cal 0, the receiver with its gain bit set
+    # the mismatch samples, the ZQ comparator and, when asked, the receiver with its gain bit set
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         jobs = {"zq_offset_mv": pool.submit(run_zq_offset, setting, zq_search)}
-        if cal == 0:
+        if cal1:
             jobs["cal1"] = pool.submit(receiver_runs, setting, link, 1)
         samples = [pool.submit(run_offset_sample, setting, seed) for seed in seeds]
         try:
@@ -1592,12 +1605,14 @@ def bitlane_figures(figures, corner, command):
     return dict(sorted(kept.items()))
 
 
-def run(setting, cal=0, seeds=OFFSET_SEEDS, *, zq_search):
+def run(setting, cal=0, seeds=OFFSET_SEEDS, *, zq_search, cal1=False):
     """The corner's figures and block runs; seeds are the mismatch samples of the receivers' raw
     offset (none: the figures carry no offset_sigma_mv); zq_search, the zq bench's search: a future of
-    one made elsewhere in the same run, or benches/zq.py's search function, which the model runs."""
+    one made elsewhere in the same run, or benches/zq.py's search function, which the model runs.
+    cal1 adds the figures with the gain bit set (cal1 and the *_cal1_mv keys); without it a training
+    that sets the gain bit has none to read and fails (trained_codes)."""
     kc, kl = corner_params(setting)
-    runs = block_runs(setting, kc, kl, cal, seeds, zq_search=zq_search)
+    runs = block_runs(setting, kc, kl, cal, seeds, zq_search=zq_search, cal1=cal1)
     return model_figures(setting, runs, kc, kl, cal), runs
 
 
@@ -1631,12 +1646,10 @@ def read_trained_codes(path):
     return codes
 
 
-def trained_codes(setting, folder, figures=None):
+def trained_codes(setting, folder, figures):
     """The logic's own training at this corner: the RTL in Icarus (tb/train.py) on the bit-level lane
-    with this corner's figures. The lane's receivers are schematic, without mismatch, so the model's
-    receivers get no raw offset either."""
-    if figures is None:
-        figures, _ = run(setting)
+    with this corner's figures (run's, from block runs at the setting's corner). The lane's receivers
+    are schematic, without mismatch, so the model's receivers get no raw offset either."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     lane = bitlane_figures(figures, setting.corner, "model.link.trained_codes")
@@ -1651,7 +1664,17 @@ def trained_codes(setting, folder, figures=None):
     (folder / "train.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise ModelError(f"tb/train.py failed at {setting.corner}: {done.stderr.strip()[-400:]}")
-    return read_trained_codes(out)
+    codes = read_trained_codes(out)
+    check_gain_bit(codes, figures)
+    return codes
+
+
+def check_gain_bit(codes, figures):
+    """A training that set the gain bit must have had the figures at cal 1: the bit-level lane reads
+    cal 0's in place of any it lacks, and its codes would then be trained on the wrong receiver."""
+    if codes["cal"] and not figures.get("cal1"):
+        raise ModelError("the training set the gain bit (cal 1), and the figures hold none at cal 1: "
+                         "the lane trained on cal 0's; model.link.run makes them with cal1=True")
 
 
 def margin_scan_voltage(figures, pda):
@@ -1774,7 +1797,7 @@ def main():
     setting = hand_setting(args.corner)
     # the model takes the ZQ search from its caller: here the zq bench's, as benches/model.py does
     from benches import zq
-    figures, _ = run(setting, zq_search=zq.search)
+    figures, _ = run(setting, zq_search=zq.search, cal1=True)
     print(f"model at {args.corner}: every figure below is the link model's, from this corner's block runs")
     for line in figure_lines(figures):
         print(line)

@@ -94,7 +94,7 @@ def test_pulses_below_threshold_are_lost():
 
 
 def test_the_gain_bit_picks_its_threshold():
-    lane = lane_on(threshold_pulse_mv=[10.0, 40.0])
+    lane = lane_on(threshold_pulse_mv=[10.0, 40.0], cal1={})
     sent = words_of(7, 6)
     assert all(edges == 8 for _, edges in run(lane, sent))
     lane.cal = 1
@@ -318,13 +318,17 @@ def test_cal1_forces_the_held_state_past_its_own_window():
     assert held == [1, 1, 0, 0, 1]
 
 
-def test_figures_without_cal1_read_the_same_at_both_settings():
+def test_figures_without_cal1_fail_at_cal_1():
     found = figures()
     found.pop("cal1", None)
     lane = BitLane(found)
-    at_zero = (lane._by_cal("threshold_pulse_mv"), lane.latency_s(5.0, -1), lane.shift_mv(0))
+    lane._by_cal("threshold_pulse_mv")
+    lane.latency_s(5.0, -1)
     lane.cal = 1
-    assert (lane._by_cal("threshold_pulse_mv"), lane.latency_s(5.0, -1), lane.shift_mv(0)) == at_zero
+    with pytest.raises(ValueError, match="cal-1"):
+        lane._by_cal("threshold_pulse_mv")
+    with pytest.raises(ValueError, match="cal-1"):
+        lane.latency_s(5.0, -1)
 
 
 @pytest.mark.parametrize("change", ["not_a_dict", "nan", "backwards", "negative_alone"])

@@ -195,7 +195,7 @@ def lane_deck_lines(tmp_path, **change):
     """The lane deck's lines for a small cells' netlist and the codes given over a default set."""
     import types
     netlist = tmp_path / "cells.spice"
-    netlist.write_text((ROOT / "spice" / "sampler.sp").read_text() + (ROOT / "spice" / "rx_fe.sp").read_text())
+    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("sampler", "rx_fe", "ser84")))
     setting = types.SimpleNamespace(netlist=netlist)
     codes = {"ron_code": 32, "rtt_code": 32, "dac_code": 64, "dac_strobe_code": 62, "delay_code": 13, "cal": 0,
              "module_units": 78, "module_extra_ff": 302.2, **change}
@@ -233,10 +233,12 @@ def test_bench_cpu_counts_a_waited_child():
     assert 0.25 < lane.bench_cpu_s() - before < 1.0
 
 
+def test_one_run_counts_both_periods_after_one_lead():
+    assert lane.measure.counted_windows(lane.PRBS_BITS, 1) == [(0, 254)]
+
+
 def test_two_pieces_tile_both_periods_with_one_lead_each():
-    windows = lane.measure.counted_windows(lane.PRBS_BITS, lane.PIECES)
-    assert lane.PIECES == 2
-    assert windows == [(0, 128), (128, 254)]
+    assert lane.measure.counted_windows(lane.PRBS_BITS, 2) == [(0, 128), (128, 254)]
 
 
 def test_lane_deck_asks_ngspice_for_its_solver_counts_after_the_transient(tmp_path):
@@ -296,3 +298,128 @@ def test_error_pattern_catches_every_ngspice_error_line(line):
                                   "OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax"])
 def test_error_pattern_passes_figures_and_warnings(line):
     assert not spice.ERROR.search(f"Note: starting\n{line}\n")
+
+
+SER84 = (ROOT / "spice" / "ser84.sp").read_text()
+
+
+def test_serializer_stand_in_keeps_the_clock_inverters_and_ties_the_word():
+    text, kept = lane.serializer_stand_in(SER84, [1, 0, 1, 0, 1, 0, 1, 0])
+    assert kept == ["XN0", "XP0", "XN1", "XP1", "C1", "C2"]
+    lines = text.split("\n")
+    assert lines[0] == ".subckt ser84_strobe q0 q1 q2 q3 ck0 ck2 vdd vss"
+    assert [line for line in lines if line.startswith("vtie")] == [
+        "vtieq0 q0 vdd 0", "vtieq1 q1 vss 0", "vtieq2 q2 vdd 0", "vtieq3 q3 vss 0"]
+    assert not any(line.split()[0].lower() in ("xdiv", "xh5", "xm0", "xf0", "c3", "c6") for line in lines[1:-1])
+    gates = {line.split()[2] for line in lines if line.startswith("X")}
+    assert gates == {"ck0", "ck2"}
+
+
+def test_serializer_stand_in_follows_the_word_in_both_orders():
+    text, _ = lane.serializer_stand_in(SER84, [0, 1, 0, 1, 0, 1, 0, 1])
+    assert "vtieq0 q0 vss 0" in text and "vtieq1 q1 vdd 0" in text and "vtieq3 q3 vdd 0" in text
+
+
+@pytest.mark.parametrize("word", [[1, 1, 0, 0, 0, 0, 1, 1], [1, 0, 1, 0], [1, 0, 1, 0, 1, 0, 1, 1]])
+def test_serializer_stand_in_refuses_a_word_whose_outputs_would_move(word):
+    with pytest.raises(lane.SimulationFailed):
+        lane.serializer_stand_in(SER84, word)
+
+
+def test_serializer_stand_in_refuses_a_missing_cell_or_clock_load():
+    with pytest.raises(lane.SimulationFailed):
+        lane.serializer_stand_in(CELL, [1, 0, 1, 0, 1, 0, 1, 0])
+    unclocked = SER84.replace("c0 ck2 v", "c0 ckx v").replace("c2 ck0 v", "c2 ckx v")
+    with pytest.raises(lane.SimulationFailed):
+        lane.serializer_stand_in(unclocked, [1, 0, 1, 0, 1, 0, 1, 0])
+
+
+def serializer_setting(tmp_path):
+    import types
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SER84)
+    return types.SimpleNamespace(netlist=netlist, vdd=1.2)
+
+
+CHECKED = "clock_skew_s = 7.2e-14\nleft_out_w = 3.48e-05\nclock_load_w = -2.9e-10\nwhole_w = 4.85e-05\n"
+
+
+def test_serializer_check_reads_its_run(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(lane, "run_ngspice", lambda setting, name, body: decks.append(body) or CHECKED)
+    found = lane.serializer_check(serializer_setting(tmp_path))
+    assert found["left_out_w"] == pytest.approx(3.48e-5) and found["clock_skew_s"] == pytest.approx(7.2e-14)
+    assert found["kept"] == ["XN0", "XP0", "XN1", "XP1", "C1", "C2"]
+    deck = decks[0].split("\n")
+    assert any(line.startswith("xserw ") and line.endswith(" ser84") for line in deck)
+    assert any(line.startswith("xsers ") and line.endswith(" ser84_strobe") for line in deck)
+    assert "meas tran charge_serw integ i(vsupserw) from=6.0000e-09 to=1.6000e-08" in deck
+
+
+@pytest.mark.parametrize("text", [CHECKED.replace("7.2e-14", "6e-13"), CHECKED.replace("left_out_w = 3.48e-05\n", ""),
+                                  CHECKED.replace("3.48e-05", "5.1e-05"), CHECKED.replace("3.48e-05", "-1e-06"),
+                                  CHECKED.replace("whole_w = 4.85e-05", "whole_w = ")])
+def test_serializer_check_fails_on_a_moved_clock_a_missing_figure_or_an_odd_power(monkeypatch, tmp_path, text):
+    monkeypatch.setattr(lane, "run_ngspice", lambda setting, name, body: text)
+    with pytest.raises(lane.SimulationFailed):
+        lane.serializer_check(serializer_setting(tmp_path))
+
+
+def test_left_out_power_is_added_to_its_supply_over_the_counted_bits():
+    energy = {name: 1e-12 for name in lane.SUPPLIES}
+    piece = {"window": (8, 16), "energy": energy, "piece": lane.measure.Piece(0, 8, 1.6, 4e-12, 4e-12)}
+    added = lane.with_left_out(piece, {"vtxs": 1e-3})
+    # 1 mW over 8 bits of 625 ps
+    assert added["energy"]["vtxs"] == pytest.approx(1e-12 + 5e-12)
+    assert added["energy"]["vtxd"] == pytest.approx(1e-12)
+    assert added["piece"].energy_strobe_j == pytest.approx(9e-12)
+    assert added["piece"].energy_data_j == pytest.approx(4e-12)
+    assert piece["energy"]["vtxs"] == 1e-12
+
+
+def test_left_out_energy_a_bit_counts_the_strobe_at_its_share():
+    assert lane.left_out_pj_per_bit({"vtxs": 8e-6}) == pytest.approx(8e-6 * 625e-12 / 8 * 1e12)
+    assert lane.left_out_pj_per_bit({"vrxd": 8e-6}) == pytest.approx(8e-6 * 625e-12 * 1e12)
+
+
+def test_lane_deck_sends_the_strobe_through_the_serializer_stand_in(tmp_path):
+    lines = lane_deck_lines(tmp_path)
+    strobe = next(line for line in lines if line.startswith("xtxs ")).split()
+    data = next(line for line in lines if line.startswith("xtxd ")).split()
+    assert strobe[-1] == "txstrobe" and data[-1] == "txbit"
+    assert ".subckt ser84_strobe q0 q1 q2 q3 ck0 ck2 vdd vss" in lines
+    assert not any("tiehi" in line or "tielo" in line for line in lines)
+    top = (ROOT / "benches" / "lane_top.sp").read_text()
+    assert "xser q0 q1 q2 q3 ck0 ck2 vdd vss ser84_strobe" in top
+
+
+
+def rises_s(line, until_s=12e-9):
+    """Start times of the rising edges of a phase source's pulse, and its level at t = 0."""
+    import re
+    low, high, delay, rise, fall, width, period = re.search(r"pulse\((\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\)", line).groups()
+    delay, width, period = float(delay), float(width), float(period)
+    edge = 50e-12
+    assert (rise, fall) == ("50p", "50p")
+    first = delay if low == "0" else delay + edge + width
+    starts = []
+    while first < until_s:
+        starts.append(round(first * 1e12))
+        first += period
+    return starts, low != "0"
+
+
+def test_phases_run_from_the_start_on_their_own_edges():
+    sources = [line for line in lane.phase_sources() if line.startswith("vph")]
+    period = 4 * lane.UI_S
+    for phase, line in enumerate(sources):
+        starts, high = rises_s(line)
+        first = (lane.PHASE_START_S + phase * lane.UI_S) % period
+        assert starts == [round((first + n * period) * 1e12) for n in range(len(starts))]
+        # high at t = 0 when the last rise before it lies within half a period
+        assert high == (first > period / 2)
+    assert [rises_s(line)[1] for line in sources] == [False, True, True, False]
+
+
+def test_pieces_follow_the_cap():
+    assert [lane.pieces_for(jobs) for jobs in (1, 2, 3, 4, 8, 0)] == [1, 1, 1, 2, 2, 2]

@@ -181,9 +181,22 @@ def test_receiver_lines_use_the_modules_cells():
     assert not [line for line in lines if line.startswith(("rt", "cp"))]
     assert [line.split()[3] for line in lines if line.startswith("vpu")] == ["0", "{vdd}", "{vdd}", "0", "{vdd}", "0"]
     # a 50 ohm load on each leg: each source swings the whole differential pad waveform
-    vsp = next(line for line in lines if line.startswith("vsp "))
-    levels = [float(part.strip("{}").replace("vdd+", "")) for part in vsp[vsp.index("(") + 1:-1].split()[1::2]]
-    assert np.allclose(levels, pad, atol=1e-6)
+    bsp = next(line for line in lines if line.startswith("bsp "))
+    bsn = next(line for line in lines if line.startswith("bsn "))
+    assert bsp.startswith("bsp sp 0 v = {vdd} + pwl(time,") and bsn.startswith("bsn sn 0 v = {vdd} + pwl(time,")
+    levels = [float(part) for part in bsp[bsp.index("(time,") + 6:-1].split(",")[1::2]]
+    assert np.allclose(levels[:-1], pad, atol=1e-6) and levels[-1] == levels[-2]
+    assert not [line for line in lines if line.startswith(("vsp", "vsn"))]
+
+
+def test_wave_source_holds_its_last_value_after_the_record():
+    # a B source's pwl() carries its last slope on: the source ends with a flat second
+    line = link.wave_source("bsp", "sp", [0.0, 1e-9, 2e-9], [0.0, 0.1, 0.05])
+    assert line == "bsp sp 0 v = {vdd} + pwl(time,0.00000e+00,0,1.00000e-09,0.1,2.00000e-09,0.05,1.00000e+00,0.05)"
+    with pytest.raises(ValueError):
+        link.wave_source("bsp", "sp", [0.0, 2e-9, 1e-9], [0.0, 0.1, 0.05])
+    with pytest.raises(ValueError):
+        link.wave_source("bsp", "sp", [0.0, 1e-9], [0.0, float("nan")])
 
 
 def test_receiver_lines_hold_the_latches_armed_and_q_low_for_the_operating_point():
@@ -612,12 +625,20 @@ def test_ring_count_from_its_period():
 
 def test_ring_count_of_the_divided_output_needs_the_long_run():
     # the ss ring's 1456 MHz divided by 8: 116 edges in 640 ns, and too few edges in 12 ns to count
-    time = np.arange(0, 34e-9, 1e-12)
+    time = np.arange(0, link.RING_STOP_S, 1e-12)
     square = np.where(np.sin(2 * np.pi * 182.0e6 * time) > 0, 1.2, 0.0)
     assert link.ring_count(time, square, 1.2) == 116
     assert link.ring_count(time, np.where(np.sin(2 * np.pi * 364.0e6 * time) > 0, 1.2, 0.0), 1.2) == 232
     with pytest.raises(link.ModelError):
         link.ring_count(time[time < 12e-9], square[time < 12e-9], 1.2)
+
+
+def test_ring_run_counts_a_slow_ring_at_any_phase():
+    # 7 ns a divided period, slower than ss: the run still holds three whole ones after its start
+    time = np.arange(0, link.RING_STOP_S, 1e-12)
+    for phase in np.linspace(0, 2 * np.pi, 9)[:-1]:
+        square = np.where(np.sin(2 * np.pi * time / 7e-9 - phase) > 0, 1.2, 0.0)
+        assert link.ring_count(time, square, 1.2) == 91
 
 
 def test_carry_code_and_the_levels_it_drops():
@@ -989,3 +1010,87 @@ def test_receiver_figures_fail_on_a_backwards_dac():
         sweep["levels"] = [(code, -level) for code, level in sweep["levels"]]
     with pytest.raises(link.ModelError):
         link.receiver_figures(rx, link_case)
+
+
+def test_wave_source_in_ngspice_follows_its_samples_and_holds(tmp_path):
+    setting = fake_setting(tmp_path)
+    source = link.wave_source("bsp", "sp", [0.0, 1e-9, 2e-9], [0.0, 0.1, 0.05])
+    body = "\n".join([source, "r1 sp 0 1k", ".control", "tran 10p 4n 0 10p",
+                      "meas tran early find v(sp) at=0.5n", "meas tran late find v(sp) at=3.5n",
+                      "echo \"early_v = $&early\"", "echo \"late_v = $&late\"", ".endc"])
+    found = spice.figures(spice.run_ngspice(setting, "hold", body))
+    assert found["early_v"] == pytest.approx(1.25, abs=1e-6)
+    assert found["late_v"] == pytest.approx(1.25, abs=1e-6)
+
+
+class _Deck(Exception):
+    pass
+
+
+def test_pulse_run_drive_sets_no_breakpoints_and_its_step_visits_every_sample(tmp_path, monkeypatch):
+    setting = fake_setting(tmp_path)
+    setting.netlist.write_text(cells_text())
+    decks = []
+
+    def capture(given, name, body, *args, **kwargs):
+        decks.append(body)
+        raise _Deck
+
+    monkeypatch.setattr(spice, "run_ngspice", capture)
+    shape_time = np.arange(0, 1.5e-9, 2.5e-12)
+    shape = np.exp(-0.5 * ((shape_time - 0.6e-9) / 80e-12) ** 2)
+    front = {"rtt_code": 32, "admittance_s": np.full(link.FREQ_HZ.size, 1 / 50 + 0j)}
+    with pytest.raises(_Deck):
+        link.run_rx_pulses(setting, "model_rx_coarse", [(1, 0.05, 0, "set"), (-1, 0.01, 2, "test")],
+                           (shape_time, shape), 64, 0, front)
+    lines = decks[0].split("\n")
+    assert not [line for line in lines if line.startswith(("vsp", "vsn"))]
+    bsp = next(line for line in lines if line.startswith("bsp "))
+    times = [float(part) for part in bsp[bsp.index("(time,") + 6:-1].split(",")[0::2]]
+    tran = next(line for line in lines if line.startswith("tran ")).split()
+    max_step = float(tran[4].replace("p", "e-12"))
+    assert max_step < min(np.diff(times))
+
+
+def fake_block_runs(monkeypatch):
+    """Every run of block_runs replaced by a stand-in that records its gain bit."""
+    calls = []
+    front = {"rtt_code": 32, "admittance_s": None}
+    pulse = {"height_v": 0.05, "shape": (np.arange(3.0), np.ones(3)), "front": front}
+    sweeps = {1: {"forcing_code": 66}, -1: {"forcing_code": 61}}
+    monkeypatch.setattr(link, "run_strobe_timing", lambda setting, codes: {code: 1e-10 for code in codes})
+    monkeypatch.setattr(link, "run_legs", lambda setting: {"ron_code": 30, "rtt_code": 31})
+    monkeypatch.setattr(link, "run_loads", lambda setting, ron, rtt: {})
+    monkeypatch.setattr(link, "run_tx", lambda setting, ron, rtt: (np.zeros(2), np.zeros(2)))
+    monkeypatch.setattr(link, "channel_pulses", lambda *args: pulse)
+    monkeypatch.setattr(link, "run_rx_small_signal", lambda setting, cal, given: calls.append(("ac", cal)) or (1.0, 1e-4))
+    monkeypatch.setattr(link, "quiet_window", lambda setting, side, pulse, cal, given: calls.append(("sweeps", cal)) or sweeps)
+    monkeypatch.setattr(link, "run_speed_ring", lambda setting: 164)
+    monkeypatch.setattr(link, "run_sampler_aperture", lambda setting: 3e-11)
+    monkeypatch.setattr(link, "receiver_pulse_runs", lambda setting, shape, height, code, cal, dead, given:
+                        calls.append(("pulses", cal)) or [])
+    monkeypatch.setattr(link, "run_zq_offset", lambda setting, search: 0.1)
+    monkeypatch.setattr(link, "run_offset_sample", lambda setting, seed: {"offset_codes": float(seed)})
+    return calls
+
+
+def test_block_runs_make_the_gain_bits_runs_only_when_asked(monkeypatch):
+    calls = fake_block_runs(monkeypatch)
+    runs = link.block_runs(object(), 0.1, 0.2, 0, (), zq_search=None)
+    assert "cal1" not in runs and "offsets" not in runs and all(cal == 0 for _, cal in calls)
+    assert runs["pulse_code"] == 64 and runs["zq_offset_mv"] == 0.1
+
+    calls.clear()
+    runs = link.block_runs(object(), 0.1, 0.2, 0, (1, 2), zq_search=None, cal1=True)
+    assert sorted(call for call in calls if call[1] == 1) == [("ac", 1), ("pulses", 1), ("sweeps", 1)]
+    assert runs["cal1"]["pulse_code"] == 64 and [sample["offset_codes"] for sample in runs["offsets"]] == [1.0, 2.0]
+    with pytest.raises(ValueError):
+        link.block_runs(object(), 0.1, 0.2, 1, (), zq_search=None, cal1=True)
+
+
+def test_a_training_that_sets_the_gain_bit_needs_the_figures_at_cal_1():
+    link.check_gain_bit({"cal": 0}, {})
+    link.check_gain_bit({"cal": 1}, {"cal1": {"threshold_pulse_mv": 10.5}})
+    for figures in ({}, {"cal1": {}}):
+        with pytest.raises(link.ModelError, match="gain bit"):
+            link.check_gain_bit({"cal": 1}, figures)

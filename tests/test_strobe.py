@@ -269,8 +269,60 @@ def test_judge_needs_the_far_taps_vectors():
 
 
 def test_probe_vectors_hold_every_bits_tap_and_flops():
-    assert all(name in strobe.PROBE_VECTORS for vectors in strobe.BITS.values() for name in vectors)
+    assert all(name in strobe.PATH_VECTORS for vectors in strobe.BITS.values() for name in vectors)
     assert strobe.STAND_INS + len(strobe.BITS) == 8
+
+
+def test_probe_vectors_number_each_codes_path_in_turn():
+    assert strobe.probe_vectors(2) == ["qd", "qs", "dm", "ck0", "qr0", "qf0", "ckf0", "qrf0", "qff0",
+                                       "ck1", "qr1", "qf1", "ckf1", "qrf1", "qff1"]
+
+
+def test_strobe_path_ports_are_in_the_order_of_its_vectors():
+    deck = (ROOT / "benches" / "strobe_rx.sp").read_text()
+    ports = re.search(r"(?im)^\.subckt\s+strobe_path\s+(.*)$", deck)[1].split()
+    assert ports[:len(strobe.PATH_VECTORS)] == strobe.PATH_VECTORS
+    assert ports[len(strobe.PATH_VECTORS):] == ["in", "d", "vdd", "delay_code=16"]
+
+
+def test_strobe_paths_hang_the_first_code_on_the_receiver_and_the_rest_on_copies():
+    text = strobe.strobe_paths([16, 18, 21])
+    calls = re.findall(r"(?m)^xpath(\d) (.*) strobe_path delay_code=(\d+)$", text)
+    assert [(int(path), int(code)) for path, _, code in calls] == [(0, 16), (1, 18), (2, 21)]
+    assert calls[0][1].split()[-3:] == ["qs", "dm", "vdd"]
+    assert all(words.split()[-3:] == ["qsc", "dmc", "vdd"] for _, words, _ in calls[1:])
+    assert calls[2][1].split()[:6] == [f"{name}2" for name in strobe.PATH_VECTORS]
+    assert "eqs qsc 0 qs 0 1" in text and "edm dmc 0 dm 0 1" in text
+    vectors = " ".join(f"v({name})" for name in strobe.probe_vectors(3))
+    assert f".save {vectors}\n" in text and f"wrdata probe.txt {vectors}\n" in text
+
+
+def test_strobe_paths_of_one_code_need_no_copies():
+    text = strobe.strobe_paths([40])
+    assert "qsc" not in text and text.count("strobe_path") == 1
+
+
+@pytest.mark.parametrize("codes", [[], [3, 3], [64], [-1, 2]])
+def test_strobe_paths_refuse_codes_that_are_not_distinct_and_in_range(codes):
+    with pytest.raises(ValueError):
+        strobe.strobe_paths(codes)
+
+
+def test_path_record_takes_each_codes_own_columns():
+    names = strobe.probe_vectors(3)
+    data = {"time": np.arange(4.0), **{name: np.full(4, float(k)) for k, name in enumerate(names)}}
+    record = strobe.path_record(data, 1)
+    assert sorted(record) == sorted(["time"] + strobe.PATH_VECTORS)
+    assert [record[name][0] for name in strobe.PATH_VECTORS] == [names.index(f"{name}1") for name in strobe.PATH_VECTORS]
+    with pytest.raises(KeyError):
+        strobe.path_record(data, 3)
+
+
+def test_a_record_of_fewer_codes_than_asked_fails():
+    with pytest.raises(ValueError, match="do not fit"):
+        strobe.measure.read_wrdata(CASES / "strobe_probe_two_paths.txt", strobe.probe_vectors(3))
+    data = strobe.measure.read_wrdata(CASES / "strobe_probe_two_paths.txt", strobe.probe_vectors(2))
+    assert data["qff1"][-1] == pytest.approx(0.3)
 
 
 def test_counted_bits_hold_the_densest_toggling_and_both_longest_runs():
@@ -370,15 +422,17 @@ def test_multiplied_cell_refuses_a_line_it_cannot_scale():
 
 
 def test_deck_body_sets_parameters_and_refuses_a_missing_one():
-    text = strobe.deck_body(ROOT / "benches" / "strobe_rx.sp", {"delay_code": 37})
-    assert "delay_code=37 " in text and "$ROOT" not in text and ".include $ROOT/spice" not in text
+    text = strobe.deck_body(ROOT / "benches" / "strobe_rx.sp", {"data_dac": 37})
+    assert "data_dac=37 " in text and "$ROOT" not in text and ".include $ROOT/spice" not in text
     with pytest.raises(strobe.SimulationFailed):
         strobe.deck_body(ROOT / "benches" / "strobe_rx.sp", {"no_such_code": 1})
+    with pytest.raises(strobe.SimulationFailed):
+        strobe.deck_body(ROOT / "benches" / "strobe_rx.sp", {"delay_code": 37})
 
 
 def test_a_garbled_probe_record_fails():
     with pytest.raises(ValueError):
-        strobe.measure.read_wrdata(CASES / "strobe_probe_garbled.txt", strobe.PROBE_VECTORS)
+        strobe.measure.read_wrdata(CASES / "strobe_probe_garbled.txt", strobe.probe_vectors(1))
 
 
 def test_figures_need_every_name():
@@ -423,11 +477,14 @@ def test_worse_bit_needs_a_margin():
 class TwoBitProber(strobe.Prober):
     """Each bit passes inside its own band; its strobe delay is 15 ps a code, the far bit's 3 ps later."""
 
-    def __init__(self, near, far):
-        self.results, self.jobs, self.runs, self.bands = {}, 1, [], {"near": near, "far": far}
+    def __init__(self, near, far, jobs=1):
+        self.results, self.jobs, self.runs, self.transients = {}, jobs, [], []
+        self.bands = {"near": near, "far": far}
 
-    def __call__(self, code):
-        if code not in self.results:
+    def run(self, codes):
+        self.transients.append(list(codes))
+        for code in codes:
+            assert code not in self.results
             self.runs.append(code)
             result = {}
             for bit, (low, high) in self.bands.items():
@@ -435,7 +492,6 @@ class TwoBitProber(strobe.Prober):
                 result[bit] = {"errors": 0 if low <= code <= high else 2, "phase_s": delay % UI}
             result["errors"] = sum(result[bit]["errors"] for bit in strobe.BITS)
             self.results[code] = result
-        return self.results[code]
 
 
 @pytest.mark.parametrize("near, far, worse, worse_codes, other_codes", [((7, 29), (5, 31), "near", 11, 13),
@@ -452,8 +508,9 @@ def test_bit_margins_take_each_bits_own_edges_and_pick_the_worse(near, far, wors
     assert per_bit[other]["margin_s"] == pytest.approx(other_codes * 15e-12, abs=1e-15)
     name, margin = strobe.worse_bit({bit: own["margin_s"] for bit, own in per_bit.items()})
     assert (name, margin) == (worse, pytest.approx(worse_codes * 15e-12, abs=1e-15))
-    # the wider bit's own edges take a probe each beyond the search's
+    # the wider bit's own edges take a probe each beyond the search's, all in the run after the scan
     assert sorted(set(prober.runs) - set(range(0, 63, 2)) - {7, 29}) == sorted({near[0], near[1], far[0], far[1]} - {7, 29})
+    assert len(prober.transients) == 2 and sorted(prober.transients[1]) == [5, 7, 29, 31]
 
 
 def test_bit_margins_measure_the_far_bit_on_its_own_strobe_delay(tmp_path):
@@ -464,21 +521,105 @@ def test_bit_margins_measure_the_far_bit_on_its_own_strobe_delay(tmp_path):
     assert per_bit["near"]["early_s"] == pytest.approx(per_bit["far"]["early_s"], abs=1e-15)
 
 
-class FakeProber(strobe.Prober):
-    def __init__(self, jobs):
-        self.results, self.jobs, self.runs = {}, jobs, []
-
-    def __call__(self, code):
-        if code not in self.results:
-            self.runs.append(code)
-            self.results[code] = {"errors": 0 if 7 <= code <= 30 else 3, "phase_s": 0.0}
-        return self.results[code]
-
-
-@pytest.mark.parametrize("jobs", [1, 2])
-def test_prober_runs_each_code_once_side_by_side_or_not(jobs, tmp_path):
-    prober = FakeProber(jobs)
+@pytest.mark.parametrize("jobs", [1, 2, 3])
+def test_prober_runs_each_code_once_a_transient_a_job_then_the_edges(jobs, tmp_path):
+    prober = TwoBitProber((7, 30), (7, 30), jobs)
     found = strobe.logic_centre(prober.passes, tmp_path, ahead=prober.ahead)
     assert found["code"] == 18
     assert len(prober.runs) == len(set(prober.runs))
     assert sorted(prober.runs) == sorted(list(range(0, 63, 2)) + [7, 31])
+    scan = prober.transients[:jobs]
+    assert sorted(code for run in scan for code in run) == list(range(0, 63, 2))
+    assert max(map(len, scan)) - min(map(len, scan)) <= 1
+    assert prober.transients[jobs:] == [[7, 31]]
+
+
+def test_prober_probes_a_code_the_edges_run_missed_on_its_own(tmp_path):
+    prober = TwoBitProber((7, 30), (7, 30))
+    prober.ahead(range(0, 63, 2))
+    assert prober.passes(33) is False and prober.transients[-1] == [33]
+
+
+# the codes beside the scan's edges
+
+def scan_results(near, far, codes=range(0, 63, 2)):
+    results = {}
+    for code in codes:
+        errors = {bit: 0 if low <= code <= high else 1 for bit, (low, high) in (("near", near), ("far", far))}
+        results[code] = {"near": {"errors": errors["near"]}, "far": {"errors": errors["far"]},
+                         "errors": errors["near"] + errors["far"]}
+    return results
+
+
+@pytest.mark.parametrize("near, far, beside", [((8, 30), (8, 30), [7, 31]),
+                                               ((6, 30), (8, 30), [5, 7, 31]),
+                                               ((8, 30), (6, 30), [5, 7, 31]),
+                                               ((8, 32), (8, 30), [7, 31, 33]),
+                                               ((8, 30), (8, 32), [7, 31, 33]),
+                                               ((0, 30), (0, 30), [31]),
+                                               ((40, 63), (40, 63), [39]),
+                                               ((0, 63), (0, 63), [])])
+def test_codes_beside_edges_are_between_and_beyond_where_a_bit_passes_alone(near, far, beside):
+    assert strobe.codes_beside_edges(scan_results(near, far)) == beside
+
+
+def test_codes_beside_edges_leave_out_probed_codes_and_the_ends():
+    results = scan_results((2, 30), (0, 30))
+    assert strobe.codes_beside_edges(results) == [1, 31]
+    results[31] = results[30]
+    assert strobe.codes_beside_edges(results) == [1]
+
+
+# a probe's run, with ngspice's record written here
+
+class Setting:
+    def __init__(self, folder):
+        self.folder, self.vdd, self.cpu_s = folder, 1.2, {}
+
+
+def bare_prober(folder):
+    prober = object.__new__(strobe.Prober)
+    prober.setting, prober.codes, prober.jobs, prober.results = Setting(folder), {"dac": 63, "rtt": 31}, 1, {}
+    prober.quiet, prober.sources = "", ""
+    return prober
+
+
+def writing(records, written=None):
+    """A stand-in for run_ngspice that writes these paths' records as probe.txt."""
+    def run(setting, name, body, files):
+        folder = setting.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        if written is not None:
+            written.update(files, name=name)
+        if records is None:
+            return ""
+        time = records[0]["time"]
+        columns = [time] + [np.zeros(time.size)] * len(strobe.SHARED_VECTORS)
+        columns += [record[name] for record in records for name in strobe.PATH_VECTORS]
+        np.savetxt(folder / "probe.txt", np.column_stack(columns))
+        return ""
+    return run
+
+
+def test_probe_run_judges_each_code_on_its_own_path(tmp_path, monkeypatch):
+    sent = list(strobe.data_pattern())
+    records = [probe_record(sent, 1), probe_record(sent, 1, far_flip=strobe.LEAD_BITS + 5), probe_record(sent, 1)]
+    written = {}
+    monkeypatch.setattr(strobe, "run_ngspice", writing(records, written))
+    prober = bare_prober(tmp_path)
+    prober.run([30, 12, 31])
+    assert written["name"] == "probe30x3" and "delay_code=12" in written["strobe_paths.sp"]
+    assert [prober.passes(code) for code in (30, 12, 31)] == [True, False, True]
+    assert (prober(12)["near"]["errors"], prober(12)["far"]["errors"]) == (0, 1)
+
+
+@pytest.mark.parametrize("case", [None, "strobe_probe_garbled.txt", "strobe_probe_two_paths.txt"])
+def test_probe_run_without_a_whole_record_fails(case, tmp_path, monkeypatch):
+    def run(setting, name, body, files):
+        (setting.folder / name).mkdir(parents=True, exist_ok=True)
+        if case:
+            (setting.folder / name / "probe.txt").write_text((CASES / case).read_text())
+        return ""
+    monkeypatch.setattr(strobe, "run_ngspice", run)
+    with pytest.raises(ValueError):
+        bare_prober(tmp_path).run([30, 31, 32])
