@@ -197,7 +197,8 @@ def corner_figures(link, setting, warm=None, warm_c=None, *, zq_search):
     """The lane's figures at one corner from its block runs, and with warm (a setting at warm_c, the top
     of the range) the quiet-line window's move up to there, at cal 0 as link.receiver_runs sweeps it;
     zq_search is the zq bench's search, which the model runs."""
-    figures, runs = link.run(setting, cal=0, seeds=link.OFFSET_SEEDS, zq_search=zq_search)
+    # cal-1 runs too: a case forces the gain bit through the registers
+    figures, runs = link.run(setting, cal=0, cal1=True, seeds=link.OFFSET_SEEDS, zq_search=zq_search)
     lane = link.bitlane_figures(figures, setting.corner, "benches/logic.py: model.link.run at this corner")
     if warm is not None:
         pulses = runs["link"]

@@ -167,6 +167,22 @@ def latest_time_s(text):
     return latest
 
 
+def quiet_start(environ):
+    """Whether ngspice's start-up file in SPICE_USERINIT_DIR turns its reference-value records off,
+    as the one that sign-off writes does."""
+    folder = environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return False
+    try:
+        text = (pathlib.Path(folder) / ".spiceinit").read_text()
+    except OSError:
+        return False
+    return bool(re.search(r"(?m)^\s*set\s+norefvalue\b", text))
+
+
+QUIET_START = quiet_start(os.environ)
+
+
 class ProgressReader:
     """Follows a log that ngspice is still writing: each read takes the bytes added since the last,
     and a record cut at the end waits for the next read."""
@@ -227,7 +243,7 @@ class Running:
         except ProgressUnreadable as error:
             return f"simulated time unreadable ({error})"
         if time_s is None:
-            return "no time point yet"
+            return "simulated time not printed (norefvalue in ngspice's start-up file)" if QUIET_START else "no time point yet"
         return f"{time_s * 1e9:.1f}" + (f" of {self.stop_s * 1e9:.1f}" if self.stop_s else "") + " ns simulated"
 
 

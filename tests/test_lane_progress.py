@@ -342,3 +342,12 @@ def test_reporter_line_for_the_whole_lane_runs(tmp_path, monkeypatch):
     assert f"lane000 {last * 1e9:.1f} of 60.0 ns simulated, 12 CPU s; lane128 done, 40 CPU s; lane256 waiting for a slot; " in line
     reporter.pieces = []
     assert ": running lane000 12 CPU s; " in reporter.line()
+
+
+def test_a_start_up_file_with_norefvalue_is_quiet(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset numdgt=10\n")
+    assert spice.quiet_start({"SPICE_USERINIT_DIR": str(tmp_path)})
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n* set norefvalue\n")
+    assert not spice.quiet_start({"SPICE_USERINIT_DIR": str(tmp_path)})
+    assert not spice.quiet_start({"SPICE_USERINIT_DIR": str(tmp_path / "none")})
+    assert not spice.quiet_start({})

@@ -444,3 +444,37 @@ false firings and wrong states apart, and the search resolves 0.5 mV or better.
 **A delay bench passed on zeros.** After a failed transient `dly_load.sp` printed zero delays that met its
 checks; both decks now fail on a delay of zero or less.
 
+
+**A B-source record ran on past its end.** The receiver's pad drive in the model's block runs moved from a
+PWL voltage source (a breakpoint every 25 ps sample, half the run's time points) to a B source's `pwl()`,
+which carries its last segment on past the record. In the quiet-line sweeps, whose record ends at 2.8 ns,
+the set pulse's tail became a slow ramp on the quiet line: the window at tt read 57-69 for 61-66 and the
+DAC step 0.60 mV for 1.91. The record now ends with a point a second later at its last value, and a test
+runs the source in ngspice and checks the hold.
+
+**Offset searches with a longer step.** A 100 ps step cap in place of 50 ps halved the offset bench's
+points but flipped one probe's decision (DAC step 1.80 to 1.87 mV at tt); kept at 50 ps. The searches now
+start from a guess and leap then halve, which lands on the codes the bisection from the ends found.
+
+**The delay line's first edge is late.** After a quiet input the first rising edge at code 63 is 7.9 ps
+late at ss and the first falling one 0.16 ps, so the delay bench, cut to fewer edges, measures the second
+rising and falling edges (within 0.02 ps of the third to fifth); the first falling edge with the second
+rising one moved ss figures by 0.18 ps.
+
+**The detect bench with a 10 ps step.** A step cap of 10 ps in place of 5 ps changed its count from 9
+errors to 10 at ss (one more positive pulse missed); kept at 5 ps.
+
+**Strobe probes with four lead bits.** A pulse falls to 1 % of its peak 4 UI after its edge, but with 4
+lead bits in place of 8 code 30 at tt, the kept window's first passing code, failed one counted bit on
+both bits; the cause was not isolated (the history before PRBS bit 108, or the strobe path's first edges
+inside the judged span). Eight lead bits are kept.
+
+**The lane stopped at 1.85 ns.** With the strobe transmitter's serialiser as a stand-in, a lane run ended
+at 1.85 ns with "timestep too small" at the data driver's ESD diode, from an operating point the same as
+before. The four clock phases started low, so both transmitters' multiplexers held dp and dn low together
+and their first edges out of that state tipped the solver. The phases now run from t = 0.
+
+**The logic bench lost its gain-bit runs.** The model's cal-1 receiver runs became the model bench's
+alone, since the lane's training keeps cal 0; but the logic bench's `register_force` case sets the gain
+bit through the registers. The bit-level lane, which now refuses cal 1 without cal-1 figures where it
+once read the cal-0 ones, failed that case in CI. The logic bench asks for the cal-1 runs again.
