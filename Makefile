@@ -68,5 +68,19 @@ test: $(PY)
 	$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
 	$(STAGE) "pending" $(MAKE) --no-print-directory pending
 
+# the drawn receiver front end: Magic places and wires the kit's generators, then the resistors get
+# the EXTBlock that Magic leaves out of its GDS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout-plot
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/rx_fe.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_fe.tcl </dev/null >build/layout.log
+	$(PYTHON_EXE) layout/extblock.py build/layout/rx_fe.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/rx_fe.gds doc/plots/rx_fe_layout.png
+
 clean:
 	rm -rf build/sim build/signoff build/test build/lane

@@ -342,11 +342,17 @@ Both receivers take one DAC code, which is not the lane's: the middle, rounded d
 it, of the quiet-line window that `benches/rx_trim.sp` finds on one transistor receiver with the logic's
 offset rule (a binary search from each end of the DAC, each probe after the opposite end's code; it holds
 a code 2.2 ns where the logic waits 190 ns, on a 50 ohm source and resistor termination, with the gain
-bit at 0). Each probe of a delay code is one transient counting 22 PRBS7 bits that hold the pattern's
-densest toggling and its longest runs, and it passes only when both bits take every counted bit right, as
-the logic passes a code only when all eight do. The trained code comes from the logic itself:
-`rtl/strobe_centre.sv` runs in Icarus (`tb/strobe_centre_tb.sv`) on the probes' results, started again
-each time it asks for a code not probed yet, with the coarse scan's codes probed ahead side by side. Each
+bit at 0). A probe of a delay code counts 22 PRBS7 bits that hold the pattern's densest toggling and its
+longest runs, and it passes only when both bits take every counted bit right, as the logic passes a code
+only when all eight do. Several codes share one transient: each code has its own delay line, `strobe_dist`
+and samplers behind the one pair of receivers and match, the first code's on the receivers' own outputs
+and each other code's on ideal copies of them that carry one path's load. The coarse scan's codes run as
+one such transient a job, then the codes beside the scan's edges in one more. At tt every one of the 33
+codes that one-code probes had judged passed or failed alike in the shared transients; their sampling
+instants came 3.7-7.5 ps earlier, the first code's on the real nodes as much as the copies', from the
+finer time step of a longer circuit (hand runs at tt, schematic). The trained code comes from the logic
+itself: `rtl/strobe_centre.sv` runs in Icarus (`tb/strobe_centre_tb.sv`) on the probes' results, started
+again each time it asks for a code not probed yet. Each
 bit's margin is the distance from its strobe delay to the nearer edge of its own passing window; a window
 cut off by an end of the code range counts that side only when the other side has no failing edge. The
 row's margin is the worse bit's.
@@ -369,6 +375,31 @@ by less than 0.001 UI. Code 0 already samples inside the eye at ff, because `mat
 at tt codes 0-20 pass too, one UI before the kept window. The scan at tt is
 `doc/plots/strobe_scan_tt.png`. Every figure in this section is the `strobe` bench's in the CI run named
 in the README (schematic and RTL).
+
+## Layout
+
+`rx_fe` is drawn by `layout/rx_fe.tcl` (`make layout`; Magic places and wires the kit's generators, then
+`layout/extblock.py` adds the EXTBlock that Magic leaves off its rppd): one nmos row with the tail, the
+input pair as ABBA ABBA with dummies and the gain stage with its replica interleaved between dummies; the
+pmos in two parts, the loads as ABBA ABBA with dummies; the bias resistors and the three MIM capacitors
+below the vss rail. `doc/plots/rx_fe_layout.png` is drawn from that build by `make layout-plot`. It is
+not signed off yet: a trial configuration (kind analog, outside `signoff/`, with the schematic less its
+two estimated wire capacitors) gave
+
+| figure | value |
+|---|---|
+| kit DRC deck / LVS | no violation / match, 82 devices, 9 ports |
+| area | 115.5 × 62.5 um (7219 um²) |
+| extracted wiring capacitance | 351 fF |
+| ofp / ofn, extracted (estimate 3 fF) | 31 / 42 fF |
+| gain stage g / gr, latch nodes, one-shots, re-arm chain | 18 / 18, 15, 13-21, 6 fF |
+| detect at tt, 17 mV 300 ps pulses wrong of 12: schematic / extracted | 0 / 11 |
+
+The extracted receiver misses or adds 11 of the 12 pulses at tt where the schematic takes all 12, because
+the decision chain's minimum-size latches and re-arm chain cannot drive their drawn wiring (the analysis is
+in `doc/failures.md`); so the benches still simulate the schematic, and rows prbs and detect wait on the
+extracted receiver (`rx_fe_layout` in `signoff/pending`). Density and antenna rules were not run; ss, ff
+and the mismatch bench were not run on the layout.
 
 ## Crossed corners
 
@@ -420,10 +451,17 @@ logic's own codes: the driver and termination codes from the logic's ZQ search o
 (`tb/train.py`: the RTL in Icarus on the model's bit-level lane, with the model's figures from this
 corner's block runs). Modules 1-7 are terminated by kit rppd trimmed to the calibrated resistance, with
 a capacitor a pad for their termination legs' and receiver's capacitance at 800 MHz from the model's
-loads run in the same lane run; module 8 and the transmitters keep their transistor legs. The 254 bits of two PRBS7 periods run as two
-whole-lane transients side by side. Each is sent from 16 bits inside the sequence before its counted
-window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo), and the counted windows are bits 0-127 and
-128-253. The bench compares the model's pulse-peak margin at module 8 with the one measured on the lane
+loads run in the same lane run; module 8 and the transmitters keep their transistor legs. The strobe
+transmitter sends 10101010 for ever, so its serialiser's outputs are constant: the lane ties them to their
+rails and keeps the serialiser's local clock inverters and their wire, the load its clock buffer drives.
+A short run in the same bench puts the whole serialiser and this stand-in side by side on the lane's own
+sources; it fails if the clock's edges differ by more than 0.5 ps (0.07 ps at tt), and the power the
+stand-in leaves out (35 of the serialiser's 49 uW at tt) is added back to the strobe transmitter's supply
+over the counted bits. The 254 bits of two PRBS7 periods run as two whole-lane transients side by side
+where the process may run four or more ngspice runs at once (under sign-off on 8 cores), else as one,
+which costs 12 % less CPU (one start, lead and tail in place of two). Each run is sent from 16 bits inside
+the sequence before its counted window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo); two runs count
+bits 0-127 and 128-253. The bench compares the model's pulse-peak margin at module 8 with the one measured on the lane
 (`model_pda`).
 
 | figure | tt | ss | ff |

@@ -478,3 +478,28 @@ and their first edges out of that state tipped the solver. The phases now run fr
 alone, since the lane's training keeps cal 0; but the logic bench's `register_force` case sets the gain
 bit through the registers. The bit-level lane, which now refuses cal 1 without cal-1 figures where it
 once read the cal-0 ones, failed that case in CI. The logic bench asks for the cal-1 runs again.
+
+**Magic's GDS had no EXTBlock on rppd.** LVS said "resistor has no EXTBlock": Magic writes the kit's
+rppd without layer 111/0. `layout/extblock.py` copies each resistor cell's pSD onto EXTBlock after
+Magic writes the GDS, as the kit's own rppd cell draws it.
+
+**Every device of the layout twice.** `load` read the `rx_fe.mag` of an earlier build, and the script
+placed its devices again on top: 722 DRC errors and shorted ports. The script deletes the old view first.
+
+**No input ports.** The inp and inn labels sat on metal inside the coupling capacitors' subcells, so LVS
+found no such port; they are on a TopMetal1 pad in the top cell.
+
+**The amplifier's outputs loaded tenfold.** With tracks in alphabetical order and metal2 over whole
+contacts, ofp and ofn extracted at 77 and 92 fF against the 3 fF estimates. Tracks in signal order with
+spare tracks between them, one via a wide finger and shared tracks bring them to 31 and 42 fF, of which
+7 and 13 fF are the multi-finger devices' own.
+
+**A join outside its part shorted two nodes.** A pmos join placed beyond its row part shorted snb to nd;
+joins stay inside their part.
+
+**The drawn receiver misses pulses.** The extracted `rx_fe` misses or adds 11 of 12 17 mV pulses at tt
+in the detect bench, where the schematic takes all 12. Loading the schematic node by node to the drawn
+values: the amplifier's outputs at 31/42 fF or the gain stage's at 18 fF keep 0 errors (latency 259 to
+309-327 ps), the one-shots' nodes 0, the latch nodes (pa na xp xn ep en) 4, the re-arm chain's nodes 4,
+all the logic nodes 7. The decision chain's minimum-size logic cannot drive its drawn wiring; not yet
+mended: a denser logic layout or the chain's rebuild around regeneration.
