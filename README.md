@@ -31,17 +31,21 @@ and what covers them; `doc/failures.md` the designs that failed and why.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME on this 8-core
-machine (`signoff run signoff/couple.toml`, verdict SIGNOFF OPEN: 18 of 23 rows passed, both planted
-faults caught, every failure listed in `signoff/pending`), from the bench named. All are from schematic simulations or, where the row says
-so, from the model or the logic's RTL; no block is drawn yet, so nothing comes from an extracted layout.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 270e83f with an empty HOME
+on this machine, held to six of its eight cores by `taskset -c 2-7` (`signoff run signoff/couple.toml`,
+verdict SIGNOFF OPEN: 18 of 23 rows passed, both planted faults caught, every failure listed in
+`signoff/pending`), from the bench named. All are from schematic simulations or, where the row says so,
+from the model or the logic's RTL; the receiver front end is drawn but not yet signed off, so nothing
+comes from an extracted layout.
 The lane bench runs every block of the data and strobe paths on transistors through pads, the bus
 model's netlist and eight loaded modules, at the logic's own codes: the driver and termination codes
 from the logic's ZQ state machine on the transistor replica, the nine DAC codes, the strobe delay and
 the gain bit from the logic's training (`rtl/`, in Icarus) on the model's bit-level lane at the same
 corner, which must also leave 20 480 bits of PRBS7 core traffic on the model without error. It
-compares the 254 bits of two PRBS7 periods as two whole-lane runs side by side, each sent from 16 bits
-inside the sequence before its counted window, and the windows tile both periods once. The transients
+compares the 254 bits of two PRBS7 periods as two whole-lane runs side by side (one run where the process
+has fewer than four cores), each sent from 16 bits inside the sequence before its counted window, and the
+windows tile both periods once. The strobe transmitter's serialiser, whose outputs are constant under the
+strobe's word, is a stand-in checked in the same run, its power added back. The transients
 carry no device noise, so 254 bits without error prove no error rate.
 
 | row | limit | tt | ss | ff | source |
@@ -50,7 +54,7 @@ carry no device noise, so 254 bits without error prove no error rate.
 | prbs_bits: bits compared | >= 254 | 254 | 254 | 254 | `benches/lane.py`, schematic |
 | rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | 1.600 | 1.600 | `benches/lane.py`, schematic |
 | energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.37 | 13.43 | 18.14 | `benches/lane.py`, schematic |
-| model_pda: model's PRBS7 pulse-peak margin at module 8 against the lane's | ±20 % | −1.86 | −1.35 | −0.61 | `benches/lane.py`, model against schematic |
+| model_pda: model's PRBS7 pulse-peak margin at module 8 against the lane's | ±20 % | −1.85 | −1.44 | −0.55 | `benches/lane.py`, model against schematic |
 | ron: driver after ZQ, at 2/3 vdd | 45-55 ohm | 50.65 | 50.15 | 50.51 | `benches/zq.py`, schematic and RTL |
 | rtt: termination after ZQ, at 2/3 vdd | 45-55 ohm | 50.44 | 50.08 | 50.29 | `benches/zq.py`, schematic and RTL |
 | offset: residual after training, 20 mismatch samples at tt, one schematic sample at ss and ff | ±8 mV | −1.93 to +0.56 | −0.76 | +0.12 | `benches/offset.sp`, schematic |
@@ -59,12 +63,12 @@ carry no device noise, so 254 bits without error prove no error rate.
 | detect_pulses: pulses sent | >= 8 | | 12 | | `benches/detect.sp`, schematic |
 | dac_step: largest DAC step, input-referred | <= 4 mV | 1.50 | 1.55 | 1.65 | `benches/dac.sp`, schematic |
 | delay_range: strobe delay line range | >= 1 UI | 1.540 | 2.318 | 1.048 | `benches/delay.sp`, schematic |
-| strobe_margin: strobe-to-data, the logic's delay-code search on transistor probes, worse of the nearest and farthest bit | >= 0.25 UI | 0.390 | 0.397 | 0.324 | `benches/strobe.py`, schematic and RTL |
+| strobe_margin: strobe-to-data, the logic's delay-code search on transistor probes, worse of the nearest and farthest bit | >= 0.25 UI | 0.393 | 0.399 | 0.326 | `benches/strobe.py`, schematic and RTL |
 | channel_loss: through loss at 800 MHz to coupler 8 | >= 4 dB | 4.26 | 4.37 | 4.17 | `benches/channel.sp` on the model's netlist |
 | pad_cap: pad and ESD capacitance at 800 MHz | >= 200 fF | 224 | 240 | 209 | `benches/pad.sp`, schematic |
 | ibis: IBIS pulse peak against transistors | ±15 % | not built | | | |
 | model_margin: voltage margin at the decision (stretch) | | +1.10 | +5.69 | −0.82 | `benches/model.py`, model |
-| model_timing: timing margin (stretch) | | 0.383 | 0.370 | 0.403 | `benches/model.py`, model |
+| model_timing: timing margin (stretch) | | 0.385 | 0.370 | 0.402 | `benches/model.py`, model |
 | model_ber: log10 BER estimate (stretch) | | −37.6 | −104.8 | −9.9 | `benches/model.py`, model |
 | logic_bench: failed checks | 0 | 0 | | | `benches/logic.py`, RTL in Icarus on the model |
 | logic_cases: cases run | >= 6 | 11 | | | `benches/logic.py`, RTL in Icarus on the model |
@@ -79,19 +83,22 @@ receiver noise from `.noise` and 1.6-2.2 ps rms of jitter; the margin subtracts 
 sigma of noise. The receivers' raw offset in the model, 8.7-9.7 mV rms, comes from 20 mismatch samples of
 the receiver at each corner. At ss the detect bench's trained code, 63, misses four positive and four
 negative 17 mV pulses and adds one; its 300 ps threshold there is 28.2 mV (positive 18.2), resolved to
-0.4 mV. CPU time of the benches in that run: the lane 2444, 2218 and 2785 CPU s at tt, ss and ff (9.6,
-8.7 and 11.0 CPU s a bit, searches, the model's block runs and the logic's training included), the strobe
-bench 1894, 1739 and 2112, the model bench 532, 527 and 527 (block runs), the logic bench 769. The whole
-of `.ci/run` took 48 minutes and 314 CPU minutes (2873 s wall, 18 856 CPU s), over the 30-minute aim; a
-second run on a clean clone of the tree as committed gave the same figures in 51 minutes and 330 CPU
-minutes, and its eyes are the plots in `doc/plots`. It
-was not run under `taskset -c 0,1`; on two cores its CPU time alone would take it past CI's 120-minute
-limit (`ci_cpu` in `signoff/pending`).
+0.4 mV. CPU time of the benches in that run: the lane 2096, 1809 and 2447 CPU s at tt, ss and ff (8.3,
+7.1 and 9.6 CPU s a bit, searches, the model's block runs and the logic's training included), the strobe
+bench 1206, 1031 and 1381, the model bench's block runs 339, 330 and 368, the logic bench 598. That run of
+`.ci/run` took 55 minutes and 228 CPU minutes (3291 s wall, 13 674 CPU s) on six cores that it shared
+with a flow run, over the 30-minute aim; its eyes, strobe scan, training trace and margin scan are the
+plots in `doc/plots`. Under `taskset -c 0,1` on a clean clone of commit 04cb214 (the
+same benches but for the logic bench's cal-1 runs, whose absence failed its `register_force` case and so
+the run) `.ci/run`'s stages took 113 minutes and 13 122 CPU s (build 4 s, tests 116 s, sign-off 6651 s
+wall and 12 998 CPU s; the failed sign-off ended it before its total line), its lane benches 1980, 1714
+and 2244 CPU s as one whole-lane run each: within CI's 120 minutes, but not the 90 aimed at
+(`ci_cpu` in `signoff/pending`).
 
 ## Open
 
-Not built yet, and listed in `signoff/pending`: the receiver's layout and its extraction (rows prbs and
-detect name the extracted receiver), the logic's OpenROAD flow, the IBIS file, and two of the four
+Not built yet, and listed in `signoff/pending`: the receiver's layout signed off and its extraction in
+the benches (rows prbs and detect name the extracted receiver), the logic's OpenROAD flow, the IBIS file, and two of the four
 planted faults (the circuit fault that moves a row of the model, and the layout fault). The two built
 faults, a wrong leg in the ZQ replica and an aliasing strobe-present count in the logic, are caught; a
 third, a ZQ state machine that keeps its first code, is applied to a copy of the logic by
@@ -105,8 +112,9 @@ design point, so the logic re-finds every receiver's quiet-line window on each k
 gain bit is sized but held at 0 at every specified corner. The strobe bench still takes its DAC codes
 from its own quiet-line search, not from the logic's training, and at tt the logic's training on the
 model puts the lane's strobe delay in a narrower passing window than the one the strobe bench's own
-search keeps. CI's benches add up to more CPU time than a 2-core machine can run within CI's 120
-minutes. These and the other open items are in `signoff/pending` with their reasons.
+search keeps. On two cores CI takes 113 minutes, near its 120-minute limit. The drawn receiver front end
+(`layout/rx_fe.tcl`) passes DRC and LVS, but its extraction misses 17 mV pulses, so the benches keep the
+schematic. These and the other open items are in `signoff/pending` with their reasons.
 
 ## Set-up and use
 
@@ -116,7 +124,7 @@ among them, are pinned in `requirements.txt` and installed into `build/venv`):
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): the ZQ search on the transistor replica, the model's block runs and the logic's training on the model, then two whole-lane runs at the logic's codes. It prints its progress every 30 s, the figures, and a closing table of the lane's rows against the locked limits; its run folders and the eye at module 8's pad (`build/lane/tt/eye_rx_pad.png`) stay under `build/`. It runs as many ngspice processes at once as the process has cores, or `LANE_JOBS` if set. One run at tt with `LANE_JOBS=3`, on this machine while other runs shared it, took 25 minutes and 45 CPU minutes (10.7 CPU s a bit) |
+| `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): the ZQ search on the transistor replica, the model's block runs and the logic's training on the model, then the whole lane at the logic's codes, as one run, or two side by side where the process has four or more cores. It prints its progress every 30 s, the figures, and a closing table of the lane's rows against the locked limits; its run folders and the eye at module 8's pad (`build/lane/tt/eye_rx_pad.png`) stay under `build/`. It runs as many ngspice processes at once as the process has cores, or `LANE_JOBS` if set. One run of `benches/lane.py` at tt as it runs there, with `LANE_JOBS=3` (one whole-lane run), on this machine while other runs shared it, took 34 minutes and 33 CPU minutes (7.8 CPU s a bit) |
 | `make test` | builds everything from source, runs the project's tests, runs `signoff run signoff/couple.toml` whole and prints `signoff/pending`; `.ci/run` calls it |
 
 The sign-off tool `signoff` is a tool the project needs; it is installed on the machine, not in this
@@ -128,7 +136,9 @@ Other make targets run one part at `CORNER=tt` (or ss, ff) and keep their output
 tt, its training trace and the model's margin scan) and `make figures` (the model's figures at
 every corner). `make plots` draws the channel loss and copies into `doc/plots` the eyes, strobe scan,
 training trace and margin scan that the benches of the last `make test` left in their run folders under
-`build/signoff/couple/spec`; each plot's title names that run.
+`build/signoff/couple/spec`; each plot's title names that run. `make layout` builds the receiver front
+end's layout from `layout/rx_fe.tcl` into `build/layout/rx_fe.gds` (Magic, then KLayout through
+`$PYTHON_EXE`), and `make layout-plot` draws `doc/plots/rx_fe_layout.png` from it.
 
 ## Repository
 

@@ -280,8 +280,8 @@ runs).
 | pad cell / module pad's whole load at 800 MHz (fF) | 227 / 529 | 244 / 487 | 212 / 546 |
 | voltage margin, code at the quiet-line middle / between the pulse thresholds (mV) | +1.10 / −2.14 | +5.69 / +5.03 | −0.82 / −2.16 |
 | log10 BER estimate, quiet-line middle | −37.6 | −104.8 | −9.9 |
-| timing margin (UI) | 0.383 | 0.370 | 0.403 |
-| block runs (CPU s) | 532 | 527 | 527 |
+| timing margin (UI) | 0.385 | 0.370 | 0.402 |
+| block runs (CPU s) | 339 | 330 | 368 |
 
 The voltage margins subtract half a DAC step and 7 sigma of the stated noise; the BER estimate counts a
 missed strobe pulse as a burst of 16 000 bits until the logic realigns. The logic's pattern pass keeps
@@ -325,7 +325,6 @@ DAC step, so it is approximate for large offsets.
 | residual offset after training (mV) | −1.93 to +0.56 (mean −0.57, sd 0.72) | −0.76 | +0.12 |
 | raw offset before training (mV) | −11.6 to +24.3 (sd 7.5) | +0.19 | +1.04 |
 | trained code | 50-72 | 64 | 63 |
-| CPU s a sample | 29-52 | | |
 
 The tt samples are seeds 1 to 20 of the kit's mismatch libraries, run outside sign-off with the header of
 `model/corners.py` (the same seeds that sign-off uses, whose first three samples gave the same figures);
@@ -363,11 +362,11 @@ row's margin is the worse bit's.
 | DAC code (window of unforced codes) | 63 (62-65) | 63 (61-66) | 63 (62-64) |
 | trained delay code, `rtl/strobe_centre.sv` on the probes | 46 | 28 | 20 |
 | passing window, nearest / farthest bit (codes) | 30-62 / 30-62 | 17-39 / 17-39 | 0-40 / 0-40 |
-| early / late margin, nearest bit (UI) | 0.390 / 0.387 | 0.402 / 0.397 | 0.326 / 0.324 |
-| early / late margin, farthest bit (UI) | 0.390 / 0.387 | 0.402 / 0.397 | 0.326 / 0.324 |
-| strobe-to-data margin, worse bit (UI) | 0.390 | 0.397 | 0.324 |
-| far tap behind the near tap (ps) | 2.4 | 2.7 | 2.0 |
-| probes / CPU s | 33 / 1894 | 34 / 1739 | 33 / 2112 |
+| early / late margin, nearest bit (UI) | 0.394 / 0.387 | 0.401 / 0.399 | 0.327 / 0.327 |
+| early / late margin, farthest bit (UI) | 0.393 / 0.387 | 0.401 / 0.399 | 0.328 / 0.326 |
+| strobe-to-data margin, worse bit (UI) | 0.393 | 0.399 | 0.326 |
+| far tap behind the near tap (ps) | 2.2 | 2.7 | 2.1 |
+| delay codes probed / CPU s | 34 / 1206 | 36 / 1031 | 34 / 1381 |
 
 The far tap lags the near one by 2-3 ps against a delay step of 10-23 ps, so the two bits' margins differ
 by less than 0.001 UI. Code 0 already samples inside the eye at ff, because `match` carries neither
@@ -472,12 +471,12 @@ bits 0-127 and 128-253. The bench compares the model's pulse-peak margin at modu
 | training on the model: cycles, then PRBS7 core traffic errors / bits | 4514, 0 / 20 480 | 4704, 0 / 20 480 | 4414, 0 / 20 480 |
 | PRBS7 bits compared / errors | 254 / 0 | 254 / 0 | 254 / 0 |
 | rate from the recovered strobe's period (Gb/s) | 1.600 | 1.600 | 1.600 |
-| coupled pulse peaks at module 8's pad (mV) | +52.8 / −52.9 | +44.8 / −44.9 | +60.5 / −60.8 |
+| coupled pulse peaks at module 8's pad (mV) | +52.8 / −52.9 | +44.9 / −44.9 | +60.5 / −60.7 |
 | lane energy, (E_data + E_strobe / 8) / bits (pJ/bit) | 15.37 | 13.43 | 18.14 |
-| model's pulse-peak margin against the lane's (%) | −1.86 | −1.35 | −0.61 |
-| time points a simulated ns / Newton iterations a point | 101 / 4.18 | 92 / 3.99 | 116 / 4.27 |
-| CPU s a simulated ns, lane runs | 9.76 | 8.63 | 11.05 |
-| CPU s a bit, searches, model and training included | 9.62 | 8.73 | 10.96 |
+| model's pulse-peak margin against the lane's (%) | −1.85 | −1.44 | −0.55 |
+| time points a simulated ns / Newton iterations a point | 102 / 4.19 | 91 / 4.02 | 117 / 4.29 |
+| CPU s a simulated ns, lane runs | 9.01 | 7.54 | 10.54 |
+| CPU s a bit, searches, model and training included | 8.25 | 7.12 | 9.63 |
 
 The energy at tt divides into the data transmitter with its clock buffers and near-end termination
 (6.73 pJ/bit), the data pair's board termination (5.83), the data receive path at module 8 (1.02), and
