@@ -82,5 +82,11 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/rx_fe.gds doc/plots/rx_fe_layout.png
 
+# the logic through the kit's stock OpenROAD flow, synthesis to detailed route, in build/flow
+.PHONY: flow
+
+flow: $(PY)
+	$(PY) flow/run.py
+
 clean:
 	rm -rf build/sim build/signoff build/test build/lane

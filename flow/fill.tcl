@@ -1,0 +1,3 @@
+# fill before detailed routing, so that the router sees the fillers
+filler_placement $::env(FILL_CELLS)
+check_placement

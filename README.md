@@ -138,7 +138,9 @@ every corner). `make plots` draws the channel loss and copies into `doc/plots` t
 training trace and margin scan that the benches of the last `make test` left in their run folders under
 `build/signoff/couple/spec`; each plot's title names that run. `make layout` builds the receiver front
 end's layout from `layout/rx_fe.tcl` into `build/layout/rx_fe.gds` (Magic, then KLayout through
-`$PYTHON_EXE`), and `make layout-plot` draws `doc/plots/rx_fe_layout.png` from it.
+`$PYTHON_EXE`), and `make layout-plot` draws `doc/plots/rx_fe_layout.png` from it. `make flow` runs the
+logic through the kit's stock OpenROAD flow in `build/flow` and prints its slacks, route violations and
+area from the flow's reports (not yet to the end: `logic_flow` in `signoff/pending`).
 
 ## Repository
 

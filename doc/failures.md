@@ -503,3 +503,10 @@ values: the amplifier's outputs at 31/42 fF or the gain stage's at 18 fF keep 0 
 309-327 ps), the one-shots' nodes 0, the latch nodes (pa na xp xn ep en) 4, the re-arm chain's nodes 4,
 all the logic nodes 7. The decision chain's minimum-size logic cannot drive its drawn wiring; not yet
 mended: a denser logic layout or the chain's rebuild around regeneration.
+
+**The reset missed clk200 by 0.40 ns in the flow.** After the clock tree the stock flow's repair stuck at
+-0.40 ns of setup slack from `rst_ni` into the transmit gearbox's clk200 registers: at the slow corner the
+clk100 tree arrives about 1.67 ns late and clk200's 0.50 ns, and the reset's input budget counts from
+clk100. The gearbox's registers reset to the values that their inputs hold while the clk100 side is in
+reset, so the SDC lets the reset reach them one clk200 cycle late (a two-cycle path); that reading of the
+RTL is not yet checked in simulation.
