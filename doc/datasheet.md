@@ -456,7 +456,7 @@ rails and keeps the serialiser's local clock inverters and their wire, the load 
 A short run in the same bench puts the whole serialiser and this stand-in side by side on the lane's own
 sources; it fails if the clock's edges differ by more than 0.5 ps (0.07 ps at tt), and the power the
 stand-in leaves out (35 of the serialiser's 49 uW at tt) is added back to the strobe transmitter's supply
-over the counted bits. The 254 bits of two PRBS7 periods run as two whole-lane transients side by side
+over the counted bits (these figures: the lane bench at tt in the CI run named in the README, schematic). The 254 bits of two PRBS7 periods run as two whole-lane transients side by side
 where the process may run four or more ngspice runs at once (under sign-off on 8 cores), else as one,
 which costs 12 % less CPU (one start, lead and tail in place of two). Each run is sent from 16 bits inside
 the sequence before its counted window (PRBS7's 7 bits of memory and the bus's 7.2-UI echo); two runs count
