@@ -5,7 +5,7 @@ SIGNOFF := signoff/couple.toml
 STAGE := benches/stage
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup netlists check-netlists pytest signoff pending lane zq logic strobe ibis figures dly_sweep plots test clean
+.PHONY: all setup netlists check-netlists pytest signoff pending lane zq logic strobe ibis figures dly_sweep receiver plots test clean
 
 all: test
 
@@ -57,6 +57,20 @@ ibis: $(PY)
 
 dly_sweep:
 	benches/sim $(CORNER) benches/dly_sweep.sp
+
+# the receiver alone (benches/receiver.sp) at five corners, side by side on at most RX_JOBS or
+# nproc cores, into build/sim/receiver_CORNER, then one table of the figures from their logs
+RX_CORNERS := tt ss ff ss_cold ff_hot
+RX_JOBS ?= 5
+receiver: $(PY)
+	@[ -x /usr/bin/time ] || { echo "make receiver: /usr/bin/time is missing (Debian package time)" >&2; exit 1; }
+	@jobs=$$(nproc); [ $$jobs -le $(RX_JOBS) ] || jobs=$(RX_JOBS); status=0; \
+	printf '%s\n' $(RX_CORNERS) | xargs -P $$jobs -I{} sh -c 'run=build/sim/receiver_{}; \
+		mkdir -p $$run; rm -f $$run/run.log $$run/cpu.txt; \
+		/usr/bin/time -f "%U %S" -o $$run/cpu.txt benches/sim {} benches/receiver.sp $$run >/dev/null 2>&1 \
+		|| { echo "receiver at {}: benches/sim failed, see $$run/run.log" >&2; exit 1; }' || status=1; \
+	$(PY) benches/receiver_table.py $(foreach c,$(RX_CORNERS),$(c)=build/sim/receiver_$(c)) || status=1; \
+	exit $$status
 
 figures: $(PY)
 	for corner in tt ss ff; do $(PY) -m model.link --figures --corner $$corner || exit 1; done

@@ -137,8 +137,12 @@ everything that failed stands in `signoff/pending`, which CI prints.
 Other make targets run one part at `CORNER=tt` (or ss, ff) and keep their outputs under `build/`:
 `make zq`, `make strobe`, `make dly_sweep`, `make ibis` (the `ibis` bench at tt, ss and ff, then the
 pads' IBIS file with their typ, min and max columns in `build/ibis/oshen_couple.ibs`), `make logic` (the logic bench, with the model's block runs at
-tt, its training trace and the model's margin scan) and `make figures` (the model's figures at
-every corner). `make plots` draws the channel loss and copies into `doc/plots` the eyes, strobe scan,
+tt, its training trace and the model's margin scan), `make figures` (the model's figures at
+every corner) and `make receiver` (the receiver alone, `benches/receiver.sp`, at tt, ss, ff, ss_cold
+and ff_hot side by side on up to `RX_JOBS` cores, default 5: its trained code, DAC step, static and
+300 ps thresholds, latency, loss one UI after an opposite pulse, wide-pulse firings, baseline wander
+and the listed internal nodes' peaks, as one table of figures against corners; it fails on any figure
+not measured). `make plots` draws the channel loss and copies into `doc/plots` the eyes, strobe scan,
 training trace and margin scan that the benches of the last `make test` left in their run folders under
 `build/signoff/couple/spec`; each plot's title names that run. `make layout` builds the receiver front
 end's layout from `layout/rx_fe.tcl` into `build/layout/rx_fe.gds` (Magic, then KLayout through

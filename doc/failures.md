@@ -159,6 +159,54 @@ amplifier, gain stage and dynamic latch must be about three times faster at ever
 included. Re-sizing the present chain does not reach that; the receiver as landed stays, and `detect`
 stays in `signoff/pending`. None of the candidate netlists is kept in the repository.
 
+**Regenerative decision, the front end shared by attempts 6 to 8.** The regenerative chain was built up
+to the decision: a beta-multiplier reference (K = 4, about 2 kohm of rppd, a unit of 4/0.26 um at
+49-61 uA, with a start-up path), an amplifier of 6 + 2 units (the gain-bit leg) with PMOS current-source
+loads on a common-mode loop that held its outputs at 0.63-0.72 V, a 6 kohm leak to the loop's sense node
+on each side, 390 fF series capacitors into 50 kohm of rppd biased from a replica, and rx_dac's unit
+mirrored from the same reference. It worked as a front end at tt, ss, ff, ss_cold and ff_hot (hand runs,
+schematic): the unit's gm held at 0.46-0.67 mS (it follows the rppd corner, gm = 1/R), the pair kept at
+least 87 mV and the loads at least 75 mV beyond saturation, the amplifier's gain was 5.1-6.9 at 100 MHz
+with a 0.89-1.0 GHz pole, and the gain for a 300 ps half-sine to the decision node was 3.2-3.7. Three
+faults were found in it on the way: the DAC's unit sat at the edge of threshold (bn at 0.14-0.35 V) and
+gave 3.3-3.5 mV a code input-referred at tt and ff; the gain-bit leg moved the 1 GHz gain by 17.8 %, under
+the 20-30 % asked; and the series capacitors settle with a 16 ns time constant, so every trim search of
+the benches, whose probes hold a code for 0.5-2.2 ns, read windows that the logic's 160 ns probe would
+not: with DC removal each probe must start from its own operating point at its code.
+
+**Regenerative decision, attempt 6: CML latches.** Behind the front end, one or two resistor-loaded gain
+stages (2-2.5 kohm, 200 uA, a gain of about 2 each) and, per polarity, a CML comparator (2-4 kohm loads,
+a cross-coupled pair of 50-150 uA, the threshold set by a held hold-off current or by a 1:1.5 to 1:3
+input pair) into a five-transistor converter and an inverter. DC sweeps of the decision node at tt put the
+static threshold at 8-11 mV input-referred, and the versions with a strong cross-coupled pair jumped
+0.4 V at their trip; but 17 mV, 300 ps pulses were missed at tt (6-12 of 12) and at ss_cold, with
+400-670 ps of latency where one was taken. The latch nodes carry about 30 fF (10 fF of it the wiring
+estimate), so with 2.7-4 kohm loads they settle in 80-120 ps; a latch with enough loop gain to regenerate
+rests 0.3-0.4 V away from its trip and does not get there within the 150 ps that a 17 mV pulse spends
+above a 10 mV threshold. Not landed.
+
+**Regenerative decision, attempt 7: an Allstot decision stage.** Per polarity an NMOS pair with PMOS diode
+and cross-coupled loads (cross to diode 1.2-2), a hold-off current and a current-mirror output stage. Its
+static trip sat at 10-40 mV at the decision node at tt, but the armed state rested 0.45-0.54 V deep (the
+off side's cross device in triode), 30 mV pulses were still missed, and the output stage alone added
+about 180 ps. Not landed.
+
+**Regenerative decision, attempt 8: a CMOS latch.** A pseudo-differential inverter stage (2/3 um, diode
+inverters of a third, cross-coupled inverters of 0.15) self-biased at its trip through the 50 kohm bias
+from a replica inverter, then per polarity a cross-coupled inverter pair loaded by diode inverters (cross
+to diode 1.3-1.5) with a held hold-off current. It regenerated rail to rail (1.0-1.2 V jumps) with its
+static trip and release at 32 and 24 mV at the decision node at tt (about 9 mV input-referred), yet every
+17 mV pulse was missed at tt and ss_cold: the latch rests 0.72 V deep, and the 80 mV that a 17 mV pulse
+brings to each input inverter moves it only 0.3 V before the pulse is gone. Not landed.
+
+**What attempts 6 to 8 share.** A continuous-time latch with a built-in threshold must rest away from its
+trip, and the pulse must carry it there. With about 30 fF on each latch node and 100-300 uA a latch, the
+node's time constant is 80-120 ps, so the 300 ps threshold comes out two to three times the static one,
+the gap that attempts 1 to 5 met with linear stages. Closing it needs a latch node of about 30 ps: under
+10 fF with the present currents, which only a tighter drawn latch than the wiring estimates gives, or
+about 1 mA a latch at 1 kohm loads (about 1.5 pJ/bit more for the lane). The receiver as landed stays,
+`detect` stays in `signoff/pending`, and none of the candidate netlists is kept.
+
 **The detect bench made its own offset.** The pulse phase stepped the DAC from code 0 to the trained code
 and kicked the AC-coupled gates (1.2 pF and 24 kohm, 29 ns): 2.6 mV of offset 1.5 ns later. The bench now
 holds the trained code from the operating point, starts with q low, and counts every firing beyond one a
@@ -444,6 +492,15 @@ false firings and wrong states apart, and the search resolves 0.5 mV or better.
 **A delay bench passed on zeros.** After a failed transient `dly_load.sp` printed zero delays that met its
 checks; both decks now fail on a delay of zero or less.
 
+
+**An operating point read the code as 64.** The receiver bench's code sources carry a DC value and a
+PWL, and `op` takes the DC value, so the decision's step per code first read 0. The bench sets both.
+
+**The receiver bench's DC step failed two codes out.** On the landed receiver the quiet-line window is
+two or three codes wide, so the codes two either side of the trained code force a latch, whose re-arm
+ring has no DC solution: the plain `op` there failed after source stepping at every corner and left the
+step unread. Each level is now the first point of a 20 ps transient, whose operating point holds the
+latches by `.ic`.
 
 **A B-source record ran on past its end.** The receiver's pad drive in the model's block runs moved from a
 PWL voltage source (a breakpoint every 25 ps sample, half the run's time points) to a B source's `pwl()`,
