@@ -375,3 +375,56 @@ pulse threshold in an integrator; V2: an equaliser that cannot empty an integrat
 V3: a gain bit that switches integration off; V4: Miller feedback into the AC-coupled gate; V5: both
 polarities' trips on one single-ended node) apply to the rebuilt receiver, which is not built yet, and
 stand with U1-U6 in ``rx_regeneration``.
+
+Review of the rebuilt receiver plan
+-----------------------------------
+
+The rebuilt decision chain (amplifier on a held-gm reference with a common-mode loop, DC removal, a
+gain stage and one regenerative latch a polarity) was reviewed by hand calculation before it was built.
+Its front end was then built and run by hand at tt, ss, ff, ss_cold and ff_hot; its decision stage was
+not reached in three recorded attempts (``doc/failures.md``, attempts 6 to 8), so no cell of it is in
+the repository and every row below is open under ``rx_regeneration`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Self-biased loads driven from the outputs' own common mode sit at vdd - V_SG and leave 34 mV on
+       the pair at ss_cold; a 300 ps gain of 8 needs gm R of 13.
+     - blocks detect
+     - PMOS current-source loads on a common-mode loop near 0.65 V; amplifier gain at least 5 and with
+       the gain stage at least 12 for a 300 ps pulse.
+     - Hand runs of the front end: outputs held at 0.63-0.72 V, the pair at least 87 mV beyond
+       saturation at every corner, but a 300 ps gain of 3.2-3.7 to the decision node, under the 5
+       asked. No bench of the rebuilt cell is built.
+   * - W2
+     - The amplifier's own offset is neither trimmed nor seen once DC stops at the series capacitors.
+     - costs margin
+     - DC gain at most 12; the mismatch bench prints each sample's output split and distance from
+       saturation; "before trim" is the decision's centre at the middle code.
+     - Not built: the mismatch bench still measures the landed receiver.
+   * - W3
+     - Baseline wander after a 45 mV pulse and a 6-7 UI run is left out of the voltage budget.
+     - costs margin at ff
+     - DC-removal corner at most 10 MHz; wander counted against the static threshold.
+     - Hand runs: 390 fF into 50 kohm settle with 16 ns, which also makes every bench's trim probe of
+       0.5-2.2 ns too short (``doc/failures.md``, the front end shared by attempts 6 to 8). The
+       wander figure itself is not measured.
+   * - W4
+     - The leak, the gain bit and recovery pull against each other.
+     - costs margin at ss
+     - The gain bit switches a pair-and-tail leg; leak 150-280 ps with the bit in either state.
+     - Hand runs: the leg moved the 1 GHz gain by 17.8 %, under the 20-30 % asked. Recovery one UI
+       after an opposite pulse is not measured on a working decision stage.
+   * - W5
+     - Latch mismatch moves each polarity's threshold, and one DAC cannot trim it.
+     - costs margin
+     - Each latch's offset at most 0.5 mV sigma input-referred, by area or gain ahead, or a per-latch
+       trim.
+     - Not built.

@@ -108,8 +108,11 @@ third, a ZQ state machine that keeps its first code, is applied to a copy of the
 
 Unmet: the receiver misses 17 mV, 300 ps pulses at ss and at ss_cold, and its bias
 still follows the supply and the devices' speed (review findings T1, T10-T12); five recorded attempts at
-a held bias are in `doc/failures.md`, and its decision chain is to be rebuilt around regeneration
-(findings U1-U6 and V1-V5, `rx_regeneration`). Its static threshold is 2.2-5.7 mV against the 9-11 mV
+a held bias are in `doc/failures.md`, and three more at a regenerative decision stage behind a
+held-gm amplifier with DC removal (attempts 6 to 8) did not reach it either: each latch node of about
+30 fF settles in 80-120 ps, longer than a 17 mV pulse spends above threshold (findings U1-U6, V1-V5 and
+W1-W5, `rx_regeneration`). `make receiver` prints the landed receiver's figures at tt, ss, ff, ss_cold
+and ff_hot; the datasheet keeps its table. Its static threshold is 2.2-5.7 mV against the 9-11 mV
 design point, so the logic re-finds every receiver's quiet-line window on each known burst (T2). The
 gain bit is sized but held at 0 at every specified corner. The strobe bench still takes its DAC codes
 from its own quiet-line search, not from the logic's training, and its counted bits meet each data edge

@@ -77,6 +77,46 @@ The channel's through and coupled gain against frequency at the three corners is
 `doc/plots/channel_loss.png`, drawn by `make plots` from the channel model alone (`python -m
 model.channel --plot`, with 200 fF pads and rppd terminations).
 
+### Receiver alone
+
+`benches/receiver.sp` holds one receiver with its DAC on module pads and finds its own trained code with
+the logic's window search, each probe starting from the operating point at its code. `make receiver`
+runs it at the three locked and two crossed corners. The figures below are from one hand run of `make
+receiver` on commit 3a2eb11 (schematic, 99-103 CPU s a corner). Thresholds and steps are input-referred
+and differential, for 300 ps half-sines; the static threshold is the quiet-line window's half-width on
+each side of the trained code, in DAC steps read at the amplifier's output. The run fails at ss and
+ss_cold, where a 17 mV pulse of one or both polarities leaves the state unchanged, so their latency is
+not measured.
+
+| figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| quiet-line window, trained code | 63-64, 63 | 63-65, 64 | 62-64, 63 | 64-65, 64 | 60-62, 61 |
+| 300 ps gain to the amplifier's output | 5.24 | 4.26 | 5.73 | 3.88 | 4.58 |
+| DAC step (mV) | 2.04 | 2.18 | 1.97 | 3.17 | 1.56 |
+| static threshold, + / − (mV) | 3.05 / 1.02 | 3.28 / 3.28 | 2.96 / 2.96 | 4.75 / 1.58 | 2.34 / 2.34 |
+| 300 ps threshold, isolated, + / − (mV) | 10.6 / 5.3 | 9.6 / 19.1 | 5.6 / 7.2 | 23.1 / 16.2 | 7.4 / 8.2 |
+| latency from the peak at 17 mV, + / − (ps) | 208 / 171 | 304 / not measured | 91 / 117 | not measured | 135 / 165 |
+| 300 ps threshold one UI after an opposite 17 mV pulse, + / − (mV) | 12.2 / 9.8 | 13.0 / 26.3 | 6.1 / 7.7 | 26.0 / 30.0 | 8.2 / 10.1 |
+| loss one UI after an opposite pulse, + / − (mV) | 1.6 / 4.5 | 3.5 / 7.2 | 0.5 / 0.5 | 2.9 / 13.8 | 0.8 / 1.9 |
+| firings on a 64 mV, 400 ps pulse, + / − | 1 / 1 | 1 / 1 | 2 / 1 | 1 / 2 | 1 / 1 |
+| wander at the amplifier's output 7 UI after a 45 mV pulse (mV) | −0.33 | −0.33 | −0.35 | −0.57 | −0.25 |
+
+Against the rebuilt receiver's design figures (300 ps threshold 9-11 mV, static threshold within 25 % of
+it, latency at most 250 ps at ss and ss_cold, at most 2 mV lost one UI after an opposite pulse, one
+firing on a wide pulse) the landed receiver misses at every corner: its static threshold is a tenth to a
+half of its pulse threshold, its negative pulses need 19 mV at ss, and it fires twice on a wide pulse at
+ff and ss_cold. Peaks of the internal nodes for a 17 mV positive pulse, and their time from the input's
+peak, in the same run:
+
+| node (17 mV positive pulse) | ss, peak (mV) / time (ps) | ss_cold, peak (mV) / time (ps) |
+|---|---|---|
+| input gates, gp − gn | 15.9 / 3.5 | 15.9 / 3.5 |
+| amplifier output, ofp − ofn | 70.7 / 97.5 | 63.8 / 114 |
+| gain stage, g − gr | −136 / 173 | −112 / 213 |
+| positive threshold inverter, pa | 688 / 119 | 481 / 183 |
+| positive latch, xp | −1187 / 221 | −98 / 440 |
+| state, q | 1331 / 315 | −3 / 349 |
+
 ## Calibration
 
 `zq_rep` copies the legs of `drv` and `term` (the same leg subcircuits, not resized copies) and is
