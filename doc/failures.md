@@ -183,7 +183,11 @@ static threshold at 8-11 mV input-referred, and the versions with a strong cross
 400-670 ps of latency where one was taken. The latch nodes carry about 30 fF (10 fF of it the wiring
 estimate), so with 2.7-4 kohm loads they settle in 80-120 ps; a latch with enough loop gain to regenerate
 rests 0.3-0.4 V away from its trip and does not get there within the 150 ps that a 17 mV pulse spends
-above a 10 mV threshold. Not landed.
+above a 10 mV threshold. With no cross-coupled pair and a third resistor-loaded stage per polarity
+ahead of the converter, the static threshold fell to 5.6 mV, but 17 mV pulses were still missed (3 of
+12 at tt) with 330-480 ps of latency: at 100 uA a side each stage keeps a gain of only 1.3-2.1 (gm/Id
+about 7 at 0.13 um), and the converter's output swings between its tail node (about 0.35 V) and 1.0 V,
+so it is never driven hard. Not landed.
 
 **Regenerative decision, attempt 7: an Allstot decision stage.** Per polarity an NMOS pair with PMOS diode
 and cross-coupled loads (cross to diode 1.2-2), a hold-off current and a current-mirror output stage. Its
