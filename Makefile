@@ -26,8 +26,10 @@ check-netlists: $(PY)
 pytest: $(PY)
 	$(PY) -m pytest -q tests
 
+# every configuration in signoff/, each run whole; the drawn receiver's needs its layout built
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: $(PY)
-	signoff run $(SIGNOFF)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -86,21 +88,24 @@ plots: $(PY)
 	cp $(RUNS)/logic/tt/margin_scan.png doc/plots/margin_scan.png
 
 test: $(PY)
-	$(STAGE) "build from source" $(MAKE) --no-print-directory check-netlists
+	$(STAGE) "build from source" $(MAKE) --no-print-directory check-netlists layout
 	$(STAGE) "tests" $(MAKE) --no-print-directory pytest
 	$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
 	$(STAGE) "pending" $(MAKE) --no-print-directory pending
 
 # the drawn receiver front end: Magic places and wires the kit's generators, then the resistors get
-# the EXTBlock that Magic leaves out of its GDS
+# the EXTBlock that Magic leaves out of its GDS; the drawn cell's schematic is spice/rx_fe.sp less its
+# estimated wire loads, the only ideal capacitors there
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-plot
 
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/rx_fe.gds
+	rm -f build/layout/rx_fe.gds build/layout/rx_fe.sp
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_fe.tcl </dev/null >build/layout.log
 	$(PYTHON_EXE) layout/extblock.py build/layout/rx_fe.gds
+	grep -q '^C' spice/rx_fe.sp
+	grep -v '^C' spice/rx_fe.sp >build/layout/rx_fe.sp
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/rx_fe.gds doc/plots/rx_fe_layout.png

@@ -97,12 +97,14 @@ whole-lane run each: within CI's 120 minutes, but not the 90 aimed at (`ci_cpu` 
 
 ## Open
 
-Not built yet, and listed in `signoff/pending`: the receiver's layout signed off and its extraction in
-the benches (rows prbs and detect name the extracted receiver), and two of the four planted faults (the
-circuit fault that moves a row of the model, and the layout fault). The logic's OpenROAD flow routes
+Not built yet, and listed in `signoff/pending`: the extracted receiver in the lane's benches (rows prbs
+and detect name the extracted receiver), and one of the four planted faults (the circuit fault that
+moves a row of the model). The logic's OpenROAD flow routes
 clean with positive slack at both corners in its one run (`make flow`), but it is not part of CI, which on
-two cores it would take past 120 minutes, so its three rows are not signed off. The two built
-faults, a wrong leg in the ZQ replica and an aliasing strobe-present count in the logic, are caught; a
+two cores it would take past 120 minutes, so its three rows are not signed off. The three built
+faults, a wrong leg in the ZQ replica, an aliasing strobe-present count in the logic and one half of
+the gain stage's replica drawn with its gate on the wrong amplifier output (LVS of `signoff/rx_fe.toml`),
+are caught; a
 third, a ZQ state machine that keeps its first code, is applied to a copy of the logic by
 `tests/test_logic_faults.py`, where the logic bench's ZQ case fails on it.
 
@@ -119,19 +121,21 @@ from its own quiet-line search, not from the logic's training, and its counted b
 with one strobe polarity: with the other pairing, hand runs at ss fail codes that it passes, which would
 leave about 0.22-0.25 UI of margin where it reports 0.40 (`strobe_pairing`). On two cores CI takes
 102 minutes, over its 90-minute aim and near its 120-minute limit (`ci_cpu`). The drawn receiver front end
-(`layout/rx_fe.tcl`) passes DRC and LVS, but its extraction misses 17 mV pulses, so the benches keep the
-schematic. These and the other open items are in `signoff/pending` with their reasons.
+(`layout/rx_fe.tcl`) has its own configuration, `signoff/rx_fe.toml`, where it passes the kit's DRC and
+LVS against `spice/rx_fe.sp` less its estimated wire loads, but its extraction misses 17 mV pulses at tt
+and ss (row `detect_extracted`), so the lane's benches keep the schematic. These and the other open items are in `signoff/pending` with their reasons.
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icarus Verilog 13, the SG13G2
-kit under `$PDK_ROOT`, Python 3, and the `signoff` command on the path; the Python packages, cocotb
+Two commands do all the set-up on a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Magic, the SG13G2
+kit under `$PDK_ROOT`, Python 3, KLayout's Python module in `$PYTHON_EXE`, and the `signoff` command on
+the path; the Python packages, cocotb
 among them, are pinned in `requirements.txt` and installed into `build/venv`):
 
 | command | what it does |
 |---|---|
 | `make lane` | builds the Python environment under `build/`, then runs the whole transistor lane at the typical corner (`CORNER=ss` or `ff` for the others): the ZQ search on the transistor replica, the model's block runs and the logic's training on the model, then the whole lane at the logic's codes, as one run, or two side by side where the process has four or more cores. It prints its progress every 30 s, the figures, and a closing table of the lane's rows against the locked limits; its run folders and the eye at module 8's pad (`build/lane/tt/eye_rx_pad.png`) stay under `build/`. It runs as many ngspice processes at once as the process has cores, or `LANE_JOBS` if set. One run of `benches/lane.py` at tt as it runs there, with `LANE_JOBS=3` (one whole-lane run), on this machine while other runs shared it, took 34 minutes and 33 CPU minutes (7.8 CPU s a bit) |
-| `make test` | builds everything from source, runs the project's tests, runs `signoff run signoff/couple.toml` whole and prints `signoff/pending`; `.ci/run` calls it |
+| `make test` | builds everything from source (the bus netlist and the receiver's layout), runs the project's tests, runs `signoff run` whole on each configuration in `signoff/` (`couple.toml`, then `rx_fe.toml`) and prints `signoff/pending`; `.ci/run` calls it |
 
 The sign-off tool `signoff` is a tool the project needs; it is installed on the machine, not in this
 repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -149,7 +153,8 @@ not measured). `make plots` draws the channel loss and copies into `doc/plots` t
 training trace and margin scan that the benches of the last `make test` left in their run folders under
 `build/signoff/couple/spec`; each plot's title names that run. `make layout` builds the receiver front
 end's layout from `layout/rx_fe.tcl` into `build/layout/rx_fe.gds` (Magic, then KLayout through
-`$PYTHON_EXE`), and `make layout-plot` draws `doc/plots/rx_fe_layout.png` from it. `make flow` runs the
+`$PYTHON_EXE`) and the drawn cell's schematic, `spice/rx_fe.sp` less its estimated wire loads, into
+`build/layout/rx_fe.sp`, and `make layout-plot` draws `doc/plots/rx_fe_layout.png` from it. `make flow` runs the
 logic through the kit's stock OpenROAD flow in `build/flow` and prints its slacks, route violations and
 area from the flow's reports (one run, 43 minutes on four threads: the datasheet's "Logic flow"; it is not
 part of CI, see `signoff/pending`).

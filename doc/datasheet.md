@@ -479,23 +479,27 @@ is in `signoff/pending`.
 input pair as ABBA ABBA with dummies and the gain stage with its replica interleaved between dummies; the
 pmos in two parts, the loads as ABBA ABBA with dummies; the bias resistors and the three MIM capacitors
 below the vss rail. `doc/plots/rx_fe_layout.png` is drawn from that build by `make layout-plot`. It is
-not signed off yet: a trial configuration (kind analog, outside `signoff/`, with the schematic less its
-two estimated wire capacitors) gave
+signed off in its own configuration, `signoff/rx_fe.toml` (kind analog, against the schematic less its
+two estimated wire capacitors, with rx_dac as its schematic in the detect deck), which gave in a hand run
+of `signoff run signoff/rx_fe.toml` on the commit that added it
 
 | figure | value |
 |---|---|
-| kit DRC deck / LVS | no violation / match, 82 devices, 9 ports |
+| kit DRC deck / LVS | no violation / match, 91 devices on each side, 9 ports |
 | area | 115.5 × 62.5 um (7219 um²) |
 | extracted wiring capacitance | 351 fF |
 | ofp / ofn, extracted (estimate 3 fF) | 31 / 42 fF |
 | gain stage g / gr, latch nodes, one-shots, re-arm chain | 18 / 18, 15, 13-21, 6 fF |
-| detect at tt, 17 mV 300 ps pulses wrong of 12: schematic / extracted | 0 / 11 |
+| detect, 17 mV 300 ps pulses wrong of 12, extracted: tt / ss / ff | 11 / 15 / 0 |
+| detect, the same on the schematic (the datasheet's block figures): tt / ss / ff | 0 / 9 / 0 |
 
 The extracted receiver misses or adds 11 of the 12 pulses at tt where the schematic takes all 12, because
 the decision chain's minimum-size latches and re-arm chain cannot drive their drawn wiring (the analysis is
-in `doc/failures.md`); so the benches still simulate the schematic, and rows prbs and detect wait on the
-extracted receiver (`rx_fe_layout` in `signoff/pending`). Density and antenna rules were not run; ss, ff
-and the mismatch bench were not run on the layout.
+in `doc/failures.md`); so its row `detect_extracted` stands in `signoff/pending`, the lane's benches still
+simulate the schematic, and rows prbs and detect wait on the extracted receiver (`rx_fe_layout`). The
+configuration's planted fault, one half of the gain stage's replica drawn with its gate on ofp in place of
+ofn (`tests/faults/rx_fe_replica_gate.patch`, rebuilt by `make layout`), fails LVS. Density and antenna
+rules were not run, and the mismatch bench was not run on the layout.
 
 ## Crossed corners
 
