@@ -481,7 +481,8 @@ pmos in two parts, the loads as ABBA ABBA with dummies; the bias resistors and t
 below the vss rail. `doc/plots/rx_fe_layout.png` is drawn from that build by `make layout-plot`. It is
 signed off in its own configuration, `signoff/rx_fe.toml` (kind analog, against the schematic less its
 two estimated wire capacitors, with rx_dac as its schematic in the detect deck), which gave in a hand run
-of `signoff run signoff/rx_fe.toml` on commit faa5326
+of `signoff run signoff/rx_fe.toml` on commit faa5326 (the capacitance of each node, which that run does not
+print, is from the extraction of the same layout in an earlier trial configuration)
 
 | figure | value |
 |---|---|
