@@ -479,10 +479,11 @@ is in `signoff/pending`.
 input pair as ABBA ABBA with dummies and the gain stage with its replica interleaved between dummies; the
 pmos in two parts, the loads as ABBA ABBA with dummies; the bias resistors and the three MIM capacitors
 below the vss rail. `doc/plots/rx_fe_layout.png` is drawn from that build by `make layout-plot`. It is
-signed off in its own configuration, `signoff/rx_fe.toml` (kind analog, against the schematic less its
-two estimated wire capacitors, with rx_dac as its schematic in the detect deck), which gave in a hand run
-of `signoff run signoff/rx_fe.toml` on commit faa5326 (the capacitance of each node, which that run does not
-print, is from the extraction of the same layout in an earlier trial configuration)
+checked in its own configuration, `signoff/rx_fe.toml` (kind analog, against the schematic less its two
+estimated wire capacitors, with rx_dac as its schematic in the detect deck), but not signed off, since its
+one row is unmet (verdict SIGNOFF OPEN). A hand run of `signoff run signoff/rx_fe.toml` on commit
+faa5326 gave the figures below; the capacitance of each node, which that run does not print, is from the
+extraction of the same layout in an earlier trial configuration.
 
 | figure | value |
 |---|---|
