@@ -90,7 +90,10 @@ bench 52-66. That run of `.ci/run` took 39 minutes and 244 CPU minutes (2353 s w
 alone, and the lane's runs, the longest, set the end (every other ngspice run of the benches yields to
 them at nice 10). Its eyes, strobe scan, training trace and margin scan are the plots in `doc/plots`.
 With the lane bench's searches at its own priority too, a clean clone of commit 28ca0be took 37 minutes and
-13 600 CPU s on the eight cores (sign-off 2071 s, the same verdict). Under `taskset -c 0,1` on a clean clone of commit 4788232 (the same benches but for the model's strobe
+13 600 CPU s on the eight cores (sign-off 2071 s, the same verdict). With the drawn receiver's own configuration added (`signoff/rx_fe.toml`), a clean clone of
+commit 1861c8b took 42 minutes and 14 600 CPU s on the eight cores (sign-off 2401 s, both verdicts
+SIGNOFF OPEN, all three planted faults caught), and under `taskset -c 0,1` commit 68f86ab took 125 minutes and 14 400 CPU s (sign-off 7313 s wall), green but
+past CI's 120 minutes there (`ci_cpu`). Under `taskset -c 0,1` on a clean clone of commit 4788232 (the same benches but for the model's strobe
 timing terms and the run priorities) `.ci/run` took 102 minutes and 12 000 CPU s (build 8 s, tests
 94 s, sign-off 5961 s wall and 11 844 CPU s), its lane benches 1922, 1803 and 1935 CPU s as one
 whole-lane run each: within CI's 120 minutes, but not the 90 aimed at (`ci_cpu` in `signoff/pending`).
@@ -119,8 +122,8 @@ design point, so the logic re-finds every receiver's quiet-line window on each k
 gain bit is sized but held at 0 at every specified corner. The strobe bench still takes its DAC codes
 from its own quiet-line search, not from the logic's training, and its counted bits meet each data edge
 with one strobe polarity: with the other pairing, hand runs at ss fail codes that it passes, which would
-leave about 0.22-0.25 UI of margin where it reports 0.40 (`strobe_pairing`). On two cores CI takes
-102 minutes, over its 90-minute aim and near its 120-minute limit (`ci_cpu`). The drawn receiver front end
+leave about 0.22-0.25 UI of margin where it reports 0.40 (`strobe_pairing`). On two cores CI now takes
+125 minutes, past its 120-minute limit there (`ci_cpu`); on this machine's eight cores it takes 42 minutes. The drawn receiver front end
 (`layout/rx_fe.tcl`) has its own configuration, `signoff/rx_fe.toml`, where it passes the kit's DRC and
 LVS against `spice/rx_fe.sp` less its estimated wire loads, but its extraction misses 17 mV pulses at tt
 and ss (row `detect_extracted`), so the lane's benches keep the schematic. These and the other open items are in `signoff/pending` with their reasons.
