@@ -6,7 +6,8 @@ xser q0 q1 q2 q3 clk200 d0 d1 d2 d3 d4 d5 d6 d7 ck0 ck2 rstn vdd vss ser84
 xmux dp dn q0 q1 q2 q3 ck0 ck1 ck2 ck3 vdd vss mux41
 xpre gp gn dp dn vdd vss predrv
 xdrv padp padn gp gn pd0 pd1 pd2 pd3 pd4 pd5 vdd vss drv
-* near-end termination, always on in the write direction; codes active low
+* near-end termination, always on in the write direction; codes active low, the complement of the
+* logic's term_pu_o (lane.py ties a set bit's pin to ground)
 xtermp padp pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
 xtermn padn pu0 pu1 pu2 pu3 pu4 pu5 vss vdd vss term
 xpadp padp vdd vss pad

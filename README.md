@@ -50,9 +50,9 @@ carry no device noise, so 254 bits without error prove no error rate.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| prbs_tt, prbs: PRBS7 errors at module 8, whole transistor lane | 0 | 0 | 0 | 0 | `benches/lane.py`, schematic |
+| prbs_tt, prbs: PRBS7 errors at module 8, whole transistor lane | 0 | 0 | 0 | 0 | `benches/lane.py`, schematic; fails with the extracted receiver front end |
 | prbs_bits: bits compared | >= 254 | 254 | 254 | 254 | `benches/lane.py`, schematic |
-| rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | 1.600 | 1.600 | `benches/lane.py`, schematic |
+| rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | 1.600 | 1.600 | `benches/lane.py`, schematic; fails with the extracted receiver front end |
 | energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.38 | 13.42 | 18.14 | `benches/lane.py`, schematic |
 | model_pda: model's PRBS7 pulse-peak margin at module 8 against the lane's | ±20 % | −1.80 | −1.44 | −0.54 | `benches/lane.py`, model against schematic |
 | ron: driver after ZQ, at 2/3 vdd | 45-55 ohm | 50.65 | 50.15 | 50.51 | `benches/zq.py`, schematic and RTL |
@@ -63,7 +63,7 @@ carry no device noise, so 254 bits without error prove no error rate.
 | detect_pulses: pulses sent | >= 8 | | 12 | | `benches/detect.sp`, schematic |
 | dac_step: largest DAC step, input-referred | <= 4 mV | 1.50 | 1.55 | 1.65 | `benches/dac.sp`, schematic |
 | delay_range: strobe delay line range | >= 1 UI | 1.540 | 2.318 | 1.048 | `benches/delay.sp`, schematic |
-| strobe_margin: strobe-to-data, the logic's delay-code search on transistor probes, worse of the nearest and farthest bit | >= 0.25 UI | 0.394 | 0.398 | 0.316 | `benches/strobe.py`, schematic and RTL |
+| strobe_margin: strobe-to-data, the logic's delay-code search on transistor probes, worse of the nearest and farthest bit | >= 0.25 UI | 0.394 | 0.398 | 0.316 | `benches/strobe.py`, schematic and RTL; fails with the extracted receiver front end |
 | channel_loss: through loss at 800 MHz to coupler 8 | >= 4 dB | 4.26 | 4.37 | 4.17 | `benches/channel.sp` on the model's netlist |
 | pad_cap: pad and ESD capacitance at 800 MHz | >= 200 fF | 224 | 240 | 209 | `benches/pad.sp`, schematic |
 | ibis: IBIS pulse peak at module 8 against transistors on the same channel, worse edge | ±15 % | +1.10 | +0.63 | +1.18 | `benches/ibis.py`, IBIS tables from the schematic against the schematic |
@@ -114,8 +114,9 @@ point, so the logic re-finds every receiver's quiet-line window on each known bu
 is sized but held at 0 at every specified corner. The drawn receiver front end (`layout/rx_fe.tcl`) has
 its own configuration, `signoff/rx_fe.toml`, where it passes the kit's DRC and LVS against
 `spice/rx_fe.sp` less its estimated wire loads, but its extraction misses 17 mV pulses at tt and ss (row
-`detect_extracted`), so the lane's benches keep the schematic and rows prbs and detect, which name the
-extracted receiver, are judged on the schematic. The strobe bench still takes its DAC codes from its own quiet-line
+`detect_extracted`), so the lane's benches keep the schematic; with the extracted receiver the lane fails
+PRBS7 at tt and ss and the strobe sweep passes no delay code at tt, so rows prbs, rate and strobe_margin
+hold for the schematic receiver only. The strobe bench still takes its DAC codes from its own quiet-line
 search, not from the logic's training, and its counted bits meet each data edge with one strobe
 polarity: with the other pairing, hand runs at ss fail codes that it passes, which would leave about
 0.22-0.25 UI of margin where it reports 0.40 (`strobe_pairing`). The circuit fault that moves the

@@ -192,7 +192,7 @@ bytes in the wrong order, each fail it. The routed netlist was not simulated.
 | `tx_d8_o[8:0][7:0]` | out | clk200 | serialiser words; word 8 is the strobe, 0x55 while it runs |
 | `rx_w8_i[7:0][7:0]` | in | rx_clk200 | deserialiser words |
 | `rx_q_i[8:0]` | in | none | receivers' held states, synchronised inside |
-| `drv_pd_o[5:0]`, `term_pu_o[5:0]` | out | clk100 | driver and termination codes, also the replica's |
+| `drv_pd_o[5:0]`, `term_pu_o[5:0]` | out | clk100 | driver and termination codes, active high (a larger code turns more legs on), also the replica's; `term` takes the complement of `term_pu_o` (one inverter a bit), `drv` takes `drv_pd_o` as it is |
 | `dac_o[8:0][6:0]`, `dly_o[5:0]`, `cal_o` | out | clk100 | receiver DACs (8 is the strobe's), strobe delay, gain bit |
 | `zq_cmp_i`, `zq_swap_o`, `zq_phase_pd_o` | in / out | clk100 | ZQ comparator and replica control |
 | `spd_en_o`, `spd_osc_i` | out / in | | speed ring enable and output |
@@ -574,10 +574,11 @@ extraction of the same layout in an earlier trial configuration.
 The extracted receiver misses or adds 11 of the 12 pulses at tt where the schematic takes all 12, because
 the decision chain's minimum-size latches and re-arm chain cannot drive their drawn wiring (the analysis is
 in `doc/failures.md`); so its row `detect_extracted` stands in `signoff/pending`, the lane's benches still
-simulate the schematic, and rows prbs and detect wait on the extracted receiver (`rx_fe_layout`). The
-configuration's planted fault, one half of the gain stage's replica drawn with its gate on ofp in place of
-ofn (`tests/faults/rx_fe_replica_gate.patch`, rebuilt by `make layout`), fails LVS. Density and antenna
-rules were not run, and the mismatch bench was not run on the layout.
+simulate the schematic, and with the extracted receiver the lane fails PRBS7 at tt and ss and the strobe
+sweep passes no delay code at tt (`rx_fe_layout`). The configuration's planted fault, one half of the gain
+stage's replica drawn with its gate on ofp in place of ofn (`tests/faults/rx_fe_replica_gate.patch`,
+rebuilt by `make layout`), fails LVS. Density and antenna rules were not run, and the mismatch bench was
+not run on the layout.
 
 ## Crossed corners
 

@@ -393,9 +393,9 @@ forced latch now fires again as soon as it and the amplifier re-arm.
 **Lane too slow to simulate.** The first whole lane took 0.4 s a time point: 5000 MOS devices, 1300 rppd,
 and 36 terminations whose static code gating alone was 1000 devices. The four identical 240 ohm legs of
 each driver and termination are now one leg with its devices multiplied (the form LVS reduces them to),
-the terminations take their active-low code straight from the logic, and the RTL's stand-ins are kit
-buffers and inverters in place of kit flip-flops. That brought the lane to about 2600 MOS devices and 600
-rppd, but the 200 ns run at tt still took 127 CPU minutes, 34 CPU s a simulated ns.
+the terminations take the complement of the logic's code, with no gating of their own, and the RTL's
+stand-ins are kit buffers and inverters in place of kit flip-flops. That brought the lane to about 2600
+MOS devices and 600 rppd, but the 200 ns run at tt still took 127 CPU minutes, 34 CPU s a simulated ns.
 
 **Lane still too slow for CI.** A profile of the lane (perf, tt) put two thirds of the CPU time in the kit's
 PSP model, so the cost follows the MOS devices times the Newton steps. The bench now solves with KLU
