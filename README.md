@@ -54,7 +54,7 @@ carry no device noise, so 254 bits without error prove no error rate.
 | prbs_bits: bits compared | >= 254 | 254 | 254 | 254 | `benches/lane.py`, schematic |
 | rate: from the recovered strobe's period | >= 1.6 Gb/s | 1.600 | 1.600 | 1.600 | `benches/lane.py`, schematic; fails with the extracted receiver front end |
 | energy: (E_data + E_strobe / 8) / bits | <= 30 pJ/bit (stretch 20) | 15.38 | 13.42 | 18.14 | `benches/lane.py`, schematic |
-| model_pda: model's PRBS7 pulse-peak margin at module 8 against the lane's | ±20 % | −1.80 | −1.44 | −0.54 | `benches/lane.py`, model against schematic |
+| model_pda: model's PRBS7 pulse-peak margin at module 8 against the lane's | ±20 % | −1.79 | −1.44 | −0.54 | `benches/lane.py`, model against schematic |
 | ron: driver after ZQ, at 2/3 vdd | 45-55 ohm | 50.65 | 50.15 | 50.51 | `benches/zq.py`, schematic and RTL |
 | rtt: termination after ZQ, at 2/3 vdd | 45-55 ohm | 50.44 | 50.08 | 50.29 | `benches/zq.py`, schematic and RTL |
 | offset: residual after training, 20 mismatch samples at tt, one schematic sample at ss and ff | ±8 mV | −1.93 to +0.56 | −0.76 | +0.12 | `benches/offset.sp`, schematic |
@@ -76,7 +76,7 @@ carry no device noise, so 254 bits without error prove no error rate.
 | flow_setup, flow_hold, flow_route: worst slack over the slow and fast Liberty corners with a 5 % derate, and detailed-route violations | >= 0 ns, >= 0 ns, 0 | +0.46, +0.09, 0 | | | `flow/run.py`, the kit's stock OpenROAD flow on `rtl/` |
 
 Energy and the logic rows are judged at tt only, and detect at ss only. The model is lower than the
-lane by 0.6-1.9 % in model_pda; its pads and module loads come from an `.ac` of the cells at each corner
+lane by 0.5-1.8 % in model_pda; its pads and module loads come from an `.ac` of the cells at each corner
 (a module pad carries 487-546 fF at 800 MHz). The model's margin and BER estimate take the code where
 the logic's training puts it, the middle of the receiver's quiet-line window, with 0.25-0.39 mV rms of
 receiver noise from `.noise` and 1.6-2.2 ps rms of jitter; the margin subtracts half a DAC step and 7
@@ -94,7 +94,14 @@ last, 23 minutes after the last of the lane's three runs. Its eyes, strobe scan,
 trace and margin scan are the plots in `doc/plots`. On two cores this CI was not run; at the 0.52 s of
 wall time a CPU second that commit 68f86ab's run under `taskset -c 0,1` took (125 minutes for 14 400
 CPU s), its 21 723 CPU s would take about 190 minutes there, past CI's 120 (`ci_cpu`, an estimate, not a
-run). Earlier runs: a clean clone of commit 1861c8b, before the flow was a bench, took 42 minutes and
+run). A later `.ci/run` on a clean clone of commit a4dd0a1 (the same code; documents and one comment
+changed), with an empty HOME on the same eight cores, printed every figure of the table above unchanged and
+took 37 minutes and 199 CPU minutes (2236 s wall, 11 966 CPU s; build 4 s, tests 49 s, sign-off 2149 s):
+the lane 1247, 1113 and 1473 CPU s at tt, ss and ff (4.9, 4.4 and 5.8 CPU s a bit), the strobe bench
+581, 558 and 703, the model bench's block runs 173, 178 and 218, the logic bench 327, the IBIS bench
+20-26, and the flow 3687 CPU s (1258 s of its stages' wall time, started 11 minutes into sign-off). Why
+the same code took about half the CPU of commit e062b91's run was not looked into. Earlier runs: a clean
+clone of commit 1861c8b, before the flow was a bench, took 42 minutes and
 14 600 CPU s on the eight cores, and under `taskset -c 0,1` commit 68f86ab took 125 minutes and
 14 400 CPU s (sign-off 7313 s wall), green but past CI's 120 minutes there.
 
